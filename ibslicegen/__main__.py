@@ -1,0 +1,118 @@
+# ============================================================================
+# __main__.py    command line of the cell generator
+# ============================================================================
+
+import argparse
+import json
+import pathlib
+import sys
+import time
+
+from . import flow, geomcheck, netlist, placement, rules, template, tracks
+
+ERRORS = (flow.FlowError, geomcheck.CheckError, netlist.NetlistError, placement.PlacementError,
+          rules.KitError, rules.RuleError, template.TemplateError, tracks.TrackError)
+
+
+def library_cells():
+    return sorted(path.name[:-len(".cdl.tmpl")] for path in flow.CELLS.glob("*.cdl.tmpl"))
+
+
+def check_kit(args):
+    rule_table = rules.load(args.rules)
+    if args.kit != rule_table.kit:
+        raise rules.KitError(f"kit {args.kit} is not the rule table's kit {rule_table.kit}")
+    rules.kit_root(args.kit, args.pdk_root)
+    return rule_table
+
+
+def command_build(args):
+    check_kit(args)
+    cells = args.cells or library_cells()
+    unknown = [name for name in cells if name not in library_cells()]
+    if unknown:
+        raise flow.FlowError(f"no schematic template for {', '.join(unknown)} in cells/")
+    steps = args.steps.split(",") if args.steps else flow.STEPS
+    for step in steps:
+        if step not in flow.STEPS:
+            raise flow.FlowError(f"unknown step {step}; steps are {', '.join(flow.STEPS)}")
+    for name in cells:
+        try:
+            timings = flow.build_cell(name, args.build, steps, args.rules)
+        except ERRORS:
+            flow.remove_outputs(name, args.build, steps)
+            raise
+        total = sum(timings.values())
+        print(f"{name:<14} {total:6.2f} s  " +
+              "  ".join(f"{step} {seconds:.2f}" for step, seconds in timings.items()))
+
+
+def command_bench(args):
+    check_kit(args)
+    cells = args.cells or library_cells()
+    rows = []
+    for name in cells:
+        start = time.perf_counter()
+        timings = flow.build_cell(name, args.build, flow.STEPS, args.rules)
+        wall = time.perf_counter() - start
+        files = flow.paths(args.build, name)
+        placed = json.loads(files["place"].read_text())
+        routed = json.loads(files["route"].read_text())
+        rows.append((name, wall, timings, placed["leaves"], routed["statistics"]))
+
+    print("Generation time per cell (s)")
+    print(f"  {'cell':<14} {'total':>7} " + " ".join(f"{s:>9}" for s in flow.STEPS))
+    for name, wall, timings, _, _ in rows:
+        print(f"  {name:<14} {wall:7.2f} " + " ".join(f"{timings[s]:9.3f}" for s in flow.STEPS))
+    print()
+    print("CP-SAT per leaf")
+    print(f"  {'cell':<14} {'leaf':>4} {'pairs':>5} {'objective':>9} {'status':>8} "
+          f"{'wall s':>8} {'branches':>8} {'conflicts':>9}")
+    for name, _, _, leaves, _ in rows:
+        for index, leaf in enumerate(leaves):
+            print(f"  {name:<14} {index:4d} {leaf['pairs']:5d} {leaf['objective']:9d} "
+                  f"{leaf['status']:>8} {leaf['wall_s']:8.4f} {leaf['branches']:8d} "
+                  f"{leaf['conflicts']:9d}")
+    print()
+    print("z3 per cell")
+    print(f"  {'cell':<14} {'cost':>5} {'rlimit count':>12} {'decisions':>9} "
+          f"{'conflicts':>9} {'maxsat cores':>12} {'memory MB':>9}")
+    for name, _, _, _, stats in rows:
+        print(f"  {name:<14} {stats['cost']:5d} {stats['rlimit count']:12d} "
+              f"{stats.get('sat decisions', 0):9d} {stats.get('sat conflicts', 0):9d} "
+              f"{stats.get('maxsat-cores', 0):12d} {float(stats['max memory']):9.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ibslicegen")
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name, helptext in (("build", "build cells into the build folder"),
+                           ("bench", "time every step and report solver statistics")):
+        command = sub.add_parser(name, help=helptext)
+        command.add_argument("cells", nargs="*", help="cells (default: every template in cells/)")
+        command.add_argument("--build", default="build", type=pathlib.Path)
+        command.add_argument("--rules", default=None, type=pathlib.Path,
+                             help="rule table (default: the packaged table)")
+        command.add_argument("--kit", default=rules.DEFAULT_KIT)
+        command.add_argument("--pdk-root", default=None)
+        if name == "build":
+            command.add_argument("--steps", default=None,
+                                 help=f"comma-separated subset of {','.join(flow.STEPS)}")
+    sub.add_parser("cells", help="list the cells of the library")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "cells":
+            print("\n".join(library_cells()))
+        elif args.command == "build":
+            command_build(args)
+        else:
+            command_bench(args)
+    except ERRORS as error:
+        print(f"ibslicegen: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,371 @@
+# ============================================================================
+# geomcheck.py    independent geometric and connectivity check
+# ============================================================================
+
+# This check reads the drawn GDS back and the schematic through KLayout's own
+# readers. It must share no code with placement, track assignment or drawing.
+
+import dataclasses
+import pathlib
+
+import klayout.db as db
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Finding:
+    rule: str
+    text: str
+    where: str = ""
+
+
+@dataclasses.dataclass
+class Report:
+    cell: str
+    findings: list = dataclasses.field(default_factory=list)
+    least: dict = dataclasses.field(default_factory=dict)
+    checked: list = dataclasses.field(default_factory=list)
+
+    @property
+    def clean(self):
+        return not self.findings
+
+    def text(self):
+        lines = [f"geometric check of {self.cell}: "
+                 f"{'clean' if self.clean else str(len(self.findings)) + ' findings'}"]
+        for rule in self.checked:
+            value = self.least.get(rule)
+            if value is None:
+                shown = "none measured"
+            elif rule.endswith(".d") and rule[:2] in ("M1", "M2"):
+                shown = f"{value / 1e6:.4f} um2"
+            else:
+                shown = f"{value / 1000:.3f} um"
+            lines.append(f"  {rule:<8} least {shown}")
+        for finding in self.findings:
+            lines.append(f"  FAIL {finding.rule}: {finding.text} {finding.where}".rstrip())
+        return "\n".join(lines) + "\n"
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+class Geometry:
+    def __init__(self, layout, cell, rules):
+        self.layout = layout
+        self.cell = cell
+        self.rules = rules
+
+    def region(self, name, purpose="drawing"):
+        number, datatype = self.rules.layer(name, purpose)
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index))
+
+    def index(self, name, purpose="drawing"):
+        number, datatype = self.rules.layer(name, purpose)
+        index = self.layout.find_layer(number, datatype)
+        return self.layout.layer(number, datatype) if index is None else index
+
+
+def record(report, rule, pairs_or_edges, limit, what):
+    """Note each violation and the least value seen."""
+    for item in pairs_or_edges.each():
+        box = item.first.bbox() + item.second.bbox()
+        report.findings.append(Finding(rule, f"{what} below {limit / 1000:.3f} um",
+                                       f"at ({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})"))
+
+
+def least_gap(region, other=None):
+    """Least distance between distinct polygons (or to another layer), in nm."""
+    polygons = list(region.merged().each())
+    targets = polygons if other is None else list(other.merged().each())
+    best = None
+    for i, a in enumerate(polygons):
+        ra = db.Region(a)
+        for j, b in enumerate(targets):
+            if other is None and j <= i:
+                continue
+            rb = db.Region(b)
+            if not (ra & rb).is_empty():
+                continue
+            probe = ra.separation_check(rb, 10_000, False, db.Metrics.Euclidian)
+            for pair in probe.each():
+                value = pair.distance()
+                if best is None or value < best:
+                    best = value
+    return best
+
+
+def check_width(report, rule, region, limit):
+    report.checked.append(rule)
+    widths = region.width_check(limit, False, db.Metrics.Euclidian)
+    record(report, rule, widths, limit, "width")
+    for polygon in region.merged().each():
+        box = polygon.bbox()
+        narrow = min(box.width(), box.height())
+        if polygon.is_box() and (rule not in report.least or narrow < report.least[rule]):
+            report.least[rule] = narrow
+
+
+def check_space(report, rule, region, limit):
+    report.checked.append(rule)
+    record(report, rule, region.space_check(limit, False, db.Metrics.Euclidian), limit, "space")
+    gap = least_gap(region)
+    if gap is not None:
+        report.least[rule] = gap
+
+
+def check_separation(report, rule, region, other, limit):
+    report.checked.append(rule)
+    record(report, rule, region.separation_check(other, limit, False, db.Metrics.Euclidian),
+           limit, "separation")
+    gap = least_gap(region, other)
+    if gap is not None:
+        report.least[rule] = gap
+
+
+def check_enclosure(report, rule, outer, inner, limit, end=None):
+    """Every inner shape inside outer by limit, and by end on two opposite sides."""
+    report.checked.append(rule)
+    outside = inner - outer
+    for polygon in outside.each():
+        report.findings.append(Finding(rule, "not covered", f"at {polygon.bbox()}"))
+    least = None
+    for polygon in (inner & outer).merged().each():
+        box = polygon.bbox()
+        cover = outer.interacting(db.Region(box)).merged()
+        margins = [reach(box, cover, side) for side in ((1, 0, 0, 0), (0, 0, 1, 0),
+                                                         (0, 1, 0, 0), (0, 0, 0, 1))]
+        left, right, bottom, top = margins
+        smallest = min(margins)
+        least = smallest if least is None else min(least, smallest)
+        if smallest < limit:
+            report.findings.append(Finding(rule, f"enclosure {smallest / 1000:.3f} below "
+                                           f"{limit / 1000:.3f} um", f"at {box}"))
+        elif end is not None and not (min(left, right) >= end or min(bottom, top) >= end):
+            report.findings.append(Finding(rule, f"no end enclosure of {end / 1000:.3f} um "
+                                           f"on two opposite sides", f"at {box}"))
+    if least is not None:
+        report.least[rule] = least
+
+
+def reach(box, cover, side, ceiling=2000):
+    """Largest growth of box towards one side that stays inside cover, in nm."""
+    dx0, dy0, dx1, dy1 = side
+
+    def fits(size):
+        grown = db.Box(box.left - dx0 * size, box.bottom - dy0 * size,
+                       box.right + dx1 * size, box.top + dy1 * size)
+        return (db.Region(grown) - cover).is_empty()
+
+    low, high = 0, ceiling
+    if fits(high):
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if fits(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def check_area(report, rule, region, limit):
+    report.checked.append(rule)
+    least = None
+    for polygon in region.merged().each():
+        area = polygon.area()
+        least = area if least is None else min(least, area)
+        if area < limit:
+            report.findings.append(Finding(rule, f"area {area / 1e6:.4f} um2 below "
+                                           f"{limit / 1e6:.4f} um2", f"at {polygon.bbox()}"))
+    if least is not None:
+        report.least[rule] = least
+
+
+def check_cut_size(report, rule, region, size):
+    report.checked.append(rule)
+    for polygon in region.each():
+        box = polygon.bbox()
+        if not polygon.is_box() or box.width() != size or box.height() != size:
+            report.findings.append(Finding(rule, f"cut is not a {size / 1000:.3f} um square",
+                                           f"at {box}"))
+
+
+def geometry_checks(report, geometry, rules):
+    value = lambda name: nm(rules.rule(name))
+    activ = geometry.region("Activ")
+    poly = geometry.region("GatPoly")
+    cont = geometry.region("Cont")
+    metal1 = geometry.region("Metal1")
+    via1 = geometry.region("Via1")
+    metal2 = geometry.region("Metal2")
+    psd = geometry.region("pSD")
+    nwell = geometry.region("NWell")
+
+    check_width(report, "Act.a", activ, value("Act.a"))
+    check_space(report, "Act.b", activ, value("Act.b"))
+    check_width(report, "Gat.a", poly, value("Gat.a"))
+    check_space(report, "Gat.b", poly, value("Gat.b"))
+    check_cut_size(report, "Cnt.a", cont, value("Cnt.a"))
+    check_space(report, "Cnt.b", cont, value("Cnt.b"))
+    check_width(report, "M1.a", metal1, value("M1.a"))
+    check_space(report, "M1.b", metal1, value("M1.b"))
+    check_area(report, "M1.d", metal1, nm(rules.rule("M1.d") * 1000))
+    check_cut_size(report, "V1.a", via1, value("V1.a"))
+    check_space(report, "V1.b", via1, value("V1.b"))
+    if not metal2.is_empty():
+        check_width(report, "M2.a", metal2, value("Mn.a"))
+        check_space(report, "M2.b", metal2, value("Mn.b"))
+        check_area(report, "M2.d", metal2, nm(rules.rule("Mn.d") * 1000))
+
+    # contacts on diffusion and on poly
+    on_activ = cont.interacting(activ)
+    on_poly = cont.not_interacting(activ)
+    gates = poly & activ
+    check_enclosure(report, "Cnt.c", activ, on_activ, value("Cnt.c"))
+    check_enclosure(report, "Cnt.d", poly, on_poly, value("Cnt.d"))
+    check_separation(report, "Cnt.f", on_activ, gates, value("Cnt.f"))
+    check_separation(report, "Cnt.e", on_poly, activ, value("Cnt.e"))
+    check_enclosure(report, "M1.c1", metal1, cont, 0, value("M1.c1"))
+    check_enclosure(report, "V1.c", metal1, via1, value("V1.c"), value("V1.c1"))
+    side, end = rules.cut("Via1")["enclosure_above"]
+    check_enclosure(report, "M2.c", metal2, via1, nm(side), nm(end))
+
+    # poly end caps
+    report.checked.append("Gat.c")
+    cap = value("Gat.c")
+    for gate in gates.merged().each():
+        box = gate.bbox()
+        vertical = db.Region(db.Box(box.left, box.bottom - cap, box.right, box.top + cap))
+        horizontal = db.Region(db.Box(box.left - cap, box.bottom, box.right + cap, box.top))
+        if not (vertical - poly).is_empty() and not (horizontal - poly).is_empty():
+            report.findings.append(Finding("Gat.c", f"poly end cap below {cap / 1000:.3f} um",
+                                           f"at {box}"))
+
+    # wells and implants around devices
+    pmos = (activ & psd & nwell) - poly
+    nmos_diffusion = activ - psd - nwell
+    check_enclosure(report, "NW.c", nwell, (activ & psd & nwell), value("NW.c"))
+    check_separation(report, "NW.d", nmos_diffusion, nwell, value("NW.d"))
+
+
+# ----------------------------------------------------------------------------
+# Connectivity against the schematic
+# ----------------------------------------------------------------------------
+
+def connectivity_checks(report, layout, cell, rules, schematic_path):
+    report.checked.append("netlist")
+    lvs = db.LayoutVsSchematic(db.RecursiveShapeIterator(layout, cell, []))
+    lvs.threads = 1
+
+    def make(name, purpose="drawing"):
+        number, datatype = rules.layer(name, purpose)
+        return lvs.make_layer(layout.layer(number, datatype), f"{name}_{purpose}")
+
+    activ, poly, cont = make("Activ"), make("GatPoly"), make("Cont")
+    psd, nwell = make("pSD"), make("NWell")
+    metal1, via1, metal2 = make("Metal1"), make("Via1"), make("Metal2")
+    number, datatype = rules.layer("Metal1", "text")
+    metal1_text = lvs.make_text_layer(layout.layer(number, datatype), "metal1_text")
+
+    outline = db.Region(cell.bbox().enlarged(1000, 1000))
+    substrate = lvs.make_polygon_layer(layout.layer(), "substrate")
+    substrate.insert(outline)
+    substrate -= nwell
+
+    pactiv = activ & psd
+    nactiv = activ - psd
+    pgate = pactiv & poly & nwell
+    ngate = nactiv & poly - nwell
+    pdiff = (pactiv & nwell) - poly
+    ndiff = (nactiv - nwell) - poly
+    ptap = (pactiv - nwell) - poly
+    ntap = (nactiv & nwell) - poly
+    poly_wire = poly
+
+    lvs.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_lv_pmos"),
+                        {"SD": pdiff, "G": pgate, "P": poly_wire, "W": nwell})
+    lvs.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_lv_nmos"),
+                        {"SD": ndiff, "G": ngate, "P": poly_wire, "W": substrate})
+
+    for layer in (pdiff, ndiff, ptap, ntap, poly_wire, cont, metal1, via1, metal2, nwell, substrate):
+        lvs.connect(layer)
+    for layer in (pdiff, ndiff, ptap, ntap, poly_wire, metal1):
+        lvs.connect(cont, layer)
+    lvs.connect(metal1, via1)
+    lvs.connect(via1, metal2)
+    lvs.connect(nwell, ntap)
+    lvs.connect(substrate, ptap)
+    lvs.connect(metal1, metal1_text)
+    lvs.extract_netlist()
+
+    reference = db.Netlist()
+    try:
+        reference.read(str(schematic_path), db.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise CheckError(f"cannot read schematic {schematic_path}: {error}")
+    for netlist in (lvs.netlist(), reference):
+        netlist.combine_devices()
+        netlist.make_top_level_pins()
+        netlist.purge()
+    lvs.reference = reference
+    comparer = db.NetlistComparer()
+    comparer.max_branch_complexity = 500
+    if not lvs.compare(comparer):
+        report.findings.append(Finding("netlist", "layout does not match the schematic: "
+                                       + mismatch_text(lvs)))
+
+
+def mismatch_text(lvs):
+    problems = []
+    for circuit_pair in lvs.xref().each_circuit_pair():
+        for net_pair in lvs.xref().each_net_pair(circuit_pair):
+            if net_pair.status() != db.NetlistCrossReference.Match:
+                first = net_pair.first().expanded_name() if net_pair.first() else "-"
+                second = net_pair.second().expanded_name() if net_pair.second() else "-"
+                problems.append(f"layout net {first} against schematic net {second}")
+        for device_pair in lvs.xref().each_device_pair(circuit_pair):
+            if device_pair.status() != db.NetlistCrossReference.Match:
+                first = device_pair.first().expanded_name() if device_pair.first() else "-"
+                second = device_pair.second().expanded_name() if device_pair.second() else "-"
+                problems.append(f"layout device {first} against schematic device {second}")
+    return "; ".join(problems) if problems else "no pairing found"
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def check(gds_path, schematic_path, name, rules):
+    layout = db.Layout()
+    if not pathlib.Path(gds_path).is_file():
+        raise CheckError(f"layout {gds_path} is missing")
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read layout {gds_path}: {error}")
+    cell = layout.cell(name)
+    if cell is None:
+        raise CheckError(f"{gds_path} has no cell {name}")
+    if not pathlib.Path(schematic_path).is_file():
+        raise CheckError(f"schematic {schematic_path} is missing")
+    report = geometry_report(layout, cell, rules)
+    connectivity_checks(report, layout, cell, rules, schematic_path)
+    return report
+
+
+def geometry_report(layout, cell, rules):
+    report = Report(cell.name)
+    geometry_checks(report, Geometry(layout, cell, rules), rules)
+    return report

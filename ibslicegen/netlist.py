@@ -1,0 +1,213 @@
+# ============================================================================
+# netlist.py    CDL templates, subcircuits and transistors
+# ============================================================================
+
+import dataclasses
+import pathlib
+import re
+import string
+import tomllib
+
+SUPPLIES = ("VDD", "VSS")
+DEVICE_KINDS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str          # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float       # um
+    length: float      # um
+
+    def diffusion_nets(self):
+        return (self.drain, self.source)
+
+
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    directions: dict
+    transistors: list
+
+    def inputs(self):
+        return [p for p in self.ports if self.directions.get(p) == "I"]
+
+    def outputs(self):
+        return [p for p in self.ports if self.directions.get(p) == "O"]
+
+    def signal_ports(self):
+        return [p for p in self.ports if p not in SUPPLIES]
+
+    def nets(self):
+        found = []
+        for device in self.transistors:
+            for net in (device.drain, device.gate, device.source):
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+# ----------------------------------------------------------------------------
+# Templates
+# ----------------------------------------------------------------------------
+
+def load_sizes(path, cell, drive):
+    path = pathlib.Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise NetlistError(f"size table {path} is missing")
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"size table {path} is not valid TOML: {error}")
+    sizes = table.get(cell, {}).get(str(drive))
+    if sizes is None:
+        raise NetlistError(f"size table {path} has no drive {drive} of {cell}")
+    return sizes
+
+
+def fill_template(template_path, sizes):
+    template_path = pathlib.Path(template_path)
+    try:
+        text = template_path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"schematic template {template_path} is missing")
+    wanted = {field for _, field, _, _ in string.Formatter().parse(text) if field}
+    missing = sorted(wanted - set(sizes))
+    if missing:
+        raise NetlistError(f"{template_path} needs sizes {', '.join(missing)}")
+    unused = sorted(set(sizes) - wanted)
+    if unused:
+        raise NetlistError(f"{template_path} does not use sizes {', '.join(unused)}")
+    values = {key: format_um(value) for key, value in sizes.items()}
+    return text.format(**values)
+
+
+def format_um(value):
+    if not isinstance(value, (int, float)) or value <= 0:
+        raise NetlistError(f"size {value!r} is not a positive number")
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+# ----------------------------------------------------------------------------
+# CDL reader
+# ----------------------------------------------------------------------------
+
+SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+
+
+def parse_length(text, line):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u|n|p|m)?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"cannot read length {text!r} in: {line}")
+    value = float(match.group(1))
+    unit = match.group(2) or ""
+    if unit == "" and value < 1e-3:
+        return value * 1e6
+    return value * SCALE[unit]
+
+
+def parse_cdl(text, source="CDL"):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    cells = {}
+    current = None
+    for line in lines:
+        stripped = line.strip()
+        upper = stripped.upper()
+        if not stripped:
+            continue
+        if upper.startswith("*.PININFO") and current is not None:
+            for item in stripped.split()[1:]:
+                pin, _, direction = item.partition(":")
+                current.directions[pin] = direction.upper()
+            continue
+        if stripped.startswith("*"):
+            continue
+        if upper.startswith(".SUBCKT"):
+            words = stripped.split()
+            if len(words) < 2:
+                raise NetlistError(f"{source}: .SUBCKT without a name")
+            current = Subcircuit(words[1], words[2:], {}, [])
+            continue
+        if upper.startswith(".ENDS"):
+            if current is None:
+                raise NetlistError(f"{source}: .ENDS without .SUBCKT")
+            cells[current.name] = current
+            current = None
+            continue
+        if current is None:
+            raise NetlistError(f"{source}: line outside a subcircuit: {stripped}")
+        if upper[0] != "M":
+            raise NetlistError(f"{source}: only MOS devices are read: {stripped}")
+        current.transistors.append(parse_mos(stripped, source))
+    if current is not None:
+        raise NetlistError(f"{source}: {current.name} has no .ENDS")
+    if not cells:
+        raise NetlistError(f"{source}: no subcircuit found")
+    return cells
+
+
+def parse_mos(line, source):
+    words = line.split()
+    if len(words) < 6:
+        raise NetlistError(f"{source}: short device line: {line}")
+    name, drain, gate, source_net, bulk, model = words[:6]
+    if model not in DEVICE_KINDS:
+        raise NetlistError(f"{source}: unknown device model {model}: {line}")
+    params = {}
+    for item in words[6:]:
+        key, sep, value = item.partition("=")
+        if not sep:
+            raise NetlistError(f"{source}: cannot read parameter {item!r}: {line}")
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{source}: device {name} has no {key}")
+    for key in ("m", "ng"):
+        if params.get(key, "1") != "1":
+            raise NetlistError(f"{source}: device {name} must have {key}=1")
+    return Transistor(name, DEVICE_KINDS[model], drain, gate, source_net, bulk,
+                      parse_length(params["w"], line), parse_length(params["l"], line))
+
+
+def read_cell(path, cell):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"schematic {path} is missing")
+    cells = parse_cdl(text, str(path))
+    if cell not in cells:
+        raise NetlistError(f"{path} has no subcircuit {cell}")
+    return check_cell(cells[cell], str(path))
+
+
+def check_cell(cell, source):
+    for supply in SUPPLIES:
+        if supply not in cell.ports:
+            raise NetlistError(f"{source}: {cell.name} lacks port {supply}")
+    for device in cell.transistors:
+        expected = "VSS" if device.kind == "n" else "VDD"
+        if device.bulk != expected:
+            raise NetlistError(f"{source}: bulk of {device.name} must be {expected}")
+    used = set(cell.nets())
+    for port in cell.signal_ports():
+        if port not in used:
+            raise NetlistError(f"{source}: port {port} of {cell.name} connects to nothing")
+        if cell.directions.get(port) not in ("I", "O", "B"):
+            raise NetlistError(f"{source}: port {port} has no direction in *.PININFO")
+    return cell

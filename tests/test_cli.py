@@ -1,0 +1,67 @@
+# ============================================================================
+# test_cli.py    command line failures write nothing
+# ============================================================================
+
+from ibslicegen import __main__ as cli
+from ibslicegen import flow, tracks
+
+from conftest import ROOT
+
+
+def files_under(path):
+    return sorted(p for p in path.rglob("*") if p.is_file()) if path.exists() else []
+
+
+def test_unknown_kit_fails_and_writes_nothing(tmp_path, capsys):
+    build = tmp_path / "build"
+    assert cli.main(["build", "--kit", "nokit", "--build", str(build)]) == 1
+    assert "nokit" in capsys.readouterr().err
+    assert files_under(build) == []
+
+
+def test_garbled_rule_table_fails_and_writes_nothing(tmp_path, capsys):
+    build = tmp_path / "build"
+    garbled = ROOT / "tests" / "cases" / "garbled_rules.toml"
+    assert cli.main(["build", "--rules", str(garbled), "--build", str(build)]) == 1
+    assert "garbled_rules.toml" in capsys.readouterr().err
+    assert files_under(build) == []
+
+
+def test_missing_kit_fails_and_writes_nothing(tmp_path, capsys):
+    build = tmp_path / "build"
+    empty = tmp_path / "empty_pdk"
+    empty.mkdir()
+    assert cli.main(["build", "--pdk-root", str(empty), "--build", str(build)]) == 1
+    assert str(empty) in capsys.readouterr().err
+    assert files_under(build) == []
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    assert cli.main(["build", "ted_nothing", "--build", str(tmp_path)]) == 1
+    assert "ted_nothing" in capsys.readouterr().err
+
+
+def test_failed_step_leaves_no_outputs(tmp_path, monkeypatch, capsys):
+    def refuse(*args, **kwargs):
+        raise tracks.TrackError("refused for the test")
+
+    monkeypatch.setattr(flow.tracks, "route", refuse)
+    build = tmp_path / "build"
+    assert cli.main(["build", "ted_dly_2", "--build", str(build)]) == 1
+    assert "refused for the test" in capsys.readouterr().err
+    assert files_under(build) == []
+
+
+def test_single_step_reruns_from_earlier_outputs(tmp_path):
+    build = tmp_path / "build"
+    assert cli.main(["build", "ted_dly_2", "--build", str(build)]) == 0
+    gds = flow.paths(build, "ted_dly_2")["draw"]
+    first = gds.read_bytes()
+    gds.unlink()
+    assert cli.main(["build", "ted_dly_2", "--build", str(build), "--steps", "draw"]) == 0
+    assert gds.read_bytes() == first
+
+
+def test_step_without_its_input_fails(tmp_path, capsys):
+    assert cli.main(["build", "ted_dly_2", "--build", str(tmp_path), "--steps", "route"]) == 1
+    assert "run the schematic step first" in capsys.readouterr().err

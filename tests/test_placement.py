@@ -1,0 +1,92 @@
+# ============================================================================
+# test_placement.py    leaf ordering against brute force
+# ============================================================================
+
+import pathlib
+
+import pytest
+
+from ibslicegen import __main__ as cli
+from ibslicegen import flow, netlist, placement
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def leaves_of(cell, row):
+    devices = placement.fold(cell.transistors, row.max_width, row.grid)
+    return placement.split_leaves(devices)
+
+
+def library_and_case_leaves(row):
+    found = []
+    for name in cli.library_cells():
+        sizes = netlist.load_sizes(flow.SIZES, name, 1)
+        text = netlist.fill_template(flow.CELLS / f"{name}.cdl.tmpl", sizes)
+        cell = netlist.parse_cdl(text, name)[name]
+        found += [(name, leaf) for leaf in leaves_of(cell, row)]
+    for path in sorted(CASES.glob("leaf_*.cdl")):
+        for name, cell in netlist.parse_cdl(path.read_text(), str(path)).items():
+            found += [(name, leaf) for leaf in leaves_of(cell, row)]
+    return found
+
+
+def test_cp_sat_equals_brute_force_on_small_leaves(row):
+    checked = 0
+    for name, leaf in library_and_case_leaves(row):
+        if len(leaf) > 6:
+            continue
+        result = placement.order_leaf(leaf)
+        assert result.status == "OPTIMAL"
+        assert result.objective == placement.brute_force(leaf), name
+        assert placement.score(result.chain) == result.objective
+        checked += 1
+    assert checked >= 6
+
+
+def test_six_pair_case_is_present(row):
+    sizes = [len(leaf) for _, leaf in library_and_case_leaves(row)]
+    assert 6 in sizes
+
+
+def test_tiny_deterministic_limit_fails_loudly(row):
+    cell = netlist.parse_cdl((CASES / "leaf_six_pairs.cdl").read_text())["leaf_six_pairs"]
+    leaf = max(leaves_of(cell, row), key=len)
+    with pytest.raises(placement.PlacementError, match="CP-SAT ended"):
+        placement.order_leaf(leaf, limit=1e-9)
+
+
+def test_shares_needs_both_diffusions():
+    n = netlist.Transistor("MN0", "n", "a", "g", "VSS", "VSS", 0.5, 0.13)
+    p = netlist.Transistor("MP0", "p", "a", "g", "VDD", "VDD", 0.5, 0.13)
+    n2 = netlist.Transistor("MN1", "n", "VSS", "h", "b", "VSS", 0.5, 0.13)
+    p2 = netlist.Transistor("MP1", "p", "c", "h", "b", "VDD", 0.5, 0.13)
+    left = placement.Placed(placement.Pair("g", n, p), False, True)
+    assert left.ends("n") == ("a", "VSS") and left.ends("p") == ("VDD", "a")
+
+    # NMOS ends meet (VSS), PMOS ends differ (a against c, then b)
+    right = placement.Placed(placement.Pair("h", n2, p2), False, False)
+    assert not placement.shares(left, right)
+    right = placement.Placed(placement.Pair("h", n2, p2), False, True)
+    assert not placement.shares(left, right)
+
+    # a lone NMOS leaves the PMOS side free
+    lone = placement.Placed(placement.Pair("h", n2, None), False, False)
+    assert placement.shares(left, lone)
+    flipped = placement.Placed(placement.Pair("h", n2, None), True, False)
+    assert not placement.shares(left, flipped)
+
+
+def test_wide_device_is_folded_into_equal_fingers(row):
+    wide = netlist.Transistor("MP0", "p", "y", "a", "VDD", "VDD", 2.0, 0.13)
+    fingers = placement.fold([wide], row.max_width, row.grid)
+    assert len(fingers) == 2
+    assert all(f.width == pytest.approx(1.0) for f in fingers)
+    assert sum(f.width for f in fingers) == pytest.approx(2.0)
+
+
+def test_more_than_six_leaves_are_refused():
+    chains = [[placement.Placed(placement.Pair(f"g{i}", netlist.Transistor(
+        f"MN{i}", "n", f"d{i}", f"g{i}", "VSS", "VSS", 0.5, 0.13)), False, False)]
+        for i in range(7)]
+    with pytest.raises(placement.PlacementError, match="seven|7 leaves"):
+        placement.join_leaves(chains)
