@@ -67,20 +67,20 @@ def command_bench(args):
     print()
     print("CP-SAT per leaf")
     print(f"  {'cell':<14} {'leaf':>4} {'pairs':>5} {'objective':>9} {'status':>8} "
-          f"{'wall s':>8} {'branches':>8} {'conflicts':>9}")
+          f"{'det. time':>9} {'branches':>8} {'conflicts':>9}")
     for name, _, _, leaves, _ in rows:
         for index, leaf in enumerate(leaves):
             print(f"  {name:<14} {index:4d} {leaf['pairs']:5d} {leaf['objective']:9d} "
-                  f"{leaf['status']:>8} {leaf['wall_s']:8.4f} {leaf['branches']:8d} "
+                  f"{leaf['status']:>8} {leaf['deterministic_time']:9.5f} {leaf['branches']:8d} "
                   f"{leaf['conflicts']:9d}")
     print()
     print("z3 per cell")
     print(f"  {'cell':<14} {'cost':>5} {'rlimit count':>12} {'decisions':>9} "
-          f"{'conflicts':>9} {'maxsat cores':>12} {'memory MB':>9}")
+          f"{'conflicts':>9} {'maxsat cores':>12}")
     for name, _, _, _, stats in rows:
         print(f"  {name:<14} {stats['cost']:5d} {stats['rlimit count']:12d} "
               f"{stats.get('sat decisions', 0):9d} {stats.get('sat conflicts', 0):9d} "
-              f"{stats.get('maxsat-cores', 0):12d} {float(stats['max memory']):9.1f}")
+              f"{stats.get('maxsat-cores', 0):12d}")
 
 
 def main(argv=None):

@@ -8,6 +8,8 @@ import os
 import pathlib
 import time
 
+import klayout.db as klayout_db
+
 from . import draw, geomcheck, lef, netlist, placement, rules, template, tracks
 from .netlist import Transistor
 
@@ -15,6 +17,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 SIZES = CELLS / "sizes.toml"
 STEPS = ("schematic", "place", "route", "draw", "check", "lef")
+
+# z3 figures that change from run to run; the rest repeat exactly
+VARYING_STATISTICS = ("time", "memory", "max memory", "num allocs")
 
 
 class FlowError(Exception):
@@ -67,7 +72,7 @@ def columns_to_json(columns, results):
                      "n_device": device_record(c.n_device),
                      "p_device": device_record(c.p_device)} for c in columns],
         "leaves": [{"pairs": len(r.chain), "objective": r.objective, "status": r.status,
-                    "wall_s": round(r.wall, 4), "branches": r.branches,
+                    "deterministic_time": round(r.deterministic_time, 6), "branches": r.branches,
                     "conflicts": r.conflicts} for r in results],
     }
 
@@ -90,8 +95,8 @@ def routing_to_json(routing):
         "contacts": sorted([c, side, net, rows] for (c, side), (net, rows) in routing.contacts.items()),
         "pins": {port: edge for port, edge in sorted(routing.pins.items())},
         "trunks": dict(sorted(routing.trunks.items())),
-        "statistics": {k: (v if isinstance(v, (int, float)) else str(v))
-                       for k, v in sorted(routing.statistics.items())},
+        "statistics": {k: v for k, v in sorted(routing.statistics.items())
+                       if k not in VARYING_STATISTICS},
     }
 
 
@@ -150,7 +155,9 @@ def step_draw(name, build, rule_path=None):
     drawn = draw.draw(name, routing, row, rule_table)
     files["draw"].parent.mkdir(parents=True, exist_ok=True)
     scratch = files["draw"].with_name(files["draw"].name + ".part.gds")
-    drawn.layout.write(str(scratch))
+    options = klayout_db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawn.layout.write(str(scratch), options)
     os.replace(scratch, files["draw"])
 
 

@@ -170,7 +170,7 @@ class LeafResult:
     chain: list
     objective: int
     status: str
-    wall: float
+    deterministic_time: float
     branches: int
     conflicts: int
 
@@ -262,8 +262,8 @@ def order_leaf(pairs, limit=DETERMINISTIC_LIMIT, seed=SEED):
     if score(chain) != objective:
         raise PlacementError(f"CP-SAT objective {objective} disagrees with its chain's "
                              f"score {score(chain)}")
-    return LeafResult(chain, objective, name, solver.WallTime(), solver.NumBranches(),
-                      solver.NumConflicts())
+    return LeafResult(chain, objective, name, solver.deterministic_time, solver.num_branches,
+                      solver.num_conflicts)
 
 
 # ----------------------------------------------------------------------------
