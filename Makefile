@@ -7,10 +7,11 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 BUILD     := build
 CELLS     := ted_or4err ted_dly_2
+STEPS     := schematic place route draw check lef
 STAGE_LOG ?= $(BUILD)/stages.tsv
 STAGE      = $(PY) tools/stage.py $(STAGE_LOG)
 
-.PHONY: all cells views test pytest signoff pending bench rules lock clean
+.PHONY: all cells $(STEPS) views test pytest signoff pending bench rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every cell into build/
@@ -25,6 +26,10 @@ $(PY): requirements.txt
 
 cells: $(PY)
 	$(PY) -m ibslicegen build $(CELLS) --build $(BUILD)
+
+# one step of every cell, from what earlier steps left in build/
+$(STEPS): $(PY)
+	$(PY) -m ibslicegen build $(CELLS) --build $(BUILD) --steps $@
 
 # copy freshly built abstracts over the committed ones
 views: cells

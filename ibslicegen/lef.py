@@ -39,6 +39,26 @@ def rectangles(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+def antenna_areas(layout, cell, rules, pins):
+    """Gate and diffusion area (nm2) reached through the contacts under each pin."""
+    def region(layer):
+        number, datatype = rules.layer(layer)
+        index = layout.find_layer(number, datatype)
+        return db.Region() if index is None else db.Region(cell.shapes(index))
+
+    activ, poly, cont = region("Activ"), region("GatPoly"), region("Cont")
+    gates = poly & activ
+    diffusion = (activ - poly).merged()
+    areas = {}
+    for port, shapes in pins.items():
+        contacts = cont.interacting(shapes)
+        driven = poly.merged().interacting(contacts)
+        gate_area = (driven & gates).area()
+        diffusion_area = diffusion.interacting(contacts).area()
+        areas[port] = (gate_area, diffusion_area)
+    return areas
+
+
 def write_lef(gds_path, name, cell_info, rules):
     """cell_info holds ports, directions and site; the geometry comes from the GDS."""
     layout = db.Layout()
@@ -61,7 +81,10 @@ def write_lef(gds_path, name, cell_info, rules):
     metal2 = db.Region(cell.shapes(metal2_layer)) if metal2_layer is not None else db.Region()
     pin_region = db.Region(cell.shapes(index("Metal1", "pin")))
 
-    # pin shapes by label
+    via1_layer = index("Via1", "drawing")
+    via1 = db.Region(cell.shapes(via1_layer)) if via1_layer is not None else db.Region()
+
+    # pin shapes by label, with the pieces that Via1 and Metal2 join to them
     pins = {}
     for shape in cell.shapes(index("Metal1", "text")).each():
         if not shape.is_text():
@@ -71,6 +94,12 @@ def write_lef(gds_path, name, cell_info, rules):
         touched = pin_region.interacting(probe)
         if touched.is_empty():
             raise LefError(f"label {shape.text.string} of {name} lies on no pin shape")
+        while True:
+            joined = metal2.interacting(via1.interacting(touched))
+            grown = pin_region.interacting(via1.interacting(joined)) + touched
+            if grown.merged().area() == touched.merged().area():
+                break
+            touched = grown.merged()
         pins.setdefault(shape.text.string, db.Region()).insert(touched)
     for port in cell_info["ports"]:
         if port not in pins:
@@ -82,6 +111,7 @@ def write_lef(gds_path, name, cell_info, rules):
              f"  SIZE {um(outline.width())} BY {um(outline.height())} ;",
              "  SYMMETRY X Y ;", f"  SITE {cell_info['site']} ;"]
     direction = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+    antenna = antenna_areas(layout, cell, rules, pins)
     for port in cell_info["ports"]:
         lines.append(f"  PIN {port}")
         lines.append(f"    DIRECTION {direction[cell_info['directions'].get(port, 'B')]} ;")
@@ -91,6 +121,12 @@ def write_lef(gds_path, name, cell_info, rules):
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+            gate, diffusion = antenna[port]
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {gate / 1e6:.4f} LAYER Metal1 ;"]
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {diffusion / 1e6:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for rect in rectangles(pins[port]):
             lines.append(f"        RECT {um(rect.left)} {um(rect.bottom)} {um(rect.right)} {um(rect.top)} ;")

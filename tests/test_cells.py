@@ -57,6 +57,29 @@ def test_lef_header_states_the_tap_policy(built):
         assert "SYMMETRY X Y ;" in lef and "SITE CoreSite ;" in lef
 
 
-def test_signoff_lists_every_library_cell():
+def test_signoff_lists_every_library_cell(built):
     config = tomllib.loads((ROOT / "signoff" / "ted.toml").read_text())
     assert sorted(config["library"]["cells"]) == cli.library_cells()
+    ports = {entry["name"]: entry["ports"].split() for entry in config["cell"]}
+    for name in cli.library_cells():
+        cell = netlist.read_cell(flow.paths(built, name)["schematic"], name)
+        assert ports[name] == cell.ports, name
+
+
+def antenna(lef, port, kind):
+    block = re.search(rf"  PIN {port}\n(.*?)  END {port}", lef, re.S).group(1)
+    found = re.search(rf"ANTENNA{kind}AREA ([0-9.]+) LAYER Metal1", block)
+    return float(found.group(1)) if found else 0.0
+
+
+def test_antenna_areas_match_hand_calculation(built):
+    # gate of A: NOR NMOS 0.30 um and PMOS 1.00 um wide, 0.13 um long
+    lef = flow.paths(built, "ted_or4err")["lef"].read_text()
+    assert antenna(lef, "A", "GATE") == round((0.30 + 1.00) * 0.13, 4)
+    assert antenna(lef, "A", "DIFF") == 0.0
+
+    # X of ted_dly_2 sits at a diffusion end: 0.37 um half pitch less half the
+    # 0.13 um gate plus the 0.15 um contact reach, on 0.74 um NMOS and 1.00 um PMOS
+    lef = flow.paths(built, "ted_dly_2")["lef"].read_text()
+    assert antenna(lef, "X", "DIFF") == round((0.74 + 1.00) * (0.37 - 0.065 + 0.15), 4)
+    assert antenna(lef, "X", "GATE") == 0.0

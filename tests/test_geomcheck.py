@@ -180,3 +180,84 @@ def test_wrong_cell_name_fails(built, tmp_path, rule_table):
     gds, schematic = scratch_copy(built, tmp_path, "ted_or4err")
     with pytest.raises(geomcheck.CheckError, match="no cell"):
         geomcheck.check(gds, schematic, "ted_dly_2", rule_table)
+
+
+# ----------------------------------------------------------------------------
+# Every other limit, just past it and at it
+# ----------------------------------------------------------------------------
+
+def two(layer, width, gap, height=1000):
+    return [(layer, (0, 0, width, height)), (layer, (width + gap, 0, 2 * width + gap, height))]
+
+
+def cut_in_metal(layer, size):
+    return [(layer, (0, 0, size, size)), ("Metal1", (-100, -100, size + 100, size + 100))]
+
+
+def contact_on_poly(enclosure):
+    return [("GatPoly", (0, 0, 160 + 2 * enclosure, 160 + 2 * enclosure)),
+            ("Cont", (enclosure, enclosure, enclosure + 160, enclosure + 160))]
+
+
+def contact_beside_gate(gap):
+    # contact on Activ at the given gap from a 0.13 um gate
+    return [("Activ", (0, 0, 1000, 600)), ("GatPoly", (500, -200, 630, 800)),
+            ("Cont", (500 - gap - 160, 220, 500 - gap, 380))]
+
+
+def poly_contact_beside_activ(gap):
+    return [("Activ", (0, 0, 400, 600)),
+            ("GatPoly", (400 + gap - 70, 0, 400 + gap + 230, 300)),
+            ("Cont", (400 + gap, 70, 400 + gap + 160, 230))]
+
+
+def contact_end_enclosure(end):
+    return [("Cont", (0, 0, 160, 160)), ("Metal1", (0, -end, 160, 160 + end + 400))]
+
+
+def gate_end_cap(cap):
+    return [("Activ", (0, 0, 1000, 600)), ("GatPoly", (400, -cap, 530, 600 + cap))]
+
+
+def well_around_pmos(enclosure):
+    return [("NWell", (0, 0, 2000, 2000)), ("pSD", (0, 0, 2000, 2000)),
+            ("Activ", (enclosure, 500, enclosure + 600, 1100))]
+
+
+def nmos_beside_well(gap):
+    return [("NWell", (0, 0, 2000, 2000)), ("Activ", (2000 + gap, 500, 2600 + gap, 1100))]
+
+
+LIMITS = [
+    ("Act.a", lambda d: [("Activ", (0, 0, 150 - d, 1000))]),
+    ("Act.b", lambda d: two("Activ", 300, 210 - d)),
+    ("Gat.a", lambda d: [("GatPoly", (0, 0, 130 - d, 1000))]),
+    ("Gat.b", lambda d: two("GatPoly", 200, 180 - d)),
+    ("Cnt.a", lambda d: cut_in_metal("Cont", 160 - d)),
+    ("Cnt.b", lambda d: two("Cont", 160, 180 - d, 160)),
+    ("V1.a", lambda d: cut_in_metal("Via1", 190 - d)),
+    ("V1.b", lambda d: two("Via1", 190, 220 - d, 190)),
+    ("M2.a", lambda d: [("Metal2", (0, 0, 200 - d, 2000))]),
+    ("M2.b", lambda d: two("Metal2", 200, 210 - d, 2000)),
+    ("M2.d", lambda d: [("Metal2", (0, 0, 200, 720 - d))]),
+    ("Cnt.d", lambda d: contact_on_poly(70 - d)),
+    ("Cnt.f", lambda d: contact_beside_gate(110 - d)),
+    ("Cnt.e", lambda d: poly_contact_beside_activ(140 - d)),
+    ("M1.c1", lambda d: contact_end_enclosure(50 - d)),
+    ("Gat.c", lambda d: gate_end_cap(180 - d)),
+    ("NW.c", lambda d: well_around_pmos(310 - d)),
+    ("NW.d", lambda d: nmos_beside_well(310 - d)),
+]
+
+
+@pytest.mark.parametrize("rule, shapes", LIMITS, ids=[rule for rule, _ in LIMITS])
+def test_each_limit_just_past_fails_and_at_limit_passes(rule_table, rule, shapes):
+    assert rule in rules_hit(probe(rule_table, shapes(5)))
+    assert rule not in rules_hit(probe(rule_table, shapes(0)))
+
+
+def test_least_width_is_found_in_either_order(rule_table):
+    wide_first = [("Metal1", (0, 0, 200, 1000)), ("Metal1", (600, 0, 760, 1000))]
+    narrow_first = [("Metal1", (0, 0, 160, 1000)), ("Metal1", (600, 0, 800, 1000))]
+    assert probe(rule_table, wide_first).least["M1.a"] == 160
+    assert probe(rule_table, narrow_first).least["M1.a"] == 160
