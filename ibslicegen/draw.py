@@ -88,13 +88,13 @@ def draw(name, routing, t, rules):
                 device = getattr(column, f"{side}_device")
                 if device is None:
                     continue
-                low, high = span_of(device, side, t)
+                low, high = t.device_span(device, side)
                 cell.shapes(activ).insert(box(x - h, low, x + h, high))
         elif column.kind == "sd":
             for side in ("n", "p"):
                 if getattr(column, side) is None:
                     continue
-                low, high = shared_span(columns, index, side, t)
+                low, high = t.shared_span(columns, index, side)
                 cell.shapes(activ).insert(box(x - reach, low, x + reach, high))
 
     # gates
@@ -115,9 +115,9 @@ def draw(name, routing, t, rules):
         low = y_contact - pad_half
         high = y_contact + pad_half
         if column.n_device is not None:
-            low = min(low, span_of(column.n_device, "n", t)[0] - rule["Gat.c"])
+            low = min(low, t.device_span(column.n_device, "n")[0] - rule["Gat.c"])
         if column.p_device is not None:
-            high = max(high, span_of(column.p_device, "p", t)[1] + rule["Gat.c"])
+            high = max(high, t.device_span(column.p_device, "p")[1] + rule["Gat.c"])
         cell.shapes(poly).insert(box(x - length // 2, low, x + length - length // 2, high))
         cell.shapes(poly).insert(box(x - pad_half, y_contact - pad_half,
                                      x + pad_half, y_contact + pad_half))
@@ -199,20 +199,3 @@ def square(x, y, size):
 
 def centred(x, y, size_x, size_y):
     return box(x - size_x // 2, y - size_y // 2, x + size_x - size_x // 2, y + size_y - size_y // 2)
-
-
-def span_of(device, side, t):
-    width = round(device.width * 1000)
-    return t.n_span(width) if side == "n" else t.p_span(width)
-
-
-def shared_span(columns, index, side, t):
-    low, high = None, None
-    for neighbour in (index - 1, index + 1):
-        if 0 <= neighbour < len(columns):
-            device = getattr(columns[neighbour], f"{side}_device")
-            if device is not None:
-                bottom, top = span_of(device, side, t)
-                low = bottom if low is None else max(low, bottom)
-                high = top if high is None else min(high, top)
-    return low, high

@@ -39,12 +39,11 @@ class Report:
         for rule in self.checked:
             value = self.least.get(rule)
             if value is None:
-                shown = "none measured"
-            elif rule.endswith(".d") and rule[:2] in ("M1", "M2"):
-                shown = f"{value / 1e6:.4f} um2"
+                lines.append(f"  {rule:<8} checked")
+            elif rule in AREA_RULES:
+                lines.append(f"  {rule:<8} least {value / 1e6:.4f} um2")
             else:
-                shown = f"{value / 1000:.3f} um"
-            lines.append(f"  {rule:<8} least {shown}")
+                lines.append(f"  {rule:<8} least {value / 1000:.3f} um")
         for finding in self.findings:
             lines.append(f"  FAIL {finding.rule}: {finding.text} {finding.where}".rstrip())
         return "\n".join(lines) + "\n"
@@ -71,56 +70,37 @@ class Geometry:
             return db.Region()
         return db.Region(self.cell.begin_shapes_rec(index))
 
-    def index(self, name, purpose="drawing"):
-        number, datatype = self.rules.layer(name, purpose)
-        index = self.layout.find_layer(number, datatype)
-        return self.layout.layer(number, datatype) if index is None else index
-
 
 def record(report, rule, pairs_or_edges, limit, what):
-    """Note each violation and the least value seen."""
+    """Note each violation."""
     for item in pairs_or_edges.each():
         box = item.first.bbox() + item.second.bbox()
         report.findings.append(Finding(rule, f"{what} below {limit / 1000:.3f} um",
                                        f"at ({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})"))
 
 
-def least_gap(region, other=None):
-    """Least distance between distinct polygons (or to another layer), in nm."""
-    polygons = list(region.merged().each())
-    targets = polygons if other is None else list(other.merged().each())
-    best = None
-    for i, a in enumerate(polygons):
-        ra = db.Region(a)
-        for j, b in enumerate(targets):
-            if other is None and j <= i:
-                continue
-            rb = db.Region(b)
-            if not (ra & rb).is_empty():
-                continue
-            probe = ra.separation_check(rb, 10_000, False, db.Metrics.Euclidian)
-            for pair in probe.each():
-                value = pair.distance()
-                if best is None or value < best:
-                    best = value
-    return best
+# Least values are reported only for neighbours closer than this
+HORIZON = 1000
+AREA_RULES = ("M1.d", "M2.d")
+
+
+def least(pairs):
+    values = [pair.distance() for pair in pairs.each()]
+    return min(values) if values else None
 
 
 def check_width(report, rule, region, limit):
     report.checked.append(rule)
-    widths = region.width_check(limit, False, db.Metrics.Euclidian)
-    record(report, rule, widths, limit, "width")
-    for polygon in region.merged().each():
-        box = polygon.bbox()
-        narrow = min(box.width(), box.height())
-        if polygon.is_box() and (rule not in report.least or narrow < report.least[rule]):
-            report.least[rule] = narrow
+    record(report, rule, region.width_check(limit, False, db.Metrics.Euclidian), limit, "width")
+    narrowest = least(region.width_check(HORIZON, False, db.Metrics.Projection))
+    if narrowest is not None:
+        report.least[rule] = narrowest
 
 
 def check_space(report, rule, region, limit):
     report.checked.append(rule)
     record(report, rule, region.space_check(limit, False, db.Metrics.Euclidian), limit, "space")
-    gap = least_gap(region)
+    gap = least(region.space_check(HORIZON, False, db.Metrics.Euclidian))
     if gap is not None:
         report.least[rule] = gap
 
@@ -129,7 +109,7 @@ def check_separation(report, rule, region, other, limit):
     report.checked.append(rule)
     record(report, rule, region.separation_check(other, limit, False, db.Metrics.Euclidian),
            limit, "separation")
-    gap = least_gap(region, other)
+    gap = least(region.separation_check(other, HORIZON, False, db.Metrics.Euclidian))
     if gap is not None:
         report.least[rule] = gap
 
@@ -254,7 +234,6 @@ def geometry_checks(report, geometry, rules):
                                            f"at {box}"))
 
     # wells and implants around devices
-    pmos = (activ & psd & nwell) - poly
     nmos_diffusion = activ - psd - nwell
     check_enclosure(report, "NW.c", nwell, (activ & psd & nwell), value("NW.c"))
     check_separation(report, "NW.d", nmos_diffusion, nwell, value("NW.d"))

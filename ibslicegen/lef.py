@@ -4,8 +4,6 @@
 
 import klayout.db as db
 
-from .netlist import SUPPLIES
-
 HEADER = """\
 # ============================================================================
 # {name}.lef    abstract of {name}

@@ -76,6 +76,24 @@ class Template:
             raise TemplateError(f"PMOS width {width / 1000:.3f} um is too narrow for a contact")
         return bottom, top
 
+    def device_span(self, device, side):
+        width = round(device.width * 1000)
+        return self.n_span(width) if side == "n" else self.p_span(width)
+
+    def shared_span(self, columns, index, side):
+        """Diffusion y range common to every device beside an S/D column."""
+        low, high = None, None
+        for neighbour in (index - 1, index + 1):
+            if not 0 <= neighbour < len(columns):
+                continue
+            device = getattr(columns[neighbour], f"{side}_device")
+            if device is None:
+                continue
+            bottom, top = self.device_span(device, side)
+            low = bottom if low is None else max(low, bottom)
+            high = top if high is None else min(high, top)
+        return low, high
+
     def max_width(self, kind):
         if kind == "n":
             return self.n_top - self.n_bottom

@@ -47,22 +47,6 @@ def diffusion_uses(columns):
     return uses
 
 
-def side_span(columns, index, side, template):
-    """Diffusion y range shared by every device that touches this column."""
-    low, high = None, None
-    for neighbour in (index - 1, index + 1):
-        if not 0 <= neighbour < len(columns):
-            continue
-        device = getattr(columns[neighbour], f"{side}_device")
-        if device is None:
-            continue
-        width = round(device.width * 1000)
-        bottom, top = template.n_span(width) if side == "n" else template.p_span(width)
-        low = bottom if low is None else max(low, bottom)
-        high = top if high is None else min(high, top)
-    return low, high
-
-
 def contact_plan(cell, columns, template):
     uses = diffusion_uses(columns)
     gate_nets = {column.gate for column in columns if column.kind == "gate"}
@@ -76,7 +60,7 @@ def contact_plan(cell, columns, template):
             if net == "VSS" and side == "p" or net == "VDD" and side == "n":
                 raise TrackError(f"{net} on the {side.upper()} diffusion of column {index} "
                                  f"is not supported by the row template")
-            low, high = side_span(columns, index, side, template)
+            low, high = template.shared_span(columns, index, side)
             rows = template.contact_rows(low, high)
             if not rows:
                 raise TrackError(f"no contact row fits column {index} ({net})")
@@ -88,9 +72,9 @@ def gate_rows_of(column, template):
     """Rows where the poly contact of this gate column clears its own diffusion."""
     n_top, p_bottom = template.n_bottom, template.p_top
     if column.n_device is not None:
-        n_top = template.n_span(round(column.n_device.width * 1000))[1]
+        n_top = template.device_span(column.n_device, "n")[1]
     if column.p_device is not None:
-        p_bottom = template.p_span(round(column.p_device.width * 1000))[0]
+        p_bottom = template.device_span(column.p_device, "p")[0]
     return template.gate_contact_rows(n_top, p_bottom)
 
 
