@@ -304,6 +304,18 @@ def connectivity_checks(report, layout, cell, rules, schematic_path):
     if not lvs.compare(comparer):
         report.findings.append(Finding("netlist", "layout does not match the schematic: "
                                        + mismatch_text(lvs)))
+        return
+
+    # the comparer pairs nets by topology alone, so a label on the wrong net passes it
+    ports = {pin.name() for circuit in reference.each_circuit() for pin in circuit.each_pin()}
+    for circuit_pair in lvs.xref().each_circuit_pair():
+        for net_pair in lvs.xref().each_net_pair(circuit_pair):
+            layout_name = net_pair.first().name if net_pair.first() else None
+            schematic_name = net_pair.second().name if net_pair.second() else None
+            if (layout_name in ports or schematic_name in ports) and layout_name != schematic_name:
+                report.findings.append(Finding(
+                    "netlist", f"label {layout_name} lies on the net of schematic port "
+                               f"{schematic_name}"))
 
 
 def mismatch_text(lvs):
