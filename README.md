@@ -80,7 +80,8 @@ and CI prints it.
 `make test` runs pytest on the generator's own code: CP-SAT against brute force on every leaf
 of six or fewer pairs, solver limits that must fail loudly, the geometric check just past each
 limit and on a short and an open, bad input that must fail and write nothing, and the template
-invariants of every built cell.
+invariants of every built cell. The patches in tests/faults plant drawing bugs in a copy of the
+package, and the build of that copy must stop at the geometric check.
 
 .ci/run installs the Debian packages it uses, makes the virtual environment with an empty HOME
 and calls `make test`. It ends with the pending list and a table of its stages with wall and
