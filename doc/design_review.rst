@@ -6,9 +6,10 @@ This table holds every finding that changed the design of ibslicegen. For each f
 the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Section 1 carries findings R1 to R12 of the design review of the architecture plan, whose
 fixes are in the second version of the plan. Section 2 carries cases S1 to S6 of a later review,
-which read only the plan and the locked specification. Nothing was simulated for S1 to S6,
-because none of the cells involved exists yet, and each verdict in section 2 comes from reading
-the plan.
+which read only the plan and the locked specification. Section 3 carries findings V1 to V22 of a
+further review of the rules that the fixes of section 2 add for parts not built yet. Nothing was
+simulated for sections 2 and 3, because none of the cells involved exists yet, and each verdict
+there comes from reading the plan.
 
 A part marked "not built yet" names the view, cell, bench or run that will carry the check once
 it exists.
@@ -218,3 +219,280 @@ in the last column.
        W finely through both CLK edges for every pair of codes.
      - Not built yet: ted_clkdly_2b, ted_clkdly_3b and the code-change bench, spec row
        clkdly_live_change (section 3).
+
+3. Review of the rules for parts not built yet
+==============================================
+
+The rules of "Rules for Cells Not Built Yet" change the architecture plan, so they were given to
+a further review, which read only the locked specification and the plan (the architecture plan
+together with that note). Nothing was simulated. Every delay, capacitance and cost in this
+section is an estimate of that review, based on a 5 ns period at 50 % duty, tw of about 100 ps
+at code 0 and 400 ps at code 3, and an assumed 50 ns of circuit time per core-second.
+
+Every fix below was folded into the rule named in the fix column, with existing rules keeping
+their numbers and new rules taking new ones. No fix changes a locked row. V20 is fixed only in
+part, because the locked ss corner names wcs RC and the flow's platform holds none. Every finding
+stays open until the part that carries it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 24 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - The S1 race bounded by E2 has a margin of a few tens of ps, which mismatch and a lower
+       supply move. The mismatch bench and the minimum-supply bench place edges only around
+       CLK rising, so a bit with 10 ps of margin at tt can fail over mismatch or at 1.0 V while
+       false_errors_mismatch reads 0 and the first faulty supply lies below 0.9 V. Rerunning
+       the whole E4 sweep per sample would cost about 44 core-minutes.
+     - high, because a locked row passes without exercising the hazard
+     - Two high-phase edges per code and direction in every mismatch transient and at every
+       supply step (rule E5). The E4 sweep runs as one multi-cycle transient per code and
+       direction (rule E4).
+     - Not built yet: mismatch bench and minimum-supply bench (spec rows
+       false_errors_mismatch and vmin_first_fault), window bench.
+   * - V2
+     - E2 asked only that the XOR change come after the WIN fall plus the hold, and no arc
+       gave the delay from CLK falling to the raw ERR. With about 140 ps against 120 ps, E2
+       passes with 20 ps at tt, while mismatch on the difference is about 10 ps at 3 sigma
+       and the XOR path slows more at a lower supply.
+     - medium, because the generator accepts slices that the benches can fail later
+     - A non-unate minimum-delay arc from CLK falling to ERR in ted_dfrbp_1 and in the
+       relations table (rule E6). A margin of 30 ps at tt and 20 % of the shorter path at ss,
+       which B3 reuses (rules E2 and B3).
+     - Not built yet: Liberty of ted_dfrbp_1, slice generator, routed timing script of
+       ted_pipe_soft.
+   * - V3
+     - C2 counted as missed any edge with Q wrong at the limit and no error, which drops the
+       locked row's restriction to edges between the two boundaries, and it gave no expected
+       value for an edge after the shadow boundary. An E4 edge at 1.5 ns was then a missed
+       error on a correct cell, or, read with the restriction, could never be a false error,
+       so E4 could not catch S1.
+     - high, because the rule either fails a correct cell or cannot see its own fault
+     - Every edge is classified by its time, with an expected value after the edges at 0 ns
+       and 5 ns, and missed errors are counted only between the boundaries, as the locked row
+       says (rules C2 and E4).
+     - Not built yet: window bench, spec rows false_errors and missed_errors.
+   * - V4
+     - C3 required an error for every edge with Q later than the limit and none for an edge
+       that meets setup, and both conditions change at the same edge time. The detector is a
+       separate circuit whose threshold lands a few ps to either side at each code and corner,
+       and the bisection of C4 probes that band finely, so one of two zero-limit rows fails.
+     - high, because two independent thresholds must coincide
+     - The Liberty setup is the larger of the push-out setup and the detector threshold plus
+       a 10 ps guard. The error may rise in the guard band, false errors count only for edges
+       that meet this setup, and missed errors only for edges with Q later than the limit
+       (rules C3 and C5). The locked row false_errors does not define a correct capture, and
+       C5 takes it as one that meets the published setup.
+     - Not built yet: characteriser, ted_dfrbp_1 and window bench, spec rows false_errors and
+       missed_errors.
+   * - V5
+     - The limit of C1 exists only at the two Liberty corners. At 1.1 V, tt and 25 C the
+       clock-to-Q has already grown by about the whole push-out, so an edge even 1 ns early
+       reads as a missed error and the first faulty supply lands near 1.1 V on a correct
+       cell.
+     - medium, because it breaks a stretch row and leaves C2 undefined between the corners
+     - At every supply step the limit is that step's own clock-to-Q for an edge 1 ns early
+       plus the push-out (rule C6).
+     - Not built yet: minimum-supply bench, spec rows vmin and vmin_first_fault.
+   * - V6
+     - At code 3 the detector of C3 needs a strobe about 0.275 ns after CLK in every bit. The
+       delay, a sampling latch, a comparator and a keeper take about 15 to 20 sites in a cell
+       held to 58 sites that already contains a flop of about 29, and switch about 10 to
+       15 fF per cycle against clock_energy. The keeper clear is a second race against the WIN
+       fall.
+     - medium, because it probably breaks two locked rows or needs a pin the plan lacks
+     - The detector is costed in sites and switched capacitance before the cell is drawn,
+       and the strobe moves to the slice header on a fourth spine if it does not fit
+       (rule C7). The keeper clear joins the E2 check (rule E2).
+     - Not built yet: ted_dfrbp_1, spec rows area_dfrbp and clock_energy.
+   * - V7
+     - The bisection of C4 converges on the master's metastable point, where Q can cross
+       toward the new value before the limit and fall back later. Q then reads correct at the
+       limit while the error rises, and a real error counts as a false one.
+     - low, because only the last probes are exposed, though a zero-limit row can fail at
+       random
+     - A capture is correct only if Q holds its expected value from the limit until the next
+       rising CLK edge (rule C2).
+     - Not built yet: window bench.
+   * - V8
+     - The window bench needs the setup and clock-to-Q of ted_dfrbp_1 from build/lib/, but CI
+       characterises the sequential cells after the first stage, so the bench would read the
+       committed Liberty, which R6 forbids.
+     - low, because it is an ordering fix
+     - These arcs are characterised in the first CI stage ahead of the window bench, and the
+       bench's slew and load are Liberty grid points (rule C1).
+     - Not built yet: characteriser and window bench in the first CI stage.
+   * - V9
+     - The master of ted_sedff_1 is open until CLKD, so push-out bisection gives a negative
+       setup (data up to about 0.125 ns after CLK still meets it) that depends on the
+       separation used. F2 then forbids a keeper set that F1 requires, and a positive setup
+       below the detector input delay (about 20 to 30 ps) has the same conflict.
+     - high, because F1 and F2 contradict and the Liberty hides the masking window
+     - The setup is bisected on ERR at a stated separation and must be positive and at least
+       the detector input delay plus 10 ps, and F2 refers to it (rules F2 and F7).
+     - Not built yet: characteriser, ted_sedff_1 and sedff bench, spec row
+       sedff_false_errors.
+   * - V10
+     - A keeper clear made from a delayed CLK is also released about 40 to 60 ps after CLK
+       rises, while the detector is enabled at once. A transition in that interval passes the
+       master late but sets nothing, and at the shortest code most of the window is blind.
+     - high, because the shortest code loses most of its detection window
+     - The clear is asserted by the delayed falling edge and released at once by CLK rising,
+       and it must be released before the detector is enabled at tt and ss (rule F5).
+     - Not built yet: ted_sedff_1 and sedff bench, spec rows sedff_window and
+       sedff_missed_errors.
+   * - V11
+     - F6 gave no point spacing, no direction and no definition of a missed error, and left
+       out codes 1 and 2, so the bench's probe count could not be stated.
+     - low, because it is an omission
+     - Points 100 ps apart and 5 ps apart near CLK and CLKD rising, both directions, one
+       transient per code and direction, and a definition of a missed error (rule F6). Codes
+       1 and 2 are included as well, because the locked row names no code.
+     - Not built yet: sedff bench, spec row sedff_missed_errors.
+   * - V12
+     - Ordered pairs at 5 ps per cycle over the whole sweep cost about 284 to 362 us of
+       circuit time over both corners, or 47 to 60 minutes of the 2-core budget, against an
+       18-minute share for every bench and a 30-minute limit per bench run.
+     - high, because this one bench is larger than the whole signoff share
+     - Unordered pairs with W toggling every cycle, 5 ps steps only near the two sensitive
+       instants and 50 ps elsewhere, and fewer pairs at ss, about 37 us or 6 minutes. The
+       counts are fixed once the rate is measured on the first ted_clkdly_2b (rule K3).
+     - Not built yet: code-change bench and its probe count in the CI stage table.
+   * - V13
+     - K4 counted only VDD/2 crossings. A runt that turns back at 0.4 V, near the threshold of
+       the shadow latches' clock inverters, was not counted although the locked row names
+       runt pulses, and a slow edge with a little coupling could count twice.
+     - medium, because the check can pass a forbidden runt and fail a clean edge
+     - Any excursion of more than 10 % of VDD that the cycle's two edges do not explain is a
+       glitch, and edges are counted with 30 % and 70 % hysteresis (rule K4).
+     - Not built yet: code-change bench, spec row clkdly_live_change.
+   * - V14
+     - With K1 a code reaches the tap selector only after a falling CLK edge. A transient
+       that measures the first rising edge sees the same power-up code for every W, so the
+       benches that set W and the characteriser's tw arcs read one code four times,
+       window_step and clkdly_monotonic fail on a correct cell, and the swapped-select fault is
+       caught for the wrong reason.
+     - medium, because it touches every bench that sets W and is easy to miss
+     - W is held from t = 0, a falling CLK edge and the fall of the slowest tap pass before
+       the first measured edge, and every run checks that the codes give different delays
+       before it bisects (rule K5).
+     - Not built yet: every bench that sets W, and the characteriser.
+   * - V15
+     - L1 took the offset from the row-cell bench, where both clocks have slews of about 30 to
+       50 ps, while the slice and block clocks have 100 to 200 ps that differ between CLK and
+       CLKD. The setups of the main flop and shadow latch move by 10 to 30 ps over that range,
+       so a computed window of 65 ps at code 0 can be 40 ps at a bit.
+     - medium, because the error is as large as the margins
+     - The row-cell bench measures the offset at two slews per clock that bracket the slice
+       and block slews, and each bit's offset is interpolated at its own slews (rules L1 and
+       B1).
+     - Not built yet: row-cell window bench, slice window bench, routed timing script of
+       ted_pipe_soft.
+   * - V16
+     - L3 placed the late edge at the late end of the guaranteed window measured from the CLK
+       arrival, but L2 guarantees a width and not a position. An edge 60 ps after CLK lands
+       about 40 ps past the shadow boundary of a slice that just meets the spec and counts as
+       a missed error, and an edge on the boundary sits on a metastable point.
+     - medium, because it fails a correct slice or probes a metastable point
+     - The late edge is placed at the row-cell main boundary plus the least window that L2
+       allows at that code, less 10 ps (rule L3).
+     - Not built yet: slice window bench, spec row slice_missed_errors.
+   * - V17
+     - L2 was a pytest on figures of the slice bench, but pytest runs before signoff run.
+       L4 needs the row-cell offsets, which only the window bench in signoff produces. The
+       test then reads stale figures, and the generator would read committed results, which
+       R6 forbids.
+     - medium, because the check either judges stale data or cannot run
+     - The L2 check runs after signoff run and fails CI (rule L2). The offsets are a table
+       committed with the generator, like the rule table, and a check after signoff run
+       compares it with the fresh bench output (rules L4 and L6).
+     - Not built yet: slice window bench, slice generator and the CI step after signoff run.
+   * - V18
+     - L5 moved D only at the bit farthest from the header, so the E2 race was tried at one
+       bit in eight and never with the bus switching. The spine of an 8-bit slice adds under
+       1 ps, so local load and supply noise matter more than distance.
+     - low, because the bits of an 8-bit slice are alike
+     - D of every bit changes in every cycle of the transient (rule L5).
+     - Not built yet: slice window bench, spec row slice_false_errors.
+   * - V19
+     - B3 asked WIN to rise no earlier than CLKD plus the shadow-to-XOR delay. In the plan's
+       own topology WIN rises about 0 to 30 ps after CLKD against 75 to 85 ps for the shadow
+       latch and XOR. In ted_pipe_soft only a delayed WIN net could meet that, which moves the
+       WIN fall as well and uses up the E2 margin. The delay gains nothing, because on-time
+       data does not move the XOR before WIN rises.
+     - high, because signoff routed of ted_pipe_soft would fail on a correct design
+     - WIN must rise after CLKD at the paired flop, and its fall keeps the E2 condition with
+       its margin (rule B3).
+     - Not built yet: routed timing script of ted_pipe_soft.
+   * - V20
+     - The review took the flow's ihp-sg13g2 platform to hold only the typical Liberty and one
+       RC set, so the ss run of B4 would mix ss TED models with typical cells and wires,
+       which is not the locked ss corner (wcs res and cap).
+     - medium, because the routed check at ss does not use the locked corner
+     - In part. The platform lists the slow kit Liberty (sg13g2_stdcell_slow_1p08V_125C.lib
+       in SLOW_LIB_FILES), and the ss run loads it (rule B4). It holds one set of layer RC
+       values (setRC.tcl) and one OpenRCX rule file, so no wcs RC exists to load. The ss run
+       keeps that RC and the datasheet says so. The locked corner cannot be changed, so the
+       RC part stays open.
+     - Not built yet: signoff routed of ted_pipe_soft.
+   * - V21
+     - B1 held ted_sedff_1 to the offset and limits of ted_dfrbp_1, but its window is the
+       masking interval, with its own offset and its own row sedff_window, so a soft-edge flop
+       20 to 40 ps narrower at code 0 could pass.
+     - low, because few instances are involved, though it is a false pass
+     - ted_sedff_1 takes its offset from the sedff bench and has its own limits from
+       sedff_window (rule B1).
+     - Not built yet: sedff bench, routed timing script of ted_pipe_soft.
+   * - V22
+     - Case analysis on W ties the W pins, so the setup and hold of W against CLK falling are
+       never timed when logic in ted_pipe_soft drives W.
+     - low, because W is often static
+     - One further timing run per corner with W free and every CLK-to-CLKD arc enabled
+       (rule B5).
+     - Not built yet: routed timing script of ted_pipe_soft.
+
+The review also tried the cases in the following table against each rule group and found that
+they hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Group
+     - Cases that held
+   * - E
+     - E1 agrees with the recovery and removal of RESET_B against GATE falling. The WIN driver
+       of E3 delays both WIN edges alike, which only shortens the open time of the error latch,
+       and at code 3 the error path still leaves more than 1 ns of the half period at tt and
+       ss. For an E4 edge after CLK falls the XOR follows D through the master later than the
+       change that CLK causes, so the worst case is an edge settled just before CLK falls, and
+       100 ps spacing reaches it.
+   * - C
+     - An edge 1 ns early has the Liberty clock-to-Q at tt and ss, inside the push-out, so C1
+       never fails an on-time edge at the two corners. Placing the main boundary at the
+       push-out point widens the measured window by only about 10 to 20 ps, so it cannot fail
+       window_code0 by itself.
+   * - F
+     - Next-cycle data that meets the hold against CLKD arrives after the F1 enable has ended.
+       A late window edge sets the keeper at most about 50 ps after CLKD, while the output
+       latch stays open at least 1.3 ns longer at code 3. The reset of F3 is consistent with
+       the reset-release bench.
+   * - K
+     - A new code reaches the retiming latch at about 2.75 ns and passes only after 2.9 ns,
+       when every tap is low. The error-path check keeps the slowest tw below T/2, so the
+       slowest tap is still high when CLK falls. W0 and W1 arriving 100 ps apart around CLK
+       falling give one cycle of a valid intermediate code and no runt. A metastable K1 flop
+       has 2.5 ns to resolve, against a time constant of a few tens of ps.
+   * - L
+     - In the 8-bit slice the spine adds under 1 ps, so the spread is set by the separation at
+       each bit, which L1 reads per bit. At 64 bits the spine delay to the far bit is about 40
+       to 50 ps, which the driver and spine model of L4 covers at both corners.
+   * - B
+     - At code 3 the error path fits in the half period with more than 1 ns to spare, so B2
+       does not bind before the maximum of B1. The eight timing runs of B4 take seconds each,
+       inside the place-and-route share.

@@ -4,8 +4,10 @@ Rules for Cells Not Built Yet
 
 The parts in this note are not built yet. Each of them must meet the architecture plan and, in
 addition, the rules below, which follow from cases S1 to S6 of the design review table,
-section 2. The rules describe what each part has to do and how it will be judged. They do not
-describe anything that exists now, and no number here has been simulated.
+section 2, as amended after findings V1 to V22 of section 3 of that table. The rules describe
+what each part has to do and how it will be judged. They do not describe anything that exists
+now. Nothing here has been simulated, so every delay and cost below is an estimate, while
+margins and guards are chosen values.
 
 The window tw is the CLK-to-CLKD delay at the selected code. A bit is one ted_dfrbp_1 with its
 ted_errlat_1, whose GATE is WIN.
@@ -37,9 +39,10 @@ The following rules apply to the pair.
        and removal of RESET_B against GATE falling.
      - Liberty of ted_errlat_1
    * - E2
-     - At every bit, the earliest XOR change after CLK falls at the flop (CLK to master node,
-       node buffer and XOR) comes later than the latest WIN fall at the error latch plus the
-       hold of E1. It is checked at tt and ss.
+     - At every bit, the earliest XOR change after CLK falls at the flop (the arc of E6) comes
+       later than the latest WIN fall at the error latch plus the hold of E1, by a margin of at
+       least 30 ps at tt and at least 20 % of the shorter of the two paths at ss. The clear of
+       the keeper of the C3 detector after CLK falls is held to the same condition.
      - Slice generator for the requested N, before anything is written, next to the error-path
        check
    * - E3
@@ -48,9 +51,22 @@ The following rules apply to the pair.
      - Slice generator, slice Liberty
    * - E4
      - The window bench also sweeps D through the whole CLK high phase, in both directions,
-       up to tw past the falling edge, with points at most 100 ps apart. Any rise of the error
-       latch output after a correct capture is a false error.
+       up to tw past the falling edge, with points at most 100 ps apart, in one multi-cycle
+       transient per code and direction. Edges are classified and false errors counted as in
+       C2.
      - Window bench, spec row false_errors
+   * - E5
+     - The mismatch transient of every sample and the run at every step of the minimum-supply
+       bench add two high-phase edges per code and direction, one with D settled 100 ps before
+       CLK falls and one with D changing 50 ps after CLK falls. This adds about 16 cycles per
+       transient.
+     - Mismatch bench and minimum-supply bench, spec rows false_errors_mismatch and
+       vmin_first_fault
+   * - E6
+     - ted_dfrbp_1 carries a non-unate minimum-delay arc from CLK falling to its raw ERR, and
+       the relations table of the architecture plan, section 1.2, gains this arc. E2, B3 and
+       the slice generator read the delay from the Liberty.
+     - Characteriser, Liberty of ted_dfrbp_1
 
 1.2 Correct capture and a slowly settling master (S4)
 -----------------------------------------------------
@@ -72,24 +88,53 @@ The following rules define a correct capture and require its detection.
    * - C1
      - The clock-to-Q limit is the clock-to-Q of ted_dfrbp_1 in its own Liberty at the bench's
        input slew, output load and corner, increased by the push-out that the characteriser
-       accepts when it bisects the setup arc. An edge that meets setup then always passes.
+       accepts when it bisects the setup arc. An edge that meets setup then always passes. The
+       limit is read from build/lib/, so the setup and clock-to-Q arcs of ted_dfrbp_1 are
+       characterised in the first CI stage, ahead of the window bench. The bench's input slew
+       and output load are grid points of the Liberty, so no interpolation enters the limit.
      - Characteriser, window bench
    * - C2
-     - Q is read at the clock-to-Q limit, not at the end of the cycle. An edge with Q wrong at
-       the limit and the latched error at 0 is a missed error. An edge with Q correct at the
-       limit after which the error latch output rose is a false error. This reading keeps the
-       wording of the locked rows false_errors and missed_errors.
+     - Q is read at the clock-to-Q limit after each rising CLK edge, not at the end of the
+       cycle, and it is correct only if it holds the expected value there and until the next
+       rising CLK edge. Each edge is classified by its time. An edge that meets the setup of C5
+       expects the new value after the edge at 0 ns. An edge later than the shadow boundary
+       expects the old value after the edge at 0 ns and the new value after the edge at 5 ns.
+       Any rise of the error latch output after an edge that meets its expectation is a false
+       error. A missed error is counted only for an edge between the main and shadow
+       boundaries, as the locked row missed_errors says, when Q is wrong at the limit and the
+       latched error read at the next rising CLK edge is 0.
      - Window bench, spec rows false_errors and missed_errors
    * - C3
      - ted_dfrbp_1 raises the latched error for every edge whose Q is later than the limit,
-       and for no edge that meets setup. The detector must act at every code. Sampling the
-       master node when WIN rises is not enough, because at code 3 the master has settled
-       long before.
+       and for no edge that meets the setup of C5. It may raise it in the guard band of C5.
+       The detector must act at every code. Sampling the master node when WIN rises is not
+       enough, because at code 3 the master has settled long before.
      - Window bench at every code, spec row missed_errors
    * - C4
      - The window bench finds the main boundary on the clock-to-Q limit of C1 and counts
        missed errors from that boundary to the shadow boundary as in C2.
      - Window bench
+   * - C5
+     - The Liberty setup of D against CLK rising is the larger of two values: the setup at the
+       main boundary of C4, and the setup at which the detector first raises the error plus a
+       guard of 10 ps. Edges between this setup and the main boundary form the guard band, in
+       which the error may rise and no false error is counted. The locked row false_errors does
+       not define a correct capture, and this rule takes it as a capture that meets this setup
+       with Q correct as in C2.
+     - Characteriser, window bench, spec row false_errors
+   * - C6
+     - The Liberty exists only at tt and ss. At every step of the minimum-supply bench the
+       limit of C1 is therefore that step's own clock-to-Q for an edge 1 ns early plus the
+       push-out, and the setup of C5 is found at that step in the same way.
+     - Minimum-supply bench, spec rows vmin and vmin_first_fault
+   * - C7
+     - Before ted_dfrbp_1 is drawn, the detector of C3 (strobe delay, sampling latch,
+       comparator and keeper with its clear) is costed in sites and in capacitance switched
+       per cycle against area_dfrbp (58 sites) and clock_energy. If it does not fit, the strobe
+       is made once in the slice header and reaches every bit on a fourth clock spine, the pin
+       is added to ted_dfrbp_1 in the cell list, and the charge drawn at that pin counts in
+       clock_energy.
+     - Cell costing ahead of layout, spec rows area_dfrbp and clock_energy
 
 2. ted_sedff_1 (S2)
 ===================
@@ -112,8 +157,8 @@ The following rules apply to the cell.
        transition at the master input in that interval sets a keeper.
      - sedff bench, spec rows sedff_window and sedff_missed_errors
    * - F2
-     - An edge that met setup against CLK rising must not set the keeper, even while it is
-       still passing through the master when CLK rises.
+     - An edge that meets the setup of F7 must not set the keeper, even while it is still
+       passing through the master when CLK rises.
      - sedff bench, spec row sedff_false_errors
    * - F3
      - The keeper is cleared while CLK is low, so every cycle starts with it clear. RESET_B
@@ -124,14 +169,23 @@ The following rules apply to the cell.
        from CLK falling until the next WIN rise, like the Q of ted_errlat_1.
      - sedff bench
    * - F5
-     - The output latch closes before the keeper clear starts. Both follow the falling CLK
-       edge, so the clear is taken late enough to meet the hold of the output latch at tt and
-       ss.
+     - The output latch closes before the keeper clear is asserted, and the clear is released
+       before the detector of F1 is enabled, at tt and ss. The clear is asserted by a delayed
+       copy of the falling CLK edge, late enough to meet the hold of the output latch, and
+       released at once by CLK rising (clear = NOT CLK AND NOT CLK_delayed).
      - Liberty of ted_sedff_1, sedff bench
    * - F6
-     - The bench sweeps D through the whole cycle at the shortest and the longest code and
-       counts errors at every instant.
+     - The bench sweeps D through the whole cycle at every code in both directions, in one
+       multi-cycle transient per code and direction. Points are 100 ps apart, and 5 ps apart
+       within 100 ps of CLK rising and of CLKD rising (about 130 cycles per transient). False
+       errors are counted at every instant. A missed error is an edge between the setup of F7
+       and the closing of the master at CLKD that leaves ERR low at the next rising CLK edge.
      - sedff bench
+   * - F7
+     - The setup of D against CLK rising is bisected on ERR (the keeper), not on push-out, at a
+       CLK-to-CLKD separation that the Liberty and the datasheet state. It must be positive
+       and at least the delay from D to the detector input plus a guard of 10 ps.
+     - Characteriser, Liberty of ted_sedff_1
 
 3. ted_clkdly_2b and ted_clkdly_3b (S6)
 =======================================
@@ -161,15 +215,29 @@ The following rules apply to both cells.
        next rising edge.
      - Liberty of ted_clkdly_2b and ted_clkdly_3b
    * - K3
-     - For every ordered pair of codes (12 for ted_clkdly_2b, 56 for ted_clkdly_3b) and for
-       each CLK edge, the code-change bench runs one multi-cycle transient in which W switches
-       between the pair once per cycle. The change moves by at most 5 ps per cycle, from
-       300 ps before the CLK edge to 300 ps after the matching edge of the slowest tap.
+     - For every unordered pair of codes (6 for ted_clkdly_2b, 28 for ted_clkdly_3b) and for
+       each CLK edge, the code-change bench runs one multi-cycle transient in which W toggles
+       between the pair every cycle, so both directions are seen, and the instant of the change
+       advances every second cycle. It moves from 300 ps before the CLK edge to 300 ps after
+       the matching edge of the slowest tap, in 5 ps steps over a band of about 150 ps around
+       the falling edge (where the K1 flop samples) and after the rising edge (where the gap
+       of S6 was), and in 50 ps steps elsewhere, about 80 cycles per edge. At ss only adjacent
+       codes and the extreme pair run. At an assumed 50 ns of circuit time per core-second
+       this is about 37 us of circuit time, or 6 minutes of the 2-core budget. The counts are
+       fixed once the rate has been measured on the first built ted_clkdly_2b.
      - Code-change bench, probe count in the CI stage table
    * - K4
-     - A glitch is any crossing of VDD/2 on CLKD or WIN beyond one rising and one falling
-       crossing per cycle.
+     - A glitch is any excursion of CLKD or WIN by more than 10 % of VDD from a rail that the
+       cycle's one rising and one falling edge do not explain. Edges are counted with
+       hysteresis, a rise when the node passes 70 % of VDD after it was below 30 %, and a fall
+       the other way round.
      - Code-change bench, spec row clkdly_live_change
+   * - K5
+     - Every bench and characterisation run that sets W holds it from t = 0 and lets a falling
+       CLK edge and the fall of the slowest tap pass (about 2.9 ns into a cycle that starts
+       with CLK rising at 0) before the first measured rising edge. Before any bisection it
+       checks that the CLK-to-CLKD delay differs between the codes it uses, and fails if not.
+     - Every bench that sets W, characteriser
 
 4. Slice (S1, S5)
 =================
@@ -190,33 +258,41 @@ The following rules apply to the slice and to the slice generator.
      - Checked by
    * - L1
      - The window of every bit at each code is the CLK-to-CLKD separation at its pins, taken
-       from the spread transient, plus the difference between window and separation in the
-       row-cell window bench at the same code and corner. No bisection per bit is added, to
-       keep the bench inside the limit of the design review of the architecture plan, finding
-       R9.
-     - Slice window bench
+       from the spread transient, plus the offset (window minus separation) of the row-cell
+       window bench at the same code and corner. The row-cell bench measures the offset at two
+       slews per clock that bracket the slews of the slice and of ted_pipe_soft, and the offset
+       of a bit is interpolated at its own CLK and CLKD slews. The datasheet states these
+       slews. No bisection per bit is added, to keep the bench inside the limit of the design
+       review of the architecture plan, finding R9.
+     - Slice window bench, row-cell window bench
    * - L2
      - Every bit meets the row-cell limits: at least 60 ps at code 0, at least 40 ps more per
        code step, and at most 1200 ps at code 3 (rows window_code0, window_step and
        window_code3). The locked slice limits have no such row, so the bench reports these
-       figures and a test holds them to the row-cell numbers.
-     - Slice window bench, pytest
+       figures and a check that runs after signoff run holds them to the row-cell numbers.
+     - Slice window bench, CI step after signoff run that fails CI
    * - L3
-     - In the missed-error transient, the late edge of bit k is placed near the late end of
-       the window that L2 guarantees, measured from the CLK arrival at that bit. It is not
-       placed between the slice's own measured boundaries, so a narrow window shows up as a
-       missed error.
+     - In the missed-error transient, the late edge of bit k is placed at the row-cell main
+       boundary for the code plus the least window that L2 allows at that code, less a margin
+       of 10 ps, measured from the CLK arrival at that bit. It is not placed between the
+       slice's own measured boundaries, so a narrow window shows up as a missed error.
      - Slice window bench, spec row slice_missed_errors
    * - L4
-     - For any N, the slice generator computes the CLK, CLKD and WIN arrival at every bit
-       from its driver and spine model at tt and ss, and applies L2 and E2 before it writes
-       anything.
+     - For any N, the slice generator computes the CLK, CLKD and WIN arrival and slew at every
+       bit from its driver and spine model at tt and ss, takes the offsets from the table of
+       L6, and applies L2 and E2 before it writes anything.
      - Slice generator, generator tests at 8 and 64 bits
    * - L5
-     - In the multi-cycle transient of each code, D of the bit farthest from the header
-       changes at a different point of the high phase in each cycle, at most 100 ps apart,
-       and any rise of the slice ERR after a correct capture is a false error.
+     - In the multi-cycle transient of each code, D of every bit changes at a different point
+       of the high phase in each cycle, at most 100 ps apart, and any rise of the slice ERR
+       after a correct capture is a false error.
      - Slice window bench, spec row slice_false_errors
+   * - L6
+     - The row-cell offsets of L1 per code, corner and slew pair form a table that the window
+       bench writes and that is committed with the slice generator, like the rule table. The
+       generator reads only this table, and a check after signoff run fails CI when the fresh
+       bench output differs from it.
+     - Slice generator, CI step after signoff run
 
 5. Soft block (S3)
 ==================
@@ -235,20 +311,29 @@ The following rules apply to the soft form and to ted_pipe_soft.
      - Rule
      - Checked by
    * - B1
-     - At every ted_dfrbp_1 and ted_sedff_1, the CLK-to-CLKD separation at its own pins has a
-       minimum and a maximum per code, set so that the window found as in L1 meets L2.
+     - At every ted_dfrbp_1, the CLK-to-CLKD separation at its own pins has a minimum and a
+       maximum per code, set so that the window found as in L1, with the offset taken at the
+       routed CLK and CLKD slews, meets L2. ted_sedff_1 has its own limits, from the offset of
+       the sedff bench and the row sedff_window.
      - Routed timing script of ted_pipe_soft
    * - B2
      - The maximum separation also keeps the error path of the architecture plan, section
        1.2, inside half the period with the arrival times at the pins.
      - Routed timing script of ted_pipe_soft
    * - B3
-     - At every ted_errlat_1, WIN rises no earlier than CLKD at the paired flop plus the
-       shadow-to-XOR delay, and falls early enough to meet E1 against the XOR change that
-       follows CLK falling at that flop.
+     - At every ted_errlat_1, WIN rises after CLKD at the paired flop, and falls early enough
+       to meet E2, with its margin, against the arc of E6 at that flop.
      - Routed timing script of ted_pipe_soft
    * - B4
      - The limits of B1 to B3 are part of the soft form's constraints. They are checked on the
        routed block with propagated clocks, with each code set by case analysis on W, at tt
-       and ss, and a violation fails signoff routed.
+       and ss, and a violation fails signoff routed. The ss run loads the slow kit Liberty of
+       the flow's ihp-sg13g2 platform (sg13g2_stdcell_slow_1p08V_125C.lib, in SLOW_LIB_FILES).
+       The platform holds only one set of layer RC values and one OpenRCX rule file, so the ss
+       run uses these and not the wcs RC of the locked ss corner, and the datasheet states
+       this.
      - signoff routed of ted_pipe_soft
+   * - B5
+     - One further timing run per corner leaves W free with every CLK-to-CLKD arc enabled, so
+       that the W pins are timed against CLK falling (K2) when logic drives W.
+     - Routed timing script of ted_pipe_soft

@@ -202,7 +202,10 @@ def route(cell, columns, template, rlimit=RLIMIT, seed=SEED):
             # a lone contact under a via is too small for M1.d, so it gets a stub
             if len(contacts[column, side][1]) == 1:
                 stub = anchor + 1 if side == "n" else anchor - 1
-                put(occupy1, (column, stub), net, on_metal2)
+                if (column, stub) in occupy1:
+                    put(occupy1, (column, stub), net, on_metal2)
+                else:
+                    add(z3.Not(on_metal2))
             for r in trunk[net]:
                 put(pads, (column, r), net, z3.And(on_metal2, trunk_at(net, r)))
             put(pads, (column, anchor), net, on_metal2)
