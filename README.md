@@ -86,7 +86,9 @@ package, and the build of that copy must stop at the geometric check.
 .ci/run installs the Debian packages it uses, makes the virtual environment with an empty HOME
 and calls `make test`. It ends with the pending list and a table of its stages with wall and
 core time, and the two-core estimate of the budget (serial time plus half the core time of the
-parallel stages).
+parallel stages). The run of .ci/run on a fresh clone on 2026-12-19, on an 8-core machine, took
+73 s of wall time, and its two-core estimate was 1.5 min (57.6 s serial plus 30.6 s half core
+time) of the 50 min budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
 CP-SAT and z3 statistics of every leaf and cell.
