@@ -37,14 +37,17 @@ def rectangles(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+def layer_region(layout, cell, rules, layer, purpose="drawing"):
+    """Shapes of one layer, or an empty region where the cell has none."""
+    number, datatype = rules.layer(layer, purpose)
+    index = layout.find_layer(number, datatype)
+    return db.Region() if index is None else db.Region(cell.shapes(index))
+
+
 def antenna_areas(layout, cell, rules, pins):
     """Gate and diffusion area (nm2) reached through the contacts under each pin."""
-    def region(layer):
-        number, datatype = rules.layer(layer)
-        index = layout.find_layer(number, datatype)
-        return db.Region() if index is None else db.Region(cell.shapes(index))
-
-    activ, poly, cont = region("Activ"), region("GatPoly"), region("Cont")
+    activ, poly, cont = (layer_region(layout, cell, rules, layer)
+                         for layer in ("Activ", "GatPoly", "Cont"))
     gates = poly & activ
     diffusion = (activ - poly).merged()
     areas = {}
@@ -65,26 +68,26 @@ def write_lef(gds_path, name, cell_info, rules):
     if cell is None:
         raise LefError(f"{gds_path} has no cell {name}")
 
-    def index(layer, purpose):
-        number, datatype = rules.layer(layer, purpose)
-        return layout.find_layer(number, datatype)
+    def region(layer, purpose="drawing"):
+        return layer_region(layout, cell, rules, layer, purpose)
 
-    boundary_layer = index("prBoundary", "boundary")
-    if boundary_layer is None or cell.shapes(boundary_layer).is_empty():
+    boundary = region("prBoundary", "boundary")
+    if boundary.is_empty():
         raise LefError(f"{name} has no prBoundary")
-    outline = db.Region(cell.shapes(boundary_layer)).bbox()
+    outline = boundary.bbox()
 
-    metal1 = db.Region(cell.shapes(index("Metal1", "drawing")))
-    metal2_layer = index("Metal2", "drawing")
-    metal2 = db.Region(cell.shapes(metal2_layer)) if metal2_layer is not None else db.Region()
-    pin_region = db.Region(cell.shapes(index("Metal1", "pin")))
-
-    via1_layer = index("Via1", "drawing")
-    via1 = db.Region(cell.shapes(via1_layer)) if via1_layer is not None else db.Region()
+    metal1, metal2, via1 = region("Metal1"), region("Metal2"), region("Via1")
+    pin_region = region("Metal1", "pin")
+    if metal1.is_empty() or pin_region.is_empty():
+        raise LefError(f"{name} has no Metal1 or no Metal1 pin shapes")
+    number, datatype = rules.layer("Metal1", "text")
+    text_layer = layout.find_layer(number, datatype)
+    if text_layer is None:
+        raise LefError(f"{name} has no pin labels")
 
     # pin shapes by label, with the pieces that Via1 and Metal2 join to them
     pins = {}
-    for shape in cell.shapes(index("Metal1", "text")).each():
+    for shape in cell.shapes(text_layer).each():
         if not shape.is_text():
             continue
         point = shape.text.trans.disp

@@ -6,9 +6,10 @@ import re
 import tomllib
 
 import klayout.db as db
+import pytest
 
 from ibslicegen import __main__ as cli
-from ibslicegen import flow, netlist
+from ibslicegen import flow, lef, netlist
 
 from conftest import ROOT
 
@@ -83,3 +84,19 @@ def test_antenna_areas_match_hand_calculation(built):
     lef = flow.paths(built, "ted_dly_2")["lef"].read_text()
     assert antenna(lef, "X", "DIFF") == round((0.74 + 1.00) * (0.37 - 0.065 + 0.15), 4)
     assert antenna(lef, "X", "GATE") == 0.0
+
+
+def test_lef_writer_refuses_a_layout_without_outline_or_labels(built, rule_table, tmp_path):
+    source = flow.paths(built, "ted_dly_2")
+    cell = netlist.read_cell(source["schematic"], "ted_dly_2")
+    info = {"ports": cell.ports, "directions": cell.directions, "site": "CoreSite"}
+    for layer, purpose, message in (("prBoundary", "boundary", "prBoundary"),
+                                    ("Metal1", "text", "labels")):
+        layout = db.Layout()
+        layout.read(str(source["draw"]))
+        number, datatype = rule_table.layer(layer, purpose)
+        layout.delete_layer(layout.find_layer(number, datatype))
+        damaged = tmp_path / f"no_{purpose}.gds"
+        layout.write(str(damaged))
+        with pytest.raises(lef.LefError, match=message):
+            lef.write_lef(damaged, "ted_dly_2", info, rule_table)
