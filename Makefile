@@ -8,16 +8,18 @@ PY        := $(VENV)/bin/python
 BUILD     := build
 CELLS     := ted_or4err ted_dly_2
 STEPS     := schematic place route draw check lef
+CORNERS   := cells/corners.toml
 STAGE_LOG ?= $(BUILD)/stages.tsv
 STAGE      = $(PY) tools/stage.py $(STAGE_LOG)
 
-.PHONY: all cells $(STEPS) views test pytest signoff pending bench rules lock clean
+.PHONY: all cells $(STEPS) extract characterise verilog corner compare views test pytest \
+        signoff pending bench rules lock clean
 
 # ----------------------------------------------------------------------------
-# Main job: every cell into build/
+# Main job: every view of every cell into build/
 # ----------------------------------------------------------------------------
 
-all: cells
+all: cells extract characterise verilog
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -31,9 +33,34 @@ cells: $(PY)
 $(STEPS): $(PY)
 	$(PY) -m ibslicegen build $(CELLS) --build $(BUILD) --steps $@
 
-# copy freshly built abstracts over the committed ones
-views: cells
+# netlists with parasitics, build/extracted/CELL.spice
+extract:
+	signoff extract signoff/ted.toml $(CELLS)
+
+# Liberty of every corner of cells/corners.toml, build/lib/
+characterise: $(PY)
+	$(PY) -m ibslicegen characterise $(CELLS) --build $(BUILD)
+
+# Verilog from the typical Liberty just built, build/verilog/
+verilog: $(PY)
+	$(PY) -m ibslicegen verilog $(CELLS) --build $(BUILD)
+
+# one more corner, for example: make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40
+corner: $(PY)
+	$(PY) -m ibslicegen corner $(CORNER) --process $(PROCESS) --vdd $(VDD) --temp $(TEMP) \
+	    --corner-table $(CORNERS)
+	$(PY) -m ibslicegen characterise $(CELLS) --build $(BUILD) --corners $(CORNER) \
+	    --corner-table $(CORNERS)
+
+# typical figures beside the kit's cells, for the README
+compare: $(PY)
+	$(PY) -m ibslicegen compare --build $(BUILD)
+
+# copy freshly built views over the committed ones
+views: all
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
+	cp $(BUILD)/lib/*.lib lib/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -42,6 +69,10 @@ views: cells
 test: $(PY)
 	mkdir -p $(BUILD)
 	$(STAGE) build -- $(MAKE) --no-print-directory cells
+	$(STAGE) extract -- $(MAKE) --no-print-directory extract
+	$(STAGE) characterise --probes $(BUILD)/char/probes.txt -- \
+	    $(MAKE) --no-print-directory characterise
+	$(STAGE) verilog -- $(MAKE) --no-print-directory verilog
 	$(STAGE) pytest -- $(MAKE) --no-print-directory pytest
 	$(STAGE) signoff -- $(MAKE) --no-print-directory signoff
 

@@ -8,10 +8,15 @@ import pathlib
 import sys
 import time
 
-from . import flow, geomcheck, netlist, placement, rules, template, tracks
+from . import (characterise, compare, flow, geomcheck, liberty, logic, measure, netlist,
+               placement, rules, spice, template, tracks, verilog)
 
 ERRORS = (flow.FlowError, geomcheck.CheckError, netlist.NetlistError, placement.PlacementError,
-          rules.KitError, rules.RuleError, template.TemplateError, tracks.TrackError)
+          rules.KitError, rules.RuleError, template.TemplateError, tracks.TrackError,
+          characterise.CharacteriseError, liberty.LibertyError, logic.LogicError,
+          measure.MeasureError, spice.SpiceError, verilog.VerilogError)
+
+TYPICAL = "tt"
 
 
 def library_cells():
@@ -28,10 +33,7 @@ def check_kit(args):
 
 def command_build(args):
     check_kit(args)
-    cells = args.cells or library_cells()
-    unknown = [name for name in cells if name not in library_cells()]
-    if unknown:
-        raise flow.FlowError(f"no schematic template for {', '.join(unknown)} in cells/")
+    cells = chosen_cells(args)
     steps = args.steps.split(",") if args.steps else flow.STEPS
     for step in steps:
         if step not in flow.STEPS:
@@ -45,6 +47,68 @@ def command_build(args):
         total = sum(timings.values())
         print(f"{name:<14} {total:6.2f} s  " +
               "  ".join(f"{step} {seconds:.2f}" for step, seconds in timings.items()))
+
+
+def chosen_cells(args):
+    cells = args.cells or library_cells()
+    unknown = [name for name in cells if name not in library_cells()]
+    if unknown:
+        raise flow.FlowError(f"no schematic template for {', '.join(unknown)} in cells/")
+    return cells
+
+
+def chosen_corners(args):
+    table = spice.load_corners(args.corner_table)
+    names = args.corners.split(",") if args.corners else list(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise spice.SpiceError(f"no corner {', '.join(unknown)} in {args.corner_table}")
+    return [table[name] for name in names]
+
+
+def command_characterise(args):
+    check_kit(args)
+    cells, corners = chosen_cells(args), chosen_corners(args)
+    libraries = {corner.name: args.build / "lib" / f"{corner.library()}.lib" for corner in corners}
+    probes = args.build / "char" / "probes.txt"
+    for path in (*libraries.values(), probes):
+        path.unlink(missing_ok=True)
+    areas = {name: liberty.lef_area(args.build / "lef" / f"{name}.lef") for name in cells}
+    records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root)
+    for corner in corners:
+        chosen = [record for record in records if record["corner"]["name"] == corner.name]
+        flow.write_atomic(libraries[corner.name], liberty.write(corner, chosen, areas))
+        count = sum(record["probes"] for record in chosen)
+        print(f"{libraries[corner.name]}  {len(chosen)} cells, {count} probes")
+    flow.write_atomic(probes, f"{sum(record['probes'] for record in records)}\n")
+
+
+def command_verilog(args):
+    table = spice.load_corners(args.corner_table)
+    if TYPICAL not in table:
+        raise spice.SpiceError(f"{args.corner_table} has no {TYPICAL} corner for the Verilog delays")
+    library = args.build / "lib" / f"{table[TYPICAL].library()}.lib"
+    for name in chosen_cells(args):
+        schematic = netlist.read_cell(args.build / "cdl" / f"{name}.cdl", name)
+        path = args.build / "verilog" / f"{name}.v"
+        flow.write_atomic(path, verilog.write(name, library, schematic))
+        print(path)
+
+
+def command_compare(args):
+    table = spice.load_corners(args.corner_table)
+    if TYPICAL not in table:
+        raise spice.SpiceError(f"{args.corner_table} has no {TYPICAL} corner to compare")
+    ours = liberty.read(args.build / "lib" / f"{table[TYPICAL].library()}.lib")
+    kit = liberty.read(rules.kit_root(rules.DEFAULT_KIT, args.pdk_root) / compare.KIT_LIBRARY)
+    print(f"At {liberty.REFERENCE_SLEW * 1000:g} ps input slew and "
+          f"{liberty.REFERENCE_LOAD * 1000:g} fF load, typical corner:")
+    print(compare.table(ours, kit))
+
+
+def command_corner(args):
+    spice.add_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
+    print(f"{args.corner_table}: corner {args.name} added")
 
 
 def command_bench(args):
@@ -99,6 +163,27 @@ def main(argv=None):
             command.add_argument("--steps", default=None,
                                  help=f"comma-separated subset of {','.join(flow.STEPS)}")
     sub.add_parser("cells", help="list the cells of the library")
+
+    views = sub.add_parser("characterise", help="Liberty of every corner from ngspice runs")
+    views.add_argument("cells", nargs="*", help="cells (default: every template in cells/)")
+    views.add_argument("--corners", default=None, help="comma-separated corners (default: all)")
+    views.add_argument("--jobs", default=None, type=int, help="ngspice runs at once (default: cores)")
+    models = sub.add_parser("verilog", help="Verilog models from the typical Liberty in build/lib")
+    models.add_argument("cells", nargs="*", help="cells (default: every template in cells/)")
+    against = sub.add_parser("compare", help="typical figures beside the kit's cells")
+    against.add_argument("--pdk-root", default=None)
+    corner = sub.add_parser("corner", help="add a corner to the corner table")
+    corner.add_argument("name")
+    corner.add_argument("--process", required=True, choices=spice.PROCESSES)
+    corner.add_argument("--vdd", required=True, type=float)
+    corner.add_argument("--temp", required=True, type=float)
+    for command in (views, models, against, corner):
+        command.add_argument("--build", default="build", type=pathlib.Path)
+        command.add_argument("--corner-table", default=characterise.CORNERS, type=pathlib.Path)
+    for command in (views,):
+        command.add_argument("--rules", default=None, type=pathlib.Path)
+        command.add_argument("--kit", default=rules.DEFAULT_KIT)
+        command.add_argument("--pdk-root", default=None)
     args = parser.parse_args(argv)
 
     try:
@@ -106,6 +191,14 @@ def main(argv=None):
             print("\n".join(library_cells()))
         elif args.command == "build":
             command_build(args)
+        elif args.command == "characterise":
+            command_characterise(args)
+        elif args.command == "verilog":
+            command_verilog(args)
+        elif args.command == "corner":
+            command_corner(args)
+        elif args.command == "compare":
+            command_compare(args)
         else:
             command_bench(args)
     except ERRORS as error:

@@ -17,32 +17,60 @@ def run(*args):
     return subprocess.run([sys.executable, *map(str, args)], capture_output=True, text=True)
 
 
+def rows(log):
+    return [line.split("\t") for line in log.read_text().splitlines()]
+
+
 def test_stage_logs_wall_core_and_exit(tmp_path):
     log = tmp_path / "stages.tsv"
     busy = "s = 0\nfor i in range(3_000_000): s += i"
     assert run(STAGE, log, "work", "--", sys.executable, "-c", busy).returncode == 0
     assert run(STAGE, log, "broken", "--", sys.executable, "-c", "raise SystemExit(3)").returncode == 3
-    rows = [line.split("\t") for line in log.read_text().splitlines()]
-    assert [row[0] for row in rows] == ["work", "broken"]
-    assert float(rows[0][2]) > 0.05
-    assert rows[1][3] == "3"
+    logged = rows(log)
+    assert [row[0] for row in logged] == ["work", "broken"]
+    assert float(logged[0][2]) > 0.05
+    assert logged[1][3] == "3"
+    assert logged[0][4] == "-"
+
+
+def test_stage_reads_its_probe_count(tmp_path):
+    log, count = tmp_path / "stages.tsv", tmp_path / "probes.txt"
+    write = f"open({str(count)!r}, 'w').write('526\\n')"
+    assert run(STAGE, log, "characterise", "--probes", count, "--",
+               sys.executable, "-c", write).returncode == 0
+    assert rows(log)[0][4] == "526"
+
+
+@pytest.mark.parametrize("content", [None, "", "many\n", "-3\n"])
+def test_missing_or_garbled_probe_count_fails_the_stage(tmp_path, content):
+    log, count = tmp_path / "stages.tsv", tmp_path / "probes.txt"
+    if content is not None:
+        count.write_text(content)
+    result = run(STAGE, log, "characterise", "--probes", count, "--", sys.executable, "-c", "")
+    assert result.returncode == 1
+    assert rows(log)[0][3] == "1"
 
 
 def test_estimate_is_serial_wall_plus_half_parallel_core(tmp_path):
     log = tmp_path / "stages.tsv"
-    log.write_text("build\t60.0\t58.0\t0\nsignoff\t30.0\t120.0\t0\npytest\t40.0\t39.0\t0\n")
+    log.write_text("build\t60.0\t58.0\t0\t-\ncharacterise\t20.0\t80.0\t0\t526\n"
+                   "signoff\t30.0\t120.0\t0\t-\npytest\t40.0\t39.0\t0\t-\n")
     text = run(TABLE, log).stdout
-    # 60 + 40 serial seconds and 120 / 2 core seconds make 160 s
-    assert "100.0 s serial + 60.0 s half core" in text
-    assert "2.7 min" in text
+    # 60 + 40 serial seconds and (80 + 120) / 2 core seconds make 200 s
+    assert "100.0 s serial + 100.0 s half core" in text
+    assert "3.3 min" in text
+    assert "526" in text
 
 
-@pytest.mark.parametrize("content", ["", "build\t60.0\n", "build\tsixty\t1\t0\n"])
+@pytest.mark.parametrize("content", ["", "build\t60.0\n", "build\tsixty\t1\t0\t-\n",
+                                     "build\t60.0\t58.0\t0\n", "build\t60.0\t58.0\t0\tmany\n"])
 def test_missing_or_garbled_log_fails(tmp_path, content):
     log = tmp_path / "stages.tsv"
     log.write_text(content)
     assert run(TABLE, log).returncode != 0
 
 
-def test_stage_usage_error():
-    assert run(STAGE, "log").returncode == 2
+@pytest.mark.parametrize("args", [["log"], ["log", "name", "--probes"],
+                                  ["log", "name", "--probes", "file", "echo"]])
+def test_stage_usage_error(args):
+    assert run(STAGE, *args).returncode == 2

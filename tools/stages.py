@@ -5,31 +5,33 @@
 import sys
 
 # stages whose tools use every core; the rest run on one
-PARALLEL = {"signoff"}
+PARALLEL = {"characterise", "signoff"}
 
 
 def main(path):
     rows = []
     with open(path) as handle:
         for line in handle:
-            name, wall, core, code = line.rstrip("\n").split("\t")
-            rows.append((name, float(wall), float(core), int(code)))
+            name, wall, core, code, probes = line.rstrip("\n").split("\t")
+            if probes != "-" and not probes.isdigit():
+                raise ValueError(f"probe count {probes!r} of stage {name}")
+            rows.append((name, float(wall), float(core), int(code), probes))
     if not rows:
         print(f"{path}: no stage was recorded", file=sys.stderr)
         return 1
 
-    print(f"{'stage':<10} {'wall s':>8} {'core s':>8} {'kind':>9} {'exit':>5}")
+    print(f"{'stage':<13} {'wall s':>8} {'core s':>8} {'kind':>9} {'probes':>7} {'exit':>5}")
     serial = half_core = 0.0
-    for name, wall, core, code in rows:
+    for name, wall, core, code, probes in rows:
         kind = "parallel" if name in PARALLEL else "serial"
         if kind == "parallel":
             half_core += core / 2
         else:
             serial += wall
-        print(f"{name:<10} {wall:8.1f} {core:8.1f} {kind:>9} {code:5d}")
+        print(f"{name:<13} {wall:8.1f} {core:8.1f} {kind:>9} {probes:>7} {code:5d}")
     total_wall = sum(row[1] for row in rows)
     total_core = sum(row[2] for row in rows)
-    print(f"{'total':<10} {total_wall:8.1f} {total_core:8.1f}")
+    print(f"{'total':<13} {total_wall:8.1f} {total_core:8.1f}")
     estimate = serial + half_core
     print(f"two-core estimate: {serial:.1f} s serial + {half_core:.1f} s half core = "
           f"{estimate / 60:.1f} min of the 50 min budget")

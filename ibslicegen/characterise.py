@@ -1,0 +1,349 @@
+# ============================================================================
+# characterise.py    timing, power and leakage tables from ngspice
+# ============================================================================
+
+import concurrent.futures
+import dataclasses
+import json
+import os
+import pathlib
+import shutil
+
+from . import logic, measure, netlist, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FUNCTIONS = ROOT / "cells" / "functions.toml"
+CORNERS = ROOT / "cells" / "corners.toml"
+
+# index grids and thresholds of the kit's Liberty (ns, pF, share of VDD)
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+THRESHOLDS = {"delay": 0.5, "slew": (0.2, 0.8)}
+
+# Each edge starts after LEAD and gets SETTLE plus SETTLE_PER_PF of the load
+# to come to rest within SETTLED of its rail before the next edge starts.
+LEAD = 0.1e-9
+SETTLE = 1.5e-9
+SETTLE_PER_PF = 30e-9
+SETTLED = 0.01
+GAP = 1e-12
+
+# Largest time step: a hundredth of the slower of the input ramp and a rough
+# output ramp, kept from 1 to 20 ps.
+STEP_SHARE = 0.01
+OUTPUT_RAMP_PER_PF = 4e-9
+STEP_LIMITS = (1e-12, 20e-12)
+
+# slew rows run as separate jobs, so that one arc spreads over the pool
+ROW_GROUPS = ((0, 1), (2, 3), (4, 5), (6,))
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: spice.Corner
+    kind: str              # "arc" or "leakage"
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    pin: str = ""
+    output: str = ""
+    side: tuple = ()       # (input, value) pairs held during the arc
+    sense: str = ""        # "positive" or "negative"
+    rows: tuple = ()       # slew indices of the grid
+    netlist: str = ""
+    folder: str = ""
+
+    def label(self):
+        if self.kind == "leakage":
+            return "leakage"
+        held = "".join(f"_{name}{value}" for name, value in self.side)
+        rows = "".join(str(i) for i in self.rows)
+        return f"{self.output}_from_{self.pin}{held}_slews{rows}"
+
+
+# ----------------------------------------------------------------------------
+# Grid points
+# ----------------------------------------------------------------------------
+
+def ramp(slew):
+    """Full ramp (s) of a straight input edge whose 20 to 80 % slew is slew (ns)."""
+    low, high = THRESHOLDS["slew"]
+    return slew * 1e-9 / (high - low)
+
+
+def segment(slew, load):
+    return ramp(slew) + SETTLE + SETTLE_PER_PF * load
+
+
+def max_step(slew, load):
+    span = max(ramp(slew), OUTPUT_RAMP_PER_PF * load)
+    low, high = STEP_LIMITS
+    return min(max(span * STEP_SHARE, low), high)
+
+
+def points(rows=None):
+    rows = range(len(SLEWS)) if rows is None else rows
+    return [(i, j) for i in rows for j in range(len(LOADS))]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def source_name(pin):
+    return f"v{pin.lower()}"
+
+
+def load_name(output):
+    return f"cload_{output.lower()}"
+
+
+def circuit(job, pdk_root=None):
+    corner = job.corner
+    lines = spice.header(f"{job.cell} {job.label()} at {corner.name}", corner, job.netlist,
+                         pdk_root)
+    lines += [f"vdd VDD 0 {corner.vdd:g}", "vss VSS 0 0"]
+    held = dict(job.side)
+    for pin in job.inputs:
+        if pin == job.pin:
+            lines.append(f"{source_name(pin)} {pin} 0 pulse(0 {corner.vdd:g} 0 1p 1p 1n 1)")
+        else:
+            level = corner.vdd if held.get(pin) else 0
+            lines.append(f"{source_name(pin)} {pin} 0 dc {level:g}")
+    for output in job.outputs:
+        lines.append(f"{load_name(output)} {output} 0 {LOADS[0]:g}p")
+    lines.append(f"xdut {' '.join(job.ports)} {job.cell}")
+    return lines
+
+
+def arc_deck(job, pdk_root=None):
+    vdd = job.corner.vdd
+    lines = circuit(job, pdk_root) + spice.control_start(pdk_root)
+    vectors = f"v({job.pin}) v({job.output}) i(vdd) i({source_name(job.pin)})"
+    for i, j in points(job.rows):
+        edge, width = ramp(SLEWS[i]), segment(SLEWS[i], LOADS[j]) - ramp(SLEWS[i])
+        stop = 2 * (LEAD + segment(SLEWS[i], LOADS[j]))
+        lines += [
+            f"alter {load_name(job.output)} = {LOADS[j]:g}p",
+            f"alter @{source_name(job.pin)}[pulse] = "
+            f"[ 0 {vdd:g} {LEAD!r} {edge!r} {edge!r} {width!r} 1 ]",
+            f"save {vectors}",
+            f"tran 1p {stop!r} 0 {max_step(SLEWS[i], LOADS[j])!r}",
+            f"wrdata point_{i}_{j} {vectors}",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def leakage_deck(job, function, pdk_root=None):
+    vdd = job.corner.vdd
+    lines = circuit(job, pdk_root) + spice.control_start(pdk_root)
+    for index, state in enumerate(function.states()):
+        lines += [f"alter {source_name(pin)} dc = {vdd if value else 0:g}"
+                  for pin, value in state.items()]
+        # inputs held high feed gate and junction leakage too
+        sources = ["vdd"] + [source_name(pin) for pin, value in state.items() if value]
+        drawn = " + ".join(f"i({name})" for name in sources)
+        lines += ["op", f"let power = -{vdd:g} * ({drawn})", f'echo "leakage {index} $&power"',
+                  "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def measure_point(job, data, slew, load):
+    """Figures of the input's rising and falling edge at one grid point."""
+    vdd = job.corner.vdd
+    time = data["time"]
+    source, target = data[f"v({job.pin})"], data[f"v({job.output})"]
+    supply, drive = data["i(vdd)"], data[f"i({source_name(job.pin)})"]
+    power = -vdd * supply
+    width = segment(slew, load)
+    follows = job.sense == "positive"
+    figures = {}
+    for source_rising, start in ((True, LEAD), (False, LEAD + width)):
+        stop = start + width
+        target_rising = source_rising == follows
+        before = 0.0 if target_rising else vdd
+        measure.settled(time, target, before, SETTLED * vdd, start,
+                        f"{job.output} before the edge")
+        measure.settled(time, target, vdd - before, SETTLED * vdd, stop,
+                        f"{job.output} at the end of the edge")
+        found = measure.edge(time, source, target, vdd, THRESHOLDS, source_rising,
+                             target_rising, start, stop)
+        # resting power just ahead of this edge and of the next one
+        resting = (measure.value_at(time, power, start - GAP)
+                   + measure.value_at(time, power, stop - GAP)) / 2
+        energy = measure.integral(time, power, start, stop) - resting * (stop - start)
+        if target_rising:
+            # the supply's share of the charge now held by the load
+            swing = measure.value_at(time, target, stop) - measure.value_at(time, target, start)
+            energy -= load * 1e-12 * vdd * swing
+        charge = measure.integral(time, drive, start, stop)
+        found["energy"] = energy * 1e12
+        found["capacitance"] = abs(charge) / vdd * 1e12
+        found["delay"] *= 1e9
+        found["slew"] *= 1e9
+        figures["rise" if target_rising else "fall"] = found
+    return figures
+
+
+def run_arc(job, pdk_root=None):
+    folder = pathlib.Path(job.folder)
+    spice.run(arc_deck(job, pdk_root), folder)
+    names = [f"v({job.pin})", f"v({job.output})", "i(vdd)", f"i({source_name(job.pin)})"]
+    table = {}
+    for i, j in points(job.rows):
+        path = folder / f"point_{i}_{j}"
+        try:
+            table[(i, j)] = measure_point(job, spice.read_table(path, names), SLEWS[i], LOADS[j])
+        except measure.MeasureError as error:
+            raise CharacteriseError(f"{job.cell} {job.label()} at {job.corner.name}, slew "
+                                    f"{SLEWS[i]} ns, load {LOADS[j]} pF: {error}")
+        path.unlink()
+    return {"probes": len(table), "points": table}
+
+
+def run_leakage(job, function, pdk_root=None):
+    log = spice.run(leakage_deck(job, function, pdk_root), job.folder)
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "leakage":
+            try:
+                found[int(words[1])] = float(words[2]) * 1e12
+            except ValueError:
+                raise CharacteriseError(f"{job.folder}: unreadable leakage line {line!r}")
+    states = function.states()
+    if sorted(found) != list(range(len(states))):
+        raise CharacteriseError(f"{job.folder}: leakage of {len(found)} of {len(states)} "
+                                f"states found in the ngspice log")
+    return {"probes": len(states),
+            "states": [(logic.when_text(state), found[index])
+                       for index, state in enumerate(states)]}
+
+
+def run_job(job, function, pdk_root=None):
+    if job.kind == "leakage":
+        return run_leakage(job, function, pdk_root)
+    return run_arc(job, pdk_root)
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+def cell_jobs(name, corner, build, functions=FUNCTIONS):
+    build = pathlib.Path(build)
+    schematic = netlist.read_cell(build / "cdl" / f"{name}.cdl", name)
+    extracted = build / "extracted" / f"{name}.spice"
+    if not extracted.is_file():
+        raise CharacteriseError(f"{extracted} is missing; run signoff extract first")
+    function = logic.load(functions, name, schematic.inputs(), schematic.outputs())
+    base = dict(cell=name, corner=corner, ports=tuple(schematic.ports),
+                inputs=tuple(schematic.inputs()), outputs=tuple(schematic.outputs()),
+                netlist=str(extracted))
+    folder = build / "char" / corner.name / name
+    jobs = [Job(kind="leakage", folder=str(folder / "leakage"), **base)]
+    for output, pin, _, states in function.arcs():
+        for side, sense in states:
+            for rows in ROW_GROUPS:
+                job = Job(kind="arc", pin=pin, output=output, side=tuple(side.items()),
+                          sense=sense, rows=rows, **base)
+                jobs.append(dataclasses.replace(job, folder=str(folder / job.label())))
+    return function, jobs
+
+
+def tables(job_results):
+    """Slowest side state at every grid point, for each output edge."""
+    states = {}
+    for job, result in job_results:
+        states.setdefault(job.side, {}).update(result["points"])
+    merged = {}
+    for edge in ("rise", "fall"):
+        for key in ("delay", "slew", "energy"):
+            merged[f"{edge}_{key}"] = [[None] * len(LOADS) for _ in SLEWS]
+    capacitance = {"rise": 0.0, "fall": 0.0}
+    for point in points():
+        i, j = point
+        for edge in ("rise", "fall"):
+            candidates = [found[point][edge] for found in states.values()]
+            chosen = measure.slowest(candidates)
+            for key in ("delay", "slew", "energy"):
+                merged[f"{edge}_{key}"][i][j] = chosen[key]
+    for job, result in job_results:
+        for figures in result["points"].values():
+            for edge, found in figures.items():
+                # the input edge that made this output edge
+                rising_input = (edge == "rise") == (job.sense == "positive")
+                side = "rise" if rising_input else "fall"
+                capacitance[side] = max(capacitance[side], found["capacitance"])
+    return merged, capacitance
+
+
+def assemble(name, corner, function, jobs, results):
+    record = {"cell": name, "corner": dataclasses.asdict(corner),
+              "slews": list(SLEWS), "loads": list(LOADS),
+              "probes": sum(result["probes"] for result in results),
+              "leakage": [], "arcs": [], "pins": {}}
+    by_arc = {}
+    for job, result in zip(jobs, results):
+        if job.kind == "leakage":
+            record["leakage"] = result["states"]
+        else:
+            by_arc.setdefault((job.output, job.pin), []).append((job, result))
+    for output, pin, unate, _ in function.arcs():
+        merged, capacitance = tables(by_arc[(output, pin)])
+        record["arcs"].append({"output": output, "pin": pin, "unate": unate, **merged})
+        previous = record["pins"].get(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+        record["pins"][pin] = {
+            "rise_capacitance": max(previous["rise_capacitance"], capacitance["rise"]),
+            "fall_capacitance": max(previous["fall_capacitance"], capacitance["fall"]),
+        }
+    record["functions"] = {output: logic.liberty_text(tree)
+                           for output, tree in function.outputs.items()}
+    return record
+
+
+def characterise(cells, corners, build, workers=None, pdk_root=None, functions=FUNCTIONS):
+    """Run every job of every cell and corner in a pool; write one record per cell."""
+    build = pathlib.Path(build)
+    plan = []
+    for corner in corners:
+        for name in cells:
+            function, jobs = cell_jobs(name, corner, build, functions)
+            shutil.rmtree(build / "char" / corner.name / name, ignore_errors=True)
+            (build / "char" / corner.name / f"{name}.json").unlink(missing_ok=True)
+            plan.append((name, corner, function, jobs))
+    workers = workers or len(os.sched_getaffinity(0))
+    futures = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        for name, corner, function, jobs in plan:
+            for job in jobs:
+                futures[job] = pool.submit(run_job, job, function, pdk_root)
+        concurrent.futures.wait(futures.values(), return_when="FIRST_EXCEPTION")
+        for future in futures.values():
+            future.cancel()
+        failures = [f.exception() for f in futures.values() if not f.cancelled() and f.done()
+                    and f.exception() is not None]
+    if failures:
+        first = failures[0]
+        if isinstance(first, (CharacteriseError, spice.SpiceError, logic.LogicError,
+                              measure.MeasureError)):
+            raise CharacteriseError(str(first))
+        raise first
+    records = []
+    for name, corner, function, jobs in plan:
+        results = [futures[job].result() for job in jobs]
+        record = assemble(name, corner, function, jobs, results)
+        path = build / "char" / corner.name / f"{name}.json"
+        path.write_text(json.dumps(record, indent=1))
+        records.append(record)
+    return records

@@ -1,0 +1,177 @@
+# ============================================================================
+# spice.py    corners, kit models and ngspice runs
+# ============================================================================
+
+import dataclasses
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+import numpy
+
+from . import rules
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+# the OSDI models that the kit's own ngspice init loads
+OSDI = tuple(f"libs.tech/ngspice/osdi/{name}.osdi"
+             for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+
+# ngspice keeps going after most errors, so its log is searched for them
+FAULTS = re.compile(r"^\s*(error|fatal|.*\bsimulation\(s\) aborted|.*\bno such vector)",
+                    re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def library(self):
+        """Liberty library name in the kit's pattern, ted_tt_1p20V_25C."""
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        degrees = f"{self.temp:g}".replace("-", "m").replace(".", "p")
+        return f"ted_{self.name}_{volts}V_{degrees}C"
+
+
+def load_corners(path):
+    path = pathlib.Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpiceError(f"corner table {path} is missing")
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"corner table {path} is not valid TOML: {error}")
+    corners = {}
+    for name, entry in table.items():
+        if not re.fullmatch(r"[a-z][a-z0-9]*", name) or not isinstance(entry, dict):
+            raise SpiceError(f"{path}: corner {name!r} must be a lower-case word with a table")
+        if sorted(entry) != ["process", "temp", "vdd"]:
+            raise SpiceError(f"{path}: corner {name} must give exactly process, vdd and temp")
+        if entry["process"] not in PROCESSES:
+            raise SpiceError(f"{path}: corner {name} has process {entry['process']!r}; "
+                             f"known are {', '.join(PROCESSES)}")
+        for key, low, high in (("vdd", 0.5, 1.65), ("temp", -55, 175)):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not low <= value <= high:
+                raise SpiceError(f"{path}: corner {name} {key} {value!r} is not a number "
+                                 f"from {low} to {high}")
+        corners[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    if not corners:
+        raise SpiceError(f"corner table {path} holds no corner")
+    return corners
+
+
+def add_corner(path, name, process, vdd, temp):
+    """Append one corner to the table, refusing a name it has or values it would refuse."""
+    path = pathlib.Path(path)
+    corners = load_corners(path)
+    if name in corners:
+        raise SpiceError(f"{path} already has corner {name}")
+    block = (f"\n[{name}]\nprocess = \"{process}\"\nvdd     = {vdd:g}\n"
+             f"temp    = {temp:g}\n")
+    text = path.read_text()
+    scratch = path.with_name(f"{path.name}.{os.getpid()}.part")
+    scratch.write_text(text + block)
+    try:
+        load_corners(scratch)
+        os.replace(scratch, path)
+    finally:
+        scratch.unlink(missing_ok=True)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def kit_files(pdk_root=None):
+    """Model library and OSDI files, from PDK_ROOT and the kit's own name."""
+    root = rules.kit_root(rules.DEFAULT_KIT, pdk_root)
+    models, osdi = root / MODELS, [root / name for name in OSDI]
+    for path in (models, *osdi):
+        if not path.is_file():
+            raise SpiceError(f"kit file {path} is missing")
+    return models, osdi
+
+
+def header(title, corner, netlist, pdk_root=None):
+    models, _ = kit_files(pdk_root)
+    return [
+        f"* {title}",
+        f".lib {models} mos_{corner.process}",
+        f".include {pathlib.Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        # Gear integration, because the trapezoidal rule rings in the supply
+        # current and moves the integrated energy by up to 15 %
+        ".options method=gear reltol=1e-4 trtol=1",
+    ]
+
+
+def control_start(pdk_root=None):
+    _, osdi = kit_files(pdk_root)
+    return [
+        ".control",
+        *(f"pre_osdi {path}" for path in osdi),
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+
+
+def run(deck, folder):
+    """Run one deck in its own folder and return the log, failing on any ngspice error."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "-n", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    faults = [line.strip() for line in log.splitlines() if FAULTS.match(line)]
+    if result.returncode != 0 or faults:
+        first = faults[0] if faults else f"exit status {result.returncode}"
+        raise SpiceError(f"ngspice failed in {folder}: {first}")
+    return log
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise SpiceError(f"simulation output {path} is missing")
+    if len(lines) < 3:
+        raise SpiceError(f"simulation output {path} holds no data")
+    columns = lines[0].split()
+    expected = ["time", *names]
+    if columns != expected:
+        raise SpiceError(f"{path} has columns {columns}, expected {expected}")
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(expected) for row in rows):
+        raise SpiceError(f"{path}: rows of unequal length")
+    try:
+        data = numpy.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise SpiceError(f"{path}: unreadable number: {error}")
+    if not numpy.isfinite(data).all():
+        raise SpiceError(f"{path}: non-finite values")
+    return {name: data[:, index] for index, name in enumerate(expected)}
