@@ -80,9 +80,11 @@ the one given in the review.
        rebuilt comparison whenever a delay moves.
      - high
      - Verilog is written after characterisation, from build/lib/ and never from lib/.
-     - In part now. CI rebuilds every view under build/ from source on a clean clone, and
-       signoff compares the rebuilt LEF in its [[rebuilt]] check. Not built yet: the
-       Verilog writer and the characteriser, which carry the Verilog-after-Liberty order.
+     - The .ci/run of 2026-12-19 on a fresh clone. `make test` builds the cells, extracts
+       them, characterises them into build/lib/ and only then writes build/verilog/ from the
+       typical Liberty there, and signoff's rebuilt check compared lef/, lib/ and verilog/
+       with the rebuilt views (6 of 6 items passed). Sequential cells, whose specify blocks
+       carry constraints, are not built yet.
    * - R7
      - At code 0 with data settled 0.5 ns early, the shadow holds the new value while Q still
        waits for its clock-to-Q (about 0.25 ns). An XOR taken from Q then sends a 0.15 to
@@ -99,7 +101,8 @@ the one given in the review.
      - Each mismatch sample runs one multi-cycle transient with a fixed set of edges and
        codes. Bisection runs at nominal only, bracketed from the committed result.
      - Not built yet: mismatch bench (spec row false_errors_mismatch) and its probe count. The
-       CI stage table exists but has no probe count yet.
+       CI stage table counts the probes of the stages that run now, and none of these is
+       one yet.
    * - R9
      - The whole extracted 8-bit slice has about 760 transistors at 25 s a probe, so bisecting
        every bit at every code takes 67 minutes at one corner, past the 30-minute bench limit
@@ -107,8 +110,8 @@ the one given in the review.
      - high
      - The spread comes from arrival times in one transient per code, and missed errors from
        one multi-cycle transient per code.
-     - Not built yet: slice window bench and its probe count. The CI stage table exists but has
-       no probe count yet.
+     - Not built yet: slice window bench and its probe count. The CI stage table counts the
+       probes of the stages that run now, and none of these is one yet.
    * - R10
      - Characterisation on the kit's grids needs about 14,000 probes for two corners
        (130 core-minutes), which is 65 minutes on 2 cores before anything else. The plan's
@@ -116,17 +119,19 @@ the one given in the review.
      - high
      - One budget on 2 cores, serial time plus half the core time below 50 minutes, with a
        share per stage. The characteriser uses .control loops and bracketed bisection.
-     - The CI stage table, printed by .ci/run on every run with wall and core time per stage.
-       The characterisation and bench stages and the probe counts do not exist yet, so the
-       table covers only the stages that run now.
+     - The CI stage table, printed by .ci/run on every run with wall and core time per stage
+       and the probe count of the characterisation stage. In the .ci/run of 2026-12-19 on a
+       fresh clone, characterisation of two cells at two corners ran 526 probes in 301 core
+       seconds, and the two-core estimate was 4.8 min. Constraint arcs and the bench stages
+       do not exist yet, so their probes are not counted.
    * - R11
      - A minimum-supply search over four codes and seven steps with 40 probes each, in one
        deck, takes 56 minutes serially, past the 30-minute bench limit.
      - medium
      - The bench runs its probes as a pool of ngspice jobs, each step bracketed from the
        previous supply step.
-     - Not built yet: minimum-supply bench and its probe count. The CI stage table exists but
-       has no probe count yet.
+     - Not built yet: minimum-supply bench and its probe count. The CI stage table counts the
+       probes of the stages that run now, and none of these is one yet.
    * - R12
      - The area_dfrbp bound of 105.2 um2 admits only 57 sites, while its own text says twice
        the kit flop, which is 58 sites (105.24 um2).

@@ -116,7 +116,7 @@ def header(title, corner, netlist, pdk_root=None):
         f".include {pathlib.Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
         # Gear integration, because the trapezoidal rule rings in the supply
-        # current and moves the integrated energy by up to 15 %
+        # current at coarse steps and moves the integrated energy
         ".options method=gear reltol=1e-4 trtol=1",
     ]
 

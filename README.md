@@ -6,9 +6,10 @@ kit's own cells and routes in a block like them. Each cell is built from source 
 section 3, and the machine's `signoff` command judges the result against the locked
 specification in signoff/ted.limits.toml.
 
-The first two cells of the library are built now. The double-sampling flop, the error latch,
-the window delay and the slices come later, and signoff/pending lists every part that is still
-open.
+The first two cells of the library are built now, each with its schematic, layout, LEF,
+Liberty at both corners of the specification and Verilog. The double-sampling flop, the error
+latch, the window delay and the slices come later, and signoff/pending lists every part that is
+still open.
 
 ## 1. Set-up and use
 
@@ -16,10 +17,10 @@ The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, and the `si
 with the tools it drives (KLayout, Magic, Netgen, ngspice). Both commands below create the
 virtual environment `.venv` from requirements.txt on first use.
 
-| Command     | What it does                                                                  |
-|-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every cell of the library into build/ (schematic, layout, check, LEF)  |
-| `make test` | builds the cells, runs pytest and runs `signoff run signoff/ted.toml`         |
+| Command     | What it does                                                                       |
+|-------------|------------------------------------------------------------------------------------|
+| `make`      | builds every view of every cell into build/ (schematic to LEF, Liberty, Verilog)   |
+| `make test` | builds every view, runs pytest and runs `signoff run signoff/ted.toml`             |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict.
 Only a last line of `SIGNOFF PASS` is signed off. While signoff/pending holds rows, the last
@@ -37,8 +38,27 @@ signoff/ted.toml` made by `make test` on 2026-12-19, and the kit areas come from
 | ted_dly_2   | X = A, two delay units        | 9     | 16.33      | sg13g2_dlygate4sd1_1, 14.52     |
 
 The transistor sizes are in cells/sizes.toml. They were chosen by pre-layout ngspice runs at tt
-whose decks were not kept; the comments there give the delays those runs measured. Delay,
-power and Liberty figures after extraction come with the characteriser.
+whose decks were not kept; the comments there give the delays those runs measured.
+
+The next table sets each cell beside its kit counterpart at the typical corner, at 18.6 ps input
+slew and 23.4 fF load. It was printed by `make compare` after the .ci/run of 2026-12-19 on a
+fresh clone. The figures of our cells come from that run's build/lib/ted_tt_1p20V_25C.lib, and
+those of the kit's cells from its typical Liberty. Delay is the worst of every arc and edge,
+energy the worst rise_power plus fall_power of one arc, and leakage the mean over input states.
+
+| Cell                 | Area (um2) | Worst delay (ps) | Leakage (pW) | Energy (fJ) |
+|----------------------|------------|------------------|--------------|-------------|
+| ted_or4err           | 21.77      | 167              | 148          | 17.4        |
+| sg13g2_or4_1         | 14.52      | 273              | 124          | 20.3        |
+| ted_dly_2            | 16.33      | 215              | 117          | 19.4        |
+| sg13g2_dlygate4sd1_1 | 14.52      | 190              | 187          | 25.4        |
+
+The kit's figures are its Liberty's, not a simulation of its cells here. Section 6 of "Kit and
+tool notes" found extracted simulations of sg13g2_or4_1 and sg13g2_dlygate4sd1_1 within 8 % of
+that Liberty at this point. Our leakage counts the power drawn from the inputs held high as well
+as from VDD, as signoff's arcs check does. ted_or4err is faster than sg13g2_or4_1 because its
+inner nodes rise through two PMOS in series (NOR2) where the kit's cell, by its CDL, has a NOR4
+with four. It is 1.5 times larger for the reason given in section 3.
 
 ## 3. Generator
 
@@ -67,15 +87,59 @@ over every pin. Metal3 and above are never used inside a cell.
 The rule table ibslicegen/data/sg13g2_rules.toml is written by `make rules` from the kit's DRC
 values and technology LEF and is committed with its generator.
 
-## 4. Sign-off and open items
+## 4. Characterisation
+
+`python3 -m ibslicegen characterise` simulates the netlist that `signoff extract` writes into
+build/extracted/, with the kit's PSP models, and writes one Liberty file per corner of
+cells/corners.toml into build/lib/. `python3 -m ibslicegen verilog` then writes build/verilog/
+from the typical Liberty just written. The committed copies in lib/ and verilog/ must equal the
+rebuilt ones, which signoff's rebuilt check compares.
+
+The corners are those of the specification.
+
+| Corner | Models               | VDD    | Temperature | Library              |
+|--------|----------------------|--------|-------------|----------------------|
+| tt     | cornerMOSlv mos_tt   | 1.20 V | 25 C        | ted_tt_1p20V_25C     |
+| ss     | cornerMOSlv mos_ss   | 1.08 V | 125 C       | ted_ss_1p08V_125C    |
+
+The tables use the kit's index grids (slews 0.0186 to 2.5074 ns, loads 0.001 to 0.3 pF) and
+thresholds (50 % delay, 20 to 80 % slew), and the input is a straight ramp whose 20 to 80 % time
+is the index slew. One ngspice run holds the 14 transients of two slew rows of one arc, or the
+operating points of every input state of one cell, in one `.control` block, so the models load
+once per run. Runs use one thread each and go to a pool as wide as the machine, each in its own
+folder under build/char/. Every deck loads cornerMOSlv.lib and the OSDI models from
+`$PDK_ROOT/ihp-sg13g2` by name and never reads `PDK`.
+
+The points below are not obvious from the Liberty itself.
+
+| Figure | How it is measured |
+|--------|--------------------|
+| delay, slew | each input edge in turn, after the output has settled within 1 % of its rail; the slowest side state is kept where several sensitise the arc |
+| energy | supply energy over the edge's window, less the resting power and, for a rising output, the supply's share of the load's charge |
+| capacitance | charge delivered by the input source over swing, the largest over the grid; `capacitance` is the larger of rise and fall |
+| leakage | `op` in every input state, with the power drawn from inputs held high |
+
+The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
+hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
+trapezoidal rule the supply current rang at such steps, and the integrated energy of ted_dly_2
+moved by more than 10 % at some grid points against a run with 1 ps steps. That comparison was
+run while the characteriser was written, and its script was not kept. Constraints will be found
+by `ibslicegen.search`, a bisection with a fixed step count in a bracket about the neighbouring
+grid point's result, which fails when the bracket holds no boundary. No cell has a constraint
+arc yet.
+
+`make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40` appends a corner to cells/corners.toml and
+characterises only that corner. A corner that signoff should judge also needs its `lib` in
+signoff/ted.toml.
+
+## 5. Sign-off and open items
 
 signoff/ted.toml lists the built cells and includes the locked specification. The drawn checks
-(drc, abutment, lvs, pex, lef, original), rebuilt and lock pass for both cells. The logic,
-liberty, arcs, routed, spec and goals items are open until the characteriser, the other cells,
-the benches and the routed block exist. signoff/pending gives each open row with its reason,
-and CI prints it.
+(drc, abutment, lvs, pex, lef, original), logic, liberty, arcs, rebuilt and lock pass for both
+cells. The routed, spec and goals items are open until the other cells, the benches and the
+routed block exist. signoff/pending gives each open row with its reason, and CI prints it.
 
-## 5. Tests, CI and benchmark
+## 6. Tests, CI and benchmark
 
 `make test` runs pytest on the generator's own code: CP-SAT against brute force on every leaf
 of six or fewer pairs, solver limits that must fail loudly, the geometric check just past each
@@ -83,19 +147,30 @@ limit and on a short and an open, bad input that must fail and write nothing, an
 invariants of every built cell. The patches in tests/faults plant drawing bugs in a copy of the
 package, and the build of that copy must stop at the geometric check.
 
+The characteriser's tests read the netlists and Liberty that `make` wrote into build/, so they
+fail when run before it. They hold crossings just inside and just outside their window, the
+slowest side state in both orders, a simulation that fails and a measure that finds nothing,
+which must raise, and a run with `PDK=nokit`. A separate deck (tests/cases/ted_dly_2_point.sp,
+fixed 1 ps steps and ngspice's own measures) checks the delays of ted_dly_2 at 18.6 ps and
+300 fF, where rise and fall differ by a quarter, within 2 %, and the capacitance of its input
+within 3 %.
+
 .ci/run installs the Debian packages it uses, makes the virtual environment with an empty HOME
 and calls `make test`. It ends with the pending list and a table of its stages with wall and
 core time, and the two-core estimate of the budget (serial time plus half the core time of the
-parallel stages). The run of .ci/run on a fresh clone on 2026-12-19, on an 8-core machine, took
-73 s of wall time, and its two-core estimate was 1.5 min (57.6 s serial plus 30.6 s half core
-time) of the 50 min budget.
+parallel stages), with the probe count of the characterisation stage. The run of .ci/run on a
+fresh clone on 2026-12-19, on an 8-core machine, took 157 s of wall time. Its characterisation
+stage ran 526 probes in 301 core seconds, and its two-core estimate was 4.8 min (99.2 s serial
+plus 187.2 s half core time) of the 50 min budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
 CP-SAT and z3 statistics of every leaf and cell.
 
-| Target       | Use                                                              |
-|--------------|------------------------------------------------------------------|
-| `make views` | copies the built LEF over the committed lef/ views               |
-| `make rules` | regenerates the rule table from the kit                          |
-| `make lock`  | copies the locked specification into signoff/                    |
-| `make clean` | removes build/                                                   |
+| Target         | Use                                                                |
+|----------------|--------------------------------------------------------------------|
+| `make views`   | rebuilds every view and copies it over lef/, lib/ and verilog/     |
+| `make compare` | prints the table of section 2 from build/lib/ and the kit          |
+| `make corner`  | adds a corner and characterises it, as section 4 describes         |
+| `make rules`   | regenerates the rule table from the kit                            |
+| `make lock`    | copies the locked specification into signoff/                      |
+| `make clean`   | removes build/                                                     |
