@@ -96,7 +96,7 @@ def points(rows=None):
 # ----------------------------------------------------------------------------
 
 def source_name(pin):
-    return f"v{pin.lower()}"
+    return f"vin_{pin.lower()}"
 
 
 def load_name(output):

@@ -5,7 +5,8 @@
 import itertools
 import pathlib
 import re
-import tomllib
+
+from . import netlist
 
 # operators from loosest to tightest binding
 BINARY = (("|", "or"), ("^", "xor"), ("&", "and"))
@@ -161,12 +162,7 @@ class Function:
 
 def load(path, cell, inputs, outputs):
     path = pathlib.Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LogicError(f"function table {path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise LogicError(f"function table {path} is not valid TOML: {error}")
+    table = netlist.read_toml(path, "function table", LogicError)
     entry = table.get(cell)
     if not isinstance(entry, dict):
         raise LogicError(f"{path} has no functions for {cell}")

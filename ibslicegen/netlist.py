@@ -60,14 +60,20 @@ class Subcircuit:
 # Templates
 # ----------------------------------------------------------------------------
 
-def load_sizes(path, cell, drive):
+def read_toml(path, what, error):
+    """One of the project's TOML tables, or error naming what it is and why it failed."""
     path = pathlib.Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise NetlistError(f"size table {path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"size table {path} is not valid TOML: {error}")
+        raise error(f"{what} {path} is missing")
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{what} {path} is not valid TOML: {problem}")
+
+
+def load_sizes(path, cell, drive):
+    path = pathlib.Path(path)
+    table = read_toml(path, "size table", NetlistError)
     sizes = table.get(cell, {}).get(str(drive))
     if sizes is None:
         raise NetlistError(f"size table {path} has no drive {drive} of {cell}")

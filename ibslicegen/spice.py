@@ -8,11 +8,10 @@ import pathlib
 import re
 import shutil
 import subprocess
-import tomllib
 
 import numpy
 
-from . import rules
+from . import netlist, rules
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -49,12 +48,7 @@ class Corner:
 
 def load_corners(path):
     path = pathlib.Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpiceError(f"corner table {path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"corner table {path} is not valid TOML: {error}")
+    table = netlist.read_toml(path, "corner table", SpiceError)
     corners = {}
     for name, entry in table.items():
         if not re.fullmatch(r"[a-z][a-z0-9]*", name) or not isinstance(entry, dict):
