@@ -83,11 +83,15 @@ def command_characterise(args):
     flow.write_atomic(probes, f"{sum(record['probes'] for record in records)}\n")
 
 
-def command_verilog(args):
+def typical_library(args):
     table = spice.load_corners(args.corner_table)
     if TYPICAL not in table:
-        raise spice.SpiceError(f"{args.corner_table} has no {TYPICAL} corner for the Verilog delays")
-    library = args.build / "lib" / f"{table[TYPICAL].library()}.lib"
+        raise spice.SpiceError(f"{args.corner_table} has no {TYPICAL} corner")
+    return args.build / "lib" / f"{table[TYPICAL].library()}.lib"
+
+
+def command_verilog(args):
+    library = typical_library(args)
     for name in chosen_cells(args):
         schematic = netlist.read_cell(args.build / "cdl" / f"{name}.cdl", name)
         path = args.build / "verilog" / f"{name}.v"
@@ -96,10 +100,7 @@ def command_verilog(args):
 
 
 def command_compare(args):
-    table = spice.load_corners(args.corner_table)
-    if TYPICAL not in table:
-        raise spice.SpiceError(f"{args.corner_table} has no {TYPICAL} corner to compare")
-    ours = liberty.read(args.build / "lib" / f"{table[TYPICAL].library()}.lib")
+    ours = liberty.read(typical_library(args))
     kit = liberty.read(rules.kit_root(rules.DEFAULT_KIT, args.pdk_root) / compare.KIT_LIBRARY)
     print(f"At {liberty.REFERENCE_SLEW * 1000:g} ps input slew and "
           f"{liberty.REFERENCE_LOAD * 1000:g} fF load, typical corner:")

@@ -112,3 +112,9 @@ def test_added_corner_reruns_only_the_characteriser(build, tmp_path):
 
     assert fast.number("area") == slow.number("area")
     assert delay(fast) < 0.9 * delay(slow)
+
+
+def test_verilog_without_the_typical_liberty_fails(build, capsys):
+    assert cli.main(["verilog", "ted_dly_2", "--build", str(build)]) == 1
+    assert "ted_tt_1p20V_25C.lib is missing" in capsys.readouterr().err
+    assert not (build / "verilog").exists()
