@@ -73,7 +73,7 @@ def unquote(word):
 def parse(text, source="Liberty"):
     words = tokens(text, source)
     group, position = _statement(words, 0, source)
-    if group is None or not isinstance(group, Group) or group.kind != "library":
+    if not isinstance(group, Group) or group.kind != "library":
         raise LibertyError(f"{source}: no library group")
     if position != len(words):
         raise LibertyError(f"{source}: text after the library group")
@@ -136,8 +136,9 @@ def table_value(table, slew=REFERENCE_SLEW, load=REFERENCE_LOAD):
     def listed(name):
         return [numbers(text) for text in table.attributes.get(name, [])]
 
-    index_1, index_2, rows = *(sum(listed(name), []) for name in ("index_1", "index_2")), \
-        listed("values")
+    index_1 = [value for row in listed("index_1") for value in row]
+    index_2 = [value for row in listed("index_2") for value in row]
+    rows = listed("values")
     if slew not in index_1 or load not in index_2:
         raise LibertyError(f"{table.kind} has no index point {slew} ns, {load} pF")
     try:
@@ -180,6 +181,15 @@ def table_lines(kind, template, rows, indent):
         lines.append(f'{pad}    "{row_text(row)}"{end}')
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
+
+
+def template_lines(group, name, variable_1):
+    return [f"  {group} ({name}) {{",
+            f"    variable_1 : {variable_1};",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{row_text(characterise.SLEWS)}");',
+            f'    index_2 ("{row_text(characterise.LOADS)}");',
+            "  }"]
 
 
 def cell_lines(record, area):
@@ -265,19 +275,9 @@ def write(corner, records, areas):
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {name};",
-        "  lu_table_template (delay_7x7) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row_text(characterise.SLEWS)}");',
-        f'    index_2 ("{row_text(characterise.LOADS)}");',
-        "  }",
-        "  power_lut_template (energy_7x7) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row_text(characterise.SLEWS)}");',
-        f'    index_2 ("{row_text(characterise.LOADS)}");',
-        "  }",
     ]
+    lines += template_lines("lu_table_template", "delay_7x7", "input_net_transition")
+    lines += template_lines("power_lut_template", "energy_7x7", "input_transition_time")
     for record in sorted(records, key=lambda r: r["cell"]):
         lines += cell_lines(record, areas[record["cell"]])
     lines.append("}")

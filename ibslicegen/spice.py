@@ -102,12 +102,12 @@ def kit_files(pdk_root=None):
     return models, osdi
 
 
-def header(title, corner, netlist, pdk_root=None):
+def header(title, corner, extracted, pdk_root=None):
     models, _ = kit_files(pdk_root)
     return [
         f"* {title}",
         f".lib {models} mos_{corner.process}",
-        f".include {pathlib.Path(netlist).resolve()}",
+        f".include {pathlib.Path(extracted).resolve()}",
         f".temp {corner.temp:g}",
         # Gear integration, because the trapezoidal rule rings in the supply
         # current at coarse steps and moves the integrated energy
