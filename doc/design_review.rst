@@ -121,7 +121,7 @@ the one given in the review.
        share per stage. The characteriser uses .control loops and bracketed bisection.
      - The CI stage table, printed by .ci/run on every run with wall and core time per stage
        and the probe count of the characterisation stage. In the .ci/run of 2026-12-19 on a
-       fresh clone, characterisation of two cells at two corners ran 526 probes in 301 core
+       fresh clone of commit e1bc36d, characterisation of two cells at two corners ran 526 probes in 301 core
        seconds, and the two-core estimate was 4.8 min. Constraint arcs and the bench stages
        do not exist yet, so their probes are not counted.
    * - R11

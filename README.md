@@ -42,9 +42,10 @@ whose decks were not kept; the comments there give the delays those runs measure
 
 The next table sets each cell beside its kit counterpart at the typical corner, at 18.6 ps input
 slew and 23.4 fF load. It was printed by `make compare` after the .ci/run of 2026-12-19 on a
-fresh clone. The figures of our cells come from that run's build/lib/ted_tt_1p20V_25C.lib, and
-those of the kit's cells from its typical Liberty. Delay is the worst of every arc and edge,
-energy the worst rise_power plus fall_power of one arc, and leakage the mean over input states.
+fresh clone of commit e1bc36d. The figures of our cells come from that run's
+build/lib/ted_tt_1p20V_25C.lib, and those of the kit's cells from its typical Liberty. Delay is
+the worst of every arc and edge, energy the worst rise_power plus fall_power of one arc, and
+leakage the mean over input states.
 
 | Cell                 | Area (um2) | Worst delay (ps) | Leakage (pW) | Energy (fJ) |
 |----------------------|------------|------------------|--------------|-------------|
@@ -159,9 +160,9 @@ within 3 %.
 and calls `make test`. It ends with the pending list and a table of its stages with wall and
 core time, and the two-core estimate of the budget (serial time plus half the core time of the
 parallel stages), with the probe count of the characterisation stage. The run of .ci/run on a
-fresh clone on 2026-12-19, on an 8-core machine, took 157 s of wall time. Its characterisation
-stage ran 526 probes in 301 core seconds, and its two-core estimate was 4.8 min (99.2 s serial
-plus 187.2 s half core time) of the 50 min budget.
+fresh clone of commit e1bc36d on 2026-12-19, on an 8-core machine, took 157 s of wall time. Its
+characterisation stage ran 526 probes in 301 core seconds, and its two-core estimate was 4.8 min
+(99.2 s serial plus 187.2 s half core time) of the 50 min budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
 CP-SAT and z3 statistics of every leaf and cell.
