@@ -11,9 +11,14 @@ STEPS     := schematic place route draw check lef
 CORNERS   := cells/corners.toml
 STAGE_LOG ?= $(BUILD)/stages.tsv
 STAGE      = $(PY) tools/stage.py $(STAGE_LOG)
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT  ?= /opt/pdk
+BLOCK     := ted_pipe_soft
+BLOCK_RUN := $(BUILD)/block/$(BLOCK)
+BLOCK_OUT := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
 
-.PHONY: all cells $(STEPS) extract characterise verilog corner compare views test pytest \
-        signoff pending bench rules lock clean
+.PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
+        test pytest signoff pending bench rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every view of every cell into build/
@@ -63,6 +68,30 @@ views: all
 	cp $(BUILD)/lib/*.lib lib/
 
 # ----------------------------------------------------------------------------
+# Routed block: ted_pipe_soft through OpenROAD-flow-scripts
+# ----------------------------------------------------------------------------
+
+# The flow runs in its own folder with the cells' views from build/. Our
+# variables are kept out of its make, and PDK too, which names another kit on
+# these machines. yosys-abc can hang under a long TMPDIR, so it is /tmp.
+block: $(PY)
+	rm -rf $(BLOCK_RUN) $(BUILD)/block/$(BLOCK).txt $(BUILD)/block/$(BLOCK).png
+	mkdir -p $(BLOCK_RUN)
+	cd $(BLOCK_RUN) && env -u MAKEFLAGS -u MAKELEVEL -u PDK TMPDIR=/tmp \
+	    $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
+	    ROW_CELLS="$(CELLS)" CELL_DIR=$(abspath $(BUILD)) \
+	    NUM_CORES=$$(nproc) > flow.txt 2>&1 || { tail -30 flow.txt; exit 1; }
+	$(PY) -m ibslicegen block $(BLOCK_RUN) --top $(BLOCK) --config signoff/ted.toml
+	$(MAKE) --no-print-directory block-image
+
+# picture of the routed block, build/block/ted_pipe_soft.png
+block-image:
+	QT_QPA_PLATFORM=offscreen klayout -zz -r block/$(BLOCK)/image.py \
+	    -rd gds=$(BLOCK_OUT)/6_final.gds -rd png=$(BUILD)/block/$(BLOCK).png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -73,6 +102,7 @@ test: $(PY)
 	$(STAGE) characterise --probes $(BUILD)/char/probes.txt -- \
 	    $(MAKE) --no-print-directory characterise
 	$(STAGE) verilog -- $(MAKE) --no-print-directory verilog
+	$(STAGE) block -- $(MAKE) --no-print-directory block
 	$(STAGE) pytest -- $(MAKE) --no-print-directory pytest
 	$(STAGE) signoff -- $(MAKE) --no-print-directory signoff
 

@@ -8,10 +8,10 @@ import pathlib
 import sys
 import time
 
-from . import (characterise, compare, flow, geomcheck, liberty, logic, measure, netlist,
+from . import (block, characterise, compare, flow, geomcheck, liberty, logic, measure, netlist,
                placement, rules, spice, template, tracks, verilog)
 
-ERRORS = (flow.FlowError, geomcheck.CheckError, netlist.NetlistError, placement.PlacementError,
+ERRORS = (block.BlockError, flow.FlowError, geomcheck.CheckError, netlist.NetlistError, placement.PlacementError,
           rules.KitError, rules.RuleError, template.TemplateError, tracks.TrackError,
           characterise.CharacteriseError, liberty.LibertyError, logic.LogicError,
           measure.MeasureError, spice.SpiceError, verilog.VerilogError)
@@ -107,6 +107,14 @@ def command_compare(args):
     print(compare.table(ours, kit))
 
 
+def command_block(args):
+    files = block.run_files(args.run, args.top)
+    counts = block.check_row_cells(files["netlist"], args.top, block.row_cells(args.config))
+    text = block.summary(args.top, counts, block.figures(files["report"]))
+    flow.write_atomic(files["summary"], text)
+    print(text, end="")
+
+
 def command_corner(args):
     spice.add_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
     print(f"{args.corner_table}: corner {args.name} added")
@@ -178,6 +186,10 @@ def main(argv=None):
     corner.add_argument("--process", required=True, choices=spice.PROCESSES)
     corner.add_argument("--vdd", required=True, type=float)
     corner.add_argument("--temp", required=True, type=float)
+    routed = sub.add_parser("block", help="row cells and figures of a routed block")
+    routed.add_argument("run", type=pathlib.Path, help="the flow's run folder")
+    routed.add_argument("--top", default="ted_pipe_soft")
+    routed.add_argument("--config", default="signoff/ted.toml", type=pathlib.Path)
     for command in (views, models, against, corner):
         command.add_argument("--build", default="build", type=pathlib.Path)
         command.add_argument("--corner-table", default=characterise.CORNERS, type=pathlib.Path)
@@ -200,6 +212,8 @@ def main(argv=None):
             command_corner(args)
         elif args.command == "compare":
             command_compare(args)
+        elif args.command == "block":
+            command_block(args)
         else:
             command_bench(args)
     except ERRORS as error:

@@ -62,6 +62,16 @@ def test_estimate_is_serial_wall_plus_half_parallel_core(tmp_path):
     assert "526" in text
 
 
+def test_a_mixed_stage_counts_its_wall_and_half_its_core(tmp_path):
+    log = tmp_path / "stages.tsv"
+    log.write_text("build\t60.0\t58.0\t0\t-\nblock\t180.0\t900.0\t0\t-\n")
+    text = run(TABLE, log).stdout
+    # 60 + 180 serial seconds and 900 / 2 core seconds make 690 s
+    assert "240.0 s serial + 450.0 s half core" in text
+    assert "11.5 min" in text
+    assert "mixed" in text
+
+
 @pytest.mark.parametrize("content", ["", "build\t60.0\n", "build\tsixty\t1\t0\t-\n",
                                      "build\t60.0\t58.0\t0\n", "build\t60.0\t58.0\t0\tmany\n"])
 def test_missing_or_garbled_log_fails(tmp_path, content):

@@ -4,8 +4,10 @@
 
 import sys
 
-# stages whose tools use every core; the rest run on one
+# stages whose tools use every core, and stages that use every core in some
+# steps and one in others; the rest run on one
 PARALLEL = {"characterise", "signoff"}
+MIXED = {"block"}
 
 
 def main(path):
@@ -23,10 +25,13 @@ def main(path):
     print(f"{'stage':<13} {'wall s':>8} {'core s':>8} {'kind':>9} {'probes':>7} {'exit':>5}")
     serial = half_core = 0.0
     for name, wall, core, code, probes in rows:
-        kind = "parallel" if name in PARALLEL else "serial"
-        if kind == "parallel":
+        kind = "parallel" if name in PARALLEL else "mixed" if name in MIXED else "serial"
+        # A mixed stage counts its wall time and half its core time. Its one-core
+        # steps take their wall time on two cores too, and the rest at most half
+        # their core time, so the sum never falls short.
+        if kind in ("parallel", "mixed"):
             half_core += core / 2
-        else:
+        if kind in ("serial", "mixed"):
             serial += wall
         print(f"{name:<13} {wall:8.1f} {core:8.1f} {kind:>9} {probes:>7} {code:5d}")
     total_wall = sum(row[1] for row in rows)

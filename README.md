@@ -133,14 +133,69 @@ arc yet.
 characterises only that corner. A corner that signoff should judge also needs its `lib` in
 signoff/ted.toml.
 
-## 5. Sign-off and open items
+## 5. Routed block
 
-signoff/ted.toml lists the built cells and includes the locked specification. The drawn checks
-(drc, abutment, lvs, pex, lef, original), logic, liberty, arcs, rebuilt and lock pass for both
-cells. The routed, spec and goals items are open until the other cells, the benches and the
-routed block exist. signoff/pending gives each open row with its reason, and CI prints it.
+ted_pipe_soft (block/ted_pipe_soft/) places and routes the row cells among kit cells with
+OpenROAD-flow-scripts on its ihp-sg13g2 platform, so that signoff's routed check judges every
+row cell as it is drawn now. Registered inputs feed a first stage, an 8-bit adder beside an XOR
+mix of its operands. Each of the 16 bits of the TED register holds a main sg13g2_dfrbp_1 on clk
+and a shadow sg13g2_dfrbp_1 on clk_d, and the eight XOR bits, one gate deep, pass a ted_dly_2
+ahead of both flops. Main and shadow outputs are compared bit by bit, and four ted_or4err with a
+fifth at the root gather the differences into err. The second stage adds the two halves of the
+main register into y. Kit flops stand in for ted_dfrbp_1 until it is built.
 
-## 6. Tests, CI and benchmark
+The block has the following ports.
+
+| Port  | Direction | Width | Function                                                   |
+|-------|-----------|-------|------------------------------------------------------------|
+| clk   | input     | 1     | clock, 5 ns period                                         |
+| clk_d | input     | 1     | shadow clock, clk delayed by 0.25 ns in the SDC            |
+| rst_n | input     | 1     | clears the main and shadow flops                           |
+| a, b  | input     | 8     | operands, registered on clk                                |
+| y     | output    | 8     | sum of the two halves of the main register, registered     |
+| err   | output    | 1     | any bit whose main and shadow flops differ, registered     |
+
+The shadow flops take the data of the same cycle 0.25 ns after clk, so the SDC gives paths from
+clk to clk_d a setup multiplier of 2. Hold is still checked at the clk_d edge of the launch
+cycle, which is the minimum delay that the hold-fix buffers must cover.
+
+`make block` runs the flow in build/block/ted_pipe_soft/ with the LEF, GDS and Liberty of the
+row cells from build/ (the typical Liberty for synthesis and timing, the ss one as the slow
+corner's), NUM_CORES from `nproc` and OR_SEED 1. The row cells are marked dont_touch after the
+PDN step, because global connection skips dont_touch instances and would leave their rails
+open. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule
+M1.b of its DRC deck. After the flow, `python3 -m ibslicegen block` stops the build when the
+final netlist lacks an instance of any row cell of signoff/ted.toml, and writes the figures of
+the flow's final report to build/block/ted_pipe_soft.txt. `make block-image` writes a picture
+of the routed GDS to build/block/ted_pipe_soft.png with KLayout. signoff's routed check then
+takes the final odb and GDS and runs DRC and LVS on them. The flow's own `make lvs` is not used,
+because it fails as installed.
+
+The figures below come from build/block/ted_pipe_soft.txt of RUN.
+
+| Figure                      | Value   |
+|-----------------------------|---------|
+| instances (with tie cells)  | INSTANCES     |
+| ted_dly_2, ted_or4err       | 8, 5    |
+| cell area                   | CELLAREA um2 |
+| core area                   | COREAREA um2 |
+| utilisation                 | UTIL   |
+| setup worst slack, typical  | SETUP ns |
+| hold worst slack, typical   | HOLD ns |
+
+Timing is the flow's own, at the typical corner only. The routed timing script of the plan,
+with both corners and the window checks, is not built yet, and signoff's routed check judges
+neither timing nor antennas nor density.
+
+## 6. Sign-off and open items
+
+signoff/ted.toml lists the built cells and the routed block, and includes the locked
+specification. The drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs,
+rebuilt, routed and lock pass for both cells. The spec and goals items are open until the other
+cells and the benches exist. signoff/pending gives each open row with its reason, and CI prints
+it.
+
+## 7. Tests, CI and benchmark
 
 `make test` runs pytest on the generator's own code: CP-SAT against brute force on every leaf
 of six or fewer pairs, solver limits that must fail loudly, the geometric check just past each
@@ -171,6 +226,8 @@ CP-SAT and z3 statistics of every leaf and cell.
 |----------------|--------------------------------------------------------------------|
 | `make views`   | rebuilds every view and copies it over lef/, lib/ and verilog/     |
 | `make compare` | prints the table of section 2 from build/lib/ and the kit          |
+| `make block`   | routes ted_pipe_soft, as section 5 describes                       |
+| `make block-image` | writes build/block/ted_pipe_soft.png from the routed GDS       |
 | `make corner`  | adds a corner and characterises it, as section 4 describes         |
 | `make rules`   | regenerates the rule table from the kit                            |
 | `make lock`    | copies the locked specification into signoff/                      |
