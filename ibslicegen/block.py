@@ -5,7 +5,8 @@
 import json
 import pathlib
 import re
-import tomllib
+
+from .netlist import read_toml
 
 
 class BlockError(Exception):
@@ -28,18 +29,23 @@ def run_files(run, top):
 # Row cells of a sign-off configuration
 # ----------------------------------------------------------------------------
 
-def row_cells(config):
-    config = pathlib.Path(config)
+def read(path):
     try:
-        table = tomllib.loads(config.read_text())
+        return path.read_text()
     except OSError as error:
-        raise BlockError(f"{config}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"{config}: {error}") from None
-    cells = table.get("library", {}).get("cells")
-    if not isinstance(cells, list) or not cells:
+        raise BlockError(f"{path}: {error.strerror}") from None
+
+
+def row_cells(config):
+    table = read_toml(config, "sign-off configuration", BlockError)
+    library = table.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
         raise BlockError(f"{config}: [library] lists no cells")
-    blocks = {entry.get("name") for entry in table.get("cell", []) if entry.get("row") is False}
+    entries = table.get("cell", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise BlockError(f"{config}: [[cell]] is not a list of tables")
+    blocks = {entry.get("name") for entry in entries if entry.get("row") is False}
     return [name for name in cells if name not in blocks]
 
 
@@ -55,10 +61,7 @@ KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endm
 
 def instances(netlist, top):
     netlist = pathlib.Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise BlockError(f"{netlist}: {error.strerror}") from None
+    text = read(netlist)
     starts = {match.group(1): match.start() for match in MODULE.finditer(text)}
     if top not in starts:
         raise BlockError(f"{netlist}: no module {top}")
@@ -102,9 +105,7 @@ FIGURES = (
 def figures(report):
     report = pathlib.Path(report)
     try:
-        metrics = json.loads(report.read_text())
-    except OSError as error:
-        raise BlockError(f"{report}: {error.strerror}") from None
+        metrics = json.loads(read(report))
     except json.JSONDecodeError as error:
         raise BlockError(f"{report}: not JSON ({error.msg})") from None
     values = {}

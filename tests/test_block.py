@@ -33,7 +33,8 @@ def test_a_cell_that_is_not_a_row_cell_is_left_out(tmp_path):
 
 
 @pytest.mark.parametrize("text", ['[library\ncells = ["ted_a"]\n', '[library]\ncells = []\n',
-                                  'name = "lib"\n'])
+                                  'name = "lib"\n', 'library = 3\n', '[library]\ncells = [3]\n',
+                                  'cell = 3\n[library]\ncells = ["ted_a"]\n'])
 def test_a_garbled_or_empty_configuration_fails(tmp_path, text):
     config = tmp_path / "lib.toml"
     config.write_text(text)

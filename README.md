@@ -171,17 +171,23 @@ of the routed GDS to build/block/ted_pipe_soft.png with KLayout. signoff's route
 takes the final odb and GDS and runs DRC and LVS on them. The flow's own `make lvs` is not used,
 because it fails as installed.
 
-The figures below come from build/block/ted_pipe_soft.txt of RUN.
+The figures below come from build/block/ted_pipe_soft.txt of the .ci/run of 2026-12-20 on a
+fresh clone of commit 3a379e2, on an 8-core machine. signoff's routed check of that run counted
+2,073 instances, which include the 1,800 fill cells that the table leaves out.
 
-| Figure                      | Value   |
-|-----------------------------|---------|
-| instances (with tie cells)  | INSTANCES     |
-| ted_dly_2, ted_or4err       | 8, 5    |
-| cell area                   | CELLAREA um2 |
-| core area                   | COREAREA um2 |
-| utilisation                 | UTIL   |
-| setup worst slack, typical  | SETUP ns |
-| hold worst slack, typical   | HOLD ns |
+| Figure                              | Value        |
+|-------------------------------------|--------------|
+| instances, without fill             | 273          |
+| of which ted_dly_2 and ted_or4err   | 8 and 5      |
+| cell area                           | 5,236 um2    |
+| core area                           | 11,583 um2   |
+| die area                            | 22,500 um2   |
+| utilisation of the core             | 45 %         |
+| setup worst slack, typical          | 3.43 ns      |
+| hold worst slack, typical           | 0.10 ns      |
+
+The worst hold path of that run ends at the shadow flop of sum bit 0, which is one XOR deep like
+the mixed bits but has no ted_dly_2.
 
 Timing is the flow's own, at the typical corner only. The routed timing script of the plan,
 with both corners and the window checks, is not built yet, and signoff's routed check judges
@@ -211,13 +217,22 @@ fixed 1 ps steps and ngspice's own measures) checks the delays of ted_dly_2 at 1
 300 fF, where rise and fall differ by a quarter, within 2 %, and the capacitance of its input
 within 3 %.
 
+The block's tests count plain and escaped instances in a netlist, and fail on a netlist that
+lacks one row cell (tests/cases/block_netlist_missing.v, where ted_dly_2 sits only in another
+module) and on a missing or garbled netlist, configuration or flow report. One of them reads the
+routed netlist that `make block` wrote, so it fails when run before it. `make test` runs the
+flow between the Verilog and pytest stages.
+
 .ci/run installs the Debian packages it uses, makes the virtual environment with an empty HOME
 and calls `make test`. It ends with the pending list and a table of its stages with wall and
-core time, and the two-core estimate of the budget (serial time plus half the core time of the
-parallel stages), with the probe count of the characterisation stage. The run of .ci/run on a
-fresh clone of commit e1bc36d on 2026-12-19, on an 8-core machine, took 157 s of wall time. Its
-characterisation stage ran 526 probes in 301 core seconds, and its two-core estimate was 4.8 min
-(99.2 s serial plus 187.2 s half core time) of the 50 min budget.
+core time, and the two-core estimate of the budget, with the probe count of the characterisation
+stage. The estimate takes the wall time of the serial stages and half the core time of the
+parallel ones. The block stage runs on one core in some flow steps and on every core in others,
+so it counts with both its wall time and half its core time, which bounds it from above. The
+run of .ci/run on a fresh clone of commit 3a379e2 on 2026-12-20, on an 8-core machine, took
+414 s of wall time. Its characterisation stage ran 526 probes in 269 core seconds, its block
+stage took 234 s of wall time and 884 core seconds, and its two-core estimate was 16.4 min
+(325.9 s serial plus 655.6 s half core time) of the 50 min budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
 CP-SAT and z3 statistics of every leaf and cell.
