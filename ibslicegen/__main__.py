@@ -11,10 +11,10 @@ import time
 from . import (block, characterise, compare, flow, geomcheck, liberty, logic, measure, netlist,
                placement, rules, spice, template, tracks, verilog)
 
-ERRORS = (block.BlockError, flow.FlowError, geomcheck.CheckError, netlist.NetlistError, placement.PlacementError,
-          rules.KitError, rules.RuleError, template.TemplateError, tracks.TrackError,
-          characterise.CharacteriseError, liberty.LibertyError, logic.LogicError,
-          measure.MeasureError, spice.SpiceError, verilog.VerilogError)
+ERRORS = (block.BlockError, flow.FlowError, geomcheck.CheckError, netlist.NetlistError,
+          placement.PlacementError, rules.KitError, rules.RuleError, template.TemplateError,
+          tracks.TrackError, characterise.CharacteriseError, liberty.LibertyError,
+          logic.LogicError, measure.MeasureError, spice.SpiceError, verilog.VerilogError)
 
 TYPICAL = "tt"
 

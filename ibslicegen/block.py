@@ -25,16 +25,16 @@ def run_files(run, top):
     }
 
 
-# ----------------------------------------------------------------------------
-# Row cells of a sign-off configuration
-# ----------------------------------------------------------------------------
-
 def read(path):
     try:
         return path.read_text()
     except OSError as error:
         raise BlockError(f"{path}: {error.strerror}") from None
 
+
+# ----------------------------------------------------------------------------
+# Row cells of a sign-off configuration
+# ----------------------------------------------------------------------------
 
 def row_cells(config):
     table = read_toml(config, "sign-off configuration", BlockError)

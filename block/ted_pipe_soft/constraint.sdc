@@ -10,8 +10,8 @@ set io_pct     0.2
 
 # clk_d is clk delayed by the detection window, as the shadow flops see it
 create_clock -name clk   -period $clk_period [get_ports clk]
-create_clock -name clk_d -period $clk_period -waveform [list $window [expr {$clk_period / 2 + $window}]] \
-    [get_ports clk_d]
+create_clock -name clk_d -period $clk_period \
+    -waveform [list $window [expr {$clk_period / 2 + $window}]] [get_ports clk_d]
 
 set data_inputs [list [get_ports a*] [get_ports b*] [get_ports rst_n]]
 set_input_delay  [expr {$clk_period * $io_pct}] -clock clk $data_inputs

@@ -17,10 +17,10 @@ The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, and the `si
 with the tools it drives (KLayout, Magic, Netgen, ngspice). Both commands below create the
 virtual environment `.venv` from requirements.txt on first use.
 
-| Command     | What it does                                                                       |
-|-------------|------------------------------------------------------------------------------------|
-| `make`      | builds every view of every cell into build/ (schematic to LEF, Liberty, Verilog)   |
-| `make test` | builds every view, runs pytest and runs `signoff run signoff/ted.toml`             |
+| Command     | What it does                                                                          |
+|-------------|---------------------------------------------------------------------------------------|
+| `make`      | builds every view of every cell into build/ (schematic to LEF, Liberty, Verilog)      |
+| `make test` | builds every view, routes ted_pipe_soft, runs pytest and `signoff run signoff/ted.toml` |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict.
 Only a last line of `SIGNOFF PASS` is signed off. While signoff/pending holds rows, the last
