@@ -135,3 +135,15 @@ def test_the_block_command_fails_on_a_run_without_a_netlist(tmp_path, capsys):
     assert cli.main(["block", str(tmp_path / "run"), "--config", str(CONFIG)]) == 1
     assert "6_final.v" in capsys.readouterr().err
     assert not (tmp_path / f"{TOP}.txt").exists()
+
+
+def test_the_block_figures_agree_with_a_hand_calculation():
+    # CORE_AREA of config.mk is 110 um square, cut to whole 3.78 um rows and 0.48 um sites
+    files = block.run_files(RUN, TOP)
+    values = block.figures(files["report"])
+    core = values["core area (um2)"]
+    assert (110 - 2 * 3.78) * (110 - 2 * 0.48) <= core <= 110 * 110
+    assert values["die area (um2)"] == pytest.approx(150 * 150)
+    assert values["utilisation"] == pytest.approx(values["cell area (um2)"] / core, rel=1e-4)
+    row_cells = 8 * 16.3296 + 5 * 21.7728
+    assert row_cells < values["cell area (um2)"] < core
