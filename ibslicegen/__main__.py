@@ -23,6 +23,10 @@ def library_cells():
     return sorted(path.name[:-len(".cdl.tmpl")] for path in flow.CELLS.glob("*.cdl.tmpl"))
 
 
+def command_cells(args):
+    print("\n".join(library_cells()))
+
+
 def check_kit(args):
     rule_table = rules.load(args.rules)
     if args.kit != rule_table.kit:
@@ -122,7 +126,7 @@ def command_corner(args):
 
 def command_bench(args):
     check_kit(args)
-    cells = args.cells or library_cells()
+    cells = chosen_cells(args)
     rows = []
     for name in cells:
         start = time.perf_counter()
@@ -199,23 +203,11 @@ def main(argv=None):
         command.add_argument("--pdk-root", default=None)
     args = parser.parse_args(argv)
 
+    commands = {"cells": command_cells, "build": command_build, "bench": command_bench,
+                "characterise": command_characterise, "verilog": command_verilog,
+                "corner": command_corner, "compare": command_compare, "block": command_block}
     try:
-        if args.command == "cells":
-            print("\n".join(library_cells()))
-        elif args.command == "build":
-            command_build(args)
-        elif args.command == "characterise":
-            command_characterise(args)
-        elif args.command == "verilog":
-            command_verilog(args)
-        elif args.command == "corner":
-            command_corner(args)
-        elif args.command == "compare":
-            command_compare(args)
-        elif args.command == "block":
-            command_block(args)
-        else:
-            command_bench(args)
+        commands[args.command](args)
     except ERRORS as error:
         print(f"ibslicegen: {error}", file=sys.stderr)
         return 1

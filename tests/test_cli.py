@@ -2,6 +2,8 @@
 # test_cli.py    command line failures write nothing
 # ============================================================================
 
+import pytest
+
 from ibslicegen import __main__ as cli
 from ibslicegen import flow, tracks
 
@@ -36,9 +38,11 @@ def test_missing_kit_fails_and_writes_nothing(tmp_path, capsys):
     assert files_under(build) == []
 
 
-def test_unknown_cell_fails(tmp_path, capsys):
-    assert cli.main(["build", "ted_nothing", "--build", str(tmp_path)]) == 1
+@pytest.mark.parametrize("command", ["build", "bench"])
+def test_unknown_cell_fails(tmp_path, capsys, command):
+    assert cli.main([command, "ted_nothing", "--build", str(tmp_path)]) == 1
     assert "ted_nothing" in capsys.readouterr().err
+    assert files_under(tmp_path) == []
 
 
 def test_failed_step_leaves_no_outputs(tmp_path, monkeypatch, capsys):
