@@ -194,9 +194,9 @@ in the last column.
      - Minimum and maximum CLK-to-CLKD separation at every flop's pins and matching WIN limits,
        checked on the routed soft block with propagated clocks at every code and corner.
      - Not built yet: soft form of the slice generator and the separation check on the routed
-       block (section 5). ted_pipe_soft is routed now and passes signoff routed, but with kit
-       flops in place of ted_dfrbp_1 and clk_d taken from a port, so it has no CLK-to-CLKD
-       separation to check yet.
+       block (section 5). ted_pipe_soft is routed now and passed signoff routed in the .ci/run
+       of commit e104066, but with kit flops in place of ted_dfrbp_1 and clk_d taken from a
+       port, so it has no CLK-to-CLKD separation to check yet.
    * - S4
      - A D edge near the main boundary makes the master settle to the new value about 100 ps
        late. The shadow agrees, ERR stays 0, and Q is right but late enough that a next stage
@@ -447,8 +447,8 @@ stays open until the part that carries it is built.
        keeps that RC and the datasheet says so. The locked corner cannot be changed, so the
        RC part stays open.
      - Not built yet: the ss run, which is part of the routed timing script. ted_pipe_soft is
-       routed now and passes signoff routed (DRC and LVS), with the flow's own timing at the
-       typical corner only.
+       routed now and passed signoff routed (DRC and LVS) in the .ci/run of commit e104066,
+       with the flow's own timing at the typical corner only.
    * - V21
      - B1 held ted_sedff_1 to the offset and limits of ted_dfrbp_1, but its window is the
        masking interval, with its own offset and its own row sedff_window, so a soft-edge flop
