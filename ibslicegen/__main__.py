@@ -31,7 +31,7 @@ def check_kit(args):
     rule_table = rules.load(args.rules)
     if args.kit != rule_table.kit:
         raise rules.KitError(f"kit {args.kit} is not the rule table's kit {rule_table.kit}")
-    rules.kit_root(args.kit, args.pdk_root)
+    rules.check_sources(rule_table, rules.kit_root(args.kit, args.pdk_root))
     return rule_table
 
 
@@ -43,11 +43,7 @@ def command_build(args):
         if step not in flow.STEPS:
             raise flow.FlowError(f"unknown step {step}; steps are {', '.join(flow.STEPS)}")
     for name in cells:
-        try:
-            timings = flow.build_cell(name, args.build, steps, args.rules)
-        except ERRORS:
-            flow.remove_outputs(name, args.build, steps)
-            raise
+        timings = flow.build_cell(name, args.build, steps, args.rules)
         total = sum(timings.values())
         print(f"{name:<14} {total:6.2f} s  " +
               "  ".join(f"{step} {seconds:.2f}" for step, seconds in timings.items()))

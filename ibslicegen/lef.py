@@ -63,7 +63,10 @@ def antenna_areas(layout, cell, rules, pins):
 def write_lef(gds_path, name, cell_info, rules):
     """cell_info holds ports, directions and site; the geometry comes from the GDS."""
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"cannot read layout {gds_path}: {error}") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds_path} has no cell {name}")

@@ -71,12 +71,23 @@ def read_toml(path, what, error):
         raise error(f"{what} {path} is not valid TOML: {problem}")
 
 
-def load_sizes(path, cell, drive):
+def load_sizes(path, cell, drive, grid=None):
+    """Sizes of one cell and drive, each a positive number and, given a grid, on it."""
     path = pathlib.Path(path)
     table = read_toml(path, "size table", NetlistError)
-    sizes = table.get(cell, {}).get(str(drive))
-    if sizes is None:
+    entry = table.get(cell)
+    sizes = entry.get(str(drive)) if isinstance(entry, dict) else None
+    if not isinstance(sizes, dict):
         raise NetlistError(f"size table {path} has no drive {drive} of {cell}")
+    for key, value in sizes.items():
+        where = f"{path}: {cell} drive {drive} {key}"
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise NetlistError(f"{where} = {value!r} is not a positive number of um")
+        if grid is not None:
+            steps = value / grid
+            if abs(steps - round(steps)) > 1e-6:
+                raise NetlistError(f"{where} = {value!r} um is off the {grid:g} um "
+                                   f"manufacturing grid")
     return sizes
 
 
@@ -86,7 +97,17 @@ def fill_template(template_path, sizes):
         text = template_path.read_text()
     except FileNotFoundError:
         raise NetlistError(f"schematic template {template_path} is missing")
-    wanted = {field for _, field, _, _ in string.Formatter().parse(text) if field}
+    try:
+        fields = [field for _, field, _, _ in string.Formatter().parse(text)]
+    except ValueError as error:
+        raise NetlistError(f"{template_path}: {error}") from None
+    if "" in fields:
+        raise NetlistError(f"{template_path}: empty placeholder {{}}; every placeholder "
+                           f"names a size")
+    wanted = {field for field in fields if field}
+    odd = sorted(field for field in wanted if not field.isidentifier())
+    if odd:
+        raise NetlistError(f"{template_path}: placeholder {{{odd[0]}}} is not a size name")
     missing = sorted(wanted - set(sizes))
     if missing:
         raise NetlistError(f"{template_path} needs sizes {', '.join(missing)}")
@@ -216,4 +237,30 @@ def check_cell(cell, source):
             raise NetlistError(f"{source}: port {port} of {cell.name} connects to nothing")
         if cell.directions.get(port) not in ("I", "O", "B"):
             raise NetlistError(f"{source}: port {port} has no direction in *.PININFO")
+    check_nets(cell, source)
     return cell
+
+
+def check_nets(cell, source):
+    """No internal net with one terminal, and every gate net driven."""
+    terminals = {}
+    driven = set(SUPPLIES) | set(cell.inputs())
+    for device in cell.transistors:
+        for net in (device.drain, device.gate, device.source):
+            terminals.setdefault(net, []).append(device.name)
+        driven.update(device.diffusion_nets())
+    for net, devices in terminals.items():
+        if net not in cell.ports and len(devices) == 1:
+            raise NetlistError(f"{source}: net {net} of {cell.name} has a single terminal "
+                               f"({devices[0]})")
+    for device in cell.transistors:
+        if device.gate not in driven:
+            raise NetlistError(f"{source}: gate net {device.gate} of {device.name} in "
+                               f"{cell.name} is driven by nothing")
+
+
+def check_lengths(cell, shortest, longest, source):
+    for device in cell.transistors:
+        if not shortest - 1e-9 <= device.length <= longest + 1e-9:
+            raise NetlistError(f"{source}: {device.name} has L {device.length:g} um; the row "
+                               f"takes {shortest:g} to {longest:g} um")

@@ -2,9 +2,11 @@
 # rules.py    rule table loader
 # ============================================================================
 
+import hashlib
 import math
 import os
 import pathlib
+import re
 import tomllib
 
 
@@ -82,6 +84,10 @@ ENCLOSURE_KEYS = ("enclosure", "enclosure_below", "enclosure_above")
 
 DIRECTIONS = ("HORIZONTAL", "VERTICAL")
 
+# kit files the table is made from, each recorded by its SHA-256
+SOURCES = ("drc_values", "tech_lef", "cell_lef", "layer_props")
+DIGEST = re.compile(r"sha256:[0-9a-f]{64}\Z")
+
 
 # ----------------------------------------------------------------------------
 # Kit location
@@ -105,6 +111,25 @@ def kit_root(kit=DEFAULT_KIT, pdk_root=None):
     if not root.is_dir():
         raise KitError(f"kit folder {root} does not exist")
     return root
+
+
+def file_digest(path):
+    return "sha256:" + hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
+
+
+def check_sources(table, root):
+    """Stop unless the kit files under root are the ones the table was made from."""
+    kit = KITS[table.kit]
+    for key in SOURCES:
+        path = pathlib.Path(root) / kit[key]
+        try:
+            found = file_digest(path)
+        except OSError as error:
+            raise KitError(f"cannot read kit file {path} ({error.strerror}); the rule table "
+                           f"{table.path} was made from it") from None
+        if found != table.sources[key]:
+            raise KitError(f"kit file {path} differs from the one the rule table {table.path} "
+                           f"was made from; regenerate the table with make rules")
 
 
 # ----------------------------------------------------------------------------
@@ -170,6 +195,17 @@ class Rules:
             raise RuleError(
                 f"{path}: kit.grid must be a whole number of nanometres, "
                 f"found {self.grid!r}")
+
+        if self.kit not in KITS:
+            raise RuleError(f"{path}: kit.name {self.kit!r} is not a known kit")
+        sources = _table(path, data, "source")
+        self.sources = {}
+        for key in SOURCES:
+            value = sources.get(key)
+            if not isinstance(value, str) or not DIGEST.match(value):
+                raise RuleError(f"{path}: source.{key} must be a sha256 digest of the kit "
+                                f"file, found {value!r}")
+            self.sources[key] = value
 
         site = _table(path, data, "site")
         self.site_name = _text(path, "site.name", site.get("name"))

@@ -16,7 +16,7 @@ import xml.etree.ElementTree as ElementTree
 
 from ibslicegen.rules import (
     CUT_LAYERS, DEFAULT_KIT, KITS, LAYERS, PURPOSES, REQUIRED, REQUIRED_PURPOSES,
-    ROUTING_LAYERS, KitError, RuleError, Rules, kit_root,
+    ROUTING_LAYERS, SOURCES, KitError, RuleError, Rules, file_digest, kit_root,
 )
 
 NUMBER     = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?\Z")
@@ -28,8 +28,6 @@ LEF_TOKEN  = re.compile(r'"[^"]*"|;|[^\s;]+')
 LEF_BLOCKS   = ("LAYER", "VIA", "VIARULE", "SITE", "MACRO", "NONDEFAULTRULE", "ARRAY")
 LEF_SECTIONS = ("UNITS", "PROPERTYDEFINITIONS", "SPACING")
 LEF_HEADER   = ("DEFAULT", "GENERATE", "GENERATED")
-
-SOURCES = ("drc_values", "tech_lef", "cell_lef", "layer_props")
 
 RULED = "# " + "-" * 76
 
@@ -432,7 +430,7 @@ def _rule_table(rules):
     return lines
 
 
-def format_table(kit, grid, site, rules, layers, routing, cuts):
+def format_table(kit, grid, site, rules, layers, routing, cuts, sources):
     site_name, site_width, site_height = site
     lines = [
         "# " + "=" * 76,
@@ -449,6 +447,9 @@ def format_table(kit, grid, site, rules, layers, routing, cuts):
     lines += _section("Kit and placement site")
     lines += _table("kit", {"name": kit, "grid": grid})
     lines += _table("site", {"name": site_name, "width": site_width, "height": site_height})
+
+    lines += _section("SHA-256 of the kit files read, checked before every build")
+    lines += _table("source", sources)
 
     lines += _section("DRC values under the rule deck names, with '.' in place of '_'")
     lines += _rule_table(rules)
@@ -490,8 +491,9 @@ def build_table(kit=DEFAULT_KIT, pdk_root=None):
     site_width, site_height = read_site(files["cell_lef"], site_name)
     layers = read_layer_numbers(files["layer_props"])
 
+    sources = {key: file_digest(path) for key, path in files.items()}
     text = format_table(kit, grid, (site_name, site_width, site_height),
-                        rules, layers, routing, cuts)
+                        rules, layers, routing, cuts, sources)
 
     # Read the result back through the loader before anything is written.
     Rules(KITS[kit]["table"], tomllib.loads(text))

@@ -2,10 +2,12 @@
 # test_cli.py    command line failures write nothing
 # ============================================================================
 
+import shutil
+
 import pytest
 
 from ibslicegen import __main__ as cli
-from ibslicegen import flow, tracks
+from ibslicegen import flow, rules, tracks
 
 from conftest import ROOT
 
@@ -69,3 +71,57 @@ def test_single_step_reruns_from_earlier_outputs(tmp_path):
 def test_step_without_its_input_fails(tmp_path, capsys):
     assert cli.main(["build", "ted_dly_2", "--build", str(tmp_path), "--steps", "route"]) == 1
     assert "run the schematic step first" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Kit files against the rule table
+# ----------------------------------------------------------------------------
+
+def kit_copy(tmp_path):
+    """The four kit files that the rule table records, copied under a new PDK root."""
+    kit = rules.KITS[rules.DEFAULT_KIT]
+    source = rules.kit_root()
+    pdk = tmp_path / "pdk"
+    for key in rules.SOURCES:
+        target = pdk / rules.DEFAULT_KIT / kit[key]
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / kit[key], target)
+    return pdk
+
+
+def test_empty_kit_folder_fails_and_writes_nothing(tmp_path, capsys):
+    pdk = tmp_path / "pdk"
+    (pdk / rules.DEFAULT_KIT).mkdir(parents=True)
+    build = tmp_path / "build"
+    assert cli.main(["build", "--pdk-root", str(pdk), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert "cannot read kit file" in error and str(pdk / rules.DEFAULT_KIT) in error
+    assert files_under(build) == []
+
+
+def test_kit_copy_passes_the_digest_check(tmp_path):
+    pdk = kit_copy(tmp_path)
+    rules.check_sources(rules.load(), pdk / rules.DEFAULT_KIT)
+
+
+@pytest.mark.parametrize("key", rules.SOURCES)
+def test_changed_kit_file_fails_and_writes_nothing(tmp_path, capsys, key):
+    pdk = kit_copy(tmp_path)
+    changed = pdk / rules.DEFAULT_KIT / rules.KITS[rules.DEFAULT_KIT][key]
+    changed.write_bytes(changed.read_bytes() + b"\n")
+    build = tmp_path / "build"
+    assert cli.main(["build", "--pdk-root", str(pdk), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert f"kit file {changed} differs" in error
+    assert files_under(build) == []
+
+
+@pytest.mark.parametrize("value", ['"sha256:12"', '"md5:' + "0" * 64 + '"', "3"])
+def test_garbled_source_digest_fails(tmp_path, value):
+    text = rules.DEFAULT_TABLE.read_text()
+    lines = [line for line in text.splitlines() if line.startswith("tech_lef ")]
+    assert len(lines) == 1
+    table = tmp_path / "rules.toml"
+    table.write_text(text.replace(lines[0], f"tech_lef    = {value}"))
+    with pytest.raises(rules.RuleError, match="source.tech_lef must be a sha256 digest"):
+        rules.load(table)
