@@ -18,7 +18,7 @@ BLOCK_RUN := $(BUILD)/block/$(BLOCK)
 BLOCK_OUT := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
 
 .PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
-        test pytest signoff pending bench rules lock clean
+        test pytest signoff pending bench sizing mutants rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every view of every cell into build/
@@ -117,6 +117,10 @@ pending:
 
 bench: $(PY)
 	$(PY) -m ibslicegen bench $(CELLS) --build $(BUILD)/bench
+
+# pre-layout delays of the decks in benches/sizing, build/sizing/
+sizing: $(PY)
+	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --build $(BUILD)/sizing
 
 # ----------------------------------------------------------------------------
 # Maintenance

@@ -1,0 +1,162 @@
+# ============================================================================
+# run.py    pre-layout sizing decks through ngspice
+# ============================================================================
+
+import argparse
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ibslicegen import spice  # noqa: E402
+
+DECKS = pathlib.Path(__file__).resolve().parent
+BUILD = ROOT / "build" / "sizing"
+EDGES = ("rise", "fall")
+
+# measure names are pin_output_edge_variant, and ngspice prints them lower-case
+DECLARED = re.compile(r"^\s*meas\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s+targ=", re.MULTILINE)
+
+
+class SizingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+def make_schematics(cells, build):
+    """The generator's CDL of every cell, and a copy that ngspice can read."""
+    command = [sys.executable, "-m", "ibslicegen", "build", *cells, "--steps", "schematic",
+               "--build", str(build)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        lines = (result.stderr or result.stdout).strip().splitlines() or ["no message"]
+        raise SizingError(f"schematic of {' '.join(cells)} failed: {lines[-1]}")
+    for cell in cells:
+        prelayout(cell, build)
+
+
+def prelayout(cell, build):
+    # The kit's transistors are subcircuits, and ngspice reads an M line as a
+    # built-in MOSFET, so every device is called with X in front of its name.
+    build = pathlib.Path(build)
+    source = build / "cdl" / f"{cell}.cdl"
+    try:
+        text = source.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"schematic {source} is missing")
+    text, devices = re.subn(r"^(M)", r"X\1", text, flags=re.IGNORECASE | re.MULTILINE)
+    if devices == 0:
+        raise SizingError(f"schematic {source} holds no transistor")
+    target = build / "spice" / f"{cell}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {cell}.spice    {cell} from cdl/{cell}.cdl, devices as X calls\n"
+                      + text)
+    return target
+
+
+# ----------------------------------------------------------------------------
+# Decks and measures
+# ----------------------------------------------------------------------------
+
+def declared(text, source):
+    names = [name.lower() for name in DECLARED.findall(text)]
+    if not names:
+        raise SizingError(f"{source} measures nothing")
+    for name in names:
+        fields = name.split("_")
+        if len(fields) != 4 or fields[2] not in EDGES:
+            raise SizingError(f"{source}: measure {name} is not pin_output_edge_variant")
+    if len(set(names)) != len(names):
+        raise SizingError(f"{source} declares a measure twice")
+    return names
+
+
+def measures(log, names, source):
+    """Delay in ps of every declared measure, from the ngspice log."""
+    found = {}
+    for name, value in PRINTED.findall(log):
+        name = name.lower()
+        if name not in names:
+            continue
+        if name in found:
+            raise SizingError(f"{source}: measure {name} printed twice")
+        try:
+            seconds = float(value)
+        except ValueError:
+            raise SizingError(f"{source}: measure {name} has unreadable value {value!r}")
+        if not math.isfinite(seconds) or seconds <= 0:
+            raise SizingError(f"{source}: measure {name} is {value}, not a delay")
+        found[name] = seconds * 1e12
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizingError(f"{source}: no figure for {', '.join(missing)}")
+    return found
+
+
+def run_deck(deck, build):
+    """Rows of cell, arc, edge, variant and delay (ps) of one deck."""
+    deck, build = pathlib.Path(deck), pathlib.Path(build)
+    try:
+        text = deck.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"deck {deck} is missing")
+    names = declared(text, deck)
+    folder = build / deck.stem
+    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        log = spice.run(text, folder)
+    except spice.SpiceError as error:
+        raise SizingError(f"{deck.name}: {error}")
+    delays = measures(log, names, folder / "ngspice.log")
+    rows = []
+    for name in names:
+        pin, output, edge, variant = name.split("_")
+        rows.append((deck.stem, f"{pin.upper()} to {output.upper()}", edge, variant,
+                     delays[name]))
+    return rows
+
+
+def table(rows):
+    lines = [f"{'cell':<12}{'arc':<9}{'edge':<6}{'variant':<11}{'delay/ps':>9}"]
+    lines += [f"{cell:<12}{arc:<9}{edge:<6}{variant:<11}{delay:>9.1f}"
+              for cell, arc, edge, variant, delay in rows]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Pre-layout delays of the sizing decks.")
+    parser.add_argument("decks", nargs="*", type=pathlib.Path,
+                        help="decks named after their cells (default: benches/sizing/*.sp)")
+    parser.add_argument("--build", type=pathlib.Path, default=BUILD)
+    args = parser.parse_args(argv)
+    decks = args.decks or sorted(DECKS.glob("*.sp"))
+    try:
+        if not decks:
+            raise SizingError(f"no deck in {DECKS}")
+        for deck in decks:
+            if not deck.is_file():
+                raise SizingError(f"deck {deck} is missing")
+        make_schematics(sorted({deck.stem for deck in decks}), args.build)
+        rows = [row for deck in decks for row in run_deck(deck, args.build)]
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
