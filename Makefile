@@ -13,6 +13,8 @@ STAGE_LOG ?= $(BUILD)/stages.tsv
 STAGE      = $(PY) tools/stage.py $(STAGE_LOG)
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT  ?= /opt/pdk
+SEED      ?= 1
+COUNT     ?= 30
 BLOCK     := ted_pipe_soft
 BLOCK_RUN := $(BUILD)/block/$(BLOCK)
 BLOCK_OUT := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
@@ -121,6 +123,10 @@ bench: $(PY)
 # pre-layout delays of the decks in benches/sizing, build/sizing/
 sizing: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --build $(BUILD)/sizing
+
+# layout mutants of ted_or4err against the geometric check, build/mutants/
+mutants: $(PY)
+	$(PY) tools/mutants.py --seed $(SEED) --count $(COUNT) --cell ted_or4err --build $(BUILD)
 
 # ----------------------------------------------------------------------------
 # Maintenance

@@ -10,6 +10,8 @@ import pathlib
 
 import klayout.db as db
 
+from .rules import LAYERS, PURPOSES, RuleError
+
 
 class CheckError(Exception):
     pass
@@ -69,6 +71,13 @@ class Geometry:
         if index is None:
             return db.Region()
         return db.Region(self.cell.begin_shapes_rec(index))
+
+    def texts(self, name):
+        number, datatype = self.rules.layer(name, "text")
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.cell.begin_shapes_rec(index))
 
 
 def record(report, rule, pairs_or_edges, limit, what):
@@ -182,6 +191,19 @@ def check_cut_size(report, rule, region, size):
                                            f"at {box}"))
 
 
+def check_pins(report, geometry, metal):
+    drawn = geometry.region(metal)
+    pins = geometry.region(metal, "pin")
+    for polygon in (pins - drawn).merged().each():
+        report.findings.append(Finding("pin", f"{metal} pin shape outside the {metal} drawing",
+                                       f"at {polygon.bbox()}"))
+    for label in geometry.texts(metal).not_interacting(pins).each():
+        point = label.position()
+        report.findings.append(Finding("label", f"{metal} label {label.string} outside every "
+                                       f"{metal} pin shape",
+                                       f"at ({point.x / 1000:.3f}, {point.y / 1000:.3f})"))
+
+
 def geometry_checks(report, geometry, rules):
     value = lambda name: nm(rules.rule(name))
     activ = geometry.region("Activ")
@@ -233,10 +255,111 @@ def geometry_checks(report, geometry, rules):
             report.findings.append(Finding("Gat.c", f"poly end cap below {cap / 1000:.3f} um",
                                            f"at {box}"))
 
+    # poly beside diffusion
+    # Gate edges are removed first because they coincide with the Activ edges
+    # at zero distance. End caps meet Activ at right angles and are not paired.
+    field_edges = (poly - activ).edges() - activ.edges()
+    check_separation(report, "Gat.d", field_edges, activ.edges(), value("Gat.d"))
+
+    # pins and labels
+    report.checked += ["pin", "label"]
+    for metal in ("Metal1", "Metal2"):
+        check_pins(report, geometry, metal)
+
     # wells and implants around devices
     nmos_diffusion = activ - psd - nwell
     check_enclosure(report, "NW.c", nwell, (activ & psd & nwell), value("NW.c"))
     check_separation(report, "NW.d", nmos_diffusion, nwell, value("NW.d"))
+    check_enclosure(report, "pSD.c", psd, (activ & psd & nwell), value("pSD.c"))
+    check_separation(report, "pSD.d", psd, nmos_diffusion, value("pSD.d"))
+
+
+# ----------------------------------------------------------------------------
+# Layer set and grid
+# ----------------------------------------------------------------------------
+
+# nSD is left out on purpose. The connectivity check takes n diffusion as Activ
+# without pSD, so an nSD shape would pass unseen.
+CELL_LAYERS = (
+    ("Activ",      "drawing"),
+    ("GatPoly",    "drawing"),
+    ("Cont",       "drawing"),
+    ("pSD",        "drawing"),
+    ("NWell",      "drawing"),
+    ("Metal1",     "drawing"),
+    ("Metal1",     "pin"),
+    ("Metal1",     "text"),
+    ("Via1",       "drawing"),
+    ("Metal2",     "drawing"),
+    ("Metal2",     "pin"),
+    ("Metal2",     "text"),
+    ("prBoundary", "boundary"),
+)
+
+
+def layer_names(rules):
+    names = {}
+    for name in LAYERS:
+        for purpose in PURPOSES:
+            try:
+                names.setdefault(rules.layer(name, purpose), f"{name} {purpose}")
+            except RuleError:
+                pass
+    return names
+
+
+def layer_label(names, info):
+    key = (info.layer, info.datatype)
+    if key in names:
+        return f"{names[key]} ({info.layer}/{info.datatype})"
+    return f"layer {info.layer}/{info.datatype}"
+
+
+def check_layers(report, layout, cell, rules):
+    report.checked.append("layers")
+    allowed = {rules.layer(name, purpose) for name, purpose in CELL_LAYERS}
+    names = layer_names(rules)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in allowed or cell.begin_shapes_rec(index).at_end():
+            continue
+        report.findings.append(Finding("layers", f"shapes on {layer_label(names, info)}, "
+                                       f"which the cells do not use", f"at {cell.bbox(index)}"))
+
+
+def vertices(shape, trans):
+    if shape.is_text():
+        return [shape.text.transformed(trans).position()]
+    if shape.is_point():
+        return [trans * shape.point]
+    if shape.is_edge():
+        edge = shape.edge.transformed(trans)
+        return [edge.p1, edge.p2]
+    if shape.is_box() or shape.is_polygon() or shape.is_simple_polygon() or shape.is_path():
+        polygon = shape.polygon.transformed(trans)
+        points = list(polygon.each_point_hull())
+        for hole in range(polygon.holes()):
+            points += list(polygon.each_point_hole(hole))
+        return points
+    raise CheckError(f"cannot take the vertices of shape {shape}")
+
+
+def check_grid(report, layout, cell, rules):
+    report.checked.append("grid")
+    step = nm(rules.grid)
+    names = layer_names(rules)
+    for index in layout.layer_indexes():
+        layer = layer_label(names, layout.get_info(index))
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            off = [point for point in vertices(shapes.shape(), shapes.trans())
+                   if point.x % step or point.y % step]
+            if off:
+                more = f", {len(off) - 1} more in the shape" if len(off) > 1 else ""
+                report.findings.append(Finding(
+                    "grid", f"vertex off the {rules.grid:.3f} um grid on {layer}",
+                    f"at ({off[0].x / 1000:.3f}, {off[0].y / 1000:.3f}){more}"))
+            shapes.next()
 
 
 # ----------------------------------------------------------------------------
@@ -357,6 +480,11 @@ def check(gds_path, schematic_path, name, rules):
 
 
 def geometry_report(layout, cell, rules):
+    # Every limit below is in nanometres, taken as database units.
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise CheckError(f"database unit of {cell.name} is {layout.dbu} um, not 0.001 um")
     report = Report(cell.name)
+    check_layers(report, layout, cell, rules)
+    check_grid(report, layout, cell, rules)
     geometry_checks(report, Geometry(layout, cell, rules), rules)
     return report

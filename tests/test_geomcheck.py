@@ -11,14 +11,21 @@ from ibslicegen import flow, geomcheck
 
 
 def probe(rule_table, shapes):
-    """A scratch cell holding (layer, box in nm) shapes."""
+    """A scratch cell holding (layer, box in nm) or (layer, purpose, shape) entries."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("probe")
-    for name, box in shapes:
-        number, datatype = rule_table.layer(name)
-        cell.shapes(layout.layer(number, datatype)).insert(db.Box(*box))
+    for entry in shapes:
+        name, purpose, shape = entry if len(entry) == 3 else (entry[0], "drawing", entry[1])
+        number, datatype = rule_table.layer(name, purpose)
+        if isinstance(shape, tuple):
+            shape = db.Box(*shape)
+        cell.shapes(layout.layer(number, datatype)).insert(shape)
     return geomcheck.geometry_report(layout, cell, rule_table)
+
+
+def findings(report, rule):
+    return [finding for finding in report.findings if finding.rule == rule]
 
 
 def rules_hit(report):
@@ -219,6 +226,16 @@ def gate_end_cap(cap):
     return [("Activ", (0, 0, 1000, 600)), ("GatPoly", (400, -cap, 530, 600 + cap))]
 
 
+def poly_beside_activ(gap):
+    return [("Activ", (0, 0, 1000, 600)), ("GatPoly", (1000 + gap, 0, 1130 + gap, 600))]
+
+
+def gate_beside_other_activ(gap):
+    # the end cap of a gate over one Activ runs towards a second Activ
+    return [("Activ", (0, 0, 1000, 600)), ("GatPoly", (400, -180, 530, 780)),
+            ("Activ", (0, 780 + gap, 1000, 1380 + gap))]
+
+
 def well_around_pmos(enclosure):
     return [("NWell", (0, 0, 2000, 2000)), ("pSD", (0, 0, 2000, 2000)),
             ("Activ", (enclosure, 500, enclosure + 600, 1100))]
@@ -226,6 +243,15 @@ def well_around_pmos(enclosure):
 
 def nmos_beside_well(gap):
     return [("NWell", (0, 0, 2000, 2000)), ("Activ", (2000 + gap, 500, 2600 + gap, 1100))]
+
+
+def implant_around_pmos(enclosure):
+    return [("NWell", (-1000, -1000, 3000, 3000)), ("pSD", (0, 0, 2000, 2000)),
+            ("Activ", (enclosure, 500, enclosure + 600, 1100))]
+
+
+def implant_beside_nmos(gap):
+    return [("pSD", (0, 0, 2000, 2000)), ("Activ", (2000 + gap, 500, 2600 + gap, 1100))]
 
 
 LIMITS = [
@@ -247,6 +273,10 @@ LIMITS = [
     ("Gat.c", lambda d: gate_end_cap(180 - d)),
     ("NW.c", lambda d: well_around_pmos(310 - d)),
     ("NW.d", lambda d: nmos_beside_well(310 - d)),
+    ("Gat.d", lambda d: poly_beside_activ(70 - d)),
+    ("Gat.d", lambda d: gate_beside_other_activ(70 - d)),
+    ("pSD.c", lambda d: implant_around_pmos(180 - d)),
+    ("pSD.d", lambda d: implant_beside_nmos(180 - d)),
 ]
 
 
@@ -261,3 +291,244 @@ def test_least_width_is_found_in_either_order(rule_table):
     narrow_first = [("Metal1", (0, 0, 160, 1000)), ("Metal1", (600, 0, 800, 1000))]
     assert probe(rule_table, wide_first).least["M1.a"] == 160
     assert probe(rule_table, narrow_first).least["M1.a"] == 160
+
+
+# ----------------------------------------------------------------------------
+# Poly beside diffusion
+# ----------------------------------------------------------------------------
+
+def poly_stubs(*gaps):
+    """Pairs of Activ and field poly at the given gaps, 2 um apart."""
+    shapes = []
+    for index, gap in enumerate(gaps):
+        x = index * 3000
+        shapes.append(("Activ", (x, 0, x + 1000, 600)))
+        shapes.append(("GatPoly", (x + 1000 + gap, 0, x + 1130 + gap, 600)))
+    return shapes
+
+
+def test_poly_near_activ_from_review_fails(rule_table):
+    report = probe(rule_table, poly_beside_activ(40))
+    assert "Gat.d" in rules_hit(report)
+    assert report.least["Gat.d"] == 40
+
+
+def test_least_poly_to_activ_is_found_in_either_order(rule_table):
+    assert probe(rule_table, poly_stubs(90, 75)).least["Gat.d"] == 75
+    assert probe(rule_table, poly_stubs(75, 90)).least["Gat.d"] == 75
+
+
+def test_gate_with_end_caps_is_no_poly_spacing_finding(rule_table):
+    report = probe(rule_table, gate_end_cap(180) + [
+        ("GatPoly", (315, 780, 615, 1080)), ("Cont", (385, 850, 545, 1010))])
+    assert "Gat.d" not in rules_hit(report)
+
+
+# ----------------------------------------------------------------------------
+# Pins and labels
+# ----------------------------------------------------------------------------
+
+def pin_in_metal(metal, overhang):
+    return [(metal, (0, 0, 400, 2000)), (metal, "pin", (0, 0, 400 + overhang, 2000))]
+
+
+def label_in_pin(metal, x):
+    return [(metal, (0, 0, 400, 2000)), (metal, "pin", (0, 0, 400, 2000)),
+            (metal, "text", db.Text("A", db.Trans(db.Vector(x, 1000))))]
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_pin_past_its_metal_fails(rule_table, metal):
+    assert "pin" in rules_hit(probe(rule_table, pin_in_metal(metal, 5)))
+    assert "pin" in rules_hit(probe(rule_table, pin_in_metal(metal, 10)))
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_pin_flush_with_its_metal_passes(rule_table, metal):
+    assert "pin" not in rules_hit(probe(rule_table, pin_in_metal(metal, 0)))
+
+
+def test_pin_on_the_other_metal_fails(rule_table):
+    shapes = [("Metal2", (0, 0, 400, 2000)), ("Metal1", "pin", (0, 0, 400, 2000))]
+    assert "pin" in rules_hit(probe(rule_table, shapes))
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_label_outside_its_pin_fails(rule_table, metal):
+    assert "label" in rules_hit(probe(rule_table, label_in_pin(metal, 405)))
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_label_on_its_pin_edge_passes(rule_table, metal):
+    assert "label" not in rules_hit(probe(rule_table, label_in_pin(metal, 400)))
+
+
+# ----------------------------------------------------------------------------
+# Layer set
+# ----------------------------------------------------------------------------
+
+ABOVE_METAL2 = ["Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+@pytest.mark.parametrize("layer", ABOVE_METAL2)
+def test_layer_above_metal2_fails(rule_table, layer):
+    report = probe(rule_table, [("Metal1", (0, 0, 400, 2000)), (layer, (0, 0, 200, 200))])
+    assert "layers" in rules_hit(report)
+    assert layer in findings(report, "layers")[0].text
+
+
+def test_metal3_pin_and_nsd_fail(rule_table):
+    assert "layers" in rules_hit(probe(rule_table, [("Metal3", "pin", (0, 0, 200, 200))]))
+    assert "layers" in rules_hit(probe(rule_table, [("nSD", (0, 0, 200, 200))]))
+
+
+def test_layer_unknown_to_the_rule_table_fails(rule_table):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    cell.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 200, 200))
+    report = geomcheck.geometry_report(layout, cell, rule_table)
+    assert "235/4" in findings(report, "layers")[0].text
+
+
+def test_every_layer_of_the_cells_passes(rule_table):
+    shapes = [(name, purpose, (0, 0, 400, 400)) for name, purpose in geomcheck.CELL_LAYERS]
+    shapes.append(("Metal1", "text", db.Text("A", db.Trans(db.Vector(200, 200)))))
+    report = probe(rule_table, shapes)
+    assert "layers" not in rules_hit(report)
+
+
+def test_empty_layer_passes(rule_table):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    layout.layer(*rule_table.layer("Metal3"))
+    assert "layers" not in rules_hit(geomcheck.geometry_report(layout, cell, rule_table))
+
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+OFF_GRID = [
+    ("drawing", lambda x, y: ("Metal1", (x, y, x + 160, y + 1000))),
+    ("pin", lambda x, y: ("Metal1", "pin", (x, y, x + 160, y + 1000))),
+    ("text", lambda x, y: ("Metal2", "text", db.Text("A", db.Trans(db.Vector(x, y))))),
+    ("boundary", lambda x, y: ("prBoundary", "boundary", (x, y, x + 480, y + 3780))),
+    ("polygon", lambda x, y: ("Metal1", db.Polygon([db.Point(0, 0), db.Point(x + 500, 0),
+                                                     db.Point(x + 500, y + 500),
+                                                     db.Point(0, 500)]))),
+]
+
+
+@pytest.mark.parametrize("shape", [shape for _, shape in OFF_GRID],
+                         ids=[name for name, _ in OFF_GRID])
+def test_vertex_one_nanometre_off_grid_fails(rule_table, shape):
+    assert "grid" in rules_hit(probe(rule_table, [shape(1, 0)]))
+    assert "grid" in rules_hit(probe(rule_table, [shape(0, 1)]))
+
+
+@pytest.mark.parametrize("shape", [shape for _, shape in OFF_GRID],
+                         ids=[name for name, _ in OFF_GRID])
+def test_vertex_on_grid_passes(rule_table, shape):
+    assert "grid" not in rules_hit(probe(rule_table, [shape(5, 0)]))
+    assert "grid" not in rules_hit(probe(rule_table, [shape(0, 5)]))
+
+
+def test_grid_finding_names_layer_and_point(rule_table):
+    finding = findings(probe(rule_table, [("Metal1", (1, 0, 161, 1000))]), "grid")[0]
+    assert "Metal1 drawing (8/0)" in finding.text
+    assert "(0.001, 0.000)" in finding.where
+
+
+def test_off_grid_instance_fails(rule_table):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, child = layout.create_cell("probe"), layout.create_cell("child")
+    child.shapes(layout.layer(*rule_table.layer("Metal1"))).insert(db.Box(0, 0, 160, 1000))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(0, 3))))
+    assert "grid" in rules_hit(geomcheck.geometry_report(layout, top, rule_table))
+
+
+@pytest.mark.parametrize("dbu", [0.002, 0.0005])
+def test_database_unit_other_than_a_nanometre_fails(rule_table, dbu):
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell("probe")
+    cell.shapes(layout.layer(*rule_table.layer("Metal1"))).insert(db.Box(0, 0, 80, 500))
+    with pytest.raises(geomcheck.CheckError, match="database unit"):
+        geomcheck.geometry_report(layout, cell, rule_table)
+
+
+# ----------------------------------------------------------------------------
+# The review's mutants of a built cell
+# ----------------------------------------------------------------------------
+
+def grow_a_pin(rule_table):
+    def change(layout, cell):
+        index = layout.find_layer(*rule_table.layer("Metal1", "pin"))
+        shape = next(iter(cell.shapes(index).each()))
+        shape.polygon = shape.polygon.sized(10)
+    return change
+
+
+def poly_beside_first_device(rule_table):
+    def change(layout, cell):
+        activ = layout.find_layer(*rule_table.layer("Activ"))
+        boxes = [shape.bbox() for shape in cell.shapes(activ).each()]
+        device = min((box for box in boxes if box.width() < cell.bbox().width() / 2),
+                     key=lambda box: box.left)
+        poly = layout.find_layer(*rule_table.layer("GatPoly"))
+        cell.shapes(poly).insert(db.Box(device.left - 170, device.bottom,
+                                        device.left - 40, device.top))
+    return change
+
+
+def metal3_inside(rule_table):
+    def change(layout, cell):
+        box = cell.bbox()
+        x, y = box.center().x // 5 * 5, box.center().y // 5 * 5
+        cell.shapes(layout.layer(*rule_table.layer("Metal3"))).insert(
+            db.Box(x, y, x + 200, y + 200))
+    return change
+
+
+REVIEW = [("pin", grow_a_pin), ("Gat.d", poly_beside_first_device), ("layers", metal3_inside)]
+
+
+@pytest.mark.parametrize("rule, mutant", REVIEW, ids=[rule for rule, _ in REVIEW])
+def test_review_mutant_is_found(built, tmp_path, rule_table, rule, mutant):
+    gds, schematic = scratch_copy(built, tmp_path, "ted_or4err")
+    edit(gds, "ted_or4err", rule_table, mutant(rule_table))
+    report = geomcheck.check(gds, schematic, "ted_or4err", rule_table)
+    assert rule in rules_hit(report), report.text()
+
+
+def test_second_built_cell_is_clean(built, rule_table):
+    files = flow.paths(built, "ted_dly_2")
+    report = geomcheck.check(files["draw"], files["schematic"], "ted_dly_2", rule_table)
+    assert report.clean, report.text()
+
+
+# ----------------------------------------------------------------------------
+# Implant around and beside diffusion
+# ----------------------------------------------------------------------------
+
+def test_least_implant_enclosure_is_found_in_either_order(rule_table):
+    def two_pmos(first, second):
+        return [("NWell", (-1000, -1000, 6000, 3000)), ("pSD", (0, 0, 5000, 2000)),
+                ("Activ", (first, 500, first + 600, 1100)),
+                ("Activ", (5000 - second - 600, 500, 5000 - second, 1100))]
+
+    assert probe(rule_table, two_pmos(200, 190)).least["pSD.c"] == 190
+    assert probe(rule_table, two_pmos(190, 200)).least["pSD.c"] == 190
+
+
+def test_least_implant_space_is_found_in_either_order(rule_table):
+    def two_nmos(first, second):
+        return [("pSD", (0, 0, 2000, 2000)),
+                ("Activ", (-first - 600, 500, -first, 1100)),
+                ("Activ", (2000 + second, 500, 2600 + second, 1100))]
+
+    assert probe(rule_table, two_nmos(250, 200)).least["pSD.d"] == 200
+    assert probe(rule_table, two_nmos(200, 250)).least["pSD.d"] == 200

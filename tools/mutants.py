@@ -1,0 +1,177 @@
+# ============================================================================
+# mutants.py    layout mutants of a built cell against geomcheck
+# ============================================================================
+
+import argparse
+import pathlib
+import random
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ibslicegen import geomcheck, rules  # noqa: E402
+
+# Each mutant draws, in this order and uniformly:
+#   layer      Metal1, Activ, GatPoly or Cont (drawing purpose)
+#   shape      one shape of that layer, in bounding-box order
+#   operation  shrink (pull one side in), move or delete
+#   side       left, right, bottom or top (the direction of a move)
+#   amount     5 to 100 nm in 5 nm steps
+# A delete draws a side and an amount too and ignores them. Amounts stay on the
+# 5 nm grid because an off-grid mutant is caught by the grid check alone and
+# says nothing about the others.
+LAYERS     = ("Metal1", "Activ", "GatPoly", "Cont")
+OPERATIONS = ("shrink", "move", "delete")
+SIDES      = ("left", "right", "bottom", "top")
+STEP       = 5
+STEPS      = 20
+
+
+class MutantError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Shapes and edits
+# ----------------------------------------------------------------------------
+
+def read(gds, name):
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise MutantError(f"cannot read layout {gds}: {error}")
+    cell = layout.cell(name)
+    if cell is None:
+        raise MutantError(f"{gds} has no cell {name}")
+    return layout, cell
+
+
+def shapes_of(layout, cell, rule_table, layer):
+    index = layout.find_layer(*rule_table.layer(layer))
+    if index is None:
+        return index, []
+    shapes = [shape for shape in cell.shapes(index).each()
+              if shape.is_box() or shape.is_polygon() or shape.is_simple_polygon()
+              or shape.is_path()]
+    shapes.sort(key=lambda shape: (shape.bbox().left, shape.bbox().bottom,
+                                   shape.bbox().right, shape.bbox().top, str(shape.polygon)))
+    return index, shapes
+
+
+def shrink(polygon, side, amount):
+    box = polygon.bbox()
+    keep = {"left":   db.Box(box.left + amount, box.bottom, box.right, box.top),
+            "right":  db.Box(box.left, box.bottom, box.right - amount, box.top),
+            "bottom": db.Box(box.left, box.bottom + amount, box.right, box.top),
+            "top":    db.Box(box.left, box.bottom, box.right, box.top - amount)}[side]
+    return db.Region(polygon) & db.Region(keep)
+
+
+def move(polygon, side, amount):
+    dx, dy = {"left": (-amount, 0), "right": (amount, 0),
+              "bottom": (0, -amount), "top": (0, amount)}[side]
+    return db.Region(polygon.moved(dx, dy))
+
+
+def draw_mutant(rng, counts):
+    layer = rng.choice(LAYERS)
+    shape = rng.randrange(counts[layer]) if counts[layer] else None
+    operation = rng.choice(OPERATIONS)
+    side = rng.choice(SIDES)
+    amount = STEP * rng.randint(1, STEPS)
+    return layer, shape, operation, side, amount
+
+
+def make_mutant(gds, name, rule_table, mutant, target):
+    layer, number, operation, side, amount = mutant
+    layout, cell = read(gds, name)
+    index, shapes = shapes_of(layout, cell, rule_table, layer)
+    shape = shapes[number]
+    polygon = shape.polygon
+    cell.shapes(index).erase(shape)
+    if operation == "shrink":
+        cell.shapes(index).insert(shrink(polygon, side, amount))
+    elif operation == "move":
+        cell.shapes(index).insert(move(polygon, side, amount))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(target), options)
+
+
+def describe(mutant):
+    layer, number, operation, side, amount = mutant
+    if operation == "delete":
+        return f"{layer:<8} {number:>3}  {operation:<6} {'-':>12}"
+    return f"{layer:<8} {number:>3}  {operation:<6} {side:>6} {amount:>3} nm"
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(args):
+    rule_table = rules.load()
+    gds = pathlib.Path(args.build) / "gds" / f"{args.cell}.gds"
+    schematic = pathlib.Path(args.build) / "cdl" / f"{args.cell}.cdl"
+    for path in (gds, schematic):
+        if not path.is_file():
+            raise MutantError(f"{path} is missing, build the cell first")
+    out = pathlib.Path(args.out) if args.out else pathlib.Path(args.build) / "mutants"
+    scratch = out / args.cell
+    scratch.mkdir(parents=True, exist_ok=True)
+    for old in scratch.glob("*.gds"):
+        old.unlink()
+
+    # the cell itself must pass, or no mutant result means anything
+    baseline = geomcheck.check(gds, schematic, args.cell, rule_table)
+    if not baseline.clean:
+        raise MutantError(f"{gds} is not clean before mutation:\n{baseline.text()}")
+
+    layout, cell = read(gds, args.cell)
+    counts = {layer: len(shapes_of(layout, cell, rule_table, layer)[1]) for layer in LAYERS}
+    rng = random.Random(args.seed)
+    survivors, caught = [], 0
+    for index in range(args.count):
+        mutant = draw_mutant(rng, counts)
+        if mutant[1] is None:
+            raise MutantError(f"{args.cell} has no {mutant[0]} shape to mutate")
+        target = scratch / f"s{args.seed}_{index:03d}.gds"
+        make_mutant(gds, args.cell, rule_table, mutant, target)
+        report = geomcheck.check(target, schematic, args.cell, rule_table)
+        if report.clean:
+            line = f"{index:3d}  {describe(mutant)}  survived"
+            survivors.append(f"{line}  {target}")
+        else:
+            caught += 1
+            line = f"{index:3d}  {describe(mutant)}  caught    {report.findings[0].rule}"
+        print(line, flush=True)
+
+    print(f"caught {caught} of {args.count}")
+    header = f"# {args.cell} seed {args.seed} count {args.count}\n"
+    (out / "survivors.txt").write_text(header + "".join(line + "\n" for line in survivors))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="layout mutants of a built cell")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--count", type=int, default=30)
+    parser.add_argument("--cell", default="ted_or4err")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--out", help="scratch folder, BUILD/mutants if not given")
+    args = parser.parse_args(argv)
+    if args.count < 1:
+        parser.error("--count must be at least 1")
+    try:
+        run(args)
+    except (MutantError, geomcheck.CheckError, rules.RuleError) as error:
+        print(f"mutants: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
