@@ -7,7 +7,8 @@ the failing case, its severity, the fix or the reason for none, and the test or 
 it. Section 1 carries findings R1 to R12 of the design review of the architecture plan, whose
 fixes are in the second version of the plan. Section 2 carries cases S1 to S6 of a later review,
 which read only the plan and the locked specification. Section 3 carries findings V1 to V22 of a
-further review of the rules that the fixes of section 2 add for parts not built yet. Nothing was
+further review of the rules that the fixes of section 2 add for parts not built yet. Section 4
+carries nine cases of a trial of the generator with bad input and layout mutants. Nothing was
 simulated for sections 2 and 3, because none of the cells involved exists yet, and each verdict
 there comes from reading the plan.
 
@@ -505,3 +506,91 @@ they hold.
      - At code 3 the error path fits in the half period with more than 1 ns to spare, so B2
        does not bind before the maximum of B1. The eight timing runs of B4 take seconds each,
        inside the place-and-route share.
+
+4. Repairs of the first trial of the generator
+==============================================
+
+The generator was tried with bad input, and its geometric check was scored against layout
+mutants of ted_or4err. The table below carries the nine cases of that trial, each with its fix
+and the tests that cover it. Severity is not given by the trial, and the column holds the effect on a user.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - A size off the 5 nm grid (wn_in 0.3333 um for ted_dly_2) built, and the kit's DRC then
+       failed on off-grid Activ and GatPoly.
+     - bad layout passed the own check
+     - The schematic step refuses every size that is not a whole number of grid steps of the
+       rule table, and the geometric check holds every vertex and label position to that grid.
+     - tests/test_bad_input.py (size off grid, grid limit at 0.300, 0.301, 0.305 and 0.2995 um);
+       tests/test_geomcheck.py (1 nm off in x and in y on each kind of shape)
+   * - 2
+     - A template net with one terminal (a gate or a drain renamed to undefined_net) built and
+       passed every check, because the layout followed the same wrong schematic.
+     - wrong cell signed off
+     - The schematic reader refuses an internal net with a single terminal and a gate net that
+       nothing drives.
+     - tests/test_bad_input.py with tests/cases/ted_dly_2_gate_alone.cdl.tmpl,
+       ted_dly_2_drain_alone.cdl.tmpl and ted_dly_2_gate_undriven.cdl.tmpl
+   * - 3
+     - DrawError, LefError, OSError, a garbled placement and a template with a lone or empty
+       brace printed tracebacks, and some left build/cdl, place and route behind.
+     - failed build looked done
+     - Every error of a step reaches the user as one line naming the cell and the file, and the
+       outputs of every step of the run are removed. Lengths outside 0.13 to 0.36 um stop at
+       the schematic.
+     - tests/test_bad_input.py (each error class at each step, unequal L on one gate, L 1.0 um,
+       a file in place of build/gds, a refused write, four garbled placements, lone brace,
+       empty placeholder)
+   * - 4
+     - A step run alone took stale inputs: a layout replaced after the check got a LEF, and
+       sizes edited before the schematic and LEF steps gave a LEF of the old layout.
+     - stale view released
+     - Each step records the SHA-256 of its output and inputs in build/steps/, and a step checks
+       that chain back to the template, sizes and rule table before it runs.
+     - tests/test_records.py (replaced layout, edited sizes before schematic,lef and before
+       place, another rule table, garbled and missing records)
+   * - 5
+     - Two builds into one build/ crashed in about half of the trials on shared scratch names.
+     - build crashed
+     - Scratch files are made by mkstemp beside their target.
+     - tests/test_records.py (four trials of two builds at once, byte for byte against one
+       build)
+   * - 6
+     - The geometric check missed a pin 10 nm out of its Metal1, poly 0.04 um from Activ and
+       Metal3 inside a cell.
+     - bad layout passed the own check
+     - New checks of grid, Gat.d, pin shapes inside their metal, labels on pins, the cells'
+       own layer set, and pSD.c and pSD.d, which the mutation run showed missing.
+     - tests/test_geomcheck.py (each limit just past and at, least values in both orders, the
+       three mutants of the trial on a built ted_or4err); make mutants at 5f07eef caught 20 of
+       30 and the ten survivors are on signoff/pending
+   * - 7
+     - The delays in cells/sizes.toml came from decks that were not kept.
+     - figure without a run
+     - benches/sizing holds both decks, and make sizing runs them. The comments quote the run
+       of db4b5c0.
+     - tests/test_sizing.py (one arc against the characteriser on the same schematic, garbled
+       and missing measures, missing deck and schematic)
+   * - 8
+     - The kit's ngspice init builds model paths from $PDK_ROOT/$PDK, and PDK names another kit
+       here.
+     - wrong models
+     - Every deck takes $PDK_ROOT/ihp-sg13g2 by name, and no project file reads PDK.
+     - tests/test_sizing.py (a sizing deck with PDK=nokit), tests/test_characterise.py
+       (leakage with PDK=nokit), tests/test_kit_name.py (scan of the project files)
+   * - 9
+     - An empty ihp-sg13g2 folder under PDK_ROOT still built, because the build read only the
+       committed rule table.
+     - views of an unknown kit
+     - The rule table records the SHA-256 of the four kit files it is made from, and build and
+       characterise stop when one is missing or differs.
+     - tests/test_cli.py (empty kit folder, each of the four files changed, a copy that
+       passes, garbled digests); tests/test_rules.py (table against a fresh run)

@@ -37,8 +37,22 @@ signoff/ted.toml` made by `make test` on 2026-12-19, and the kit areas come from
 | ted_or4err  | X = A \| B \| C \| D, NAND2 of two NOR2 | 12 | 21.77 | sg13g2_or4_1, 14.52     |
 | ted_dly_2   | X = A, two delay units        | 9     | 16.33      | sg13g2_dlygate4sd1_1, 14.52     |
 
-The transistor sizes are in cells/sizes.toml. They were chosen by pre-layout ngspice runs at tt
-whose decks were not kept; the comments there give the delays those runs measured.
+The transistor sizes are in cells/sizes.toml. They were chosen by pre-layout ngspice runs at tt,
+whose decks are benches/sizing/ted_or4err.sp and benches/sizing/ted_dly_2.sp. `make sizing`
+writes the schematics into build/sizing/ and runs both decks there. The table below gives the
+worst arc of each cell at 18.6 ps input slew and 23.4 fF load, from `make sizing` on a fresh
+clone of commit db4b5c0, at the sizes of cells/sizes.toml and at the sizes that were set
+aside.
+
+| Cell       | Sizes                      | Worst arc         | Rise (ps) | Fall (ps) |
+|------------|----------------------------|-------------------|-----------|-----------|
+| ted_or4err | cells/sizes.toml           | C to X            | 168.3     | 170.2     |
+| ted_or4err | NAND NMOS and PMOS 1.00 um | C to X            | 168.0     | 167.9     |
+| ted_dly_2  | cells/sizes.toml           | A to X            | 198.0     | 198.1     |
+| ted_dly_2  | slow stages at L 0.30 um   | A to X            | 275.3     | 283.1     |
+
+The decks find the kit through `$PDK_ROOT/ihp-sg13g2`, as every deck and script of the project
+does. None reads the variable PDK, which names another kit on these machines.
 
 The next table sets each cell beside its kit counterpart at the typical corner, at 18.6 ps input
 slew and 23.4 fF load. It was printed by `make compare` after the .ci/run of 2026-12-19 on a
@@ -72,12 +86,24 @@ only what earlier steps wrote under build/, so `--steps` can rerun any one of th
 | place     | build/place/NAME.json   | devices folded to the row, split into leaves, each ordered by CP-SAT |
 | route     | build/route/NAME.json   | z3 assigns one Metal1 trunk per net and Metal1 or Metal2 branches |
 | draw      | build/gds/NAME.gds      | klayout.db, using only values of the rule table                    |
-| check     | build/check/NAME.txt    | independent widths, spaces, enclosures and a KLayout netlist match |
+| check     | build/check/NAME.txt    | independent widths, spaces, enclosures, grid, layers, pins and a KLayout netlist match |
 | lef       | build/lef/NAME.lef      | abstract read back from the GDS                                    |
 
 CP-SAT runs with one worker, seed 1 and a deterministic limit, and any status but OPTIMAL stops
 the run. z3 runs with seed 1 in a context of its own with a resource limit, and unknown or
-unsat stops the run. A failed cell leaves none of that run's outputs behind.
+unsat stops the run.
+
+Each step also writes build/steps/NAME.STEP.json, which holds the SHA-256 of its output and of
+every input it read: the outputs of earlier steps, and for the schematic the template, the
+cell's entry in cells/sizes.toml and the rule table. Before a step runs, this chain is checked
+back to the sources, so a layout replaced after the check or sizes edited after the schematic
+stop the step with the name of the step to run again. Scratch files get names of their own in
+each process, and two builds into one folder give the same files as one build.
+
+The schematic step refuses a size off the 5 nm manufacturing grid of the rule table, a channel
+length outside 0.13 um to the 0.36 um that a gate column takes, an internal net with a single
+terminal and a gate net that nothing drives. Every error of a step ends the build with one line
+that names the cell and the file, and the outputs of every step of that run are removed.
 
 The row template follows the kit: rails of 0.44 um on Metal1 at y = 0 and 3.78 um, a substrate
 tie under VSS and an NWell tie under VDD in every cell, and NWell and pSD drawn past the cell
@@ -86,7 +112,9 @@ vertical Metal1 bars that span at least two Metal1 tracks, and Metal2 is kept cl
 over every pin. Metal3 and above are never used inside a cell.
 
 The rule table ibslicegen/data/sg13g2_rules.toml is written by `make rules` from the kit's DRC
-values and technology LEF and is committed with its generator.
+values, technology LEF, cell LEF and layer properties, and is committed with its generator. It
+records the SHA-256 of each of these four files, and every build and characterisation stops
+when a file under `$PDK_ROOT/ihp-sg13g2` is missing or differs.
 
 ## 4. Characterisation
 
@@ -207,7 +235,15 @@ it.
 of six or fewer pairs, solver limits that must fail loudly, the geometric check just past each
 limit and on a short and an open, bad input that must fail and write nothing, and the template
 invariants of every built cell. The patches in tests/faults plant drawing bugs in a copy of the
-package, and the build of that copy must stop at the geometric check.
+package, and the build of that copy must stop at the geometric check. tests/test_bad_input.py
+and tests/test_records.py hold the bad sizes and templates of tests/cases, a step error of
+every kind at every step, stale and garbled step inputs, and two builds at once into one folder.
+
+`make mutants` draws 30 layout mutants of ted_or4err with seed 1 (SEED and COUNT change
+that), each a shrink, move or delete of one shape on Metal1, Activ, GatPoly or Cont, and prints
+how many the geometric check catches. It is a score and gates nothing. At commit 5f07eef it
+caught 20 of 30. The ten survivors are on signoff/pending, each with its reason, and the kit's
+DRC and LVS, run on each of these mutants, pass all ten.
 
 The characteriser's tests read the netlists and Liberty that `make` wrote into build/, so they
 fail when run before it. They hold crossings just inside and just outside their window, the
@@ -244,6 +280,8 @@ CP-SAT and z3 statistics of every leaf and cell.
 | `make block`   | routes ted_pipe_soft, as section 5 describes                       |
 | `make block-image` | writes build/block/ted_pipe_soft.png from the routed GDS       |
 | `make corner`  | adds a corner and characterises it, as section 4 describes         |
+| `make sizing`  | runs the pre-layout sizing decks of section 2                      |
+| `make mutants` | scores the geometric check on layout mutants, as above             |
 | `make rules`   | regenerates the rule table from the kit                            |
 | `make lock`    | copies the locked specification into signoff/                      |
 | `make clean`   | removes build/                                                     |
