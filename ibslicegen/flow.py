@@ -3,8 +3,8 @@
 # ============================================================================
 
 import dataclasses
-import json
 import hashlib
+import json
 import os
 import pathlib
 import tempfile
@@ -14,6 +14,7 @@ import klayout.db as klayout_db
 
 from . import draw, geomcheck, lef, netlist, placement, rules, template, tracks
 from .netlist import Transistor
+from .rules import file_digest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -252,10 +253,6 @@ STEP_ERRORS = (FlowError, draw.DrawError, geomcheck.CheckError, lef.LefError,
 # Step records
 # ----------------------------------------------------------------------------
 
-def file_digest(path):
-    return "sha256:" + hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
-
-
 def text_digest(text):
     return "sha256:" + hashlib.sha256(text.encode()).hexdigest()
 
@@ -346,7 +343,6 @@ def build_cell(name, build, steps=STEPS, rule_path=None):
     """Run the steps of one cell; on any failure remove what they wrote and raise FlowError."""
     cell = CellBuild(name, build, rule_path)
     timings = {}
-    step = steps[0] if steps else None
     try:
         for step in steps:
             start = time.perf_counter()
