@@ -461,7 +461,7 @@ def mismatch_text(lvs):
 # Entry
 # ----------------------------------------------------------------------------
 
-def check(gds_path, schematic_path, name, rules):
+def read_layout(gds_path, name):
     layout = db.Layout()
     if not pathlib.Path(gds_path).is_file():
         raise CheckError(f"layout {gds_path} is missing")
@@ -472,6 +472,11 @@ def check(gds_path, schematic_path, name, rules):
     cell = layout.cell(name)
     if cell is None:
         raise CheckError(f"{gds_path} has no cell {name}")
+    return layout, cell
+
+
+def check(gds_path, schematic_path, name, rules):
+    layout, cell = read_layout(gds_path, name)
     if not pathlib.Path(schematic_path).is_file():
         raise CheckError(f"schematic {schematic_path} is missing")
     report = geometry_report(layout, cell, rules)

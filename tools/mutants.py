@@ -38,18 +38,6 @@ class MutantError(Exception):
 # Shapes and edits
 # ----------------------------------------------------------------------------
 
-def read(gds, name):
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise MutantError(f"cannot read layout {gds}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise MutantError(f"{gds} has no cell {name}")
-    return layout, cell
-
-
 def shapes_of(layout, cell, rule_table, layer):
     index = layout.find_layer(*rule_table.layer(layer))
     if index is None:
@@ -88,7 +76,7 @@ def draw_mutant(rng, counts):
 
 def make_mutant(gds, name, rule_table, mutant, target):
     layer, number, operation, side, amount = mutant
-    layout, cell = read(gds, name)
+    layout, cell = geomcheck.read_layout(gds, name)
     index, shapes = shapes_of(layout, cell, rule_table, layer)
     shape = shapes[number]
     polygon = shape.polygon
@@ -131,7 +119,7 @@ def run(args):
     if not baseline.clean:
         raise MutantError(f"{gds} is not clean before mutation:\n{baseline.text()}")
 
-    layout, cell = read(gds, args.cell)
+    layout, cell = geomcheck.read_layout(gds, args.cell)
     counts = {layer: len(shapes_of(layout, cell, rule_table, layer)[1]) for layer in LAYERS}
     rng = random.Random(args.seed)
     survivors, caught = [], 0
