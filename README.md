@@ -265,10 +265,10 @@ core time, and the two-core estimate of the budget, with the probe count of the 
 stage. The estimate takes the wall time of the serial stages and half the core time of the
 parallel ones. The block stage runs on one core in some flow steps and on every core in others,
 so it counts with both its wall time and half its core time, which bounds it from above. The
-run of .ci/run on a fresh clone of commit 3a379e2 on 2026-12-20, on an 8-core machine, took
-414 s of wall time. Its characterisation stage ran 526 probes in 269 core seconds, its block
-stage took 234 s of wall time and 884 core seconds, and its two-core estimate was 16.4 min
-(325.9 s serial plus 655.6 s half core time) of the 50 min budget.
+run of .ci/run on a fresh clone of commit 05a0677 on 2026-12-20, on an 8-core machine, took
+422 s of wall time. Its characterisation stage ran 526 probes in 222 core seconds, its block
+stage took 220 s of wall time and 870 core seconds, and its two-core estimate was 16.2 min
+(345.4 s serial plus 624.4 s half core time) of the 50 min budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
 CP-SAT and z3 statistics of every leaf and cell.
