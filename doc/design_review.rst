@@ -512,7 +512,9 @@ they hold.
 
 The generator was tried with bad input, and its geometric check was scored against layout
 mutants of ted_or4err. The table below carries the nine cases of that trial, each with its fix
-and the tests that cover it. Severity is not given by the trial, and the column holds the effect on a user.
+and the tests that cover it. Every test named here passed in the .ci/run on a fresh clone of
+commit 05a0677 (449 pytest tests). Severity is not given by the trial, and the column holds the
+effect on a user.
 
 .. list-table::
    :header-rows: 1
