@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import pathlib
 import re
 
@@ -113,12 +114,14 @@ def figures(report):
         value = metrics.get(key) if isinstance(metrics, dict) else None
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise BlockError(f"{report}: no figure {key}")
+        if not math.isfinite(value):
+            raise BlockError(f"{report}: {key} is {value}, not a finite number")
         values[label] = value
     return values
 
 
 def summary(top, counts, values):
-    lines = [f"# {top}: routed block, written by python3 -m ibslicegen block", ""]
+    lines = [f"# {top}: routed block, written by .venv/bin/python -m ibslicegen block", ""]
     lines += [f"{label:<24} {value:g}" for label, value in values.items()]
     lines.append("")
     lines += [f"{'instances of ' + name:<24} {count}" for name, count in counts.items()]

@@ -7,7 +7,7 @@ import hashlib
 import json
 import os
 import pathlib
-import tempfile
+import secrets
 import time
 
 import klayout.db as klayout_db
@@ -48,9 +48,16 @@ def record_path(build, name, step):
 def scratch_for(path, suffix=".part"):
     """A scratch file beside path that no other process or thread can pick."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, scratch = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=suffix)
-    os.close(handle)
-    return pathlib.Path(scratch)
+
+    # mkstemp would fix the mode at 0600, and os.replace keeps it, so the file
+    # is made here with the mode that the umask gives
+    while True:
+        scratch = path.parent / f".{path.name}.{secrets.token_hex(8)}{suffix}"
+        try:
+            os.close(os.open(scratch, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666))
+            return scratch
+        except FileExistsError:
+            continue
 
 
 def write_atomic(path, text):

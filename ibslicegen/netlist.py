@@ -142,14 +142,19 @@ def parse_length(text, line):
     return value * SCALE[unit]
 
 
-def parse_cdl(text, source="CDL"):
+def joined_lines(text):
+    """Lines of a SPICE or CDL text with '+' continuations joined."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
 
+
+def parse_cdl(text, source="CDL"):
+    lines = joined_lines(text)
     cells = {}
     current = None
     for line in lines:
@@ -221,6 +226,25 @@ def read_cell(path, cell):
     if cell not in cells:
         raise NetlistError(f"{path} has no subcircuit {cell}")
     return check_cell(cells[cell], str(path))
+
+
+def subckt_ports(path, cell):
+    """Ports of the .subckt line of one cell in a SPICE netlist."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"netlist {path} is missing")
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"netlist {path} cannot be read: {error}")
+    found = []
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            found.append(words[2:])
+    if len(found) != 1:
+        raise NetlistError(f"{path} holds {len(found)} .subckt lines of {cell}, not one")
+    return found[0]
 
 
 def check_cell(cell, source):

@@ -147,3 +147,12 @@ def test_the_block_figures_agree_with_a_hand_calculation():
     assert values["utilisation"] == pytest.approx(values["cell area (um2)"] / core, rel=1e-4)
     row_cells = 8 * 16.3296 + 5 * 21.7728
     assert row_cells < values["cell area (um2)"] < core
+
+
+@pytest.mark.parametrize("case, key", [
+    ("block_report_nan.json", "finish__timing__setup__ws is nan"),
+    ("block_report_minus_infinity.json", "finish__timing__hold__ws is -inf"),
+])
+def test_a_figure_that_is_not_finite_fails(case, key):
+    with pytest.raises(block.BlockError, match=f"{key}, not a finite number"):
+        block.figures(CASES / case)

@@ -6,6 +6,8 @@ import pytest
 
 from ibslicegen import flow, netlist
 
+from conftest import ROOT
+
 INVERTER = """.SUBCKT inv A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w={wn}u l=0.13u ng=1
@@ -81,3 +83,34 @@ def test_wrong_bulk_fails():
     text = INVERTER.format(wn=0.4).replace("Y A VSS VSS sg13_lv_nmos", "Y A VSS VDD sg13_lv_nmos")
     with pytest.raises(netlist.NetlistError, match="bulk"):
         netlist.check_cell(netlist.parse_cdl(text)["inv"], "inv")
+
+
+# ----------------------------------------------------------------------------
+# Ports of a SPICE netlist
+# ----------------------------------------------------------------------------
+
+LINES = ROOT / "tests" / "cases" / "subckt_lines.spice"
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("plain", ["A", "B", "X", "VDD", "VSS"]),
+    ("upper", ["A", "X", "VDD", "VSS"]),
+])
+def test_subckt_ports_are_read_in_order(cell, ports):
+    assert netlist.subckt_ports(LINES, cell) == ports
+
+
+@pytest.mark.parametrize("cell, message", [("twice", "2 .subckt lines"),
+                                           ("absent", "0 .subckt lines")])
+def test_subckt_ports_need_exactly_one_line(cell, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.subckt_ports(LINES, cell)
+
+
+def test_subckt_ports_of_a_missing_or_unreadable_netlist_fail(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="is missing"):
+        netlist.subckt_ports(tmp_path / "none.spice", "plain")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_bytes(b"\xff\xfe.subckt plain A\n")
+    with pytest.raises(netlist.NetlistError, match="cannot be read"):
+        netlist.subckt_ports(garbled, "plain")

@@ -3,7 +3,9 @@
 # ============================================================================
 
 import json
+import os
 import shutil
+import stat
 import subprocess
 import sys
 
@@ -126,3 +128,20 @@ def test_two_builds_at_once_equal_one(tmp_path):
         assert made == alone
         for path in made:
             assert (shared / path).read_bytes() == (built / path).read_bytes(), path
+
+
+# ----------------------------------------------------------------------------
+# File modes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o027, 0o640)])
+def test_written_files_take_the_mode_of_the_umask(tmp_path, mask, mode):
+    previous = os.umask(mask)
+    try:
+        flow.write_atomic(tmp_path / "one.txt", "text")
+        flow.build_cell("ted_dly_2", tmp_path / "build")
+    finally:
+        os.umask(previous)
+    written = [tmp_path / "one.txt", *(tmp_path / "build").rglob("*.*")]
+    assert {path.name: stat.S_IMODE(path.stat().st_mode) for path in written} == \
+        {path.name: mode for path in written}
