@@ -2,22 +2,23 @@
 # Makefile    build, test and sign-off of the ibslicegen cells
 # ============================================================================
 
-PYTHON    ?= python3
-VENV      := .venv
-PY        := $(VENV)/bin/python
-BUILD     := build
-CELLS     := ted_or4err ted_dly_2
-STEPS     := schematic place route draw check lef
-CORNERS   := cells/corners.toml
-STAGE_LOG ?= $(BUILD)/stages.tsv
-STAGE      = $(PY) tools/stage.py $(STAGE_LOG)
-FLOW_HOME ?= /opt/orfs/flow
-PDK_ROOT  ?= /opt/pdk
-SEED      ?= 1
-COUNT     ?= 30
-BLOCK     := ted_pipe_soft
-BLOCK_RUN := $(BUILD)/block/$(BLOCK)
-BLOCK_OUT := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
+PYTHON      ?= python3
+VENV        := .venv
+PY          := $(VENV)/bin/python
+BUILD       := build
+CELLS       := ted_or4err ted_dly_2
+STEPS       := schematic place route draw check lef
+CORNERS     := cells/corners.toml
+STAGE_LOG   ?= $(BUILD)/stages.tsv
+STAGE        = $(PY) tools/stage.py $(STAGE_LOG)
+FLOW_HOME   ?= /opt/orfs/flow
+PDK_ROOT    ?= /opt/pdk
+SEED        ?= 1
+COUNT       ?= 30
+BLOCK       := ted_pipe_soft
+BLOCK_RUN   := $(BUILD)/block/$(BLOCK)
+BLOCK_OUT   := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
+BLOCK_STEPS := synth floorplan place cts route finish
 
 .PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
         test pytest signoff pending bench sizing mutants rules lock clean
@@ -53,11 +54,10 @@ verilog: $(PY)
 	$(PY) -m ibslicegen verilog $(CELLS) --build $(BUILD)
 
 # one more corner, for example: make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40
+# The row is added to the corner table only once the corner's Liberty is written.
 corner: $(PY)
 	$(PY) -m ibslicegen corner $(CORNER) --process $(PROCESS) --vdd $(VDD) --temp $(TEMP) \
-	    --corner-table $(CORNERS)
-	$(PY) -m ibslicegen characterise $(CELLS) --build $(BUILD) --corners $(CORNER) \
-	    --corner-table $(CORNERS)
+	    --build $(BUILD) --corner-table $(CORNERS)
 
 # typical figures beside the kit's cells, for the README
 compare: $(PY)
@@ -73,17 +73,23 @@ views: all
 # Routed block: ted_pipe_soft through OpenROAD-flow-scripts
 # ----------------------------------------------------------------------------
 
-# The flow runs in its own folder with the cells' views from build/. Our
-# variables are kept out of its make, and PDK too, which names another kit on
-# these machines. yosys-abc can hang under a long TMPDIR, so it is /tmp.
+# The flow runs in its own folder with the cells' views from build/, one
+# step at a time so that each finished step is reported. Our variables are
+# kept out of its make, and PDK too, which names another kit on these
+# machines. yosys-abc can hang under a long TMPDIR, so it is /tmp.
 block: $(PY)
 	rm -rf $(BLOCK_RUN) $(BUILD)/block/$(BLOCK).txt $(BUILD)/block/$(BLOCK).png
 	mkdir -p $(BLOCK_RUN)
-	cd $(BLOCK_RUN) && env -u MAKEFLAGS -u MAKELEVEL -u PDK TMPDIR=/tmp \
-	    $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
-	    DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
-	    ROW_CELLS="$(CELLS)" CELL_DIR=$(abspath $(BUILD)) \
-	    NUM_CORES=$$(nproc) > flow.txt 2>&1 || { tail -30 flow.txt; exit 1; }
+	@count=0; for step in $(BLOCK_STEPS); do \
+	    count=$$((count + 1)); start=$$(date +%s); \
+	    ( cd $(BLOCK_RUN) && env -u MAKEFLAGS -u MAKELEVEL -u PDK TMPDIR=/tmp \
+	      $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	      DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
+	      ROW_CELLS="$(CELLS)" CELL_DIR=$(abspath $(BUILD)) \
+	      NUM_CORES=$$(nproc) $$step >> flow.txt 2>&1 ) \
+	      || { tail -30 $(BLOCK_RUN)/flow.txt; echo "block: $$step failed"; exit 1; }; \
+	    echo "block: $$step done, step $$count of $(words $(BLOCK_STEPS)), $$(( $$(date +%s) - start )) s"; \
+	done
 	$(PY) -m ibslicegen block $(BLOCK_RUN) --top $(BLOCK) --config signoff/ted.toml
 	$(MAKE) --no-print-directory block-image
 

@@ -54,7 +54,14 @@ def chosen_cells(args):
     unknown = [name for name in cells if name not in library_cells()]
     if unknown:
         raise flow.FlowError(f"no schematic template for {', '.join(unknown)} in cells/")
+    refuse_repeats("cell", cells)
     return cells
+
+
+def refuse_repeats(what, names):
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise flow.FlowError(f"{what} {', '.join(repeated)} given more than once")
 
 
 def chosen_corners(args):
@@ -63,24 +70,49 @@ def chosen_corners(args):
     unknown = [name for name in names if name not in table]
     if unknown:
         raise spice.SpiceError(f"no corner {', '.join(unknown)} in {args.corner_table}")
+    refuse_repeats("corner", names)
     return [table[name] for name in names]
 
 
-def command_characterise(args):
-    check_kit(args)
-    cells, corners = chosen_cells(args), chosen_corners(args)
+def built_cells(build):
+    """Library cells whose schematic this build folder holds."""
+    return [name for name in library_cells() if (build / "cdl" / f"{name}.cdl").is_file()]
+
+
+def write_libraries(args, cells, corners):
+    """Characterise cells at corners; each Liberty also keeps the other built cells."""
+    others = [name for name in built_cells(args.build) if name not in cells]
+    kept = characterise.kept_records(others, corners, args.build)
     libraries = {corner.name: args.build / "lib" / f"{corner.library()}.lib" for corner in corners}
     probes = args.build / "char" / "probes.txt"
     for path in (*libraries.values(), probes):
         path.unlink(missing_ok=True)
-    areas = {name: liberty.lef_area(args.build / "lef" / f"{name}.lef") for name in cells}
+    areas = {name: liberty.lef_area(args.build / "lef" / f"{name}.lef")
+             for name in [*cells, *others]}
     records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root)
     for corner in corners:
-        chosen = [record for record in records if record["corner"]["name"] == corner.name]
+        chosen = [record for record in records + kept if record["corner"]["name"] == corner.name]
         flow.write_atomic(libraries[corner.name], liberty.write(corner, chosen, areas))
-        count = sum(record["probes"] for record in chosen)
-        print(f"{libraries[corner.name]}  {len(chosen)} cells, {count} probes")
+        count = sum(record["probes"] for record in records
+                    if record["corner"]["name"] == corner.name)
+        print(f"{libraries[corner.name]}  {len(chosen)} cells, {count} probes run")
     flow.write_atomic(probes, f"{sum(record['probes'] for record in records)}\n")
+
+
+def command_characterise(args):
+    check_kit(args)
+    write_libraries(args, chosen_cells(args), chosen_corners(args))
+
+
+def command_corner(args):
+    check_kit(args)
+    corner = spice.new_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
+    cells = built_cells(args.build)
+    if not cells:
+        raise flow.FlowError(f"{args.build} holds no built cell to characterise")
+    write_libraries(args, cells, [corner])
+    spice.add_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
+    print(f"{args.corner_table}: corner {args.name} added")
 
 
 def typical_library(args):
@@ -94,8 +126,10 @@ def command_verilog(args):
     library = typical_library(args)
     for name in chosen_cells(args):
         schematic = netlist.read_cell(args.build / "cdl" / f"{name}.cdl", name)
+        function = logic.load(characterise.FUNCTIONS, name, schematic.inputs(),
+                              schematic.outputs())
         path = args.build / "verilog" / f"{name}.v"
-        flow.write_atomic(path, verilog.write(name, library, schematic))
+        flow.write_atomic(path, verilog.write(name, library, schematic, function))
         print(path)
 
 
@@ -113,11 +147,6 @@ def command_block(args):
     text = block.summary(args.top, counts, block.figures(files["report"]))
     flow.write_atomic(files["summary"], text)
     print(text, end="")
-
-
-def command_corner(args):
-    spice.add_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
-    print(f"{args.corner_table}: corner {args.name} added")
 
 
 def command_bench(args):
@@ -156,55 +185,94 @@ def command_bench(args):
               f"{stats.get('maxsat-cores', 0):12d}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ibslicegen")
+def check_options(args):
+    jobs = getattr(args, "jobs", None)
+    if jobs is not None and jobs < 1:
+        raise flow.FlowError(f"--jobs {jobs}: give a count of at least 1")
+    build = getattr(args, "build", None)
+    if build is not None and build.exists() and not build.is_dir():
+        raise flow.FlowError(f"--build {build} is a file, not a folder")
+
+
+def parser_of():
+    parser = argparse.ArgumentParser(prog=".venv/bin/python -m ibslicegen")
     sub = parser.add_subparsers(dest="command", required=True)
+    every_cell = "cell names (default: every template in cells/)"
+
+    def kit_options(command):
+        command.add_argument("--rules", default=None, type=pathlib.Path,
+                             help="rule table file (default: the packaged table)")
+        command.add_argument("--kit", default=rules.DEFAULT_KIT,
+                             help=f"kit name under PDK_ROOT (default: {rules.DEFAULT_KIT})")
+        command.add_argument("--pdk-root", default=None,
+                             help="folder that holds the kit (default: $PDK_ROOT)")
+
+    def build_option(command):
+        command.add_argument("--build", default="build", type=pathlib.Path,
+                             help="build folder (default: build)")
+
+    def corner_table_option(command):
+        command.add_argument("--corner-table", default=characterise.CORNERS, type=pathlib.Path,
+                             help="corner table file (default: cells/corners.toml)")
+
+    def jobs_option(command):
+        command.add_argument("--jobs", default=None, type=int,
+                             help="ngspice runs at once, a count (default: one per core)")
+
     for name, helptext in (("build", "build cells into the build folder"),
                            ("bench", "time every step and report solver statistics")):
         command = sub.add_parser(name, help=helptext)
-        command.add_argument("cells", nargs="*", help="cells (default: every template in cells/)")
-        command.add_argument("--build", default="build", type=pathlib.Path)
-        command.add_argument("--rules", default=None, type=pathlib.Path,
-                             help="rule table (default: the packaged table)")
-        command.add_argument("--kit", default=rules.DEFAULT_KIT)
-        command.add_argument("--pdk-root", default=None)
+        command.add_argument("cells", nargs="*", help=every_cell)
+        build_option(command)
+        kit_options(command)
         if name == "build":
             command.add_argument("--steps", default=None,
-                                 help=f"comma-separated subset of {','.join(flow.STEPS)}")
+                                 help=f"comma-separated step names out of {','.join(flow.STEPS)}"
+                                      f" (default: all)")
     sub.add_parser("cells", help="list the cells of the library")
 
     views = sub.add_parser("characterise", help="Liberty of every corner from ngspice runs")
-    views.add_argument("cells", nargs="*", help="cells (default: every template in cells/)")
-    views.add_argument("--corners", default=None, help="comma-separated corners (default: all)")
-    views.add_argument("--jobs", default=None, type=int, help="ngspice runs at once (default: cores)")
+    views.add_argument("cells", nargs="*", help=every_cell)
+    views.add_argument("--corners", default=None,
+                       help="comma-separated corner names (default: every corner of the table)")
     models = sub.add_parser("verilog", help="Verilog models from the typical Liberty in build/lib")
-    models.add_argument("cells", nargs="*", help="cells (default: every template in cells/)")
+    models.add_argument("cells", nargs="*", help=every_cell)
     against = sub.add_parser("compare", help="typical figures beside the kit's cells")
-    against.add_argument("--pdk-root", default=None)
-    corner = sub.add_parser("corner", help="add a corner to the corner table")
-    corner.add_argument("name")
-    corner.add_argument("--process", required=True, choices=spice.PROCESSES)
-    corner.add_argument("--vdd", required=True, type=float)
-    corner.add_argument("--temp", required=True, type=float)
+    against.add_argument("--pdk-root", default=None,
+                         help="folder that holds the kit (default: $PDK_ROOT)")
+    corner = sub.add_parser("corner", help="characterise a new corner, then add it to the table")
+    corner.add_argument("name", help="corner name, a lower-case word")
+    corner.add_argument("--process", required=True, choices=spice.PROCESSES,
+                        help="model corner of cornerMOSlv.lib")
+    corner.add_argument("--vdd", required=True, type=float, help="supply voltage in V")
+    corner.add_argument("--temp", required=True, type=float, help="temperature in degrees C")
     routed = sub.add_parser("block", help="row cells and figures of a routed block")
     routed.add_argument("run", type=pathlib.Path, help="the flow's run folder")
-    routed.add_argument("--top", default="ted_pipe_soft")
-    routed.add_argument("--config", default="signoff/ted.toml", type=pathlib.Path)
+    routed.add_argument("--top", default="ted_pipe_soft",
+                        help="top module name (default: ted_pipe_soft)")
+    routed.add_argument("--config", default="signoff/ted.toml", type=pathlib.Path,
+                        help="sign-off configuration file (default: signoff/ted.toml)")
     for command in (views, models, against, corner):
-        command.add_argument("--build", default="build", type=pathlib.Path)
-        command.add_argument("--corner-table", default=characterise.CORNERS, type=pathlib.Path)
-    for command in (views,):
-        command.add_argument("--rules", default=None, type=pathlib.Path)
-        command.add_argument("--kit", default=rules.DEFAULT_KIT)
-        command.add_argument("--pdk-root", default=None)
-    args = parser.parse_args(argv)
+        build_option(command)
+        corner_table_option(command)
+    for command in (views, corner):
+        jobs_option(command)
+        kit_options(command)
+    return parser
 
+
+def main(argv=None):
+    args = parser_of().parse_args(argv)
     commands = {"cells": command_cells, "build": command_build, "bench": command_bench,
                 "characterise": command_characterise, "verilog": command_verilog,
                 "corner": command_corner, "compare": command_compare, "block": command_block}
     try:
+        check_options(args)
         commands[args.command](args)
-    except ERRORS as error:
+    except characterise.Interrupted as error:
+        print(f"ibslicegen: {error}", file=sys.stderr)
+        return 128 + error.number
+    except (*ERRORS, OSError) as error:
         print(f"ibslicegen: {error}", file=sys.stderr)
         return 1
     return 0

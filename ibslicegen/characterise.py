@@ -3,13 +3,16 @@
 # ============================================================================
 
 import concurrent.futures
+import contextlib
 import dataclasses
 import json
 import os
 import pathlib
 import shutil
+import signal
+import threading
 
-from . import logic, measure, netlist, spice
+from . import logic, measure, netlist, rules, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FUNCTIONS = ROOT / "cells" / "functions.toml"
@@ -37,9 +40,17 @@ STEP_LIMITS = (1e-12, 20e-12)
 # slew rows run as separate jobs, so that one arc spreads over the pool
 ROW_GROUPS = ((0, 1), (2, 3), (4, 5), (6,))
 
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
 
 class CharacteriseError(Exception):
     pass
+
+
+class Interrupted(CharacteriseError):
+    def __init__(self, number):
+        self.number = number
+        super().__init__(f"stopped by {signal.Signals(number).name}; no Liberty written")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -195,9 +206,9 @@ def measure_point(job, data, slew, load):
     return figures
 
 
-def run_arc(job, pdk_root=None):
+def run_arc(job, pdk_root=None, runs=None):
     folder = pathlib.Path(job.folder)
-    spice.run(arc_deck(job, pdk_root), folder)
+    spice.run(arc_deck(job, pdk_root), folder, runs)
     names = [f"v({job.pin})", f"v({job.output})", "i(vdd)", f"i({source_name(job.pin)})"]
     table = {}
     for i, j in points(job.rows):
@@ -211,8 +222,8 @@ def run_arc(job, pdk_root=None):
     return {"probes": len(table), "points": table}
 
 
-def run_leakage(job, function, pdk_root=None):
-    log = spice.run(leakage_deck(job, function, pdk_root), job.folder)
+def run_leakage(job, function, pdk_root=None, runs=None):
+    log = spice.run(leakage_deck(job, function, pdk_root), job.folder, runs)
     found = {}
     for line in log.splitlines():
         words = line.split()
@@ -230,10 +241,10 @@ def run_leakage(job, function, pdk_root=None):
                        for index, state in enumerate(states)]}
 
 
-def run_job(job, function, pdk_root=None):
+def run_job(job, function, pdk_root=None, runs=None):
     if job.kind == "leakage":
-        return run_leakage(job, function, pdk_root)
-    return run_arc(job, pdk_root)
+        return run_leakage(job, function, pdk_root, runs)
+    return run_arc(job, pdk_root, runs)
 
 
 # ----------------------------------------------------------------------------
@@ -246,6 +257,12 @@ def cell_jobs(name, corner, build, functions=FUNCTIONS):
     extracted = build / "extracted" / f"{name}.spice"
     if not extracted.is_file():
         raise CharacteriseError(f"{extracted} is missing; run signoff extract first")
+
+    # decks instantiate the extracted cell by position
+    ports = netlist.subckt_ports(extracted, name)
+    if ports != schematic.ports:
+        raise CharacteriseError(f"{extracted} lists the ports of {name} as {' '.join(ports)}, "
+                                f"but its schematic as {' '.join(schematic.ports)}")
     function = logic.load(functions, name, schematic.inputs(), schematic.outputs())
     base = dict(cell=name, corner=corner, ports=tuple(schematic.ports),
                 inputs=tuple(schematic.inputs()), outputs=tuple(schematic.outputs()),
@@ -312,6 +329,60 @@ def assemble(name, corner, function, jobs, results):
     return record
 
 
+def record_path(build, corner, name):
+    return pathlib.Path(build) / "char" / corner.name / f"{name}.json"
+
+
+def kept_records(names, corners, build):
+    """Records of cells left out of this run, each made from today's extracted netlist."""
+    kept = []
+    for corner in corners:
+        for name in names:
+            path = record_path(build, corner, name)
+            hint = f"characterise {name} at {corner.name} too"
+            try:
+                record = json.loads(path.read_text())
+            except FileNotFoundError:
+                raise CharacteriseError(f"the {corner.name} Liberty would lack {name}, which has "
+                                        f"no record {path}; {hint}") from None
+            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+                raise CharacteriseError(f"{path} is not a readable record: {error}") from None
+            extracted = pathlib.Path(build) / "extracted" / f"{name}.spice"
+            if not isinstance(record, dict) or record.get("corner") != dataclasses.asdict(corner):
+                raise CharacteriseError(f"{path} was made at another {corner.name} corner; {hint}")
+            if not extracted.is_file() or record.get("netlist") != rules.file_digest(extracted):
+                raise CharacteriseError(f"{path} was made from another netlist than {extracted}; "
+                                        f"{hint}")
+            kept.append(record)
+    return kept
+
+
+@contextlib.contextmanager
+def signals_stop():
+    """SIGINT and SIGTERM raise Interrupted while the pool runs."""
+    def handler(number, frame):
+        raise Interrupted(number)
+
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        previous = {number: signal.signal(number, handler) for number in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for number, action in previous.items():
+            signal.signal(number, action)
+
+
+def stop(pool, runs):
+    """Cancel the jobs not started, end the ngspice runs and wait for the threads."""
+    if threading.current_thread() is threading.main_thread():
+        for number in STOP_SIGNALS:
+            signal.signal(number, signal.SIG_IGN)
+    pool.shutdown(wait=False, cancel_futures=True)
+    runs.stop()
+    pool.shutdown(wait=True)
+
+
 def characterise(cells, corners, build, workers=None, pdk_root=None, functions=FUNCTIONS):
     """Run every job of every cell and corner in a pool; write one record per cell."""
     build = pathlib.Path(build)
@@ -320,30 +391,39 @@ def characterise(cells, corners, build, workers=None, pdk_root=None, functions=F
         for name in cells:
             function, jobs = cell_jobs(name, corner, build, functions)
             shutil.rmtree(build / "char" / corner.name / name, ignore_errors=True)
-            (build / "char" / corner.name / f"{name}.json").unlink(missing_ok=True)
+            record_path(build, corner, name).unlink(missing_ok=True)
             plan.append((name, corner, function, jobs))
     workers = workers or len(os.sched_getaffinity(0))
-    futures = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        for name, corner, function, jobs in plan:
-            for job in jobs:
-                futures[job] = pool.submit(run_job, job, function, pdk_root)
-        concurrent.futures.wait(futures.values(), return_when="FIRST_EXCEPTION")
-        for future in futures.values():
-            future.cancel()
-        failures = [f.exception() for f in futures.values() if not f.cancelled() and f.done()
-                    and f.exception() is not None]
-    if failures:
-        first = failures[0]
-        if isinstance(first, (CharacteriseError, spice.SpiceError, logic.LogicError,
-                              measure.MeasureError)):
-            raise CharacteriseError(str(first))
-        raise first
+
+    # Threads suffice, because each job waits on its own ngspice process, and
+    # the pool's runs can then be ended together on a signal or a failure.
+    runs = spice.Runs()
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    submitted = {}
+    with signals_stop():
+        try:
+            for name, corner, function, jobs in plan:
+                for job in jobs:
+                    submitted[job] = pool.submit(run_job, job, function, pdk_root, runs)
+            owner = {future: job for job, future in submitted.items()}
+            for count, future in enumerate(concurrent.futures.as_completed(owner), 1):
+                if future.exception() is not None:
+                    raise future.exception()
+                job = owner[future]
+                print(f"characterise {count:4d} of {len(owner)}  {job.corner.name}  "
+                      f"{job.cell}  {job.label()}", flush=True)
+        except BaseException as error:
+            stop(pool, runs)
+            if isinstance(error, (spice.SpiceError, logic.LogicError, measure.MeasureError)):
+                raise CharacteriseError(str(error)) from None
+            raise
+        pool.shutdown()
+
     records = []
     for name, corner, function, jobs in plan:
-        results = [futures[job].result() for job in jobs]
+        results = [submitted[job].result() for job in jobs]
         record = assemble(name, corner, function, jobs, results)
-        path = build / "char" / corner.name / f"{name}.json"
-        path.write_text(json.dumps(record, indent=1))
+        record["netlist"] = rules.file_digest(build / "extracted" / f"{name}.spice")
+        record_path(build, corner, name).write_text(json.dumps(record, indent=1))
         records.append(record)
     return records

@@ -8,6 +8,8 @@ import pathlib
 import re
 import shutil
 import subprocess
+import threading
+import tomllib
 
 import numpy
 
@@ -25,6 +27,10 @@ FAULTS = re.compile(r"^\s*(error|fatal|.*\bsimulation\(s\) aborted|.*\bno such v
 
 
 class SpiceError(Exception):
+    pass
+
+
+class Stopped(SpiceError):
     pass
 
 
@@ -48,7 +54,10 @@ class Corner:
 
 def load_corners(path):
     path = pathlib.Path(path)
-    table = netlist.read_toml(path, "corner table", SpiceError)
+    return corners_of(netlist.read_toml(path, "corner table", SpiceError), path)
+
+
+def corners_of(table, path):
     corners = {}
     for name, entry in table.items():
         if not re.fullmatch(r"[a-z][a-z0-9]*", name) or not isinstance(entry, dict):
@@ -70,19 +79,32 @@ def load_corners(path):
     return corners
 
 
+def corner_row(name, process, vdd, temp):
+    return f"\n[{name}]\nprocess = \"{process}\"\nvdd     = {vdd:g}\ntemp    = {temp:g}\n"
+
+
+def new_corner(path, name, process, vdd, temp):
+    """The corner that add_corner would append, refused as add_corner would refuse it."""
+    path = pathlib.Path(path)
+    corners = load_corners(path)
+    text = path.read_text()
+    if name in corners:
+        raise SpiceError(f"{path} already has corner {name}")
+    try:
+        table = tomllib.loads(text + corner_row(name, process, vdd, temp))
+    except tomllib.TOMLDecodeError as problem:
+        raise SpiceError(f"{path}: corner {name} does not make a valid table: {problem}")
+    return corners_of(table, path)[name]
+
+
 def add_corner(path, name, process, vdd, temp):
     """Append one corner to the table, refusing a name it has or values it would refuse."""
     path = pathlib.Path(path)
-    corners = load_corners(path)
-    if name in corners:
-        raise SpiceError(f"{path} already has corner {name}")
-    block = (f"\n[{name}]\nprocess = \"{process}\"\nvdd     = {vdd:g}\n"
-             f"temp    = {temp:g}\n")
-    text = path.read_text()
+    new_corner(path, name, process, vdd, temp)
+    text = path.read_text() + corner_row(name, process, vdd, temp)
     scratch = path.with_name(f"{path.name}.{os.getpid()}.part")
-    scratch.write_text(text + block)
+    scratch.write_text(text)
     try:
-        load_corners(scratch)
         os.replace(scratch, path)
     finally:
         scratch.unlink(missing_ok=True)
@@ -127,21 +149,58 @@ def control_start(pdk_root=None):
     ]
 
 
-def run(deck, folder):
+class Runs:
+    """ngspice processes of one pool, which stop() ends together."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = False
+
+    def start(self, folder, environment):
+        with self.lock:
+            if self.stopped:
+                raise Stopped(f"not started in {folder}: the runs were stopped")
+            process = subprocess.Popen(["ngspice", "-b", "-n", "deck.sp"], cwd=folder,
+                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                       text=True, env=environment)
+            self.live.add(process)
+            return process
+
+    def finish(self, process):
+        with self.lock:
+            self.live.discard(process)
+
+    def stop(self):
+        """Kill every live run and refuse new ones; returns how many were killed."""
+        with self.lock:
+            self.stopped = True
+            for process in self.live:
+                process.kill()
+            return len(self.live)
+
+
+def run(deck, folder, runs=None):
     """Run one deck in its own folder and return the log, failing on any ngspice error."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
+    runs = runs or Runs()
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "-n", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True, env=environment)
-    log = result.stdout + result.stderr
+    process = runs.start(folder, environment)
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        runs.finish(process)
+    if runs.stopped:
+        raise Stopped(f"ngspice in {folder} was stopped")
+    log = stdout + stderr
     (folder / "ngspice.log").write_text(log)
     faults = [line.strip() for line in log.splitlines() if FAULTS.match(line)]
-    if result.returncode != 0 or faults:
-        first = faults[0] if faults else f"exit status {result.returncode}"
+    if process.returncode != 0 or faults:
+        first = faults[0] if faults else f"exit status {process.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {first}")
     return log
 

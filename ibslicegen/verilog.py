@@ -85,9 +85,38 @@ def module(cell, group, ports, directions):
     return lines
 
 
-def write(cell, library_path, schematic):
+def check_against(cell, group, function, library_path):
+    """Stop unless the Liberty cell has the function and arcs of the function table."""
+    for output, tree in function.outputs.items():
+        pin = group.child("pin", output)
+        text = pin.attributes.get("function")
+        if text is None:
+            raise VerilogError(f"{library_path}: {cell} {output} has no function")
+        try:
+            found = logic.parse(text)
+        except logic.LogicError as error:
+            raise VerilogError(f"{library_path}: {cell} {output} function: {error}")
+        strange = [name for name in logic.pins(found) if name not in function.inputs]
+        if strange or any(logic.evaluate(found, state) != logic.evaluate(tree, state)
+                          for state in function.states()):
+            raise VerilogError(f"{library_path}: {cell} {output} = {text} differs from the "
+                               f"function table's {logic.liberty_text(tree)}")
+        wanted = sorted((pin_name, unate) for arc_output, pin_name, unate, _ in function.arcs()
+                        if arc_output == output)
+        arcs = sorted((timing.attributes.get("related_pin"), timing.attributes.get("timing_sense"))
+                      for timing in pin.children("timing"))
+        if arcs != wanted:
+            missing = [f"{name} ({sense})" for name, sense in wanted if (name, sense) not in arcs]
+            extra = [f"{name} ({sense})" for name, sense in arcs if (name, sense) not in wanted]
+            raise VerilogError(f"{library_path}: arcs to {cell} {output} differ from the "
+                               f"function table; missing {', '.join(missing) or 'none'}, "
+                               f"extra {', '.join(extra) or 'none'}")
+
+
+def write(cell, library_path, schematic, function):
     """Text of verilog/CELL.v, with path delays from the typical Liberty."""
     group = liberty.read(library_path).child("cell", cell)
+    check_against(cell, group, function, library_path)
     header = [
         "// " + "=" * 76,
         f"// {cell}.v    functional model of {cell}",

@@ -2,7 +2,10 @@
 # test_cli.py    command line failures write nothing
 # ============================================================================
 
+import argparse
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -125,3 +128,40 @@ def test_garbled_source_digest_fails(tmp_path, value):
     table.write_text(text.replace(lines[0], f"tech_lef    = {value}"))
     with pytest.raises(rules.RuleError, match="source.tech_lef must be a sha256 digest"):
         rules.load(table)
+
+
+# ----------------------------------------------------------------------------
+# Bad options and help texts
+# ----------------------------------------------------------------------------
+
+def bad_commands():
+    rows = []
+    for line in (ROOT / "tests" / "cases" / "bad_commands.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            command, message = line.split("|", 1)
+            rows.append((command.split(), message.strip()))
+    return rows
+
+
+@pytest.mark.parametrize("words, message", bad_commands(),
+                         ids=[" ".join(words) for words, _ in bad_commands()])
+def test_bad_command_stops_with_one_line(tmp_path, words, message):
+    # a scratch build folder keeps a command that should have stopped away from build/
+    if "--build" not in words:
+        words = [*words, "--build", str(tmp_path / "build")]
+    result = subprocess.run([sys.executable, "-m", "ibslicegen", *words], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert result.stderr.startswith("ibslicegen: ")
+    assert message in result.stderr
+
+
+def test_every_option_has_a_help_text():
+    parser = cli.parser_of()
+    commands = next(action for action in parser._actions
+                    if isinstance(action, argparse._SubParsersAction)).choices
+    for name, command in commands.items():
+        for action in command._actions:
+            if action.dest != "help":
+                assert action.help, f"{name} {action.dest} has no help text"

@@ -3,9 +3,11 @@
 # ============================================================================
 
 import copy
+import shutil
 
 import pytest
 
+from ibslicegen import __main__ as cli
 from ibslicegen import liberty, logic, netlist, verilog
 
 from conftest import ROOT
@@ -55,3 +57,48 @@ def test_arc_from_an_unknown_pin_fails(fast):
     broken.child("pin", "Y").children("timing")[0].attributes["related_pin"] = "B"
     with pytest.raises(verilog.VerilogError, match="unknown pin"):
         verilog.module("fast", broken, SCHEMATIC.ports, SCHEMATIC.directions)
+
+
+# ----------------------------------------------------------------------------
+# Liberty against the function table
+# ----------------------------------------------------------------------------
+
+def verilog_build(tmp_path, library):
+    build = tmp_path / "build"
+    (build / "cdl").mkdir(parents=True)
+    (build / "lib").mkdir()
+    assert (ROOT / "build" / "cdl" / "ted_or4err.cdl").is_file(), "run make first"
+    shutil.copy(ROOT / "build" / "cdl" / "ted_or4err.cdl", build / "cdl")
+    shutil.copy(library, build / "lib" / "ted_tt_1p20V_25C.lib")
+    return build
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ted_or4err_without_b_arc.lib", "missing B (positive_unate), extra none"),
+    ("ted_or4err_and_function.lib", "differs from the function table's A|B|C|D"),
+])
+def test_liberty_that_differs_from_the_function_table_stops(tmp_path, capsys, case, message):
+    build = verilog_build(tmp_path, CASES / case)
+    assert cli.main(["verilog", "ted_or4err", "--build", str(build)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (build / "verilog").exists()
+
+
+def test_liberty_of_this_build_matches_the_function_table(tmp_path):
+    build = verilog_build(tmp_path, ROOT / "build" / "lib" / "ted_tt_1p20V_25C.lib")
+    assert cli.main(["verilog", "ted_or4err", "--build", str(build)]) == 0
+    assert "(B +=> X)" in (build / "verilog" / "ted_or4err.v").read_text()
+
+
+def test_extra_arc_or_wrong_sense_stops(tmp_path):
+    group = liberty.read(CASES / "ted_or4err_and_function.lib").child("cell", "ted_or4err")
+    group.child("pin", "X").attributes["function"] = "(A|B|C|D)"
+    function = logic.Function("ted_or4err", list("ABCD"), {"X": logic.parse("A|B|C")})
+    with pytest.raises(verilog.VerilogError, match="differs from the function table"):
+        verilog.check_against("ted_or4err", group, function, "case")
+    function = logic.Function("ted_or4err", list("ABCD"), {"X": logic.parse("A|B|C|D")})
+    verilog.check_against("ted_or4err", group, function, "case")
+    group.child("pin", "X").children("timing")[0].attributes["timing_sense"] = "negative_unate"
+    with pytest.raises(verilog.VerilogError, match="missing A .positive_unate., "
+                                                   "extra A .negative_unate."):
+        verilog.check_against("ted_or4err", group, function, "case")
