@@ -22,6 +22,10 @@ virtual environment `.venv` from requirements.txt on first use.
 | `make`      | builds every view of every cell into build/ (schematic to LEF, Liberty, Verilog)      |
 | `make test` | builds every view, routes ted_pipe_soft, runs pytest and `signoff run signoff/ted.toml` |
 
+The generator's own commands run in that environment, as `.venv/bin/python -m ibslicegen
+COMMAND`, because the system python3 lacks its packages. `.venv/bin/python -m ibslicegen --help`
+lists the commands, and `--help` after a command gives each option with its unit.
+
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict.
 Only a last line of `SIGNOFF PASS` is signed off. While signoff/pending holds rows, the last
 line is `SIGNOFF OPEN`, which means that every failing item is on that list, and no release is
@@ -77,7 +81,7 @@ with four. It is 1.5 times larger for the reason given in section 3.
 
 ## 3. Generator
 
-A cell is built by `python3 -m ibslicegen build [CELL ...]` in the steps below. Each step reads
+A cell is built by `.venv/bin/python -m ibslicegen build [CELL ...]` in the steps below. Each step reads
 only what earlier steps wrote under build/, so `--steps` can rerun any one of them alone.
 
 | Step      | Output                  | Method                                                             |
@@ -118,11 +122,15 @@ when a file under `$PDK_ROOT/ihp-sg13g2` is missing or differs.
 
 ## 4. Characterisation
 
-`python3 -m ibslicegen characterise` simulates the netlist that `signoff extract` writes into
-build/extracted/, with the kit's PSP models, and writes one Liberty file per corner of
-cells/corners.toml into build/lib/. `python3 -m ibslicegen verilog` then writes build/verilog/
-from the typical Liberty just written. The committed copies in lib/ and verilog/ must equal the
-rebuilt ones, which signoff's rebuilt check compares.
+`.venv/bin/python -m ibslicegen characterise` simulates the netlist that `signoff extract`
+writes into build/extracted/, with the kit's PSP models, and writes one Liberty file per corner
+of cells/corners.toml into build/lib/. The decks instantiate that netlist by position, so its
+.subckt ports must be those of the schematic, in the same order, or the run stops. A line is
+printed as each ngspice run finishes, with the count of runs done and to do. `.venv/bin/python
+-m ibslicegen verilog` then writes build/verilog/ from the typical Liberty just written, and
+stops when a cell's function or arcs in that Liberty differ from cells/functions.toml. The
+committed copies in lib/ and verilog/ must equal the rebuilt ones, which signoff's rebuilt check
+compares.
 
 The corners are those of the specification.
 
@@ -135,8 +143,10 @@ The tables use the kit's index grids (slews 0.0186 to 2.5074 ns, loads 0.001 to 
 thresholds (50 % delay, 20 to 80 % slew), and the input is a straight ramp whose 20 to 80 % time
 is the index slew. One ngspice run holds the 14 transients of two slew rows of one arc, or the
 operating points of every input state of one cell, in one `.control` block, so the models load
-once per run. Runs use one thread each and go to a pool as wide as the machine, each in its own
-folder under build/char/. Every deck loads cornerMOSlv.lib and the OSDI models from
+once per run. Runs use one thread each and go to a pool as wide as the machine (`--jobs`
+narrows it), each in its own folder under build/char/. SIGINT (Ctrl-C) or SIGTERM ends every
+ngspice run of the pool at once, and the command exits with 128 plus the signal's number and no
+Liberty written. Every deck loads cornerMOSlv.lib and the OSDI models from
 `$PDK_ROOT/ihp-sg13g2` by name and never reads `PDK`.
 
 The points below are not obvious from the Liberty itself.
@@ -157,9 +167,16 @@ by `ibslicegen.search`, a bisection with a fixed step count in a bracket about t
 grid point's result, which fails when the bracket holds no boundary. No cell has a constraint
 arc yet.
 
-`make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40` appends a corner to cells/corners.toml and
-characterises only that corner. A corner that signoff should judge also needs its `lib` in
-signoff/ted.toml.
+A run for some of the cells, such as `characterise ted_or4err --corners tt`, writes a library
+that still holds every other cell built in the same build folder. Those cells are taken from
+the records of earlier runs in build/char/CORNER/, and the run stops before it starts when a
+record is missing or was made from another extracted netlist or corner. A cell or corner given
+twice is refused.
+
+`make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40` characterises every built cell at a new
+corner and then appends the corner to cells/corners.toml. A corner whose characterisation fails
+or is stopped leaves the table as it was. A corner that signoff should judge also needs its
+`lib` in signoff/ted.toml.
 
 ## 5. Routed block
 
@@ -189,12 +206,14 @@ cycle, which is the minimum delay that the hold-fix buffers must cover.
 
 `make block` runs the flow in build/block/ted_pipe_soft/ with the LEF, GDS and Liberty of the
 row cells from build/ (the typical Liberty for synthesis and timing, the ss one as the slow
-corner's), NUM_CORES from `nproc` and OR_SEED 1. The row cells are marked dont_touch after the
+corner's), NUM_CORES from `nproc` and OR_SEED 1. It runs the flow's steps synth, floorplan,
+place, cts, route and finish one at a time and prints a line as each ends. The row cells are marked dont_touch after the
 PDN step, because global connection skips dont_touch instances and would leave their rails
 open. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule
-M1.b of its DRC deck. After the flow, `python3 -m ibslicegen block` stops the build when the
-final netlist lacks an instance of any row cell of signoff/ted.toml, and writes the figures of
-the flow's final report to build/block/ted_pipe_soft.txt. `make block-image` writes a picture
+M1.b of its DRC deck. After the flow, `.venv/bin/python -m ibslicegen block` stops the build
+when the final netlist lacks an instance of any row cell of signoff/ted.toml or the final report
+gives a figure that is not a finite number, and writes the figures of that report to
+build/block/ted_pipe_soft.txt. `make block-image` writes a picture
 of the routed GDS to build/block/ted_pipe_soft.png with KLayout. signoff's routed check then
 takes the final odb and GDS and runs DRC and LVS on them. The flow's own `make lvs` is not used,
 because it fails as installed.
