@@ -30,6 +30,10 @@ KITS = {
         "layer_props": "libs.tech/klayout/tech/sg13g2.lyp",
         "site":        "CoreSite",
         "table":       "sg13g2_rules.toml",
+        "models":      "libs.tech/ngspice/models/cornerMOSlv.lib",
+        # the OSDI models that the kit's own ngspice init loads
+        "osdi":        tuple(f"libs.tech/ngspice/osdi/{name}.osdi"
+                             for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
     },
 }
 
@@ -88,6 +92,9 @@ DIRECTIONS = ("HORIZONTAL", "VERTICAL")
 SOURCES = ("drc_values", "tech_lef", "cell_lef", "layer_props")
 DIGEST = re.compile(r"sha256:[0-9a-f]{64}\Z")
 
+# The ngspice model and OSDI files are recorded by their path under the kit.
+MODEL_PATH = re.compile(r"[A-Za-z0-9_.+-]+(/[A-Za-z0-9_.+-]+)+\Z")
+
 
 # ----------------------------------------------------------------------------
 # Kit location
@@ -117,19 +124,28 @@ def file_digest(path):
     return "sha256:" + hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
 
 
+def _check_file(table, path, digest):
+    try:
+        found = file_digest(path)
+    except OSError as error:
+        raise KitError(f"cannot read kit file {path} ({error.strerror}); the rule table "
+                       f"{table.path} was made from it") from None
+    if found != digest:
+        raise KitError(f"kit file {path} differs from the one the rule table {table.path} "
+                       f"was made from; regenerate the table with make rules")
+
+
 def check_sources(table, root):
     """Stop unless the kit files under root are the ones the table was made from."""
     kit = KITS[table.kit]
     for key in SOURCES:
-        path = pathlib.Path(root) / kit[key]
-        try:
-            found = file_digest(path)
-        except OSError as error:
-            raise KitError(f"cannot read kit file {path} ({error.strerror}); the rule table "
-                           f"{table.path} was made from it") from None
-        if found != table.sources[key]:
-            raise KitError(f"kit file {path} differs from the one the rule table {table.path} "
-                           f"was made from; regenerate the table with make rules")
+        _check_file(table, pathlib.Path(root) / kit[key], table.sources[key])
+
+
+def check_models(table, root):
+    """Stop unless the ngspice model and OSDI files under root are the recorded ones."""
+    for name, digest in table.models.items():
+        _check_file(table, pathlib.Path(root) / name, digest)
 
 
 # ----------------------------------------------------------------------------
@@ -206,6 +222,24 @@ class Rules:
                 raise RuleError(f"{path}: source.{key} must be a sha256 digest of the kit "
                                 f"file, found {value!r}")
             self.sources[key] = value
+
+        # ngspice model and OSDI files
+        self.models = {}
+        for key, value in sources.items():
+            if key in SOURCES:
+                continue
+            if not MODEL_PATH.match(key) or {".", ".."} & set(key.split("/")):
+                raise RuleError(f"{path}: source key {key!r} is neither a kit file of the "
+                                f"table nor a path under the kit")
+            if not isinstance(value, str) or not DIGEST.match(value):
+                raise RuleError(f"{path}: source \"{key}\" must be a sha256 digest of the "
+                                f"kit file, found {value!r}")
+            self.models[key] = value
+        entry = KITS[self.kit]
+        for key in (entry["models"], *entry["osdi"]):
+            if key not in self.models:
+                raise RuleError(f"{path}: rule table lacks the digest of {key} in [source]")
+        self.models = dict(sorted(self.models.items()))
 
         site = _table(path, data, "site")
         self.site_name = _text(path, "site.name", site.get("name"))

@@ -25,6 +25,9 @@ GDS_SOURCE = re.compile(r"(\d+)/(\d+)(@\d+)?\Z")
 BARE_KEY   = re.compile(r"[A-Za-z0-9_-]+\Z")
 LEF_TOKEN  = re.compile(r'"[^"]*"|;|[^\s;]+')
 
+SPICE_INCLUDE = re.compile(r"\.inc(lude)?\s+(?P<file>\S+)", re.IGNORECASE)
+SPICE_LIB     = re.compile(r"\.lib\s+(?P<first>\S+)(\s+(?P<section>\S+))?", re.IGNORECASE)
+
 LEF_BLOCKS   = ("LAYER", "VIA", "VIARULE", "SITE", "MACRO", "NONDEFAULTRULE", "ARRAY")
 LEF_SECTIONS = ("UNITS", "PROPERTYDEFINITIONS", "SPACING")
 LEF_HEADER   = ("DEFAULT", "GENERATE", "GENERATED")
@@ -361,6 +364,62 @@ def read_layer_numbers(path):
 
 
 # ----------------------------------------------------------------------------
+# ngspice model files
+# ----------------------------------------------------------------------------
+
+def _spice_references(path):
+    # ngspice opens every file that a library names, in any of its sections,
+    # and then keeps the section asked for. So every .include and every call
+    # of another library is followed, and section bounds are passed over.
+    references = []
+    for line in _read_text(path).splitlines():
+        line = line.strip()
+        include = SPICE_INCLUDE.match(line)
+        library = SPICE_LIB.match(line)
+        if include:
+            references.append(include["file"])
+        elif library and library["section"] is not None:
+            references.append(library["first"])
+    return references
+
+
+def _kit_file(root, including, name):
+    name = name.strip("\"'")
+    if "$" in name or name.startswith("~"):
+        raise KitError(f"{including}: cannot follow {name}, which names a variable")
+
+    # Relative names are taken from the including file's folder, as ngspice
+    # does. Symbolic links are kept, so that a kit copy stays the kit read.
+    target = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(including)), name))
+    relative = pathlib.PurePath(os.path.relpath(target, os.path.abspath(root)))
+    if relative.parts[0] == "..":
+        raise KitError(f"{including}: {name} lies outside the kit {root}")
+    return pathlib.Path(target), relative.as_posix()
+
+
+def model_files(root, kit=DEFAULT_KIT):
+    """Kit files that ngspice reads with the model library, by their path under the kit."""
+    root = pathlib.Path(root)
+    entry = KITS[kit]
+    files = {entry["models"]: root / entry["models"]}
+    pending = list(files.values())
+    while pending:
+        path = pending.pop()
+        for name in _spice_references(path):
+            target, relative = _kit_file(root, path, name)
+            if relative not in files:
+                files[relative] = target
+                pending.append(target)
+
+    for name in entry["osdi"]:
+        path = root / name
+        if not path.is_file():
+            raise KitError(f"kit file {path} does not exist")
+        files[name] = path
+    return files
+
+
+# ----------------------------------------------------------------------------
 # TOML output
 # ----------------------------------------------------------------------------
 
@@ -419,6 +478,14 @@ def _prefix(name):
     return name.split(".")[0]
 
 
+def _source_table(sources):
+    layout = {key: value for key, value in sources.items() if key in SOURCES}
+    models = {key: value for key, value in sources.items() if key not in SOURCES}
+    return ["[source]", "# layout files, checked before every build", *_aligned(layout), "",
+            "# ngspice models and OSDI files, checked before every characterisation",
+            *_aligned(models), ""]
+
+
 def _rule_table(rules):
     # Group rules by their prefix (Act, Cnt, M1 ...) with a blank line
     # between groups, each group aligned on its own.
@@ -448,8 +515,8 @@ def format_table(kit, grid, site, rules, layers, routing, cuts, sources):
     lines += _table("kit", {"name": kit, "grid": grid})
     lines += _table("site", {"name": site_name, "width": site_width, "height": site_height})
 
-    lines += _section("SHA-256 of the kit files read, checked before every build")
-    lines += _table("source", sources)
+    lines += _section("SHA-256 of the kit files read, checked before they are used")
+    lines += _source_table(sources)
 
     lines += _section("DRC values under the rule deck names, with '.' in place of '_'")
     lines += _rule_table(rules)
@@ -492,6 +559,7 @@ def build_table(kit=DEFAULT_KIT, pdk_root=None):
     layers = read_layer_numbers(files["layer_props"])
 
     sources = {key: file_digest(path) for key, path in files.items()}
+    sources.update({name: file_digest(path) for name, path in model_files(root, kit).items()})
     text = format_table(kit, grid, (site_name, site_width, site_height),
                         rules, layers, routing, cuts, sources)
 

@@ -14,10 +14,8 @@ import numpy
 from . import netlist, rules
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
-# the OSDI models that the kit's own ngspice init loads
-OSDI = tuple(f"libs.tech/ngspice/osdi/{name}.osdi"
-             for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+MODELS = rules.KITS[rules.DEFAULT_KIT]["models"]
+OSDI = rules.KITS[rules.DEFAULT_KIT]["osdi"]
 
 # ngspice keeps going after most errors, so its log is searched for them
 FAULTS = re.compile(r"^\s*(error|fatal|.*\bsimulation\(s\) aborted|.*\bno such vector)",

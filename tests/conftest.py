@@ -2,6 +2,7 @@
 # conftest.py    shared fixtures of the test suite
 # ============================================================================
 
+import os
 import pathlib
 import sys
 
@@ -31,3 +32,31 @@ def built(tmp_path_factory):
     for name in cli.library_cells():
         flow.build_cell(name, build)
     return build
+
+
+# ----------------------------------------------------------------------------
+# Kit copies
+# ----------------------------------------------------------------------------
+
+def kit_copy(tmp_path):
+    """A new PDK root whose kit holds links to the layout files and the ngspice folders."""
+    kit = rules.KITS[rules.DEFAULT_KIT]
+    source = rules.kit_root()
+    names = [kit[key] for key in rules.SOURCES]
+    for folder in ("libs.tech/ngspice/models", "libs.tech/ngspice/osdi"):
+        names += [path.relative_to(source).as_posix()
+                  for path in sorted((source / folder).iterdir()) if path.is_file()]
+    pdk = tmp_path / "pdk"
+    for name in names:
+        target = pdk / rules.DEFAULT_KIT / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        os.symlink(source / name, target)
+    return pdk
+
+
+def change_one_byte(path):
+    """Put a real copy in place of the link, with one byte in its middle changed."""
+    data = bytearray(path.read_bytes())
+    data[len(data) // 2] ^= 0x01
+    path.unlink()
+    path.write_bytes(bytes(data))

@@ -12,6 +12,8 @@ import pytest
 from ibslicegen import rules, ruletable
 from ibslicegen.rules import KitError, RuleError
 
+from conftest import kit_copy
+
 REPO = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TABLE = rules.DEFAULT_TABLE
@@ -77,6 +79,71 @@ def test_kit_root_errors(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
         rules.kit_root()
+
+
+# ----------------------------------------------------------------------------
+# Model files followed from the model library
+# ----------------------------------------------------------------------------
+
+MODELS = "libs.tech/ngspice/models"
+OSDI = "libs.tech/ngspice/osdi"
+INCLUDE = ".include sg13g2_moslv_mod.lib"
+
+
+def edited_models(tmp_path, new):
+    """A kit copy whose model library has its first include of the model file replaced."""
+    pdk = kit_copy(tmp_path)
+    library = pdk / "ihp-sg13g2" / rules.KITS["ihp-sg13g2"]["models"]
+    text = library.read_text()
+    assert INCLUDE in text
+    library.unlink()
+    library.write_text(text.replace(INCLUDE, new, 1))
+    return pdk
+
+
+def test_model_files_of_the_kit():
+    files = ruletable.model_files(rules.kit_root())
+    assert sorted(files) == [
+        f"{MODELS}/cornerMOSlv.lib", f"{MODELS}/sg13g2_moslv_mismatch.lib",
+        f"{MODELS}/sg13g2_moslv_mod.lib", f"{MODELS}/sg13g2_moslv_mod_mismatch.lib",
+        f"{MODELS}/sg13g2_moslv_parm.lib", f"{MODELS}/sg13g2_moslv_stat.lib",
+        f"{OSDI}/mosvar.osdi", f"{OSDI}/psp103.osdi", f"{OSDI}/psp103_nqs.osdi",
+        f"{OSDI}/r3_cmc.osdi",
+    ]
+
+
+def test_library_call_is_followed(tmp_path):
+    pdk = edited_models(tmp_path, ".LIB extra.lib mos_tt")
+    extra = pdk / "ihp-sg13g2" / MODELS / "extra.lib"
+    extra.write_text(".lib mos_tt\n.include sg13g2_moslv_mod.lib\n.endl mos_tt\n")
+    files = ruletable.model_files(pdk / "ihp-sg13g2")
+    assert files[f"{MODELS}/extra.lib"] == extra
+    assert f"{MODELS}/sg13g2_moslv_parm.lib" in files
+
+
+@pytest.mark.parametrize("new, message", [
+    (".include sg13g2_moslv_none.lib", "cannot read kit file .*sg13g2_moslv_none.lib"),
+    (".INC ../../../../../outside.lib", "outside.lib lies outside the kit"),
+    (".include $PDK_ROOT/sg13g2_moslv_mod.lib", "names a variable"),
+])
+def test_model_file_that_cannot_be_followed_writes_nothing(tmp_path, capsys, new, message):
+    pdk = edited_models(tmp_path, new)
+    out_dir = tmp_path / "out"
+    out_dir.mkdir()
+    assert ruletable.main(["--out", str(out_dir / "rules.toml"), "--pdk-root", str(pdk)]) != 0
+    assert re.search(message, capsys.readouterr().err)
+    assert list(out_dir.iterdir()) == []
+
+
+def test_missing_osdi_file_writes_nothing(tmp_path, capsys):
+    pdk = kit_copy(tmp_path)
+    missing = pdk / "ihp-sg13g2" / OSDI / "r3_cmc.osdi"
+    missing.unlink()
+    out_dir = tmp_path / "out"
+    out_dir.mkdir()
+    assert ruletable.main(["--out", str(out_dir / "rules.toml"), "--pdk-root", str(pdk)]) != 0
+    assert f"kit file {missing} does not exist" in capsys.readouterr().err
+    assert list(out_dir.iterdir()) == []
 
 
 # ----------------------------------------------------------------------------
