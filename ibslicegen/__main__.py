@@ -27,11 +27,14 @@ def command_cells(args):
     print("\n".join(library_cells()))
 
 
-def check_kit(args):
+def check_kit(args, models=False):
     rule_table = rules.load(args.rules)
     if args.kit != rule_table.kit:
         raise rules.KitError(f"kit {args.kit} is not the rule table's kit {rule_table.kit}")
-    rules.check_sources(rule_table, rules.kit_root(args.kit, args.pdk_root))
+    root = rules.kit_root(args.kit, args.pdk_root)
+    rules.check_sources(rule_table, root)
+    if models:
+        rules.check_models(rule_table, root)
     return rule_table
 
 
@@ -67,7 +70,7 @@ def chosen_corners(args):
 
 
 def command_characterise(args):
-    check_kit(args)
+    rule_table = check_kit(args, models=True)
     cells, corners = chosen_cells(args), chosen_corners(args)
     libraries = {corner.name: args.build / "lib" / f"{corner.library()}.lib" for corner in corners}
     probes = args.build / "char" / "probes.txt"
@@ -77,7 +80,8 @@ def command_characterise(args):
     records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root)
     for corner in corners:
         chosen = [record for record in records if record["corner"]["name"] == corner.name]
-        flow.write_atomic(libraries[corner.name], liberty.write(corner, chosen, areas))
+        text = liberty.write(corner, chosen, areas, rule_table.models)
+        flow.write_atomic(libraries[corner.name], text)
         count = sum(record["probes"] for record in chosen)
         print(f"{libraries[corner.name]}  {len(chosen)} cells, {count} probes")
     flow.write_atomic(probes, f"{sum(record['probes'] for record in records)}\n")

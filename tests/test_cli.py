@@ -2,6 +2,7 @@
 # test_cli.py    command line failures write nothing
 # ============================================================================
 
+import re
 import shutil
 
 import pytest
@@ -9,7 +10,7 @@ import pytest
 from ibslicegen import __main__ as cli
 from ibslicegen import flow, rules, tracks
 
-from conftest import ROOT
+from conftest import ROOT, change_one_byte, kit_copy
 
 
 def files_under(path):
@@ -77,18 +78,6 @@ def test_step_without_its_input_fails(tmp_path, capsys):
 # Kit files against the rule table
 # ----------------------------------------------------------------------------
 
-def kit_copy(tmp_path):
-    """The four kit files that the rule table records, copied under a new PDK root."""
-    kit = rules.KITS[rules.DEFAULT_KIT]
-    source = rules.kit_root()
-    pdk = tmp_path / "pdk"
-    for key in rules.SOURCES:
-        target = pdk / rules.DEFAULT_KIT / kit[key]
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(source / kit[key], target)
-    return pdk
-
-
 def test_empty_kit_folder_fails_and_writes_nothing(tmp_path, capsys):
     pdk = tmp_path / "pdk"
     (pdk / rules.DEFAULT_KIT).mkdir(parents=True)
@@ -102,13 +91,14 @@ def test_empty_kit_folder_fails_and_writes_nothing(tmp_path, capsys):
 def test_kit_copy_passes_the_digest_check(tmp_path):
     pdk = kit_copy(tmp_path)
     rules.check_sources(rules.load(), pdk / rules.DEFAULT_KIT)
+    rules.check_models(rules.load(), pdk / rules.DEFAULT_KIT)
 
 
 @pytest.mark.parametrize("key", rules.SOURCES)
 def test_changed_kit_file_fails_and_writes_nothing(tmp_path, capsys, key):
     pdk = kit_copy(tmp_path)
     changed = pdk / rules.DEFAULT_KIT / rules.KITS[rules.DEFAULT_KIT][key]
-    changed.write_bytes(changed.read_bytes() + b"\n")
+    change_one_byte(changed)
     build = tmp_path / "build"
     assert cli.main(["build", "--pdk-root", str(pdk), "--build", str(build)]) == 1
     error = capsys.readouterr().err
@@ -124,4 +114,111 @@ def test_garbled_source_digest_fails(tmp_path, value):
     table = tmp_path / "rules.toml"
     table.write_text(text.replace(lines[0], f"tech_lef    = {value}"))
     with pytest.raises(rules.RuleError, match="source.tech_lef must be a sha256 digest"):
+        rules.load(table)
+
+
+# ----------------------------------------------------------------------------
+# Model and OSDI files against the rule table
+# ----------------------------------------------------------------------------
+
+MODELS = "libs.tech/ngspice/models"
+CHANGED = (f"{MODELS}/cornerMOSlv.lib", f"{MODELS}/sg13g2_moslv_mod.lib",
+           "libs.tech/ngspice/osdi/psp103.osdi")
+
+
+@pytest.fixture
+def characterise_run(tmp_path, built, monkeypatch):
+    """A build folder with the cells' LEF, and a characteriser that only counts its calls."""
+    build = tmp_path / "build"
+    shutil.copytree(built / "lef", build / "lef")
+    calls = []
+
+    def count(*args, **kwargs):
+        calls.append(args)
+        return []
+
+    monkeypatch.setattr(cli.characterise, "characterise", count)
+    return build, calls
+
+
+@pytest.mark.parametrize("name", CHANGED)
+def test_changed_model_file_stops_characterise(tmp_path, capsys, characterise_run, name):
+    build, calls = characterise_run
+    pdk = kit_copy(tmp_path)
+    changed = pdk / rules.DEFAULT_KIT / name
+    change_one_byte(changed)
+    assert cli.main(["characterise", "--pdk-root", str(pdk), "--build", str(build)]) == 1
+    error = capsys.readouterr().err.strip()
+    assert error.count("\n") == 0 and f"kit file {changed} differs" in error
+    assert calls == []
+    assert files_under(build / "lib") == []
+
+
+def test_missing_model_file_stops_characterise(tmp_path, capsys, characterise_run):
+    build, calls = characterise_run
+    pdk = kit_copy(tmp_path)
+    missing = pdk / rules.DEFAULT_KIT / MODELS / "sg13g2_moslv_parm.lib"
+    missing.unlink()
+    assert cli.main(["characterise", "--pdk-root", str(pdk), "--build", str(build)]) == 1
+    assert f"cannot read kit file {missing}" in capsys.readouterr().err
+    assert calls == []
+    assert files_under(build / "lib") == []
+
+
+def test_kit_copy_characterises_with_the_digests_in_each_header(tmp_path, characterise_run):
+    build, calls = characterise_run
+    pdk = kit_copy(tmp_path)
+    assert cli.main(["characterise", "--pdk-root", str(pdk), "--build", str(build)]) == 0
+    assert len(calls) == 1
+    libraries = files_under(build / "lib")
+    assert [path.name for path in libraries] == ["ted_ss_1p08V_125C.lib", "ted_tt_1p20V_25C.lib"]
+    for path in libraries:
+        header = path.read_text().split("*/")[0]
+        for name, digest in rules.load().models.items():
+            assert re.search(rf"^ \*\s+{re.escape(name)}\s+{digest}$", header, re.M)
+
+
+def test_build_does_not_check_model_files(tmp_path):
+    pdk = kit_copy(tmp_path)
+    change_one_byte(pdk / rules.DEFAULT_KIT / CHANGED[0])
+    build = tmp_path / "build"
+    assert cli.main(["build", "ted_dly_2", "--steps", "schematic", "--pdk-root", str(pdk),
+                     "--build", str(build)]) == 0
+
+
+def model_line(name):
+    text = rules.DEFAULT_TABLE.read_text()
+    lines = [line for line in text.splitlines() if line.startswith(f'"{name}" ')]
+    assert len(lines) == 1
+    return text, lines[0]
+
+
+@pytest.mark.parametrize("value", ['"sha256:12"', '"md5:' + "0" * 64 + '"', "3"])
+def test_garbled_model_digest_fails(tmp_path, capsys, value, characterise_run):
+    build, calls = characterise_run
+    text, line = model_line(CHANGED[0])
+    table = tmp_path / "rules.toml"
+    table.write_text(text.replace(line, f'"{CHANGED[0]}" = {value}'))
+    with pytest.raises(rules.RuleError, match=f'source "{CHANGED[0]}" must be a sha256 digest'):
+        rules.load(table)
+    assert cli.main(["characterise", "--rules", str(table), "--build", str(build)]) == 1
+    assert "must be a sha256 digest" in capsys.readouterr().err
+    assert calls == []
+
+
+def test_table_without_a_model_digest_fails(tmp_path):
+    text, line = model_line("libs.tech/ngspice/osdi/r3_cmc.osdi")
+    table = tmp_path / "rules.toml"
+    table.write_text(text.replace(line + "\n", ""))
+    with pytest.raises(rules.RuleError, match="lacks the digest of libs.tech/ngspice/osdi/r3_cmc"):
+        rules.load(table)
+
+
+@pytest.mark.parametrize("key", ['"../models/cornerMOSlv.lib"', '"libs.tech/./osdi.osdi"',
+                                 "models", '"/opt/models.lib"'])
+def test_source_key_that_is_no_kit_path_fails(tmp_path, key):
+    text, line = model_line(CHANGED[0])
+    table = tmp_path / "rules.toml"
+    table.write_text(text.replace(line, line + f'\n{key} = "sha256:{"0" * 64}"'))
+    with pytest.raises(rules.RuleError, match="neither a kit file of the table nor a path"):
         rules.load(table)

@@ -85,9 +85,13 @@ def record():
             "functions": {"X": "A"}}
 
 
+MODELS = {"libs.tech/ngspice/osdi/psp103.osdi": "sha256:" + "1" * 64,
+          "libs.tech/ngspice/models/cornerMOSlv.lib": "sha256:" + "2" * 64}
+
+
 def test_written_library_reads_back():
     corner = spice.Corner("tt", "tt", 1.2, 25)
-    text = liberty.write(corner, [record()], {"ted_demo": 4.32 * 3.78})
+    text = liberty.write(corner, [record()], {"ted_demo": 4.32 * 3.78}, MODELS)
     library = liberty.parse(text)
     assert library.args == ["ted_tt_1p20V_25C"]
     cell = library.child("cell", "ted_demo")
@@ -100,6 +104,22 @@ def test_written_library_reads_back():
     assert liberty.table_value(timing.children("cell_rise")[0]) == pytest.approx(0.2)
     assert liberty.table_value(timing.children("fall_transition")[0], 2.5074, 0.3) == \
         pytest.approx(6.7)
+
+
+def test_header_lists_the_model_digests():
+    text = liberty.write(spice.Corner("tt", "tt", 1.2, 25), [record()],
+                         {"ted_demo": 4.32 * 3.78}, MODELS)
+    header = text.split("\n */")[0].splitlines()
+    assert header[-2:] == [
+        " *   libs.tech/ngspice/models/cornerMOSlv.lib  sha256:" + "2" * 64,
+        " *   libs.tech/ngspice/osdi/psp103.osdi        sha256:" + "1" * 64,
+    ]
+
+
+def test_header_without_model_digests_fails():
+    with pytest.raises(liberty.LibertyError, match="no digests of the kit's model files"):
+        liberty.write(spice.Corner("tt", "tt", 1.2, 25), [record()],
+                      {"ted_demo": 4.32 * 3.78}, {})
 
 
 # ----------------------------------------------------------------------------

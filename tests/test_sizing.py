@@ -10,7 +10,7 @@ import pytest
 
 from ibslicegen import characterise, netlist, spice
 
-from conftest import ROOT
+from conftest import ROOT, change_one_byte, kit_copy
 
 DECKS = ROOT / "benches" / "sizing"
 LOG = ROOT / "tests" / "cases" / "sizing_ted_dly_2.txt"
@@ -183,6 +183,17 @@ def test_missing_schematic_fails(tmp_path):
         runner.prelayout("ted_dly_2", tmp_path)
     with pytest.raises(runner.SizingError, match="include file"):
         runner.run_deck(DECKS / "ted_dly_2.sp", tmp_path)
+
+
+def test_changed_model_file_stops_the_runner(tmp_path, monkeypatch, capsys):
+    pdk = kit_copy(tmp_path)
+    changed = pdk / "ihp-sg13g2" / spice.MODELS
+    change_one_byte(changed)
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    build = tmp_path / "build"
+    assert runner.main(["--build", str(build)]) == 1
+    assert f"kit file {changed} differs" in capsys.readouterr().err
+    assert not build.exists()
 
 
 def test_missing_ngspice_fails(schematics, tmp_path, monkeypatch):

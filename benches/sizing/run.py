@@ -13,7 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ibslicegen import spice  # noqa: E402
+from ibslicegen import rules, spice  # noqa: E402
 
 DECKS = pathlib.Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
@@ -102,6 +102,14 @@ def measures(log, names, source):
     return found
 
 
+def check_models():
+    """Stop unless the kit's model and OSDI files are the ones the rule table records."""
+    try:
+        rules.check_models(rules.load(), rules.kit_root())
+    except (rules.KitError, rules.RuleError) as error:
+        raise SizingError(str(error))
+
+
 def run_deck(deck, build):
     """Rows of cell, arc, edge, variant and delay (ps) of one deck."""
     deck, build = pathlib.Path(deck), pathlib.Path(build)
@@ -149,6 +157,7 @@ def main(argv=None):
         for deck in decks:
             if not deck.is_file():
                 raise SizingError(f"deck {deck} is missing")
+        check_models()
         make_schematics(sorted({deck.stem for deck in decks}), args.build)
         rows = [row for deck in decks for row in run_deck(deck, args.build)]
     except SizingError as error:
