@@ -114,7 +114,11 @@ over every pin. Metal3 and above are never used inside a cell.
 The rule table ibslicegen/data/sg13g2_rules.toml is written by `make rules` from the kit's DRC
 values, technology LEF, cell LEF and layer properties, and is committed with its generator. It
 records the SHA-256 of each of these four files, and every build and characterisation stops
-when a file under `$PDK_ROOT/ihp-sg13g2` is missing or differs.
+when one of them under `$PDK_ROOT/ihp-sg13g2` is missing or differs. The table also records the
+SHA-256 of every kit file that ngspice reads: cornerMOSlv.lib, the five model files that it
+includes in any of its sections (ngspice opens them all) and the four OSDI files.
+Characterisation and the sizing runner stop before any ngspice run with one line naming such a
+file when it is missing or differs, and a build, which reads none of them, does not check them.
 
 ## 4. Characterisation
 
@@ -137,7 +141,9 @@ is the index slew. One ngspice run holds the 14 transients of two slew rows of o
 operating points of every input state of one cell, in one `.control` block, so the models load
 once per run. Runs use one thread each and go to a pool as wide as the machine, each in its own
 folder under build/char/. Every deck loads cornerMOSlv.lib and the OSDI models from
-`$PDK_ROOT/ihp-sg13g2` by name and never reads `PDK`.
+`$PDK_ROOT/ihp-sg13g2` by name and never reads `PDK`. The header comment of each Liberty file
+lists the model and OSDI files by their path under the kit, with the SHA-256 that the rule table
+records and the run checked.
 
 The points below are not obvious from the Liberty itself.
 
