@@ -27,11 +27,14 @@ def command_cells(args):
     print("\n".join(library_cells()))
 
 
-def check_kit(args):
+def check_kit(args, models=False):
     rule_table = rules.load(args.rules)
     if args.kit != rule_table.kit:
         raise rules.KitError(f"kit {args.kit} is not the rule table's kit {rule_table.kit}")
-    rules.check_sources(rule_table, rules.kit_root(args.kit, args.pdk_root))
+    root = rules.kit_root(args.kit, args.pdk_root)
+    rules.check_sources(rule_table, root)
+    if models:
+        rules.check_models(rule_table, root)
     return rule_table
 
 
@@ -79,7 +82,7 @@ def built_cells(build):
     return [name for name in library_cells() if (build / "cdl" / f"{name}.cdl").is_file()]
 
 
-def write_libraries(args, cells, corners):
+def write_libraries(args, cells, corners, rule_table):
     """Characterise cells at corners; each Liberty also keeps the other built cells."""
     others = [name for name in built_cells(args.build) if name not in cells]
     kept = characterise.kept_records(others, corners, args.build)
@@ -92,7 +95,8 @@ def write_libraries(args, cells, corners):
     records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root)
     for corner in corners:
         chosen = [record for record in records + kept if record["corner"]["name"] == corner.name]
-        flow.write_atomic(libraries[corner.name], liberty.write(corner, chosen, areas))
+        text = liberty.write(corner, chosen, areas, rule_table.models)
+        flow.write_atomic(libraries[corner.name], text)
         count = sum(record["probes"] for record in records
                     if record["corner"]["name"] == corner.name)
         print(f"{libraries[corner.name]}  {len(chosen)} cells, {count} probes run")
@@ -100,17 +104,17 @@ def write_libraries(args, cells, corners):
 
 
 def command_characterise(args):
-    check_kit(args)
-    write_libraries(args, chosen_cells(args), chosen_corners(args))
+    rule_table = check_kit(args, models=True)
+    write_libraries(args, chosen_cells(args), chosen_corners(args), rule_table)
 
 
 def command_corner(args):
-    check_kit(args)
+    rule_table = check_kit(args, models=True)
     corner = spice.new_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
     cells = built_cells(args.build)
     if not cells:
         raise flow.FlowError(f"{args.build} holds no built cell to characterise")
-    write_libraries(args, cells, [corner])
+    write_libraries(args, cells, [corner], rule_table)
     spice.add_corner(args.corner_table, args.name, args.process, args.vdd, args.temp)
     print(f"{args.corner_table}: corner {args.name} added")
 
