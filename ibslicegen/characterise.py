@@ -37,6 +37,11 @@ STEP_LIMITS = (1e-12, 20e-12)
 # slew rows run as separate jobs, so that one arc spreads over the pool
 ROW_GROUPS = ((0, 1), (2, 3), (4, 5), (6,))
 
+# Input capacitance is read at the fastest slew and smallest load, where the
+# ramp is over before the first stage's output has moved far. At slower slews
+# the ramp takes in that stage's Miller charge as well.
+CAPACITANCE_POINT = (0, 0)
+
 
 class CharacteriseError(Exception):
     pass
@@ -186,7 +191,14 @@ def measure_point(job, data, slew, load):
             # the supply's share of the charge now held by the load
             swing = measure.value_at(time, target, stop) - measure.value_at(time, target, start)
             energy -= load * 1e-12 * vdd * swing
-        charge = measure.integral(time, drive, start, stop)
+        # charge over the input's own ramp only
+        ramp_stop = start + ramp(slew)
+        low, high = (0.0, vdd) if source_rising else (vdd, 0.0)
+        measure.settled(time, source, low, SETTLED * vdd, start,
+                        f"{job.pin} at the start of its ramp")
+        measure.settled(time, source, high, SETTLED * vdd, ramp_stop,
+                        f"{job.pin} at the end of its ramp")
+        charge = measure.integral(time, drive, start, ramp_stop)
         found["energy"] = energy * 1e12
         found["capacitance"] = abs(charge) / vdd * 1e12
         found["delay"] *= 1e9
@@ -262,7 +274,8 @@ def cell_jobs(name, corner, build, functions=FUNCTIONS):
 
 
 def tables(job_results):
-    """Slowest side state at every grid point, for each output edge."""
+    """Slowest side state at every grid point, for each output edge, and the
+    largest input capacitance over side states at CAPACITANCE_POINT."""
     states = {}
     for job, result in job_results:
         states.setdefault(job.side, {}).update(result["points"])
@@ -279,12 +292,11 @@ def tables(job_results):
             for key in ("delay", "slew", "energy"):
                 merged[f"{edge}_{key}"][i][j] = chosen[key]
     for job, result in job_results:
-        for figures in result["points"].values():
-            for edge, found in figures.items():
-                # the input edge that made this output edge
-                rising_input = (edge == "rise") == (job.sense == "positive")
-                side = "rise" if rising_input else "fall"
-                capacitance[side] = max(capacitance[side], found["capacitance"])
+        for edge, found in result["points"].get(CAPACITANCE_POINT, {}).items():
+            # the input edge that made this output edge
+            rising_input = (edge == "rise") == (job.sense == "positive")
+            side = "rise" if rising_input else "fall"
+            capacitance[side] = max(capacitance[side], found["capacitance"])
     return merged, capacitance
 
 
