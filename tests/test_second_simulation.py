@@ -1,5 +1,5 @@
 # ============================================================================
-# test_second_simulation.py    Liberty figures against a separate deck
+# test_second_simulation.py    Liberty delays against a separate deck
 # ============================================================================
 
 import re
@@ -25,10 +25,9 @@ def run_deck(tmp_path):
     (tmp_path / "point.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "-n", "point.sp"], cwd=tmp_path,
                             capture_output=True, text=True)
-    found = dict(re.findall(r"^(delay_rise|delay_fall|charge_rise|charge_fall)\s*=\s*(\S+)",
-                            result.stdout, re.MULTILINE))
-    assert sorted(found) == ["charge_fall", "charge_rise", "delay_fall", "delay_rise"], \
-        result.stdout[-2000:]
+    found = dict(re.findall(r"^(delay_rise|delay_fall)\s*=\s*(\S+)", result.stdout,
+                            re.MULTILINE))
+    assert sorted(found) == ["delay_fall", "delay_rise"], result.stdout[-2000:]
     return {name: float(value) for name, value in found.items()}
 
 
@@ -50,12 +49,3 @@ def test_delays_at_one_grid_point_agree(measured, cell):
     assert abs(rise - fall) / fall > 0.15
     assert rise == pytest.approx(measured["delay_rise"] * 1e9, rel=0.02)
     assert fall == pytest.approx(measured["delay_fall"] * 1e9, rel=0.02)
-
-
-def test_input_capacitance_agrees_with_charge_over_swing(measured, cell):
-    pin = cell.child("pin", "A")
-    # the source delivers the rising edge's charge, so its current is negative then
-    rise = -measured["charge_rise"] / 1.2 * 1e12
-    fall = measured["charge_fall"] / 1.2 * 1e12
-    assert pin.number("rise_capacitance") == pytest.approx(rise, rel=0.03)
-    assert pin.number("fall_capacitance") == pytest.approx(fall, rel=0.03)

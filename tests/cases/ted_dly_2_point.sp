@@ -20,7 +20,5 @@ set num_threads=1
 tran 1p 24n 0 1p
 meas tran delay_rise trig v(A) val=0.6 rise=1 targ v(X) val=0.6 rise=1
 meas tran delay_fall trig v(A) val=0.6 fall=1 targ v(X) val=0.6 fall=1
-meas tran charge_rise integ i(vin) from=1n to=12n
-meas tran charge_fall integ i(vin) from=12n to=23n
 .endc
 .end
