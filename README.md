@@ -145,8 +145,18 @@ The points below are not obvious from the Liberty itself.
 |--------|--------------------|
 | delay, slew | each input edge in turn, after the output has settled within 1 % of its rail; the slowest side state is kept where several sensitise the arc |
 | energy | supply energy over the edge's window, less the resting power and, for a rising output, the supply's share of the load's charge |
-| capacitance | charge delivered by the input source over swing, the largest over the grid; `capacitance` is the larger of rise and fall |
+| capacitance | charge delivered by the input source over its own ramp, over swing, for the rising and the falling input apart, at 0.0186 ns and 0.001 pF; `capacitance` is the larger of rise and fall |
 | leakage | `op` in every input state, with the power drawn from inputs held high |
+
+The input capacitance counts the charge from the start to the end of the input's ramp only. The
+charge that flows after the ramp is the Miller charge of the first stage's output edge, which
+comes when the driving cell's edge is over and does not load it. The figure is taken at the
+fastest slew and smallest load of the grid, because there the ramp is over before the first
+stage's output has moved far, and the figure holds the gate and wiring capacitance of the input
+with little of that Miller charge. At slower slews the first stage switches within the ramp, and
+the charge approaches that of the whole edge. The Liberty of commit d7ea78d counted the whole
+edge and gave 1.68 fF for A of ted_dly_2 at tt, where `python3 -m ibslicegen characterise` at
+commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall).
 
 The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
 hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
@@ -250,8 +260,12 @@ fail when run before it. They hold crossings just inside and just outside their 
 slowest side state in both orders, a simulation that fails and a measure that finds nothing,
 which must raise, and a run with `PDK=nokit`. A separate deck (tests/cases/ted_dly_2_point.sp,
 fixed 1 ps steps and ngspice's own measures) checks the delays of ted_dly_2 at 18.6 ps and
-300 fF, where rise and fall differ by a quarter, within 2 %, and the capacitance of its input
-within 3 %.
+300 fF, where rise and fall differ by a quarter, within 2 %. The AC decks
+tests/cases/ted_dly_2_input_ac.sp and ted_or4err_input_ac.sp read the small-signal capacitance
+of input A at 10 MHz with A held low and then high, and the rise_capacitance and
+fall_capacitance of A at tt and ss must lie within 15 % of the mean of the two readings. The
+whole-edge figures of the Liberty of commit d7ea78d lay 38 to 40 % above that mean and fail, in
+`pytest tests/test_capacitance.py` at commit ae36370 with that Liberty in build/lib/.
 
 The block's tests count plain and escaped instances in a netlist, and fail on a netlist that
 lacks one row cell (tests/cases/block_netlist_missing.v, where ted_dly_2 sits only in another
