@@ -85,14 +85,15 @@ def built_cells(build):
 def write_libraries(args, cells, corners, rule_table):
     """Characterise cells at corners; each Liberty also keeps the other built cells."""
     others = [name for name in built_cells(args.build) if name not in cells]
-    kept = characterise.kept_records(others, corners, args.build)
+    kept = characterise.kept_records(others, corners, args.build, rule_table.models)
     libraries = {corner.name: args.build / "lib" / f"{corner.library()}.lib" for corner in corners}
     probes = args.build / "char" / "probes.txt"
     for path in (*libraries.values(), probes):
         path.unlink(missing_ok=True)
     areas = {name: liberty.lef_area(args.build / "lef" / f"{name}.lef")
              for name in [*cells, *others]}
-    records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root)
+    records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root,
+                                        models=rule_table.models)
     for corner in corners:
         chosen = [record for record in records + kept if record["corner"]["name"] == corner.name]
         text = liberty.write(corner, chosen, areas, rule_table.models)

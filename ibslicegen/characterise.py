@@ -345,8 +345,8 @@ def record_path(build, corner, name):
     return pathlib.Path(build) / "char" / corner.name / f"{name}.json"
 
 
-def kept_records(names, corners, build):
-    """Records of cells left out of this run, each made from today's extracted netlist."""
+def kept_records(names, corners, build, models=None):
+    """Records of cells left out of this run, made from today's netlist and model files."""
     kept = []
     for corner in corners:
         for name in names:
@@ -365,6 +365,9 @@ def kept_records(names, corners, build):
             if not extracted.is_file() or record.get("netlist") != rules.file_digest(extracted):
                 raise CharacteriseError(f"{path} was made from another netlist than {extracted}; "
                                         f"{hint}")
+            if record.get("models") != models:
+                raise CharacteriseError(f"{path} was made with other model files than the rule "
+                                        f"table records; {hint}")
             kept.append(record)
     return kept
 
@@ -395,7 +398,8 @@ def stop(pool, runs):
     pool.shutdown(wait=True)
 
 
-def characterise(cells, corners, build, workers=None, pdk_root=None, functions=FUNCTIONS):
+def characterise(cells, corners, build, workers=None, pdk_root=None, functions=FUNCTIONS,
+                 models=None):
     """Run every job of every cell and corner in a pool; write one record per cell."""
     build = pathlib.Path(build)
     plan = []
@@ -436,6 +440,7 @@ def characterise(cells, corners, build, workers=None, pdk_root=None, functions=F
         results = [submitted[job].result() for job in jobs]
         record = assemble(name, corner, function, jobs, results)
         record["netlist"] = rules.file_digest(build / "extracted" / f"{name}.spice")
+        record["models"] = models
         record_path(build, corner, name).write_text(json.dumps(record, indent=1))
         records.append(record)
     return records

@@ -2,6 +2,7 @@
 # test_characterise.py    characteriser runs on the extracted ted_dly_2
 # ============================================================================
 
+import json
 import os
 import pathlib
 import shutil
@@ -201,6 +202,21 @@ def test_one_cell_run_with_a_stale_record_stops(both, capsys):
     extracted.write_text(extracted.read_text() + "* extracted again\n")
     assert cli.main(["characterise", "ted_dly_2", "--corners", "tt", "--build", str(both)]) == 1
     assert "another netlist" in capsys.readouterr().err
+    assert not (both / "lib").exists()
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("models", {"libs.tech/ngspice/models/cornerMOSlv.lib": "sha256:" + "0" * 64},
+     "other model files"),
+    ("corner", {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27.0}, "another tt corner"),
+])
+def test_one_cell_run_with_a_record_of_other_inputs_stops(both, capsys, key, value, message):
+    path = both / "char" / "tt" / "ted_or4err.json"
+    record = json.loads(path.read_text())
+    record[key] = value
+    path.write_text(json.dumps(record))
+    assert cli.main(["characterise", "ted_dly_2", "--corners", "tt", "--build", str(both)]) == 1
+    assert message in capsys.readouterr().err
     assert not (both / "lib").exists()
 
 
