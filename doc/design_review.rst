@@ -8,9 +8,10 @@ it. Section 1 carries findings R1 to R12 of the design review of the architectur
 fixes are in the second version of the plan. Section 2 carries cases S1 to S6 of a later review,
 which read only the plan and the locked specification. Section 3 carries findings V1 to V22 of a
 further review of the rules that the fixes of section 2 add for parts not built yet. Section 4
-carries nine cases of a trial of the generator with bad input and layout mutants. Nothing was
-simulated for sections 2 and 3, because none of the cells involved exists yet, and each verdict
-there comes from reading the plan.
+carries nine cases of a trial of the generator with bad input and layout mutants, and section 5
+the twelve cases of a second review of the characterisation side and the routed block. Nothing
+was simulated for sections 2 and 3, because none of the cells involved exists yet, and each
+verdict there comes from reading the plan.
 
 A part marked "not built yet" names the view, cell, bench or run that will carry the check once
 it exists.
@@ -596,3 +597,147 @@ effect on a user.
        characterise stop when one is missing or differs.
      - tests/test_cli.py (empty kit folder, each of the four files changed, a copy that
        passes, garbled digests); tests/test_rules.py (table against a fresh run)
+
+5. Repairs of the second review
+===============================
+
+The characterisation side and the routed block were tried as a new user would try them, and fed
+bad input. The table below carries the twelve cases of that review, each with its fix and the
+tests that cover it. The tests of cases 1 to 10 were copied into a work tree of commit d7ea78d,
+the commit that the review tried, and each fails there, with the exceptions named in its row.
+Every test named here passed in the .ci/run on a fresh clone of commit CI_COMMIT (CI_TESTS pytest
+tests). Severity is again the effect on a user.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - Input capacitance integrated the input current over the whole edge window and kept the
+       largest figure over the grid, so it took in the first stage's Miller charge. Rise and
+       fall agreed within 0.1 % (ted_dly_2 A at tt: 1.683 and 1.681 fF), 38 to 40 % above an AC
+       reading of the input.
+     - pin load in timing too large
+     - The charge is taken over the input's own ramp, rise and fall apart, at the fastest slew
+       and smallest load of the grid. The Liberty gives ted_dly_2 A 1.250 and 1.225 fF at tt.
+       At slews of 0.33 ns and above the charge over the ramp is close to the old figure, which
+       the README states.
+     - tests/test_capacitance.py (pulses 0.5 ps inside and past the ramp end, a ramp 0.5 % and
+       2 % longer than the window, side states in both orders, pin A of both cells at tt and ss
+       within 15 % of an AC reading at 10 MHz, missing and garbled readings); the AC tests fail
+       on the Liberty of d7ea78d
+   * - 2
+     - One changed byte of cornerMOSlv.lib in a copy of the kit moved the fall delay of
+       ted_dly_2 from 213.3 to 159.6 ps, and characterise exited 0, because the rule table
+       recorded only the four layout files.
+     - wrong Liberty released
+     - The rule table records the SHA-256 of cornerMOSlv.lib, the five model files that it
+       includes and the four OSDI files. Characterise and the sizing runner stop before any
+       ngspice run with one line naming a missing or changed file, and each Liberty header
+       lists the files and digests.
+     - tests/test_cli.py (one byte changed in cornerMOSlv.lib, in an included model file and in
+       an OSDI file, a missing included file, garbled and missing digests, headers from a kit
+       copy that passes, build not affected), tests/test_rules.py, tests/test_sizing.py,
+       tests/test_liberty.py; the build test passes on d7ea78d too, because that build never
+       read the model files
+   * - 3
+     - An extracted netlist whose .subckt line listed B before A gave a Liberty with the data of
+       A and B swapped, and exit 0, because the decks instantiate the cell by position.
+     - wrong Liberty released
+     - Characterise reads the ports of the extracted .subckt line and stops unless they are the
+       schematic's ports in the same order.
+     - tests/test_characterise.py with tests/cases/ted_or4err_subckt_b_first.txt;
+       tests/test_netlist.py with tests/cases/subckt_lines.spice (continuation lines, upper
+       case, two lines and none, a missing and an unreadable netlist)
+   * - 4
+     - A Liberty without the B to X arc of ted_or4err gave a Verilog model without that path,
+       and a Liberty with another function gave a model of that function, both with exit 0.
+     - wrong model released
+     - The Verilog step compares each output's function by its truth table and the set of
+       related pins and timing senses with cells/functions.toml, and stops on a difference.
+     - tests/test_verilog.py with tests/cases/ted_or4err_without_b_arc.lib and
+       ted_or4err_and_function.lib; an extra arc and a swapped sense
+   * - 5
+     - A `make corner` whose characterisation failed left its row in cells/corners.toml, and
+       the rerun was refused with "already has corner". The refusals named the scratch file.
+     - committed source half edited
+     - `corner` characterises every built cell at the new corner first and appends the row only
+       after the Liberty is written. The corner is checked against the table text in memory,
+       so a refusal names cells/corners.toml.
+     - tests/test_characterise.py (make corner with a build that lacks the extracted netlist);
+       tests/test_cli.py with tests/cases/bad_commands.txt (a corner the table has, a vdd it
+       refuses)
+   * - 6
+     - SIGINT to characterise kept starting ngspice runs and exited with a traceback 75 to 85 s
+       later.
+     - run could not be stopped
+     - The pool runs in threads, each waiting on its own ngspice process. SIGINT and SIGTERM
+       cancel the jobs not started, kill every live ngspice run and end the command with one
+       line and exit status 128 plus the signal's number. No Liberty is left, because the old
+       one is removed when the run starts.
+     - tests/test_characterise.py (SIGINT and SIGTERM during a run: one line, exit status, no
+       Liberty, no ngspice process left in the build folder)
+   * - 7
+     - `characterise ted_or4err --corners tt` wrote a typical Liberty of ted_or4err alone, so
+       verilog and compare then failed for ted_dly_2. `--corners tt,tt` ran two jobs into one
+       folder, and `--jobs -1` and `--build README.md` ended in tracebacks.
+     - cell dropped from a view
+     - A run for some cells writes a library that keeps every other cell built in the folder,
+       from its record of an earlier run, and stops first when that record is missing, garbled
+       or made from another extracted netlist or corner. A cell or corner given twice, a count
+       of jobs below 1 and a file as build folder stop with one line.
+     - tests/test_characterise.py (one cell of two with the other kept, and its record
+       missing, garbled and stale); tests/test_cli.py with tests/cases/bad_commands.txt
+   * - 8
+     - `make` characterised for minutes without a line of progress. The README gave
+       `python3 -m ibslicegen`, which ends in a traceback outside .venv, and options had no
+       help text.
+     - first use failed
+     - Characterise prints a line as each ngspice run finishes, with the count done and to do,
+       and `make block` runs the flow's six steps one at a time and prints a line as each
+       ends. The README names `.venv/bin/python -m ibslicegen`, and every option has a help
+       text with its unit.
+     - tests/test_characterise.py (one line per run in a one-cell run); tests/test_cli.py
+       (help text of every option). The block's progress lines are seen in the CI log and no
+       test reads them.
+   * - 9
+     - Files written through the atomic-write helper, and the GDS, got mode 0600 whatever the
+       umask, because the mode of mkstemp was kept.
+     - views unreadable by the team
+     - The scratch file is created with mode 0666 less the umask, under a random name that
+       O_EXCL keeps apart from every other process.
+     - tests/test_records.py (umask 022 and 027, every file of a build)
+   * - 10
+     - `ibslicegen block` took NaN and -Infinity slacks from the flow's report into its summary.
+     - figure without a value
+     - A figure that is not a finite number stops the command with the key and the value.
+     - tests/test_block.py with tests/cases/block_report_nan.json and
+       block_report_minus_infinity.json
+   * - 11
+     - The README said that the kit's decap cells break M1.b, but the kit's DRC deck finds no
+       violation on sg13g2_decap_4 and sg13g2_decap_8 alone, and no run of the claim was kept.
+       The words come from the notes of `signoff help decks`.
+     - figure without a run
+     - The sentence is corrected. Plain fill stays, because decaps go in after routing, where
+       the router does not space its wires from them, and the README names the run below.
+     - The flow of `make block` at d7ea78d with FILL_CELLS="sg13g2_fill_1 sg13g2_fill_2
+       sg13g2_decap_4 sg13g2_decap_8" and NUM_CORES=3 placed 497 decap cells, and gave the
+       block figures of the plain-fill run. `signoff run --only routed` on it passed (no
+       KLayout marker), and the kit's run_drc.py with --no_density gave 0 markers, the nearest
+       Via1 pad 0.205 um from decap Metal1. run_drc.py with --no_density on each decap cell
+       alone gave 0 markers.
+   * - 12
+     - `make mutants SEED=1220` at d7ea78d caught 21 of 30 mutants of ted_or4err.
+     - bad layout passed the own check
+     - None in the geometric check, because each of the nine survivors (mutants 3, 5, 6, 10,
+       16, 24, 25, 27 and 28) passed drc and lvs in `signoff run signoff/ted.toml --only
+       drc,lvs` with its GDS in place of the cell. Four leave the merged Activ unchanged, two
+       cut a corner off the end of a diffusion away from every gate, and three move a tie
+       contact within its tie. They are on signoff/pending as review:mutant:seed1220 rows.
+     - make mutants SEED=1220 and ten runs of `signoff run signoff/ted.toml --only drc,lvs` at
+       d7ea78d, one on the real cell and one per survivor

@@ -42,5 +42,6 @@ export CORE_AREA     = 20 20 130 130
 export PLACE_DENSITY = 0.60
 export OR_SEED       = 1
 
-# Decap cells break M1.b in the kit's DRC deck
+# Decaps go in after routing, where the router does not space wires from them,
+# so plain fill is used
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -171,8 +171,11 @@ fastest slew and smallest load of the grid, because there the ramp is over befor
 stage's output has moved far, and the figure holds the gate and wiring capacitance of the input
 with little of that Miller charge. At slower slews the first stage switches within the ramp, and
 the charge approaches that of the whole edge. The Liberty of commit d7ea78d counted the whole
-edge and gave 1.68 fF for A of ted_dly_2 at tt, where `python3 -m ibslicegen characterise` at
-commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall).
+edge and gave 1.68 fF for A of ted_dly_2 at tt, where `.venv/bin/python -m ibslicegen
+characterise` at commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall). Note that the load seen
+by a slow driver is larger than the Liberty gives. At input slews of 0.33 ns and above, the
+charge over the ramp of A of ted_dly_2 at tt came to 1.68 fF, a third more, in a run of the same
+measurement at every grid point at commit ae36370 whose script was not kept.
 
 The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
 hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
@@ -225,8 +228,13 @@ row cells from build/ (the typical Liberty for synthesis and timing, the ss one 
 corner's), NUM_CORES from `nproc` and OR_SEED 1. It runs the flow's steps synth, floorplan,
 place, cts, route and finish one at a time and prints a line as each ends. The row cells are marked dont_touch after the
 PDN step, because global connection skips dont_touch instances and would leave their rails
-open. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule
-M1.b of its DRC deck. After the flow, `.venv/bin/python -m ibslicegen block` stops the build
+open. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, as the notes of `signoff help decks`
+advise, because decap cells go in after routing and the router does not space its wires from
+them. No run of this project has shown a decap cell breaking M1.b. With the platform's own fill
+list, decaps included, the flow at commit d7ea78d placed 497 decap cells, and both signoff's
+routed check and the kit's DRC runner (run_drc.py without density) reported no marker. There the
+nearest Via1 pad came 0.205 um from decap Metal1, against the 0.18 um of M1.b. The kit's DRC deck
+also reports no violation on sg13g2_decap_4 or sg13g2_decap_8 alone. After the flow, `.venv/bin/python -m ibslicegen block` stops the build
 when the final netlist lacks an instance of any row cell of signoff/ted.toml or the final report
 gives a figure that is not a finite number, and writes the figures of that report to
 build/block/ted_pipe_soft.txt. `make block-image` writes a picture
@@ -278,7 +286,10 @@ every kind at every step, stale and garbled step inputs, and two builds at once 
 that), each a shrink, move or delete of one shape on Metal1, Activ, GatPoly or Cont, and prints
 how many the geometric check catches. It is a score and gates nothing. At commit 5f07eef it
 caught 20 of 30. The ten survivors are on signoff/pending, each with its reason, and the kit's
-DRC and LVS, run on each of these mutants, pass all ten.
+DRC and LVS, run on each of these mutants, pass all ten. `make mutants SEED=1220` at commit
+d7ea78d caught 21 of 30. Each of its nine survivors, copied over build/gds/ted_or4err.gds,
+passed drc and lvs in `signoff run signoff/ted.toml --only drc,lvs`, and they are on
+signoff/pending too.
 
 The characteriser's tests read the netlists and Liberty that `make` wrote into build/, so they
 fail when run before it. They hold crossings just inside and just outside their window, the
@@ -292,9 +303,21 @@ fall_capacitance of A at tt and ss must lie within 15 % of the mean of the two r
 whole-edge figures of the Liberty of commit d7ea78d lay 38 to 40 % above that mean and fail, in
 `pytest tests/test_capacitance.py` at commit ae36370 with that Liberty in build/lib/.
 
+The command line's tests run each bad command of tests/cases/bad_commands.txt (a count of jobs
+below 1, a file as the build folder, a corner or cell given twice, a corner the table has or
+refuses), which must stop with one line and exit status 1, and check that every option has a
+help text. Further tests give the characteriser an extracted netlist whose ports are in another
+order, which must stop, and run it for one cell of two, which must keep the other cell from its
+record and stop when that record is missing, garbled or made from another netlist. SIGINT and
+SIGTERM sent during a run must end every ngspice run, exit with 128 plus the signal's number and
+leave no Liberty. A `make corner` whose characterisation fails must leave its corner table as it
+was. The Verilog step must refuse tests/cases/ted_or4err_without_b_arc.lib and
+ted_or4err_and_function.lib, and files written by the build must take the mode of the umask.
+
 The block's tests count plain and escaped instances in a netlist, and fail on a netlist that
 lacks one row cell (tests/cases/block_netlist_missing.v, where ted_dly_2 sits only in another
-module) and on a missing or garbled netlist, configuration or flow report. One of them reads the
+module), on a missing or garbled netlist, configuration or flow report, and on a report with a
+NaN or -Infinity slack (tests/cases/block_report_nan.json and block_report_minus_infinity.json). One of them reads the
 routed netlist that `make block` wrote, so it fails when run before it. `make test` runs the
 flow between the Verilog and pytest stages.
 
@@ -318,7 +341,7 @@ CP-SAT and z3 statistics of every leaf and cell.
 | `make compare` | prints the table of section 2 from build/lib/ and the kit          |
 | `make block`   | routes ted_pipe_soft, as section 5 describes                       |
 | `make block-image` | writes build/block/ted_pipe_soft.png from the routed GDS       |
-| `make corner`  | adds a corner and characterises it, as section 4 describes         |
+| `make corner`  | characterises a new corner, then adds it, as section 4 describes   |
 | `make sizing`  | runs the pre-layout sizing decks of section 2                      |
 | `make mutants` | scores the geometric check on layout mutants, as above             |
 | `make rules`   | regenerates the rule table from the kit                            |
