@@ -91,12 +91,18 @@ def load_sizes(path, cell, drive, grid=None):
     return sizes
 
 
+def read_text(path, what):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{what} {path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{what} {path} cannot be read: {error}") from None
+
+
 def fill_template(template_path, sizes):
     template_path = pathlib.Path(template_path)
-    try:
-        text = template_path.read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"schematic template {template_path} is missing")
+    text = read_text(template_path, "schematic template")
     try:
         fields = [field for _, field, _, _ in string.Formatter().parse(text)]
     except ValueError as error:
@@ -218,11 +224,7 @@ def parse_mos(line, source):
 
 def read_cell(path, cell):
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"schematic {path} is missing")
-    cells = parse_cdl(text, str(path))
+    cells = parse_cdl(read_text(path, "schematic"), str(path))
     if cell not in cells:
         raise NetlistError(f"{path} has no subcircuit {cell}")
     return check_cell(cells[cell], str(path))
@@ -231,12 +233,7 @@ def read_cell(path, cell):
 def subckt_ports(path, cell):
     """Ports of the .subckt line of one cell in a SPICE netlist."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"netlist {path} is missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"netlist {path} cannot be read: {error}")
+    text = read_text(path, "netlist")
     found = []
     for line in joined_lines(text):
         words = line.split()
