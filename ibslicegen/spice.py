@@ -170,12 +170,11 @@ class Runs:
             self.live.discard(process)
 
     def stop(self):
-        """Kill every live run and refuse new ones; returns how many were killed."""
+        """Kill every live run and refuse new ones."""
         with self.lock:
             self.stopped = True
             for process in self.live:
                 process.kill()
-            return len(self.live)
 
 
 def run(deck, folder, runs=None):
