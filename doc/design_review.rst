@@ -625,12 +625,15 @@ tests). Severity is again the effect on a user.
      - pin load in timing too large
      - The charge is taken over the input's own ramp, rise and fall apart, at the fastest slew
        and smallest load of the grid. The Liberty gives ted_dly_2 A 1.250 and 1.225 fF at tt.
-       At slews of 0.33 ns and above the charge over the ramp is close to the old figure, which
-       the README states.
+       At slews of 0.33 ns and above the charge over the ramp is close to the old figure, so
+       rise_capacitance_range and fall_capacitance_range span the whole grid. signoff's arcs
+       check compares the slow figure with the one at 18.6 ps and fails A of ted_dly_2 at tt
+       and ss (factor 1.37 and 1.42 against its 1.35), which stand on signoff/pending as
+       'tool:' rows.
      - tests/test_capacitance.py (pulses 0.5 ps inside and past the ramp end, a ramp 0.5 % and
-       2 % longer than the window, side states in both orders, pin A of both cells at tt and ss
-       within 15 % of an AC reading at 10 MHz, missing and garbled readings); the AC tests fail
-       on the Liberty of d7ea78d
+       2 % longer than the window, side states and arcs in both orders for the figure and its
+       range, pin A of both cells at tt and ss within 15 % of an AC reading at 10 MHz, missing
+       and garbled readings); the AC tests fail on the Liberty of d7ea78d
    * - 2
      - One changed byte of cornerMOSlv.lib in a copy of the kit moved the fall delay of
        ted_dly_2 from 213.3 to 159.6 ps, and characterise exited 0, because the rule table

@@ -47,6 +47,9 @@ CAPACITANCE_POINT = (0, 0)
 
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
+# raised whenever the fields of a record change, so older records are not kept
+RECORD_FORMAT = 2
+
 
 class CharacteriseError(Exception):
     pass
@@ -291,8 +294,9 @@ def cell_jobs(name, corner, build, functions=FUNCTIONS):
 
 
 def tables(job_results):
-    """Slowest side state at every grid point, for each output edge, and the
-    largest input capacitance over side states at CAPACITANCE_POINT."""
+    """Slowest side state at every grid point, for each output edge; the largest
+    input capacitance over side states at CAPACITANCE_POINT, and its range over
+    the grid."""
     states = {}
     for job, result in job_results:
         states.setdefault(job.side, {}).update(result["points"])
@@ -301,6 +305,7 @@ def tables(job_results):
         for key in ("delay", "slew", "energy"):
             merged[f"{edge}_{key}"] = [[None] * len(LOADS) for _ in SLEWS]
     capacitance = {"rise": 0.0, "fall": 0.0}
+    spread = {"rise": [], "fall": []}
     for point in points():
         i, j = point
         for edge in ("rise", "fall"):
@@ -309,12 +314,16 @@ def tables(job_results):
             for key in ("delay", "slew", "energy"):
                 merged[f"{edge}_{key}"][i][j] = chosen[key]
     for job, result in job_results:
-        for edge, found in result["points"].get(CAPACITANCE_POINT, {}).items():
-            # the input edge that made this output edge
-            rising_input = (edge == "rise") == (job.sense == "positive")
-            side = "rise" if rising_input else "fall"
-            capacitance[side] = max(capacitance[side], found["capacitance"])
-    return merged, capacitance
+        for point, figures in result["points"].items():
+            for edge, found in figures.items():
+                # the input edge that made this output edge
+                rising_input = (edge == "rise") == (job.sense == "positive")
+                side = "rise" if rising_input else "fall"
+                spread[side].append(found["capacitance"])
+                if point == CAPACITANCE_POINT:
+                    capacitance[side] = max(capacitance[side], found["capacitance"])
+    ranges = {side: [min(values), max(values)] for side, values in spread.items()}
+    return merged, capacitance, ranges
 
 
 def assemble(name, corner, function, jobs, results):
@@ -329,13 +338,15 @@ def assemble(name, corner, function, jobs, results):
         else:
             by_arc.setdefault((job.output, job.pin), []).append((job, result))
     for output, pin, unate, _ in function.arcs():
-        merged, capacitance = tables(by_arc[(output, pin)])
+        merged, capacitance, ranges = tables(by_arc[(output, pin)])
         record["arcs"].append({"output": output, "pin": pin, "unate": unate, **merged})
-        previous = record["pins"].get(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
-        record["pins"][pin] = {
-            "rise_capacitance": max(previous["rise_capacitance"], capacitance["rise"]),
-            "fall_capacitance": max(previous["fall_capacitance"], capacitance["fall"]),
-        }
+        figures = record["pins"].setdefault(pin, {})
+        for side in ("rise", "fall"):
+            figures[f"{side}_capacitance"] = max(figures.get(f"{side}_capacitance", 0.0),
+                                                 capacitance[side])
+            low, high = figures.get(f"{side}_capacitance_range", ranges[side])
+            figures[f"{side}_capacitance_range"] = [min(low, ranges[side][0]),
+                                                    max(high, ranges[side][1])]
     record["functions"] = {output: logic.liberty_text(tree)
                            for output, tree in function.outputs.items()}
     return record
@@ -360,7 +371,10 @@ def kept_records(names, corners, build, models=None):
             except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
                 raise CharacteriseError(f"{path} is not a readable record: {error}") from None
             extracted = pathlib.Path(build) / "extracted" / f"{name}.spice"
-            if not isinstance(record, dict) or record.get("corner") != dataclasses.asdict(corner):
+            if not isinstance(record, dict) or record.get("format") != RECORD_FORMAT:
+                raise CharacteriseError(f"{path} was written by another version of the "
+                                        f"characteriser; {hint}")
+            if record.get("corner") != dataclasses.asdict(corner):
                 raise CharacteriseError(f"{path} was made at another {corner.name} corner; {hint}")
             if not extracted.is_file() or record.get("netlist") != rules.file_digest(extracted):
                 raise CharacteriseError(f"{path} was made from another netlist than {extracted}; "
@@ -439,6 +453,7 @@ def characterise(cells, corners, build, workers=None, pdk_root=None, functions=F
     for name, corner, function, jobs in plan:
         results = [submitted[job].result() for job in jobs]
         record = assemble(name, corner, function, jobs, results)
+        record["format"] = RECORD_FORMAT
         record["netlist"] = rules.file_digest(build / "extracted" / f"{name}.spice")
         record["models"] = models
         record_path(build, corner, name).write_text(json.dumps(record, indent=1))

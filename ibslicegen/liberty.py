@@ -227,7 +227,11 @@ def cell_lines(record, area):
                   f"      max_transition : {figure(characterise.SLEWS[-1])};",
                   f"      capacitance : {figure(max(rise, fall))};",
                   f"      rise_capacitance : {figure(rise)};",
-                  f"      fall_capacitance : {figure(fall)};", "    }"]
+                  f"      fall_capacitance : {figure(fall)};"]
+        for side in ("rise", "fall"):
+            low, high = figures[f"{side}_capacitance_range"]
+            lines.append(f"      {side}_capacitance_range ({figure(low)}, {figure(high)});")
+        lines.append("    }")
     lines.append("  }")
     return lines
 

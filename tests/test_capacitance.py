@@ -118,12 +118,12 @@ def test_capacitance_point_is_the_fastest_slew_and_smallest_load():
 
 
 def test_capacitance_is_read_at_its_point_only():
-    _, found = characterise.tables(arc_results((0.002, 0.003)))
+    _, found, _ = characterise.tables(arc_results((0.002, 0.003)))
     assert found == {"rise": 0.002, "fall": 0.003}
 
 
 def test_inverting_arc_takes_the_opposite_input_edge():
-    _, found = characterise.tables(arc_results((0.002, 0.003), sense="negative"))
+    _, found, _ = characterise.tables(arc_results((0.002, 0.003), sense="negative"))
     assert found == {"rise": 0.003, "fall": 0.002}
 
 
@@ -131,8 +131,29 @@ def test_largest_side_state_in_both_orders():
     first = arc_results((0.002, 0.004), side=(("B", 0),))
     second = arc_results((0.003, 0.001), side=(("B", 1),))
     for results in (first + second, second + first):
-        _, found = characterise.tables(results)
+        _, found, _ = characterise.tables(results)
         assert found == {"rise": 0.003, "fall": 0.004}
+
+
+def test_range_spans_the_grid_and_every_side_state_in_both_orders():
+    first = arc_results((0.002, 0.004), side=(("B", 0),))
+    second = arc_results((0.003, 0.001), side=(("B", 1),))
+    for results in (first + second, second + first):
+        _, _, ranges = characterise.tables(results)
+        # the other grid points read 0.009 in arc_results
+        assert ranges == {"rise": [0.002, 0.009], "fall": [0.001, 0.009]}
+
+
+def test_pin_range_spans_every_arc_of_the_pin():
+    wide = [(0.004, 0.002), (0.001, 0.003)]
+    for order in (wide, wide[::-1]):
+        figures = {}
+        for at_point in order:
+            _, capacitance, ranges = characterise.tables(arc_results(at_point))
+            for side in ("rise", "fall"):
+                low, high = figures.get(side, ranges[side])
+                figures[side] = [min(low, ranges[side][0]), max(high, ranges[side][1])]
+        assert figures == {"rise": [0.001, 0.009], "fall": [0.002, 0.009]}
 
 
 # ----------------------------------------------------------------------------

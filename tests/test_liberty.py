@@ -81,7 +81,9 @@ def record():
                 "fall_energy"):
         arc[key] = grid
     return {"cell": "ted_demo", "leakage": [("!A", 10.0), ("A", 30.0)], "arcs": [arc],
-            "pins": {"A": {"rise_capacitance": 0.002, "fall_capacitance": 0.003}},
+            "pins": {"A": {"rise_capacitance": 0.002, "fall_capacitance": 0.003,
+                           "rise_capacitance_range": [0.002, 0.0025],
+                           "fall_capacitance_range": [0.001, 0.004]}},
             "functions": {"X": "A"}}
 
 
@@ -100,6 +102,7 @@ def test_written_library_reads_back():
     pin = cell.child("pin", "A")
     # capacitance is the larger of rise and fall
     assert pin.number("capacitance") == 0.003
+    assert "fall_capacitance_range (0.001, 0.004);" in text
     timing = cell.child("pin", "X").children("timing")[0]
     assert liberty.table_value(timing.children("cell_rise")[0]) == pytest.approx(0.2)
     assert liberty.table_value(timing.children("fall_transition")[0], 2.5074, 0.3) == \

@@ -161,7 +161,7 @@ The points below are not obvious from the Liberty itself.
 |--------|--------------------|
 | delay, slew | each input edge in turn, after the output has settled within 1 % of its rail; the slowest side state is kept where several sensitise the arc |
 | energy | supply energy over the edge's window, less the resting power and, for a rising output, the supply's share of the load's charge |
-| capacitance | charge delivered by the input source over its own ramp, over swing, for the rising and the falling input apart, at 0.0186 ns and 0.001 pF; `capacitance` is the larger of rise and fall |
+| capacitance | charge delivered by the input source over its own ramp, over swing, for the rising and the falling input apart, at 0.0186 ns and 0.001 pF; `capacitance` is the larger of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` span the whole grid |
 | leakage | `op` in every input state, with the power drawn from inputs held high |
 
 The input capacitance counts the charge from the start to the end of the input's ramp only. The
@@ -172,10 +172,13 @@ stage's output has moved far, and the figure holds the gate and wiring capacitan
 with little of that Miller charge. At slower slews the first stage switches within the ramp, and
 the charge approaches that of the whole edge. The Liberty of commit d7ea78d counted the whole
 edge and gave 1.68 fF for A of ted_dly_2 at tt, where `.venv/bin/python -m ibslicegen
-characterise` at commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall). Note that the load seen
-by a slow driver is larger than the Liberty gives. At input slews of 0.33 ns and above, the
-charge over the ramp of A of ted_dly_2 at tt came to 1.68 fF, a third more, in a run of the same
-measurement at every grid point at commit ae36370 whose script was not kept.
+characterise` at commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall). Note that a slow driver
+sees a larger load. At input slews of 0.33 ns and above, the charge over the ramp of A of
+ted_dly_2 at tt came to 1.68 fF, a third more, in a run of the same measurement at every grid
+point at commit ae36370 whose script was not kept. The ranges of each pin therefore run from
+the least to the largest figure over the grid and every side state (1.214 to 1.679 fF for the
+falling input of A of ted_dly_2 at tt). OpenSTA reads them, and its `get_property capacitance`
+of that pin gives the upper end.
 
 The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
 hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
@@ -267,10 +270,15 @@ neither timing nor antennas nor density.
 ## 6. Sign-off and open items
 
 signoff/ted.toml lists the built cells and the routed block, and includes the locked
-specification. The drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs,
-rebuilt, routed and lock pass for both cells. The spec and goals items are open until the other
-cells and the benches exist. signoff/pending gives each open row with its reason, and CI prints
-it.
+specification. The drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty,
+rebuilt, routed and lock pass for both cells, and so do all but two items of arcs. The spec and
+goals items are open until the other cells and the benches exist. The two open arcs items are
+the capacitance of A of ted_dly_2 at tt and ss. signoff compares rise_capacitance and
+fall_capacitance with the charge over swing that its own run finds (1.679 fF at tt), which is
+the charge of the slow slews and lies 1.37 times above the Liberty's figure at 18.6 ps, past its
+factor of 1.35. It does not read the capacitance ranges, which hold that figure. These rows
+start with 'tool:', and the AC comparison of section 7 stands in. signoff/pending gives each open
+row with its reason, and CI prints it.
 
 ## 7. Tests, CI and benchmark
 
