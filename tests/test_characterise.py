@@ -209,6 +209,7 @@ def test_one_cell_run_with_a_stale_record_stops(both, capsys):
     ("models", {"libs.tech/ngspice/models/cornerMOSlv.lib": "sha256:" + "0" * 64},
      "other model files"),
     ("corner", {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27.0}, "another tt corner"),
+    ("format", characterise.RECORD_FORMAT - 1, "another version of the characteriser"),
 ])
 def test_one_cell_run_with_a_record_of_other_inputs_stops(both, capsys, key, value, message):
     path = both / "char" / "tt" / "ted_or4err.json"
