@@ -605,7 +605,7 @@ The characterisation side and the routed block were tried as a new user would tr
 bad input. The table below carries the twelve cases of that review, each with its fix and the
 tests that cover it. The tests of cases 1 to 10 were copied into a work tree of commit d7ea78d,
 the commit that the review tried, and each fails there, with the exceptions named in its row.
-Every test named here passed in the .ci/run on a fresh clone of commit CI_COMMIT (CI_TESTS pytest
+Every test named here passed in the .ci/run on a fresh clone of commit f7cb63c (530 pytest
 tests). Severity is again the effect on a user.
 
 .. list-table::

@@ -335,10 +335,11 @@ core time, and the two-core estimate of the budget, with the probe count of the 
 stage. The estimate takes the wall time of the serial stages and half the core time of the
 parallel ones. The block stage runs on one core in some flow steps and on every core in others,
 so it counts with both its wall time and half its core time, which bounds it from above. The
-run of .ci/run on a fresh clone of commit 05a0677 on 2026-12-20, on an 8-core machine, took
-422 s of wall time. Its characterisation stage ran 526 probes in 222 core seconds, its block
-stage took 220 s of wall time and 870 core seconds, and its two-core estimate was 16.2 min
-(345.4 s serial plus 624.4 s half core time) of the 50 min budget.
+run of .ci/run on a fresh clone of commit f7cb63c on 2026-12-20, on an 8-core machine, took
+508 s of wall time and passed 530 pytest tests. Its characterisation stage ran 526 probes in
+262 core seconds, its block stage took 241 s of wall time and 940 core seconds, and its
+two-core estimate was 18.4 min (413.5 s serial plus 691.9 s half core time) of the 50 min
+budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
 CP-SAT and z3 statistics of every leaf and cell.
