@@ -81,8 +81,9 @@ with four. It is 1.5 times larger for the reason given in section 3.
 
 ## 3. Generator
 
-A cell is built by `.venv/bin/python -m ibslicegen build [CELL ...]` in the steps below. Each step reads
-only what earlier steps wrote under build/, so `--steps` can rerun any one of them alone.
+A cell is built by `.venv/bin/python -m ibslicegen build [CELL ...]` in the steps below. Each
+step reads only what earlier steps wrote under build/, so `--steps` can rerun any one of them
+alone.
 
 | Step      | Output                  | Method                                                             |
 |-----------|-------------------------|--------------------------------------------------------------------|
@@ -190,10 +191,10 @@ grid point's result, which fails when the bracket holds no boundary. No cell has
 arc yet.
 
 A run for some of the cells, such as `characterise ted_or4err --corners tt`, writes a library
-that still holds every other cell built in the same build folder. Those cells are taken from
-the records of earlier runs in build/char/CORNER/, and the run stops before it starts when a
-record is missing or was made from another extracted netlist or corner. A cell or corner given
-twice is refused.
+that still holds every other cell built in the same build folder. Those cells are taken from the
+records of earlier runs in build/char/CORNER/, and the run stops before it starts when a record
+is missing or unreadable, or was made from another extracted netlist, corner, set of model files
+or record format. A cell or corner given twice is refused.
 
 `make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40` characterises every built cell at a new
 corner and then appends the corner to cells/corners.toml. A corner whose characterisation fails
@@ -229,21 +230,21 @@ cycle, which is the minimum delay that the hold-fix buffers must cover.
 `make block` runs the flow in build/block/ted_pipe_soft/ with the LEF, GDS and Liberty of the
 row cells from build/ (the typical Liberty for synthesis and timing, the ss one as the slow
 corner's), NUM_CORES from `nproc` and OR_SEED 1. It runs the flow's steps synth, floorplan,
-place, cts, route and finish one at a time and prints a line as each ends. The row cells are marked dont_touch after the
-PDN step, because global connection skips dont_touch instances and would leave their rails
-open. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, as the notes of `signoff help decks`
-advise, because decap cells go in after routing and the router does not space its wires from
-them. No run of this project has shown a decap cell breaking M1.b. With the platform's own fill
-list, decaps included, the flow at commit d7ea78d placed 497 decap cells, and both signoff's
-routed check and the kit's DRC runner (run_drc.py without density) reported no marker. There the
-nearest Via1 pad came 0.205 um from decap Metal1, against the 0.18 um of M1.b. The kit's DRC deck
-also reports no violation on sg13g2_decap_4 or sg13g2_decap_8 alone. After the flow, `.venv/bin/python -m ibslicegen block` stops the build
-when the final netlist lacks an instance of any row cell of signoff/ted.toml or the final report
-gives a figure that is not a finite number, and writes the figures of that report to
-build/block/ted_pipe_soft.txt. `make block-image` writes a picture
-of the routed GDS to build/block/ted_pipe_soft.png with KLayout. signoff's routed check then
-takes the final odb and GDS and runs DRC and LVS on them. The flow's own `make lvs` is not used,
-because it fails as installed.
+place, cts, route and finish one at a time and prints a line as each ends. The row cells are
+marked dont_touch after the PDN step, because global connection skips dont_touch instances and
+would leave their rails open. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, as the notes of
+`signoff help decks` advise, because decap cells go in after routing and the router does not
+space its wires from them. No run of this project has shown a decap cell breaking M1.b. With the
+platform's own fill list, decaps included, the flow at commit d7ea78d placed 497 decap cells,
+and both signoff's routed check and the kit's DRC runner (run_drc.py without density) reported
+no marker. There the nearest Via1 pad came 0.205 um from decap Metal1, against the 0.18 um of
+M1.b. The kit's DRC deck also reports no violation on sg13g2_decap_4 or sg13g2_decap_8 alone.
+After the flow, `.venv/bin/python -m ibslicegen block` stops the build when the final netlist
+lacks an instance of any row cell of signoff/ted.toml or the final report gives a figure that is
+not a finite number, and writes the figures of that report to build/block/ted_pipe_soft.txt.
+`make block-image` writes a picture of the routed GDS to build/block/ted_pipe_soft.png with
+KLayout. signoff's routed check then takes the final odb and GDS and runs DRC and LVS on them.
+The flow's own `make lvs` is not used, because it fails as installed.
 
 The figures below come from build/block/ted_pipe_soft.txt of the .ci/run of 2026-12-20 on a
 fresh clone of commit 3a379e2, on an 8-core machine. signoff's routed check of that run counted
@@ -316,18 +317,19 @@ below 1, a file as the build folder, a corner or cell given twice, a corner the 
 refuses), which must stop with one line and exit status 1, and check that every option has a
 help text. Further tests give the characteriser an extracted netlist whose ports are in another
 order, which must stop, and run it for one cell of two, which must keep the other cell from its
-record and stop when that record is missing, garbled or made from another netlist. SIGINT and
-SIGTERM sent during a run must end every ngspice run, exit with 128 plus the signal's number and
-leave no Liberty. A `make corner` whose characterisation fails must leave its corner table as it
-was. The Verilog step must refuse tests/cases/ted_or4err_without_b_arc.lib and
-ted_or4err_and_function.lib, and files written by the build must take the mode of the umask.
+record and stop when that record is missing, garbled or made from another netlist, corner, set
+of model files or record format. SIGINT and SIGTERM sent during a run must end every ngspice
+run, exit with 128 plus the signal's number and leave no Liberty. A `make corner` whose
+characterisation fails must leave its corner table as it was. The Verilog step must refuse
+tests/cases/ted_or4err_without_b_arc.lib and ted_or4err_and_function.lib, and files written by
+the build must take the mode of the umask.
 
 The block's tests count plain and escaped instances in a netlist, and fail on a netlist that
 lacks one row cell (tests/cases/block_netlist_missing.v, where ted_dly_2 sits only in another
 module), on a missing or garbled netlist, configuration or flow report, and on a report with a
-NaN or -Infinity slack (tests/cases/block_report_nan.json and block_report_minus_infinity.json). One of them reads the
-routed netlist that `make block` wrote, so it fails when run before it. `make test` runs the
-flow between the Verilog and pytest stages.
+NaN or -Infinity slack (tests/cases/block_report_nan.json and block_report_minus_infinity.json).
+One of them reads the routed netlist that `make block` wrote, so it fails when run before it.
+`make test` runs the flow between the Verilog and pytest stages.
 
 .ci/run installs the Debian packages it uses, makes the virtual environment with an empty HOME
 and calls `make test`. It ends with the pending list and a table of its stages with wall and
