@@ -604,7 +604,9 @@ effect on a user.
 The characterisation side and the routed block were tried as a new user would try them, and fed
 bad input. The table below carries the twelve cases of that review, each with its fix and the
 tests that cover it. The tests of cases 1 to 10 were copied into a work tree of commit d7ea78d,
-the commit that the review tried, and each fails there, with the exceptions named in its row.
+the commit that the review tried, and run there. Each test of a failing input fails there. The
+tests that hold a value just inside a limit, or a good input beside the failing one, pass there
+as well, and so do the two named in rows 2 and 5.
 Every test named here passed in the .ci/run on a fresh clone of commit f7cb63c (530 pytest
 tests). Severity is again the effect on a user.
 
@@ -674,7 +676,8 @@ tests). Severity is again the effect on a user.
        so a refusal names cells/corners.toml.
      - tests/test_characterise.py (make corner with a build that lacks the extracted netlist);
        tests/test_cli.py with tests/cases/bad_commands.txt (a corner the table has, a vdd it
-       refuses)
+       refuses); the row of a corner the table has passes on d7ea78d too, whose refusal
+       already named the table
    * - 6
      - SIGINT to characterise kept starting ngspice runs and exited with a traceback 75 to 85 s
        later.
