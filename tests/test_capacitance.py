@@ -8,7 +8,7 @@ import math
 import numpy
 import pytest
 
-from ibslicegen import characterise, liberty, measure, spice
+from ibslicegen import characterise, liberty, logic, measure, spice
 
 from conftest import ROOT
 
@@ -127,33 +127,27 @@ def test_inverting_arc_takes_the_opposite_input_edge():
     assert found == {"rise": 0.003, "fall": 0.002}
 
 
-def test_largest_side_state_in_both_orders():
+def test_largest_side_state_and_range_in_both_orders():
     first = arc_results((0.002, 0.004), side=(("B", 0),))
     second = arc_results((0.003, 0.001), side=(("B", 1),))
     for results in (first + second, second + first):
-        _, found, _ = characterise.tables(results)
+        _, found, ranges = characterise.tables(results)
         assert found == {"rise": 0.003, "fall": 0.004}
-
-
-def test_range_spans_the_grid_and_every_side_state_in_both_orders():
-    first = arc_results((0.002, 0.004), side=(("B", 0),))
-    second = arc_results((0.003, 0.001), side=(("B", 1),))
-    for results in (first + second, second + first):
-        _, _, ranges = characterise.tables(results)
         # the other grid points read 0.009 in arc_results
         assert ranges == {"rise": [0.002, 0.009], "fall": [0.001, 0.009]}
 
 
-def test_pin_range_spans_every_arc_of_the_pin():
-    wide = [(0.004, 0.002), (0.001, 0.003)]
-    for order in (wide, wide[::-1]):
-        figures = {}
-        for at_point in order:
-            _, capacitance, ranges = characterise.tables(arc_results(at_point))
-            for side in ("rise", "fall"):
-                low, high = figures.get(side, ranges[side])
-                figures[side] = [min(low, ranges[side][0]), max(high, ranges[side][1])]
-        assert figures == {"rise": [0.001, 0.009], "fall": [0.002, 0.009]}
+def test_pin_figures_span_every_arc_of_the_pin_in_both_orders():
+    function = logic.Function("ted_dly_2", ["A"], {"X": logic.parse("A"), "Y": logic.parse("A")})
+    values = [(0.004, 0.002), (0.001, 0.003)]
+    for first, second in (values, values[::-1]):
+        pairs = arc_results(first) + [(dataclasses.replace(job, output="Y"), result)
+                                      for job, result in arc_results(second)]
+        jobs, results = zip(*pairs)
+        record = characterise.assemble("ted_dly_2", CORNERS["tt"], function, jobs, results)
+        assert record["pins"]["A"] == {
+            "rise_capacitance": 0.004, "fall_capacitance": 0.003,
+            "rise_capacitance_range": [0.001, 0.009], "fall_capacitance_range": [0.002, 0.009]}
 
 
 # ----------------------------------------------------------------------------
