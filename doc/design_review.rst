@@ -630,8 +630,8 @@ tests). Severity is again the effect on a user.
        At slews of 0.33 ns and above the charge over the ramp is close to the old figure, so
        rise_capacitance_range and fall_capacitance_range span the whole grid. signoff's arcs
        check compares the slow figure with the one at 18.6 ps and fails A of ted_dly_2 at tt
-       and ss (factor 1.37 and 1.42 against its 1.35), which stand on signoff/pending as
-       'tool:' rows.
+       and ss (factor 1.37 and 1.42 against its 1.35 in the .ci/run of f7cb63c), which stand
+       on signoff/pending as 'tool:' rows.
      - tests/test_capacitance.py (pulses 0.5 ps inside and past the ramp end, a ramp 0.5 % and
        2 % longer than the window, side states and arcs in both orders for the figure and its
        range, pin A of both cells at tt and ss within 15 % of an AC reading at 10 MHz, missing

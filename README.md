@@ -176,10 +176,10 @@ edge and gave 1.68 fF for A of ted_dly_2 at tt, where `.venv/bin/python -m ibsli
 characterise` at commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall). Note that a slow driver
 sees a larger load. At input slews of 0.33 ns and above, the charge over the ramp of A of
 ted_dly_2 at tt came to 1.68 fF, a third more, in a run of the same measurement at every grid
-point at commit ae36370 whose script was not kept. The ranges of each pin therefore run from
-the least to the largest figure over the grid and every side state (1.214 to 1.679 fF for the
-falling input of A of ted_dly_2 at tt). OpenSTA reads them, and its `get_property capacitance`
-of that pin gives the upper end.
+point at commit ae36370 whose script was not kept. The ranges of each pin therefore run from the
+least to the largest figure over the grid and every side state (1.214 to 1.679 fF for the
+falling input of A of ted_dly_2 at tt, in the Liberty that the .ci/run of f7cb63c rebuilt).
+OpenSTA reads them, and its `get_property capacitance` of that pin gives the upper end.
 
 The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
 hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
@@ -275,11 +275,11 @@ specification. The drawn checks (drc, abutment, lvs, pex, lef, original), logic,
 rebuilt, routed and lock pass for both cells, and so do all but two items of arcs. The spec and
 goals items are open until the other cells and the benches exist. The two open arcs items are
 the capacitance of A of ted_dly_2 at tt and ss. signoff compares rise_capacitance and
-fall_capacitance with the charge over swing that its own run finds (1.679 fF at tt), which is
-the charge of the slow slews and lies 1.37 times above the Liberty's figure at 18.6 ps, past its
-factor of 1.35. It does not read the capacitance ranges, which hold that figure. These rows
-start with 'tool:', and the AC comparison of section 7 stands in. signoff/pending gives each open
-row with its reason, and CI prints it.
+fall_capacitance with the charge over swing that its own run finds (1.679 fF at tt in the
+.ci/run of f7cb63c), which is the charge of the slow slews and lies 1.37 times above the
+Liberty's figure at 18.6 ps, past its factor of 1.35. It does not read the capacitance ranges,
+which hold that figure. These rows start with 'tool:', and the AC comparison of section 7 stands
+in. signoff/pending gives each open row with its reason, and CI prints it.
 
 ## 7. Tests, CI and benchmark
 
