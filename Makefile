@@ -6,7 +6,8 @@ PYTHON      ?= python3
 VENV        := .venv
 PY          := $(VENV)/bin/python
 BUILD       := build
-CELLS       := ted_or4err ted_dly_2
+CELLS       := ted_or4err ted_dly_2 ted_errlat_1
+LIB_CELLS   := ted_or4err ted_dly_2
 STEPS       := schematic place route draw check lef
 CORNERS     := cells/corners.toml
 STAGE_LOG   ?= $(BUILD)/stages.tsv
@@ -47,11 +48,11 @@ extract:
 
 # Liberty of every corner of cells/corners.toml, build/lib/
 characterise: $(PY)
-	$(PY) -m ibslicegen characterise $(CELLS) --build $(BUILD)
+	$(PY) -m ibslicegen characterise $(LIB_CELLS) --build $(BUILD)
 
 # Verilog from the typical Liberty just built, build/verilog/
 verilog: $(PY)
-	$(PY) -m ibslicegen verilog $(CELLS) --build $(BUILD)
+	$(PY) -m ibslicegen verilog $(LIB_CELLS) --build $(BUILD)
 
 # one more corner, for example: make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40
 # The row is added to the corner table only once the corner's Liberty is written.
@@ -66,7 +67,7 @@ compare: $(PY)
 # copy freshly built views over the committed ones
 views: all
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
-	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
+	cp $(foreach cell,$(LIB_CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 	cp $(BUILD)/lib/*.lib lib/
 
 # ----------------------------------------------------------------------------
@@ -85,7 +86,7 @@ block: $(PY)
 	    ( cd $(BLOCK_RUN) && env -u MAKEFLAGS -u MAKELEVEL -u PDK TMPDIR=/tmp \
 	      $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
 	      DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
-	      ROW_CELLS="$(CELLS)" CELL_DIR=$(abspath $(BUILD)) \
+	      ROW_CELLS="$(LIB_CELLS)" CELL_DIR=$(abspath $(BUILD)) \
 	      NUM_CORES=$$(nproc) $$step >> flow.txt 2>&1 ) \
 	      || { tail -30 $(BLOCK_RUN)/flow.txt; echo "block: $$step failed"; exit 1; }; \
 	    echo "block: $$step done, step $$count of $(words $(BLOCK_STEPS)), $$(( $$(date +%s) - start )) s"; \

@@ -23,6 +23,12 @@ def library_cells():
     return sorted(path.name[:-len(".cdl.tmpl")] for path in flow.CELLS.glob("*.cdl.tmpl"))
 
 
+def modelled_cells():
+    """Library cells with a combinational function, which the characteriser can model."""
+    table = netlist.read_toml(characterise.FUNCTIONS, "function table", logic.LogicError)
+    return [name for name in library_cells() if name in table]
+
+
 def command_cells(args):
     print("\n".join(library_cells()))
 
@@ -52,12 +58,18 @@ def command_build(args):
               "  ".join(f"{step} {seconds:.2f}" for step, seconds in timings.items()))
 
 
-def chosen_cells(args):
-    cells = args.cells or library_cells()
+def chosen_cells(args, modelled=False):
+    cells = args.cells or (modelled_cells() if modelled else library_cells())
     unknown = [name for name in cells if name not in library_cells()]
     if unknown:
         raise flow.FlowError(f"no schematic template for {', '.join(unknown)} in cells/")
     refuse_repeats("cell", cells)
+    if modelled:
+        sequential = [name for name in cells if name not in modelled_cells()]
+        if sequential:
+            raise flow.FlowError(f"{', '.join(sequential)} has no combinational function in "
+                                 f"{characterise.FUNCTIONS}; sequential cells are not "
+                                 f"characterised yet")
     return cells
 
 
@@ -78,8 +90,8 @@ def chosen_corners(args):
 
 
 def built_cells(build):
-    """Library cells whose schematic this build folder holds."""
-    return [name for name in library_cells() if (build / "cdl" / f"{name}.cdl").is_file()]
+    """Modelled library cells whose schematic this build folder holds."""
+    return [name for name in modelled_cells() if (build / "cdl" / f"{name}.cdl").is_file()]
 
 
 def write_libraries(args, cells, corners, rule_table):
@@ -106,7 +118,7 @@ def write_libraries(args, cells, corners, rule_table):
 
 def command_characterise(args):
     rule_table = check_kit(args, models=True)
-    write_libraries(args, chosen_cells(args), chosen_corners(args), rule_table)
+    write_libraries(args, chosen_cells(args, modelled=True), chosen_corners(args), rule_table)
 
 
 def command_corner(args):
@@ -129,7 +141,7 @@ def typical_library(args):
 
 def command_verilog(args):
     library = typical_library(args)
-    for name in chosen_cells(args):
+    for name in chosen_cells(args, modelled=True):
         schematic = netlist.read_cell(args.build / "cdl" / f"{name}.cdl", name)
         function = logic.load(characterise.FUNCTIONS, name, schematic.inputs(),
                               schematic.outputs())
@@ -148,10 +160,31 @@ def command_compare(args):
 
 def command_block(args):
     files = block.run_files(args.run, args.top)
-    counts = block.check_row_cells(files["netlist"], args.top, block.row_cells(args.config))
+    # the block is synthesised against Liberty, so only modelled cells can be in it
+    cells = [name for name in block.row_cells(args.config) if name in modelled_cells()]
+    counts = block.check_row_cells(files["netlist"], args.top, cells)
     text = block.summary(args.top, counts, block.figures(files["report"]))
     flow.write_atomic(files["summary"], text)
     print(text, end="")
+
+
+def costing_templates():
+    return sorted(path.name[:-len(".cdl.tmpl")] for path in flow.COSTING.glob("*.cdl.tmpl"))
+
+
+def command_cost(args):
+    check_kit(args)
+    names = args.cells or costing_templates()
+    refuse_repeats("template", names)
+    for name in names:
+        figures = flow.cost(name, args.rules)
+        print(f"{name}: {figures['sites']} sites ({figures['area_um2']:.2f} um2) for "
+              f"{figures['columns']} gate columns ({figures['split']} split) of "
+              f"{figures['transistors']} transistors, placed and not routed")
+        for index, leaf in enumerate(figures["leaves"]):
+            print(f"  leaf {index:2d}  {leaf['pairs']:3d} pairs  objective {leaf['objective']:3d}  "
+                  f"{leaf['status']}  deterministic time {leaf['deterministic_time']:.5f}  "
+                  f"branches {leaf['branches']}  conflicts {leaf['conflicts']}")
 
 
 def command_bench(args):
@@ -166,28 +199,39 @@ def command_bench(args):
         placed = json.loads(files["place"].read_text())
         routed = json.loads(files["route"].read_text())
         rows.append((name, wall, timings, placed["leaves"], routed["statistics"]))
+    costed = [flow.cost(name, args.rules) for name in costing_templates()]
 
     print("Generation time per cell (s)")
     print(f"  {'cell':<14} {'total':>7} " + " ".join(f"{s:>9}" for s in flow.STEPS))
     for name, wall, timings, _, _ in rows:
         print(f"  {name:<14} {wall:7.2f} " + " ".join(f"{timings[s]:9.3f}" for s in flow.STEPS))
     print()
-    print("CP-SAT per leaf")
-    print(f"  {'cell':<14} {'leaf':>4} {'pairs':>5} {'objective':>9} {'status':>8} "
+
+    # every leaf, the costing templates' too, by size
+    leaves = [(name, index, leaf) for name, _, _, found, _ in rows
+              for index, leaf in enumerate(found)]
+    leaves += [(f"{figures['cell']} (cost)", index, leaf) for figures in costed
+               for index, leaf in enumerate(figures["leaves"])]
+    print("CP-SAT per leaf, by pairs")
+    print(f"  {'pairs':>5} {'cell':<20} {'leaf':>4} {'objective':>9} {'status':>8} "
           f"{'det. time':>9} {'branches':>8} {'conflicts':>9}")
-    for name, _, _, leaves, _ in rows:
-        for index, leaf in enumerate(leaves):
-            print(f"  {name:<14} {index:4d} {leaf['pairs']:5d} {leaf['objective']:9d} "
-                  f"{leaf['status']:>8} {leaf['deterministic_time']:9.5f} {leaf['branches']:8d} "
-                  f"{leaf['conflicts']:9d}")
+    for name, index, leaf in sorted(leaves, key=lambda item: (item[2]["pairs"], item[0], item[1])):
+        print(f"  {leaf['pairs']:5d} {name:<20} {index:4d} {leaf['objective']:9d} "
+              f"{leaf['status']:>8} {leaf['deterministic_time']:9.5f} {leaf['branches']:8d} "
+              f"{leaf['conflicts']:9d}")
     print()
-    print("z3 per cell")
-    print(f"  {'cell':<14} {'cost':>5} {'rlimit count':>12} {'decisions':>9} "
-          f"{'conflicts':>9} {'maxsat cores':>12}")
-    for name, _, _, _, stats in rows:
-        print(f"  {name:<14} {stats['cost']:5d} {stats['rlimit count']:12d} "
-              f"{stats.get('sat decisions', 0):9d} {stats.get('sat conflicts', 0):9d} "
-              f"{stats.get('maxsat-cores', 0):12d}")
+    print("z3 per cell, by nets")
+    print(f"  {'nets':>4} {'cell':<14} {'cost':>5} {'widened':>7} {'rlimit count':>12} "
+          f"{'decisions':>9} {'conflicts':>9}")
+    for name, _, _, _, stats in sorted(rows, key=lambda item: (item[4]["nets"], item[0])):
+        print(f"  {stats['nets']:4d} {name:<14} {stats['cost']:5d} {stats['widened']:7d} "
+              f"{stats['rlimit count']:12d} {stats.get('sat decisions', 0):9d} "
+              f"{stats.get('sat conflicts', 0):9d}")
+    print()
+    print("Costing runs, placed and not routed")
+    for figures in costed:
+        print(f"  {figures['cell']:<14} {figures['sites']:3d} sites, {figures['columns']} gate "
+              f"columns ({figures['split']} split), {figures['transistors']} transistors")
 
 
 def check_options(args):
@@ -235,6 +279,11 @@ def parser_of():
                                  help=f"comma-separated step names out of {','.join(flow.STEPS)}"
                                       f" (default: all)")
     sub.add_parser("cells", help="list the cells of the library")
+    costing = sub.add_parser("cost", help="place a costing template of cells/costing and "
+                                          "report its sites")
+    costing.add_argument("cells", nargs="*",
+                         help="template names (default: every template of cells/costing)")
+    kit_options(costing)
 
     views = sub.add_parser("characterise", help="Liberty of every corner from ngspice runs")
     views.add_argument("cells", nargs="*", help=every_cell)
@@ -269,6 +318,7 @@ def parser_of():
 def main(argv=None):
     args = parser_of().parse_args(argv)
     commands = {"cells": command_cells, "build": command_build, "bench": command_bench,
+                "cost": command_cost,
                 "characterise": command_characterise, "verilog": command_verilog,
                 "corner": command_corner, "compare": command_compare, "block": command_block}
     try:

@@ -12,12 +12,13 @@ import time
 
 import klayout.db as klayout_db
 
-from . import draw, geomcheck, lef, netlist, placement, rules, template, tracks
+from . import draw, frame, geomcheck, lef, netlist, placement, rules, template, tracks
 from .netlist import Transistor
 from .rules import file_digest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+COSTING = CELLS / "costing"
 SIZES = CELLS / "sizes.toml"
 STEPS = ("schematic", "place", "route", "draw", "check", "lef")
 
@@ -126,10 +127,11 @@ def routing_to_json(routing):
         "metal1": keyed(routing.metal1),
         "metal2": keyed(routing.metal2),
         "vias": sorted([c, r] for c, r in routing.vias),
-        "gate_rows": sorted([c, r] for c, r in routing.gate_rows.items()),
+        "gate_rows": sorted([c, half, r] for (c, half), r in routing.gate_rows.items()),
         "contacts": sorted([c, side, net, rows] for (c, side), (net, rows) in routing.contacts.items()),
         "pins": {port: edge for port, edge in sorted(routing.pins.items())},
-        "trunks": dict(sorted(routing.trunks.items())),
+        "pieces": dict(sorted(routing.pieces.items())),
+        "relaxed": routing.relaxed,
         "statistics": {k: v for k, v in sorted(routing.statistics.items())
                        if k not in VARYING_STATISTICS},
     }
@@ -142,10 +144,10 @@ def routing_from_json(data, columns, path="routing"):
             {(c, r): net for c, r, net in data["metal1"]},
             {(c, r): net for c, r, net in data["metal2"]},
             {(c, r) for c, r in data["vias"]},
-            {c: r for c, r in data["gate_rows"]},
+            {(c, half): r for c, half, r in data["gate_rows"]},
             {(c, side): (net, rows) for c, side, net, rows in data["contacts"]},
             {port: [tuple(node) for node in edge] for port, edge in data["pins"].items()},
-            data["trunks"], data["statistics"])
+            data["pieces"], [tuple(pair) for pair in data["relaxed"]], data["statistics"])
     except (AttributeError, KeyError, TypeError, ValueError) as error:
         raise FlowError(f"{path} holds no valid routing ({type(error).__name__} {error})")
 
@@ -176,7 +178,7 @@ def step_schematic(name, build, rule_path=None, drive=1):
 def step_place(name, build, rule_path=None):
     _, row = load_context(rule_path)
     cell = netlist.read_cell(need(paths(build, name)["schematic"], "schematic"), name)
-    columns, results = placement.place(cell.transistors, row)
+    columns, results = placement.place(cell.transistors, row, kept=cell.ports)
     write_atomic(paths(build, name)["place"], json.dumps(columns_to_json(columns, results), indent=1))
 
 
@@ -232,6 +234,30 @@ def step_lef(name, build, rule_path=None):
     cell = netlist.read_cell(need(files["schematic"], "schematic"), name)
     info = {"ports": cell.ports, "directions": cell.directions, "site": rule_table.site_name}
     write_atomic(files["lef"], lef.write_lef(need(files["draw"], "draw"), name, info, rule_table))
+
+
+def cost(name, rule_path=None, folder=COSTING):
+    """Placement of a template that is not drawn yet, and the width it needs before routing.
+
+    The width is that of the placed columns at their least spacing; the router may
+    widen close pairs of columns, so a drawn cell can come out wider.
+    """
+    _, row = load_context(rule_path)
+    path = pathlib.Path(folder) / f"{name}.cdl.tmpl"
+    if not path.is_file():
+        raise FlowError(f"no costing template {path}")
+    sizes = netlist.load_sizes(SIZES, name, 1, row.grid / 1000)
+    text = netlist.fill_template(path, sizes)
+    cell = netlist.check_cell(netlist.parse_cdl(text, str(path))[name], str(path))
+    columns, results = placement.place(cell.transistors, row, kept=cell.ports)
+    contacts = tracks.contact_plan(cell, columns, row)
+    layout = frame.build(columns, row, {index for index, _ in contacts})
+    gates = [column for column in columns if column.kind == "gate"]
+    return {"cell": name, "transistors": len(cell.transistors), "columns": len(gates),
+            "split": sum(len(frame.halves(column)) > 1 for column in gates),
+            "sites": layout.width // row.site, "width_um": layout.width / 1000,
+            "area_um2": layout.width * row.height / 1e6,
+            "leaves": columns_to_json(columns, results)["leaves"]}
 
 
 RUNNERS = {"schematic": step_schematic, "place": step_place, "route": step_route,

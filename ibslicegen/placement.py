@@ -21,13 +21,17 @@ class PlacementError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Pair:
-    """One gate column: an NMOS, a PMOS or both, on one gate net."""
+    """One gate column: an NMOS, a PMOS or both; split when their gate nets differ."""
     gate: str
     n: Transistor = None
     p: Transistor = None
 
     def side(self, kind):
         return self.n if kind == "n" else self.p
+
+    @property
+    def split(self):
+        return self.n is not None and self.p is not None and self.n.gate != self.p.gate
 
 
 @dataclasses.dataclass
@@ -65,7 +69,7 @@ def fold(transistors, max_width, grid):
     return folded
 
 
-def split_leaves(transistors):
+def split_leaves(transistors, kept=()):
     """Group devices that share a diffusion net other than a supply."""
     parent = list(range(len(transistors)))
 
@@ -88,14 +92,124 @@ def split_leaves(transistors):
     groups = {}
     for index in range(len(transistors)):
         groups.setdefault(find(index), []).append(transistors[index])
-    return [pair_up(group) for _, group in sorted(groups.items())]
+    gates = {device.gate for device in transistors}
+    return [pair_up(group, set(kept) | gates) for _, group in sorted(groups.items())]
 
 
-def pair_up(devices):
-    by_gate = {}
+# ----------------------------------------------------------------------------
+# Pairing of NMOS and PMOS into gate columns
+# ----------------------------------------------------------------------------
+
+def stacks(devices, kept):
+    """Series chains of one kind, joined at nodes that nothing else touches.
+
+    Each chain is (devices in order, net at the first end, net at the last end).
+    """
+    touches = {}
     for device in devices:
-        by_gate.setdefault(device.gate, {"n": [], "p": []})[device.kind].append(device)
+        for net in dict.fromkeys(device.diffusion_nets()):
+            touches.setdefault(net, []).append(device)
+
+    def inner(net):
+        return net not in SUPPLIES and net not in kept and len(touches[net]) == 2
+
+    def neighbours(device):
+        return [(net, next(other for other in touches[net] if other is not device))
+                for net in device.diffusion_nets() if inner(net)]
+
+    chains = []
+    placed = set()
+    for device in devices:
+        if device.name in placed:
+            continue
+        # find one end of this device's chain
+        start, previous = device, None
+        while True:
+            onward = [(net, other) for net, other in neighbours(start)
+                      if other is not previous and other is not device]
+            if not onward:
+                break
+            previous, start = start, onward[0][1]
+        chain, entry = [start], None
+        while True:
+            onward = [(net, other) for net, other in neighbours(chain[-1])
+                      if net != entry and other not in chain]
+            if not onward:
+                break
+            entry, following = onward[0]
+            chain.append(following)
+        placed.update(d.name for d in chain)
+        first_inner = {net for net, _ in neighbours(chain[0])}
+        last_inner = {net for net, _ in neighbours(chain[-1])}
+        first = next((net for net in chain[0].diffusion_nets() if net not in first_inner
+                      or len(chain) == 1), chain[0].drain)
+        last = next((net for net in reversed(chain[-1].diffusion_nets())
+                     if net not in last_inner or len(chain) == 1), chain[-1].source)
+        if len(chain) == 1:
+            first, last = chain[0].drain, chain[0].source
+        chains.append((chain, first, last))
+    return chains
+
+
+def aligned(n_chain, p_chain):
+    """Device pairs of two chains of one length, from a common end, or None."""
+    n_devices, n_first, n_last = n_chain
+    p_devices, p_first, p_last = p_chain
+    if len(n_devices) != len(p_devices):
+        return None
+    options = []
+    for n_order, n_end in ((n_devices, n_first), (n_devices[::-1], n_last)):
+        for p_order, p_end in ((p_devices, p_first), (p_devices[::-1], p_last)):
+            if n_end == p_end and n_end not in SUPPLIES:
+                same = sum(n.gate == p.gate for n, p in zip(n_order, p_order))
+                options.append((same, list(zip(n_order, p_order))))
+    if not options:
+        return None
+    return max(options, key=lambda option: (option[0], first_split(option[1])))
+
+
+def first_split(pairs):
+    return next((k for k, (n, p) in enumerate(pairs) if n.gate != p.gate), len(pairs))
+
+
+def pair_up(devices, kept=()):
+    """Columns of one leaf.
+
+    Complementary stacks that meet at a common node are paired device by device from
+    that node, so the enable devices of a clocked inverter share a split column. The
+    remaining devices are paired by gate net, then left alone.
+    """
+    n_chains = stacks([d for d in devices if d.kind == "n"], set(kept))
+    p_chains = stacks([d for d in devices if d.kind == "p"], set(kept))
+    candidates = []
+    for i, n_chain in enumerate(n_chains):
+        for j, p_chain in enumerate(p_chains):
+            match = aligned(n_chain, p_chain)
+            if match is None:
+                continue
+            same, pairs = match
+            length = len(pairs)
+            whole = same == length
+
+            # a split next to the common node would cross its neighbour's gate nets
+            inner = first_split(pairs)
+            if whole or (length > 1 and same > 0):
+                candidates.append((not whole, -same, -inner, i, j, pairs))
     pairs = []
+    used_n, used_p = set(), set()
+    for *_, i, j, matched in sorted(candidates, key=lambda item: item[:5]):
+        if i in used_n or j in used_p:
+            continue
+        used_n.add(i)
+        used_p.add(j)
+        for n, p in matched:
+            pairs.append(Pair(n.gate, n, p))
+
+    rest = [d for i, (chain, _, _) in enumerate(n_chains) if i not in used_n for d in chain]
+    rest += [d for j, (chain, _, _) in enumerate(p_chains) if j not in used_p for d in chain]
+    by_gate = {}
+    for device in sorted(rest, key=lambda d: devices.index(d)):
+        by_gate.setdefault(device.gate, {"n": [], "p": []})[device.kind].append(device)
     for gate, sides in by_gate.items():
         for n, p in itertools.zip_longest(sides["n"], sides["p"]):
             pairs.append(Pair(gate, n, p))
@@ -276,7 +390,7 @@ def mirrored(chain):
 
 
 def join_leaves(chains):
-    """Order and mirror whole leaves for the most shared boundaries."""
+    """Order and mirror whole leaves for the most shared boundaries, then the least wiring."""
     if len(chains) > 6:
         raise PlacementError(f"{len(chains)} leaves exceed the exhaustive join of six")
     best = None
@@ -286,10 +400,25 @@ def join_leaves(chains):
             for index, mirror in zip(order, mirrors):
                 chain = chains[index]
                 joined.extend(mirrored(chain) if mirror else chain)
-            value = score(joined)
+            value = (score(joined), -wiring(joined))
             if best is None or value > best[0]:
                 best = (value, joined)
     return best[1]
+
+
+def wiring(chain):
+    """Sum over signal nets of the distance, in gate columns, between their farthest uses."""
+    places = {}
+    for index, placed in enumerate(chain):
+        for kind in ("n", "p"):
+            device = placed.pair.side(kind)
+            if device is None:
+                continue
+            places.setdefault(device.gate, []).append(2 * index + 1)
+            left, right = placed.ends(kind)
+            places.setdefault(left, []).append(2 * index)
+            places.setdefault(right, []).append(2 * index + 2)
+    return sum(max(found) - min(found) for net, found in places.items() if net not in SUPPLIES)
 
 
 @dataclasses.dataclass
@@ -322,9 +451,10 @@ def columns(chain):
     return result
 
 
-def place(transistors, template, limit=DETERMINISTIC_LIMIT):
+def place(transistors, template, limit=DETERMINISTIC_LIMIT, kept=()):
+    """Columns of a row; kept names nets (ports) that a series chain may not pass through."""
     devices = fold(transistors, template.max_width, template.grid)
-    leaves = split_leaves(devices)
+    leaves = split_leaves(devices, kept)
     results = [order_leaf(pairs, limit) for pairs in leaves]
     chain = join_leaves([result.chain for result in results])
     return columns(chain), results

@@ -37,6 +37,7 @@ class Template:
     half_pitch: int
     row_pitch: int
     rows: tuple
+    ys: tuple                  # y of every row
     rule: dict
     n_bottom: int
     n_top: int
@@ -45,10 +46,38 @@ class Template:
     tie_low_top: int
     tie_high_bottom: int
     max_length: int
+    pad: int                   # poly contact pad, square
+    near: int                  # columns closer than this share no Metal1 row
+    gap: int                   # contacted columns either side of a diffusion break
+    margin: int                # outer contacted column to the cell edge
+    via_pad: tuple             # Metal1 around Via1, x and y
+    gate_pad: tuple            # Metal1 around a poly contact, x and y
+    via_wide: tuple            # Metal1 around Via1 on a lone diffusion contact, x and y
+    via_pad_metal2: tuple      # Metal2 around Via1, x and y
 
     # rows and columns
     def row_y(self, row):
-        return row * self.row_pitch
+        return self.ys[row]
+
+    def contacted_space(self, length):
+        """Centre of a gate of this length to the centre of a diffusion contact."""
+        rule = self.rule
+        return snap_up(length / 2 + rule["Cnt.f"] + rule["Cnt.a"] / 2, self.grid)
+
+    def uncontacted_space(self, left, right):
+        """Centre to centre of two series gates with no contact between them.
+
+        Each gate keeps its own square poly pad centred on it, so a pad must clear the
+        other gate line by Gat.b. Pads of the two gates keep apart by their rows.
+        """
+        rule = self.rule
+        lines = left / 2 + rule["Gat.b"] + right / 2
+        pad_to_line = self.pad / 2 + rule["Gat.b"] + max(left, right) / 2
+        return snap_up(max(lines, pad_to_line), self.grid)
+
+    def pair_space(self):
+        """Least distance of two contacted diffusion columns, set by their Metal2 via pads."""
+        return self.via_pad_metal2[0] + self.rule["Mn.b"]
 
     # device diffusion
     def contact_reach(self):
@@ -104,18 +133,10 @@ class Template:
         return [r for r in self.rows
                 if self.row_y(r) - reach >= low and self.row_y(r) + reach <= high]
 
-    def gate_contact_rows(self, n_top, p_bottom):
-        """Rows where a poly contact clears every diffusion of the cell."""
-        clear = self.rule["Cnt.a"] // 2 + self.rule["Cnt.e"]
-        pad = self.rule["Cnt.a"] // 2 + self.rule["Cnt.d"] + self.rule["Gat.d"]
-        reach = max(clear, pad)
-        return [r for r in self.rows
-                if self.row_y(r) - reach >= n_top and self.row_y(r) + reach <= p_bottom]
-
 
 def build(rules):
     rule = {}
-    for name in ("Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b",
+    for name in ("Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b",
                  "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2", "NW.c", "NW.d",
                  "NW.e", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "V1.c1",
                  "Mn.a", "Mn.b", "Mn.d", "pSD.c", "pSD.d", "pSD.i", "pSD.j"):
@@ -128,20 +149,33 @@ def build(rules):
     grid = nm(rules.grid)
     site = nm(rules.site_width)
     height = nm(rules.site_height)
-    row_pitch = nm(rules.routing("Metal1")["pitch"])
+    # Metal1 rows at the least pitch of two plain wires, so that as many rows as the
+    # rules allow fit between the rails
+    row_pitch = snap_up(rule["M1.a"] + rule["M1.b"], grid)
 
     # column pitch: a via pad beside a plain Metal1 line
     via_pad = rule["V1.a"] + 2 * rule["V1.c"]
     half_pitch = snap_up(via_pad / 2 + rule["M1.b"] + rule["M1.a"] / 2, 10)
     max_length = 2 * (half_pitch - rule["Cnt.f"] - rule["Cnt.a"] // 2)
 
-    # routing rows clear of the rails
-    via_long = rule["V1.a"] + 2 * rule["V1.c1"]
-    rail_edge = RAIL_WIDTH // 2 + rule["M1.b"] + via_long // 2
-    rows = tuple(r for r in range(1, height // row_pitch + 1)
-                 if r * row_pitch >= rail_edge and r * row_pitch <= height - rail_edge)
-    if len(rows) < 4:
-        raise TemplateError("fewer than four routing rows fit between the rails")
+    # dense columns
+    pad = rule["Cnt.a"] + 2 * rule["Cnt.d"]
+    metal1_via = (via_pad, rule["V1.a"] + 2 * rule["V1.c1"])
+    metal2_via = (rule["V1.a"] + 2 * (rule["Mn.c1"] + 10), rule["V1.a"] + 2 * rule["Mn.c"])
+
+    # a poly pad with a wire to the next row is an input pin, and must meet M1.d alone
+    least = rule["M1.d"] / rule["M1.a"] - row_pitch - rule["M1.a"] / 2
+    gate_pad = (rule["Cnt.a"], max(rule["Cnt.a"] + 2 * rule["M1.c1"],
+                                   2 * snap_up(least, grid) if least > 0 else 0))
+
+    # a lone diffusion contact under a via meets M1.d by a wider landing
+    via_wide = (2 * snap_up(rule["M1.d"] / metal1_via[1] / 2, grid), metal1_via[1])
+    near = max(via_pad + rule["M1.b"], rule["V1.a"] + rule["V1.b"])
+    reach = rule["Cnt.a"] // 2 + rule["Cnt.c"]
+    gap = max(2 * reach + rule["Act.b"], metal2_via[0] + rule["Mn.b"])
+    margin = max(reach + rule["Act.b"] // 2,
+                 metal2_via[0] // 2 + rule["Mn.b"] // 2 + rule["Mn.b"] % 2,
+                 via_pad // 2 + rule["M1.b"] // 2)
 
     # diffusion bounds from ties, wells and poly end caps
     tie_low_top = TIE_HALF
@@ -150,6 +184,24 @@ def build(rules):
     n_top = min(NWELL_BOTTOM - rule["NW.d"], PSD_BOTTOM - rule["pSD.j"])
     p_bottom = max(NWELL_BOTTOM + rule["NW.c"], PSD_BOTTOM + rule["pSD.i"])
     p_top = min(tie_high_bottom - rule["Gat.d"] - rule["Gat.c"], PSD_TOP - rule["pSD.i"])
-    return Template(grid, site, height, half_pitch, row_pitch, rows, rule,
+
+    # Routing rows. The outer two take the diffusion contacts next to the diffusion
+    # edges, and the inner rows follow at the plain wire pitch, far enough from a
+    # contact pad that a wire of another net may run beside it.
+    reach = rule["Cnt.a"] // 2 + rule["Cnt.c"]
+    via_long = rule["V1.a"] + 2 * rule["V1.c1"]
+    rail_edge = RAIL_WIDTH // 2 + rule["M1.b"] + via_long // 2
+    low = snap_up(max(n_bottom + reach, rail_edge), grid)
+    high = min(p_top - reach, height - rail_edge) // grid * grid
+    step = snap_up(via_long / 2 + rule["M1.b"] + rule["M1.a"] / 2, grid)
+    ys = [low]
+    while ys[-1] + row_pitch <= high - step or len(ys) == 1 and low + step <= high - step:
+        ys.append(ys[-1] + (step if len(ys) == 1 else row_pitch))
+    ys.append(high)
+    if len(ys) < 4:
+        raise TemplateError("fewer than four routing rows fit between the rails")
+    rows = tuple(range(len(ys)))
+    return Template(grid, site, height, half_pitch, row_pitch, rows, tuple(ys), rule,
                     n_bottom, n_top, p_bottom, p_top, tie_low_top, tie_high_bottom,
-                    max_length)
+                    max_length, pad, near, gap, margin, metal1_via, gate_pad, via_wide,
+                    metal2_via)

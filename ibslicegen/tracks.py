@@ -6,10 +6,11 @@ import dataclasses
 
 import z3
 
+from . import frame as framing
 from .netlist import SUPPLIES
 
 SEED = 1
-RLIMIT = 20_000_000
+RLIMIT = 40_000_000
 COST_METAL2 = 3
 
 
@@ -24,10 +25,11 @@ class Routing:
     metal1: dict               # (column, row) -> net
     metal2: dict               # (column, row) -> net
     vias: set                  # (column, row)
-    gate_rows: dict            # gate column -> row of its poly contact
+    gate_rows: dict            # (gate column, half) -> row of its poly pad
     contacts: dict             # (column, side) -> (net, rows)
-    pins: dict                 # port -> [(column, row), (column, row + 1)]
-    trunks: dict               # net -> row
+    pins: dict                 # port -> two neighbouring nodes of its pin
+    pieces: dict               # net -> [[first column, last column, row, layer]]
+    relaxed: list              # [gate or contact column, next column] spaced apart
     statistics: dict
 
 
@@ -49,7 +51,8 @@ def diffusion_uses(columns):
 
 def contact_plan(cell, columns, template):
     uses = diffusion_uses(columns)
-    gate_nets = {column.gate for column in columns if column.kind == "gate"}
+    gate_nets = {device.gate for column in columns if column.kind == "gate"
+                 for device in (column.n_device, column.p_device) if device is not None}
     ports = set(cell.ports)
     plan = {}
     for net, places in uses.items():
@@ -68,245 +71,418 @@ def contact_plan(cell, columns, template):
     return plan
 
 
-def gate_rows_of(column, template):
-    """Rows where the poly contact of this gate column clears its own diffusion."""
-    n_top, p_bottom = template.n_bottom, template.p_top
-    if column.n_device is not None:
-        n_top = template.device_span(column.n_device, "n")[1]
-    if column.p_device is not None:
-        p_bottom = template.device_span(column.p_device, "p")[0]
-    return template.gate_contact_rows(n_top, p_bottom)
-
-
-# ----------------------------------------------------------------------------
-# Model: one Metal1 trunk per net, branches on Metal1 or Metal2
-# ----------------------------------------------------------------------------
-
-def route(cell, columns, template, rlimit=RLIMIT, seed=SEED):
-    rows = template.rows
-    count = len(columns)
+def layout_frame(cell, columns, template):
     contacts = contact_plan(cell, columns, template)
-    gate_rows = {}
-    for index, column in enumerate(columns):
-        if column.kind == "gate":
-            gate_rows[index] = gate_rows_of(column, template)
-            if not gate_rows[index]:
-                raise TrackError(f"no row of gate column {index} ({column.gate}) takes a poly contact")
+    try:
+        frame = framing.build(columns, template, {index for index, _ in contacts})
+    except framing.TemplateError as error:
+        raise TrackError(str(error)) from None
+    return contacts, frame
 
-    # terminals of each signal net
-    branches = {}              # net -> [(column, side, row at the diffusion)]
-    gates = {}                 # net -> [gate columns]
-    fixed = {}                 # (column, row) -> net
-    for (index, side), (net, contact_rows) in contacts.items():
-        for row in contact_rows:
-            if fixed.get((index, row), net) != net:
-                raise TrackError(f"column {index} row {row} holds two nets")
-            fixed[index, row] = net
-        if net in SUPPLIES:
-            continue
-        anchor = max(contact_rows) if side == "n" else min(contact_rows)
-        branches.setdefault(net, []).append((index, side, anchor))
+
+@dataclasses.dataclass
+class Terminal:
+    net: str
+    column: int
+    kind: str                  # diffusion side of a contact, or half of a poly pad
+    rows: list                 # contact rows, or rows the pad may take
+    pad: bool = False
+
+
+def terminals_of(cell, columns, contacts, frame):
+    found = {}
+    for (index, side), (net, rows) in sorted(contacts.items()):
+        if net not in SUPPLIES:
+            found.setdefault(net, []).append(Terminal(net, index, side, rows))
     for index, column in enumerate(columns):
         if column.kind == "gate":
-            gates.setdefault(column.gate, []).append(index)
-    nets = sorted(set(branches) | set(gates))
+            for half, net in framing.halves(column):
+                found.setdefault(net, []).append(Terminal(net, index, half,
+                                                          frame.pad_rows[index, half], True))
     for port in cell.signal_ports():
-        if port not in nets:
+        if port not in found:
             raise TrackError(f"port {port} has no terminal in the layout")
-    lone = [net for net in nets if net not in branches and len(gates[net]) == 1]
+    return found
 
-    # a context of its own keeps the resource count independent of earlier cells
-    context = z3.Context()
-    solver = z3.Optimize(ctx=context)
-    solver.set("rlimit", rlimit)
-    z3.set_param("smt.random_seed", seed)
-    z3.set_param("sat.random_seed", seed)
-    add = solver.add
 
-    # trunk rows, one-hot
-    trunk = {}
-    for net in nets:
-        if net in lone:
-            continue
-        trunk[net] = {r: z3.Bool(f"trunk_{net}_{r}", context) for r in rows}
-        add(z3.PbEq([(v, 1) for v in trunk[net].values()], 1))
-    span = {}
-    for net in trunk:
-        places = [c for c, _, _ in branches.get(net, [])] + gates.get(net, [])
-        span[net] = (min(places), max(places))
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
 
-    # poly contact row of every gate column on a trunk, one-hot
-    contact_row = {}
-    for net in trunk:
-        for column in gates.get(net, []):
-            contact_row[column] = {r: z3.Bool(f"poly_{column}_{r}", context) for r in gate_rows[column]}
-            add(z3.PbEq([(v, 1) for v in contact_row[column].values()], 1))
+class Model:
+    """Pieces of Metal1 between the terminal columns of each net, with branches down to
+    the terminals on Metal1 or, from a diffusion contact, on Metal2."""
 
-    # lone gates: contact row and a stub above or below
-    lone_row = {}
-    lone_up = {}
-    for net in lone:
-        column = gates[net][0]
-        lone_row[net] = {r: z3.Bool(f"gate_{net}_{r}", context) for r in gate_rows[column]}
-        add(z3.PbEq([(v, 1) for v in lone_row[net].values()], 1))
-        lone_up[net] = z3.Bool(f"up_{net}", context)
-        if rows[-1] in lone_row[net]:
-            add(z3.Implies(lone_row[net][rows[-1]], z3.Not(lone_up[net])))
-        if rows[0] in lone_row[net]:
-            add(z3.Implies(lone_row[net][rows[0]], lone_up[net]))
+    def __init__(self, cell, columns, template, contacts, frame, rlimit, seed):
+        self.cell = cell
+        self.columns = columns
+        self.rows = template.rows
+        self.contacts = contacts
+        self.frame = frame
+        self.template = template
+        self.rlimit = rlimit
+        self.context = z3.Context()
+        self.solver = z3.Optimize(ctx=self.context)
+        self.solver.set("rlimit", rlimit)
+        z3.set_param("smt.random_seed", seed)
+        z3.set_param("sat.random_seed", seed)
+        self.true = z3.BoolVal(True, self.context)
+        self.false = z3.BoolVal(False, self.context)
+        nodes = [(c, r) for c in frame.grid for r in self.rows]
+        self.metal1 = {node: {} for node in nodes}
+        self.metal2 = {node: {} for node in nodes}
+        self.pads = {node: {} for node in nodes}
+        self.gate_pads = {node: {} for node in nodes}
+        self.wides = {node: {} for node in nodes}
+        self.vias = {node: {} for node in nodes}
+        self.pad_choice = {}       # (column, half) -> {row: bool}
+        self.piece_rows = {}       # net -> [(first, last, {row: bool})]
+        self.upper = {}            # (column, side) -> bool
+        self.stub_up = {}          # lone gate net -> bool
+        self.pin_options = {}
+        self.relaxed = {pair: self.boolean(f"relaxed_{pair[0]}_{pair[1]}")
+                        for pair in frame.near}
 
-    # branch layer: True puts the branch on Metal2
-    upper = {}
-    for net, items in branches.items():
-        for column, side, anchor in items:
-            upper[column, side] = z3.Bool(f"metal2_{column}_{side}", context)
+    def boolean(self, name):
+        return z3.Bool(name, self.context)
 
-    def trunk_at(net, row):
-        return trunk[net].get(row, z3.BoolVal(False, context))
+    def one_of(self, name, rows):
+        choice = {r: self.boolean(f"{name}_{r}") for r in rows}
+        self.solver.add(z3.PbEq([(v, 1) for v in choice.values()], 1))
+        return choice
 
-    def between(net, anchor, row):
-        options = [v for r, v in trunk[net].items() if min(anchor, r) <= row <= max(anchor, r)]
-        return z3.Or(options) if options else z3.BoolVal(False, context)
+    def put(self, table, node, net, term):
+        if node not in table:
+            raise TrackError(f"node {node} lies off the routing grid")
+        table[node].setdefault(net, []).append(term)
 
-    # occupancy of every node by every net
-    occupy1 = {(c, r): {} for c in range(count) for r in rows}
-    occupy2 = {(c, r): {} for c in range(count) for r in rows}
-    pads = {(c, r): {} for c in range(count) for r in rows}
+    def used(self, table, node, net):
+        terms = table[node].get(net)
+        return z3.Or(terms) if terms else self.false
 
-    def put(table, key, net, term):
-        table[key].setdefault(net, []).append(term)
+    def any_used(self, table, node):
+        return z3.Or([self.used(table, node, net) for net in table[node]]) \
+            if table[node] else self.false
 
-    for (c, r), net in fixed.items():
-        put(occupy1, (c, r), net, z3.BoolVal(True, context))
-        put(pads, (c, r), net, z3.BoolVal(True, context))
-    for net in trunk:
-        low, high = span[net]
-        for c in range(low, high + 1):
-            for r in trunk[net]:
-                put(occupy1, (c, r), net, trunk_at(net, r))
-        for c in gates.get(net, []):
-            for a, chosen in contact_row[c].items():
-                put(pads, (c, a), net, chosen)
-                for t, on_trunk in trunk[net].items():
-                    for r in range(min(a, t), max(a, t) + 1):
-                        put(occupy1, (c, r), net, z3.And(chosen, on_trunk))
-    for net, items in branches.items():
-        for column, side, anchor in items:
-            on_metal2 = upper[column, side]
-            for r in rows:
-                inside = between(net, anchor, r)
-                put(occupy1, (column, r), net, z3.And(z3.Not(on_metal2), inside))
-                put(occupy2, (column, r), net, z3.And(on_metal2, inside))
-            add(z3.Implies(on_metal2, z3.Not(trunk_at(net, anchor))))
+    def columns_between(self, first, last):
+        return [c for c in self.frame.grid if first <= c <= last]
 
-            # a lone contact under a via is too small for M1.d, so it gets a stub
-            if len(contacts[column, side][1]) == 1:
-                stub = anchor + 1 if side == "n" else anchor - 1
-                if (column, stub) in occupy1:
-                    put(occupy1, (column, stub), net, on_metal2)
+    # fixed contacts
+    def add_contacts(self):
+        for (index, side), (net, rows) in self.contacts.items():
+            for row in rows:
+                self.put(self.metal1, (index, row), net, self.true)
+                self.put(self.pads, (index, row), net, self.true)
+
+    # poly pads
+    def add_pads(self, terminals):
+        for net, items in terminals.items():
+            for terminal in items:
+                if terminal.pad:
+                    key = (terminal.column, terminal.kind)
+                    choice = self.one_of(f"pad_{terminal.column}_{terminal.kind}", terminal.rows)
+                    self.pad_choice[key] = choice
+                    for row, chosen in choice.items():
+                        self.put(self.metal1, (terminal.column, row), net, chosen)
+                        self.put(self.gate_pads, (terminal.column, row), net, chosen)
+
+        # close pads, and the two pads of a split column, keep Gat.b between them
+        half = self.template.pad // 2
+        space = self.template.rule["Gat.b"]
+        for a, b, distance in self.frame.pad_pairs:
+            for row, chosen in self.pad_choice[a].items():
+                for other, other_chosen in self.pad_choice[b].items():
+                    rise = abs(self.template.row_y(other) - self.template.row_y(row))
+                    upside_down = a[0] == b[0] and other <= row
+                    if upside_down or clash(distance, rise, (half, half), (half, half), space):
+                        self.solver.add(z3.Not(z3.And(chosen, other_chosen)))
+
+    # pieces and branches
+    def add_net(self, net, items):
+        columns = sorted({terminal.column for terminal in items})
+        if len(items) == 1:
+            self.add_lone(net, items[0])
+            return
+        if len(columns) == 1:
+            self.add_column_net(net, items)
+            return
+        spans = list(zip(columns, columns[1:]))
+        pieces = []
+        for k, (first, last) in enumerate(spans):
+            choice = self.one_of(f"piece_{net}_{k}", self.rows)
+            upper = self.boolean(f"piece_{net}_{k}_metal2")
+            pieces.append((first, last, choice, upper))
+            for c in self.columns_between(first, last):
+                for row, chosen in choice.items():
+                    self.put(self.metal1, (c, row), net, z3.And(z3.Not(upper), chosen))
+                    self.put(self.metal2, (c, row), net, z3.And(upper, chosen))
+        self.piece_rows[net] = pieces
+        for terminal in items:
+            reached = [(choice, upper) for first, last, choice, upper in pieces
+                       if terminal.column in (first, last)]
+            self.add_branch(net, terminal, reached)
+
+    def add_branch(self, net, terminal, reached):
+        column = terminal.column
+        if terminal.pad:
+            anchors = self.pad_choice[column, terminal.kind]
+        else:
+            rows = terminal.rows
+            anchor = max(rows) if terminal.kind == "n" else min(rows)
+            anchors = {anchor: self.true}
+        on_metal2 = self.boolean(f"metal2_{column}_{terminal.kind}")
+        self.upper[column, terminal.kind] = on_metal2
+        for choice, piece_upper in reached:
+            for r in self.rows:
+                inside = z3.Or([z3.And(at, on) for a, at in anchors.items()
+                                for t, on in choice.items() if min(a, t) <= r <= max(a, t)]
+                               or [self.false])
+                self.put(self.metal1, (column, r), net, z3.And(z3.Not(on_metal2), inside))
+                self.put(self.metal2, (column, r), net, z3.And(on_metal2, inside))
+
+            # a branch changes layer to its piece through a via, never on its own anchor
+            for a, at in anchors.items():
+                changes = z3.Or(on_metal2, piece_upper)
+                self.solver.add(z3.Implies(z3.And(changes, at), z3.Not(choice[a])))
+            for r, on in choice.items():
+                self.put(self.vias, (column, r), net, z3.And(z3.Xor(on_metal2, piece_upper), on))
+
+        # a lone contact under a via gets a wide landing, a poly pad a stub, for M1.d
+        for a, at in anchors.items():
+            self.put(self.vias, (column, a), net, z3.And(on_metal2, at))
+            if not terminal.pad and len(terminal.rows) == 1:
+                self.put(self.wides, (column, a), net, z3.And(on_metal2, at))
+            elif terminal.pad:
+                stub = a - 1 if terminal.kind == "p" else a + 1
+                if (column, stub) in self.metal1:
+                    self.put(self.metal1, (column, stub), net, z3.And(on_metal2, at))
                 else:
-                    add(z3.Not(on_metal2))
-            for r in trunk[net]:
-                put(pads, (column, r), net, z3.And(on_metal2, trunk_at(net, r)))
-            put(pads, (column, anchor), net, on_metal2)
-    for net in lone:
-        column = gates[net][0]
-        for r, chosen in lone_row[net].items():
-            put(occupy1, (column, r), net, chosen)
-            put(pads, (column, r), net, chosen)
-            if (column, r + 1) in occupy1:
-                put(occupy1, (column, r + 1), net, z3.And(chosen, lone_up[net]))
-            if (column, r - 1) in occupy1:
-                put(occupy1, (column, r - 1), net, z3.And(chosen, z3.Not(lone_up[net])))
+                    self.solver.add(z3.Not(z3.And(on_metal2, at)))
 
-    def used(table, key, net):
-        terms = table[key].get(net)
-        return z3.Or(terms) if terms else z3.BoolVal(False, context)
+    def add_column_net(self, net, items):
+        """The NMOS and PMOS contacts of one column joined straight, on Metal1 or Metal2."""
+        if len(items) != 2 or {terminal.kind for terminal in items} != {"n", "p"}:
+            raise TrackError(f"net {net} has terminals in one column that are not one NMOS "
+                             f"and one PMOS contact")
+        lower, upper = sorted(items, key=lambda terminal: terminal.kind)
+        column = lower.column
+        low, high = max(lower.rows), min(upper.rows)
+        on_metal2 = self.boolean(f"metal2_{column}_column")
+        self.upper[column, "column"] = on_metal2
+        for r in range(low, high + 1):
+            self.put(self.metal1, (column, r), net, z3.Not(on_metal2))
+            self.put(self.metal2, (column, r), net, on_metal2)
+        for anchor, terminal in ((low, lower), (high, upper)):
+            self.put(self.vias, (column, anchor), net, on_metal2)
+            if len(terminal.rows) == 1:
+                self.put(self.wides, (column, anchor), net, on_metal2)
+        self.piece_rows[net] = []
 
-    def any_used(table, key):
-        return z3.Or([used(table, key, net) for net in table[key]]) if table[key] else z3.BoolVal(False, context)
+    def add_lone(self, net, terminal):
+        if not terminal.pad:
+            if net in self.cell.ports and len(terminal.rows) < 2:
+                raise TrackError(f"port {net} has a single contact row and no other terminal; "
+                                 f"this is not supported by the row template")
+            return
+        column = terminal.column
+        choice = self.pad_choice[column, terminal.kind]
+        up = self.boolean(f"up_{net}")
+        self.stub_up[net] = up
+        for row, chosen in choice.items():
+            if (column, row + 1) in self.metal1:
+                self.put(self.metal1, (column, row + 1), net, z3.And(chosen, up))
+            else:
+                self.solver.add(z3.Implies(chosen, z3.Not(up)))
+            if (column, row - 1) in self.metal1:
+                self.put(self.metal1, (column, row - 1), net, z3.And(chosen, z3.Not(up)))
+            else:
+                self.solver.add(z3.Implies(chosen, up))
 
-    # one net per node on each layer
-    for table in (occupy1, occupy2):
-        for key, owners in table.items():
-            if len(owners) > 1:
-                add(z3.AtMost(*[used(table, key, net) for net in owners], 1))
+    # spacing
+    def forbid(self, first, second, different=True):
+        """No shapes of two nets (or of any nets) at two nodes, each (table, node)."""
+        (table_a, node_a), (table_b, node_b) = first, second
+        for net_a in table_a[node_a]:
+            for net_b in table_b[node_b]:
+                if net_a != net_b or not different:
+                    yield z3.Not(z3.And(self.used(table_a, node_a, net_a),
+                                        self.used(table_b, node_b, net_b)))
 
-    # Metal2 only on diffusion columns
-    for (c, r), owners in occupy2.items():
-        if owners and columns[c].kind != "sd":
-            raise TrackError(f"Metal2 branch requested on column {c}, which is not a diffusion column")
+    def node_pairs(self, pairs):
+        """Node pairs one row or less apart: (first node, second node, x distance, y distance)."""
+        for a, b, distance in pairs:
+            for r in self.rows:
+                for other in (r - 1, r, r + 1):
+                    if other not in self.rows or (a == b and other <= r):
+                        continue
+                    rise = abs(self.template.row_y(other) - self.template.row_y(r))
+                    yield (a, r), (b, other), distance, rise
 
-    # pads of two nets never sit on neighbouring rows
-    for c in range(count):
-        for r in rows[:-1]:
-            for net_a in pads[c, r]:
-                for net_b in pads[c, r + 1]:
-                    if net_a != net_b:
-                        add(z3.Not(z3.And(used(pads, (c, r), net_a), used(pads, (c, r + 1), net_b))))
+    def add_spacing(self):
+        add = self.solver.add
+        t = self.template
+        rule = t.rule
 
-    # pins: a vertical Metal1 edge with no Metal2 beside it
-    pin_options = {}
-    for port in cell.signal_ports():
-        options = []
-        for c in range(count):
-            for r in rows[:-1]:
-                if port not in occupy1[c, r] or port not in occupy1[c, r + 1]:
-                    continue
-                free = [z3.Not(any_used(occupy2, (k, rr))) for k in (c - 1, c, c + 1)
-                        for rr in (r, r + 1) if (k, rr) in occupy2]
-                option = z3.And(used(occupy1, (c, r), port), used(occupy1, (c, r + 1), port), *free)
-                options.append(((c, r), option))
-        if not options:
-            raise TrackError(f"port {port} has no place for a vertical pin")
-        add(z3.Or([option for _, option in options]))
-        pin_options[port] = options
+        # one net per node on each layer
+        for table in (self.metal1, self.metal2):
+            for node, owners in table.items():
+                if len(owners) > 1:
+                    add(z3.AtMost(*[self.used(table, node, net) for net in owners], 1))
 
-    # shortest wiring
-    cost = z3.Sum([z3.If(any_used(occupy1, key), 1, 0) for key in occupy1 if occupy1[key]] +
-                  [z3.If(any_used(occupy2, key), COST_METAL2, 0) for key in occupy2 if occupy2[key]])
-    solver.minimize(cost)
+        # Metal1 shapes by kind, as half width and half height
+        wire = rule["M1.a"] // 2
+        metal1 = [(self.metal1, (wire, wire)),
+                  (self.pads, (rule["Cnt.a"] // 2, rule["Cnt.a"] // 2 + rule["M1.c1"])),
+                  (self.gate_pads, (t.gate_pad[0] // 2, t.gate_pad[1] // 2)),
+                  (self.vias, (t.via_pad[0] // 2, t.via_pad[1] // 2)),
+                  (self.wides, (t.via_wide[0] // 2, t.via_wide[1] // 2))]
+        cut = (rule["V1.a"] // 2, rule["V1.a"] // 2)
+        metal2 = [(self.metal2, (rule["Mn.a"] // 2, rule["Mn.a"] // 2)),
+                  (self.vias, (t.via_pad_metal2[0] // 2, t.via_pad_metal2[1] // 2))]
 
-    result = solver.check()
+        # Metal1 and Via1 in one column and in close columns, unless these are spaced apart
+        columns = [(c, c, 0, None) for c in self.frame.grid]
+        columns += [(a, b, self.frame.xs[b] - self.frame.xs[a], relaxed)
+                    for (a, b), relaxed in self.relaxed.items()]
+        for a, b, distance, relaxed in columns:
+            terms = []
+            for first, second, across, rise in self.node_pairs([(a, b, distance)]):
+                for table_a, size_a in metal1:
+                    for table_b, size_b in metal1:
+                        if clash(across, rise, size_a, size_b, rule["M1.b"]):
+                            terms += self.forbid((table_a, first), (table_b, second))
+                if clash(across, rise, cut, cut, rule["V1.b"]):
+                    terms += self.forbid((self.vias, first), (self.vias, second), different=False)
+            for term in terms:
+                add(term if relaxed is None else z3.Or(relaxed, term))
+
+        # Metal2 in one column and in close columns
+        pairs = [(c, c, 0) for c in self.frame.grid]
+        pairs += [(a, b, self.frame.xs[b] - self.frame.xs[a]) for a, b in self.frame.metal2_pairs]
+        for first, second, across, rise in self.node_pairs(pairs):
+            for table_a, size_a in metal2:
+                for table_b, size_b in metal2:
+                    if clash(across, rise, size_a, size_b, rule["Mn.b"]):
+                        for term in self.forbid((table_a, first), (table_b, second)):
+                            add(term)
+
+    # pins: two Metal1 nodes, one above the other or side by side, with no Metal2 near
+    def add_pins(self):
+        grid = self.frame.grid
+        rows = self.rows
+        for port in self.cell.signal_ports():
+            options = []
+            for position, c in enumerate(grid):
+                for r in rows:
+                    ends = []
+                    if r + 1 in rows:
+                        ends.append(((c, r + 1), grid[max(0, position - 1):position + 2],
+                                     (r, r + 1)))
+                    if position + 1 < len(grid):
+                        ends.append(((grid[position + 1], r),
+                                     grid[max(0, position - 1):position + 3],
+                                     [row for row in (r - 1, r, r + 1) if row in rows]))
+                    for other, columns, near_rows in ends:
+                        if port not in self.metal1[c, r] or port not in self.metal1[other]:
+                            continue
+                        free = [z3.Not(self.any_used(self.metal2, (k, rr)))
+                                for k in columns for rr in near_rows]
+                        option = z3.And(self.used(self.metal1, (c, r), port),
+                                        self.used(self.metal1, other, port), *free)
+                        options.append(([(c, r), other], option))
+            if not options:
+                raise TrackError(f"port {port} has no place for a pin")
+            self.solver.add(z3.Or([option for _, option in options]))
+            self.pin_options[port] = options
+
+    def widening(self):
+        return z3.Sum([z3.If(relaxed, 1, 0) for relaxed in self.relaxed.values()]
+                      or [z3.IntVal(0, self.context)])
+
+    def cost(self):
+        return z3.Sum(
+            [z3.If(self.any_used(self.metal1, node), 1, 0)
+             for node in self.metal1 if self.metal1[node]] +
+            [z3.If(self.any_used(self.metal2, node), COST_METAL2, 0)
+             for node in self.metal2 if self.metal2[node]])
+
+
+def clash(across, rise, first, second, space):
+    """Whether two centred rectangles of the given half sizes come closer than space."""
+    gap_x = across - first[0] - second[0]
+    gap_y = rise - first[1] - second[1]
+    if gap_x >= space or gap_y >= space:
+        return False
+    return gap_x < 0 or gap_y < 0 or gap_x * gap_x + gap_y * gap_y < space * space
+
+
+# ----------------------------------------------------------------------------
+# Solution
+# ----------------------------------------------------------------------------
+
+def solve(model, widening, cost):
+    model.solver.minimize(widening)
+    model.solver.minimize(cost)
+    result = model.solver.check()
     if result == z3.unknown:
-        raise TrackError(f"z3 gave unknown ({solver.reason_unknown()}) with rlimit {rlimit}")
+        raise TrackError(f"z3 gave unknown ({model.solver.reason_unknown()}) with rlimit "
+                         f"{model.rlimit}")
     if result == z3.unsat:
         raise TrackError("no track assignment exists for this placement")
-    model = solver.model()
+    return model.solver.model()
 
+
+def read_solution(model, solution, widening, cost):
     def true(expression):
-        return z3.is_true(model.eval(expression, model_completion=True))
+        return z3.is_true(solution.eval(expression, model_completion=True))
 
-    metal1 = {}
-    metal2 = {}
-    for key in occupy1:
-        for net in occupy1[key]:
-            if true(used(occupy1, key, net)):
-                metal1[key] = net
-        for net in occupy2[key]:
-            if true(used(occupy2, key, net)):
-                metal2[key] = net
-    vias = set()
-    for net, items in branches.items():
-        for column, side, anchor in items:
-            if true(upper[column, side]):
-                vias.add((column, anchor))
-                vias.update((column, r) for r, v in trunk[net].items() if true(v))
-    gate_choice = {}
-    for net, columns_of_net in gates.items():
-        for c in columns_of_net:
-            choices = lone_row[net] if net in lone else contact_row[c]
-            gate_choice[c] = next(r for r, v in choices.items() if true(v))
+    metal1, metal2, vias = {}, {}, set()
+    for node in model.metal1:
+        for net in model.metal1[node]:
+            if true(model.used(model.metal1, node, net)):
+                metal1[node] = net
+        for net in model.metal2[node]:
+            if true(model.used(model.metal2, node, net)):
+                metal2[node] = net
+        if any(true(model.used(model.vias, node, net)) for net in model.vias[node]):
+            vias.add(node)
+    gate_rows = {key: next(r for r, v in choice.items() if true(v))
+                 for key, choice in model.pad_choice.items()}
     pins = {}
-    for port, options in pin_options.items():
-        for (c, r), option in options:
+    for port, options in model.pin_options.items():
+        for edge, option in options:
             if true(option):
-                pins[port] = [(c, r), (c, r + 1)]
+                pins[port] = edge
                 break
-    trunks = {net: next(r for r, v in trunk[net].items() if true(v)) for net in trunk}
+    pieces = {net: [[first, last, next(r for r, v in choice.items() if true(v)),
+                     "Metal2" if true(upper) else "Metal1"]
+                    for first, last, choice, upper in items]
+              for net, items in sorted(model.piece_rows.items())}
+    statistics = {key: model.solver.statistics().get_key_value(key)
+                  for key in model.solver.statistics().keys()}
+    statistics["cost"] = solution.eval(cost).as_long()
+    statistics["widened"] = solution.eval(widening).as_long()
+    relaxed = sorted(list(pair) for pair, chosen in model.relaxed.items() if true(chosen))
+    statistics["nets"] = len(model.piece_rows) + len(model.stub_up)
+    return metal1, metal2, vias, gate_rows, pins, pieces, relaxed, statistics
 
-    statistics = {key: value for key, value in
-                  ((k, solver.statistics().get_key_value(k)) for k in solver.statistics().keys())}
-    statistics["cost"] = model.eval(cost).as_long()
-    return Routing(columns, rows, metal1, metal2, vias, gate_choice, contacts, pins, trunks,
-                   statistics)
+
+def route(cell, columns, template, rlimit=RLIMIT, seed=SEED):
+    contacts, frame = layout_frame(cell, columns, template)
+    terminals = terminals_of(cell, columns, contacts, frame)
+
+    model = Model(cell, columns, template, contacts, frame, rlimit, seed)
+    model.add_contacts()
+    model.add_pads(terminals)
+    for net in sorted(terminals):
+        model.add_net(net, terminals[net])
+    model.add_spacing()
+    model.add_pins()
+    widening = model.widening()
+    cost = model.cost()
+
+    solution = solve(model, widening, cost)
+    metal1, metal2, vias, gate_rows, pins, pieces, relaxed, statistics = \
+        read_solution(model, solution, widening, cost)
+    return Routing(columns, template.rows, metal1, metal2, vias, gate_rows, contacts, pins,
+                   pieces, relaxed, statistics)

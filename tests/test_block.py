@@ -67,9 +67,21 @@ def test_a_netlist_without_one_row_cell_fails():
         block.check_row_cells(CASES / "block_netlist_missing.v", TOP, ["ted_or4err", "ted_dly_2"])
 
 
-def test_the_block_source_instantiates_every_row_cell():
+def modelled_row_cells():
+    # the block is synthesised against Liberty, so a cell without one is not in it yet
+    return [name for name in block.row_cells(CONFIG) if name in cli.modelled_cells()]
+
+
+def test_row_cells_left_out_of_the_block_stand_on_the_pending_list():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for name in block.row_cells(CONFIG):
+        if name not in modelled_row_cells():
+            assert f"ted:routed:uses/{name} " in pending, name
+
+
+def test_the_block_source_instantiates_every_modelled_row_cell():
     source = ROOT / "block" / TOP / f"{TOP}.v"
-    block.check_row_cells(source, TOP, block.row_cells(CONFIG))
+    block.check_row_cells(source, TOP, modelled_row_cells())
 
 
 @pytest.mark.parametrize("text, message", [
@@ -124,10 +136,10 @@ def test_a_report_that_is_not_json_fails(tmp_path):
 # The routed block of this build
 # ----------------------------------------------------------------------------
 
-def test_the_routed_block_instantiates_every_row_cell():
+def test_the_routed_block_instantiates_every_modelled_row_cell():
     files = block.run_files(RUN, TOP)
     assert files["netlist"].is_file(), f"run make block first: {files['netlist']} is missing"
-    counts = block.check_row_cells(files["netlist"], TOP, block.row_cells(CONFIG))
+    counts = block.check_row_cells(files["netlist"], TOP, modelled_row_cells())
     assert counts == {"ted_dly_2": 8, "ted_or4err": 5}
 
 

@@ -2,6 +2,7 @@
 # test_cells.py    template invariants of every built cell
 # ============================================================================
 
+import json
 import re
 import tomllib
 
@@ -79,10 +80,14 @@ def test_antenna_areas_match_hand_calculation(built):
     assert antenna(lef, "A", "GATE") == round((0.30 + 1.00) * 0.13, 4)
     assert antenna(lef, "A", "DIFF") == 0.0
 
-    # X of ted_dly_2 sits at a diffusion end: 0.37 um half pitch less half the
-    # 0.13 um gate plus the 0.15 um contact reach, on 0.74 um NMOS and 1.00 um PMOS
+    # X of ted_dly_2 sits at a diffusion end, in a column that the router moved out to
+    # 0.41 um from the output gate so that both may carry Metal1 of different nets: 0.41
+    # um less half the 0.13 um gate plus the 0.15 um contact reach, on 0.74 um NMOS and
+    # 1.00 um PMOS
+    routed = json.loads(flow.paths(built, "ted_dly_2")["route"].read_text())
+    assert [9, 10] in routed["relaxed"]
     lef = flow.paths(built, "ted_dly_2")["lef"].read_text()
-    assert antenna(lef, "X", "DIFF") == round((0.74 + 1.00) * (0.37 - 0.065 + 0.15), 4)
+    assert antenna(lef, "X", "DIFF") == round((0.74 + 1.00) * (0.41 - 0.065 + 0.15), 4)
     assert antenna(lef, "X", "GATE") == 0.0
 
 

@@ -14,7 +14,7 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 def leaves_of(cell, row):
     devices = placement.fold(cell.transistors, row.max_width, row.grid)
-    return placement.split_leaves(devices)
+    return placement.split_leaves(devices, cell.ports)
 
 
 def library_and_case_leaves(row):
@@ -41,6 +41,43 @@ def test_cp_sat_equals_brute_force_on_small_leaves(row):
         assert placement.score(result.chain) == result.objective
         checked += 1
     assert checked >= 6
+
+
+def test_brute_force_cases_hold_split_columns(row):
+    split = [name for name, leaf in library_and_case_leaves(row)
+             if len(leaf) <= 6 and any(pair.split for pair in leaf)]
+    assert {"ted_errlat_1", "leaf_clocked_inverter", "leaf_latch_core",
+            "leaf_two_clocked"} <= set(split)
+
+
+def test_clocked_inverter_pairs_its_stacks_from_the_output():
+    cell = netlist.parse_cdl((CASES / "leaf_split.cdl").read_text())["leaf_clocked_inverter"]
+    (leaf,) = placement.split_leaves(cell.transistors, cell.ports)
+    assert [(pair.n.gate, pair.p.gate) for pair in leaf] == [("CK", "CK_N"), ("A", "A")]
+
+
+def test_opposite_clocked_inverters_keep_their_enables_whole():
+    # the enables of two clocked inverters on one node pair by gate, and the data split,
+    # so that no clock pair crosses between two neighbouring split columns
+    cell = netlist.parse_cdl((CASES / "leaf_split.cdl").read_text())["leaf_two_clocked"]
+    (leaf,) = placement.split_leaves(cell.transistors, cell.ports)
+    gates = sorted((pair.n.gate, pair.p.gate) for pair in leaf)
+    assert gates == [("D", "Q"), ("G", "G"), ("G_N", "G_N"), ("Q", "D")]
+
+
+def test_series_chain_stops_at_a_port():
+    text = """.SUBCKT tapped A B T Y VDD VSS
+*.PININFO A:I B:I T:O Y:O VDD:B VSS:B
+MN0 Y A T VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
+MN1 T B VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
+MP1 T B VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
+.ENDS
+"""
+    cell = netlist.parse_cdl(text)["tapped"]
+    n_devices = [d for d in cell.transistors if d.kind == "n"]
+    assert len(placement.stacks(n_devices, set(cell.ports))) == 2
+    assert len(placement.stacks(n_devices, set())) == 1
 
 
 def test_six_pair_case_is_present(row):

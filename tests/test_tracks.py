@@ -2,26 +2,39 @@
 # test_tracks.py    z3 track assignment limits and failures
 # ============================================================================
 
+import pathlib
+
 import pytest
 
-from ibslicegen import flow, netlist, placement, tracks
+from ibslicegen import __main__ as cli
+from ibslicegen import flow, frame, netlist, placement, tracks
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def placed(name, row, **changes):
     sizes = dict(netlist.load_sizes(flow.SIZES, name, 1), **changes)
     text = netlist.fill_template(flow.CELLS / f"{name}.cdl.tmpl", sizes)
     cell = netlist.parse_cdl(text, name)[name]
-    columns, _ = placement.place(cell.transistors, row)
+    columns, _ = placement.place(cell.transistors, row, kept=cell.ports)
     return cell, columns
 
 
+def grid_of(routing, row):
+    return frame.build(routing.columns, row, {index for index, _ in routing.contacts},
+                       routing.relaxed).grid
+
+
 def test_library_cells_route(row):
-    for name in ("ted_or4err", "ted_dly_2"):
+    for name in cli.library_cells():
         cell, columns = placed(name, row)
         routing = tracks.route(cell, columns, row)
         assert set(routing.pins) == set(cell.signal_ports())
+        grid = grid_of(routing, row)
         for port, ((c0, r0), (c1, r1)) in routing.pins.items():
-            assert c0 == c1 and r1 == r0 + 1
+            beside = c0 == c1 and r1 == r0 + 1
+            along = r0 == r1 and grid.index(c1) == grid.index(c0) + 1
+            assert beside or along, port
             assert routing.metal1[c0, r0] == port and routing.metal1[c1, r1] == port
 
 
@@ -31,20 +44,38 @@ def test_tiny_resource_limit_fails_loudly(row):
         tracks.route(cell, columns, row, rlimit=2000)
 
 
-def test_crowded_gate_rows_are_unsatisfiable(row):
-    # a 1.00 um NAND PMOS leaves its poly contacts a single row, where both NOR outputs meet
-    cell, columns = placed("ted_or4err", row, wp_nand=1.00)
+def test_stacked_pads_on_one_row_are_unsatisfiable(row):
+    # Devices of the widest NMOS and PMOS leave a single poly pad row, and two series
+    # gates at the uncontacted pitch need their pads two rows apart.
+    cell = netlist.parse_cdl((CASES / "leaf_stacked_wide.cdl").read_text())["leaf_stacked_wide"]
+    columns, _ = placement.place(cell.transistors, row, kept=cell.ports)
+    contacts, layout = tracks.layout_frame(cell, columns, row)
+    assert {key: rows for key, rows in layout.pad_rows.items()} == {(1, "g"): [3], (3, "g"): [3]}
     with pytest.raises(tracks.TrackError, match="no track assignment"):
         tracks.route(cell, columns, row)
 
 
 def test_metal2_keeps_clear_of_pins(row):
-    cell, columns = placed("ted_or4err", row)
+    for name in cli.library_cells():
+        cell, columns = placed(name, row)
+        routing = tracks.route(cell, columns, row)
+        grid = grid_of(routing, row)
+        for port, edge in routing.pins.items():
+            for c, r in edge:
+                position = grid.index(c)
+                for near in grid[max(0, position - 1):position + 2]:
+                    assert (near, r) not in routing.metal2, port
+
+
+def test_split_columns_keep_their_pads_apart(row):
+    cell, columns = placed("ted_errlat_1", row)
     routing = tracks.route(cell, columns, row)
-    for port, edge in routing.pins.items():
-        for c, r in edge:
-            for near in (c - 1, c, c + 1):
-                assert (near, r) not in routing.metal2, port
+    split = [index for index, column in enumerate(columns)
+             if column.kind == "gate" and len(frame.halves(column)) == 2]
+    assert split
+    for index in split:
+        low, high = routing.gate_rows[index, "n"], routing.gate_rows[index, "p"]
+        assert row.row_y(high) - row.row_y(low) >= row.pad + row.rule["Gat.b"]
 
 
 def test_supply_on_wrong_diffusion_is_refused(row):

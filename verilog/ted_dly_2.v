@@ -14,7 +14,7 @@ module ted_dly_2 (A, X);
   buf (X, A);
 
   specify
-    (A +=> X) = (0.215, 0.213);
+    (A +=> X) = (0.220, 0.218);
   endspecify
 endmodule
 `endcelldefine
