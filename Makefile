@@ -22,7 +22,7 @@ BLOCK_OUT   := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_STEPS := synth floorplan place cts route finish
 
 .PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
-        test pytest signoff pending bench sizing mutants rules lock clean
+        test pytest signoff pending bench cost sizing mutants rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every view of every cell into build/
@@ -126,6 +126,10 @@ pending:
 
 bench: $(PY)
 	$(PY) -m ibslicegen bench $(CELLS) --build $(BUILD)/bench
+
+# placement of the templates of cells/costing, not routed
+cost: $(PY)
+	$(PY) -m ibslicegen cost
 
 # pre-layout delays of the decks in benches/sizing, build/sizing/
 sizing: $(PY)

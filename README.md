@@ -88,15 +88,16 @@ alone.
 | Step      | Output                  | Method                                                             |
 |-----------|-------------------------|--------------------------------------------------------------------|
 | schematic | build/cdl/NAME.cdl      | cells/NAME.cdl.tmpl filled with cells/sizes.toml                   |
-| place     | build/place/NAME.json   | devices folded to the row, split into leaves, each ordered by CP-SAT |
-| route     | build/route/NAME.json   | z3 assigns one Metal1 trunk per net and Metal1 or Metal2 branches |
+| place     | build/place/NAME.json   | devices folded to the row, paired into gate columns, split into leaves, each ordered by CP-SAT |
+| route     | build/route/NAME.json   | z3 assigns Metal1 or Metal2 pieces between the terminal columns of each net, with branches down to the terminals |
 | draw      | build/gds/NAME.gds      | klayout.db, using only values of the rule table                    |
 | check     | build/check/NAME.txt    | independent widths, spaces, enclosures, grid, layers, pins and a KLayout netlist match |
 | lef       | build/lef/NAME.lef      | abstract read back from the GDS                                    |
 
 CP-SAT runs with one worker, seed 1 and a deterministic limit, and any status but OPTIMAL stops
 the run. z3 runs with seed 1 in a context of its own with a resource limit, and unknown or
-unsat stops the run.
+unsat stops the run. `.venv/bin/python -m ibslicegen cost` places a template of cells/costing/
+without routing it and prints the sites it needs at the least spacing of every pair.
 
 Each step also writes build/steps/NAME.STEP.json, which holds the SHA-256 of its output and of
 every input it read: the outputs of earlier steps, and for the schematic the template, the
@@ -112,9 +113,47 @@ that names the cell and the file, and the outputs of every step of that run are 
 
 The row template follows the kit: rails of 0.44 um on Metal1 at y = 0 and 3.78 um, a substrate
 tie under VSS and an NWell tie under VDD in every cell, and NWell and pSD drawn past the cell
-sides as the kit's cells draw them. Transistors sit on gate columns 0.74 um apart, pins are
-vertical Metal1 bars that span at least two Metal1 tracks, and Metal2 is kept clear beside and
-over every pin. Metal3 and above are never used inside a cell.
+sides as the kit's cells draw them. Metal3 and above are never used inside a cell.
+
+An NMOS and a PMOS share a gate column. Their gate nets may differ, and such a split column
+cuts the poly between two poly contacts, one above the other, as the enable devices of a
+clocked inverter need. Two series stacks of opposite type that meet at one node (an NMOS and a
+PMOS stack of a clocked inverter) are paired device by device from that node. Where the gate
+nets differ at the node, the pairs are taken the other way round if that keeps the column at
+the node whole, because two split columns beside one node would cross their clock nets. The
+other devices are paired by gate net. Each leaf (the devices that share a diffusion net other
+than a supply) is then ordered by CP-SAT for the most shared diffusions, and the leaves are
+joined for the most shared boundaries and then the least wiring.
+
+Columns are as close as the rule table allows. All figures below are for 0.13 um gates.
+
+| Neighbours                                   | Centre to centre (um) | Set by                                  |
+|----------------------------------------------|-----------------------|-----------------------------------------|
+| gate and diffusion contact                   | 0.255                 | Cnt.f and the gate length               |
+| two series gates, no contact between         | 0.395                 | a poly contact pad clear of the next gate (Gat.b) |
+| the same, beside a split column              | 0.48                  | two poly pads side by side (Gat.b)      |
+| the same, where the two diffusions differ    | 0.43                  | Act.c past one gate, Gat.d before the other |
+| two contacts across one gate                 | 0.52 at least         | two Metal2 via pads (Mn.b)              |
+| two contacts across a diffusion break        | 0.52                  | the same, and Act.b                     |
+| a pair that carries Metal1 of two nets on one row | 0.41             | a Via1 pad beside a wire (M1.b), and V1.b |
+
+The diffusion of a column is as tall as its device needs, and runs at least Act.c past its
+gate. Metal1 runs on eight rows between the rails: the outer two, at y = 0.63 and 3.15 um, hold
+the diffusion contacts next to the diffusion edges, and the inner six lie at the 0.34 um pitch
+of two plain wires (M1.a and M1.b), 0.405 um from the outer rows so that a Via1 pad there
+clears a wire of another net. Poly contact pads take inner rows that clear every diffusion by
+Gat.d and Cnt.e.
+
+z3 gives each net one piece per pair of neighbouring terminal columns, on Metal1 or Metal2 and
+on any row, and a branch from each terminal up or down to its pieces, on Metal1 or Metal2. A net
+whose two contacts share one column is joined straight. Every pair of shapes that may come
+close (pads, Via1 pads, wires, Metal2 via pads, poly pads) is held apart by the rule of its
+layer, from its drawn size and its distance. Close gate and contact pairs start at the least
+spacing, and z3 may widen a pair to 0.41 um. It first keeps the count of widened pairs least and
+then the wiring, with Metal2 counted three times. A pin is two Metal1 nodes of its net, above
+one another or side by side, with no Metal2 over or beside them. The drawn Metal1 and Metal2 of
+each net are closed by half their spacing rule, so that no notch of one net is narrower than
+the rule.
 
 The rule table ibslicegen/data/sg13g2_rules.toml is written by `make rules` from the kit's DRC
 values, technology LEF, cell LEF and layer properties, and is committed with its generator. It
