@@ -573,8 +573,9 @@ effect on a user.
      - New checks of grid, Gat.d, pin shapes inside their metal, labels on pins, the cells'
        own layer set, and pSD.c and pSD.d, which the mutation run showed missing.
      - tests/test_geomcheck.py (each limit just past and at, least values in both orders, the
-       three mutants of the trial on a built ted_or4err); make mutants at 5f07eef caught 20 of
-       30 and the ten survivors are on signoff/pending
+       three mutants of the trial on a built ted_or4err); make mutants at 1d43bb7 caught 28 of
+       30 with seed 1 and 28 of 30 with seed 1220, and the four survivors are on
+       signoff/pending
    * - 7
      - The delays in cells/sizes.toml came from decks that were not kept.
      - figure without a run

@@ -293,12 +293,12 @@ every kind at every step, stale and garbled step inputs, and two builds at once 
 
 `make mutants` draws 30 layout mutants of ted_or4err with seed 1 (SEED and COUNT change
 that), each a shrink, move or delete of one shape on Metal1, Activ, GatPoly or Cont, and prints
-how many the geometric check catches. It is a score and gates nothing. At commit 5f07eef it
-caught 20 of 30. The ten survivors are on signoff/pending, each with its reason, and the kit's
-DRC and LVS, run on each of these mutants, pass all ten. `make mutants SEED=1220` at commit
-d7ea78d caught 21 of 30. Each of its nine survivors, copied over build/gds/ted_or4err.gds,
-passed drc and lvs in `signoff run signoff/ted.toml --only drc,lvs`, and they are on
-signoff/pending too.
+how many the geometric check catches. It is a score and gates nothing. At commit 1d43bb7 it
+caught 28 of 30, and `make mutants SEED=1220` caught 28 of 30 as well. Two of the four
+survivors delete one of the two contacts on a diffusion column, and two move a tie contact
+along its tie. Each of the four, copied over build/gds/ted_or4err.gds, passed drc and lvs in
+`signoff run signoff/ted.toml --only drc,lvs`, and they are on signoff/pending with their
+reasons.
 
 The characteriser's tests read the netlists and Liberty that `make` wrote into build/, so they
 fail when run before it. They hold crossings just inside and just outside their window, the
