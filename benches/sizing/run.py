@@ -134,8 +134,8 @@ def run_deck(deck, build):
 
 
 def table(rows):
-    lines = [f"{'cell':<12}{'arc':<9}{'edge':<6}{'variant':<11}{'delay/ps':>9}"]
-    lines += [f"{cell:<12}{arc:<9}{edge:<6}{variant:<11}{delay:>9.1f}"
+    lines = [f"{'cell':<14}{'arc':<14}{'edge':<6}{'variant':<12}{'delay/ps':>9}"]
+    lines += [f"{cell:<14}{arc:<14}{edge:<6}{variant:<12}{delay:>9.1f}"
               for cell, arc, edge, variant, delay in rows]
     return "\n".join(lines)
 
