@@ -4,6 +4,7 @@
 
 import dataclasses
 import importlib.util
+import re
 import shutil
 
 import pytest
@@ -30,7 +31,7 @@ runner = load_runner()
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
     build = tmp_path_factory.mktemp("sizing")
-    runner.make_schematics(["ted_dly_2", "ted_or4err"], build)
+    runner.make_schematics(["ted_dly_2", "ted_errlat_1", "ted_or4err"], build)
     return build
 
 
@@ -108,6 +109,99 @@ def test_bench_delays_agree_with_the_characteriser(schematics, tmp_path, monkeyp
     assert abs(rise - fall) / fall > 0.04
     assert rise == pytest.approx(point["rise"]["delay"] * 1e3, rel=0.01)
     assert fall == pytest.approx(point["fall"]["delay"] * 1e3, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Error latch
+# ----------------------------------------------------------------------------
+
+LATCH = DECKS / "ted_errlat_1.sp"
+LATCH_ARCS = [("D to Q", "rise"), ("D to Q", "fall"), ("GATE to Q", "rise"),
+              ("GATE to Q", "fall"), ("RESETB to Q", "fall")]
+LATCH_CHECKS = [("GATE to Q", "rise", "afterclear"), ("RESETB to Q", "fall", "gatehigh"),
+                ("RESETB to Q", "rise", "gatehigh")]
+D_RISE_TRIGGER = 0.5155       # ns, 50 % point of the first D edge
+
+
+def latch_deck(tmp_path, windows, *changes):
+    """The latch deck cut after a number of windows, with text replaced."""
+    text = LATCH.read_text()
+    cut = text.find(f"* Window {windows + 1},")
+    if cut > 0:
+        text = text[:cut] + ".endc\n\n.end\n"
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    deck = tmp_path / "ted_errlat_1.sp"
+    deck.write_text(text)
+    return deck
+
+
+def latch_build(schematics, tmp_path, cdl):
+    build = tmp_path / "build"
+    (build / "cdl").mkdir(parents=True)
+    (build / "cdl" / "ted_errlat_1.cdl").write_text(cdl)
+    runner.prelayout("ted_errlat_1", build)
+    return build
+
+
+def rewired(text, device, position, net=None):
+    """The schematic with one terminal of a device moved to net, or the device left out."""
+    def change(match):
+        if net is None:
+            return ""
+        words = match.group(0).split()
+        words[position] = net
+        return " ".join(words) + "\n"
+    text, count = re.subn(rf"^{device} .*\n", change, text, flags=re.MULTILINE)
+    assert count == 1
+    return text
+
+
+def test_latch_deck_gives_every_arc_at_both_loads_and_every_check(schematics):
+    found = figures(runner.run_deck(LATCH, schematics))
+    expected = {(arc, edge, variant) for arc, edge in LATCH_ARCS
+                for variant in ("sizes", "load2ff")} | set(LATCH_CHECKS)
+    assert set(found) == expected
+    for arc, edge in LATCH_ARCS:
+        assert found[(arc, edge, "load2ff")] < found[(arc, edge, "sizes")]
+
+
+@pytest.mark.parametrize("device, position, net, message", [
+    # input PMOS enabled while GATE is low, so D falling reaches Q in window 2
+    ("MP1", 2, "VSS", r"gate_q_fall_sizes is -[0-9.]+e-10, not a delay"),
+    # reset NMOS always on, so the input stack holds Q high against RESET_B in window 6
+    ("MN5", 2, "VDD", "measure +resetb_q_fall_gatehigh"),
+    # no reset PMOS, so RESET_B low leaves Q high in window 4
+    ("MP5", None, None, "measure +resetb_q_fall_sizes"),
+])
+def test_latch_fault_fails_the_deck(schematics, tmp_path, device, position, net, message):
+    good = (schematics / "cdl" / "ted_errlat_1.cdl").read_text()
+    build = latch_build(schematics, tmp_path, rewired(good, device, position, net))
+    with pytest.raises(runner.SizingError, match=message):
+        runner.run_deck(LATCH, build)
+
+
+def test_latch_window_that_ends_before_its_edge_fails(schematics, tmp_path):
+    rise = figures(runner.run_deck(latch_deck(tmp_path, 1), schematics))
+    edge = D_RISE_TRIGGER + rise[("D to Q", "rise", "sizes")] / 1000
+    stop = "tran 1p 1.1n 0 1p"
+    late = latch_deck(tmp_path, 1, (stop, f"tran 1p {edge + 0.005:.4f}n 0 1p"))
+    assert figures(runner.run_deck(late, schematics)) == pytest.approx(rise, rel=1e-3)
+    early = latch_deck(tmp_path, 1, (stop, f"tran 1p {edge - 0.005:.4f}n 0 1p"))
+    with pytest.raises(runner.SizingError, match="measure +d_q_rise_sizes"):
+        runner.run_deck(early, schematics)
+
+
+def test_latch_window_that_opens_before_an_earlier_edge_fails(schematics, tmp_path):
+    found = figures(runner.run_deck(latch_deck(tmp_path, 3), schematics))
+    edge = D_RISE_TRIGGER + found[("D to Q", "rise", "sizes")] / 1000
+    opening = "targ v(q_load)  val=0.6 rise=1 td=2.8n"
+    after = latch_deck(tmp_path, 3, (opening, opening.replace("2.8n", f"{edge + 0.005:.4f}n")))
+    assert figures(runner.run_deck(after, schematics)) == pytest.approx(found, rel=1e-3)
+    before = latch_deck(tmp_path, 3, (opening, opening.replace("2.8n", f"{edge - 0.005:.4f}n")))
+    with pytest.raises(runner.SizingError, match=r"gate_q_rise_sizes is -[0-9.]+e-09"):
+        runner.run_deck(before, schematics)
 
 
 # ----------------------------------------------------------------------------
