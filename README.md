@@ -42,11 +42,12 @@ signoff/ted.toml` made by `make test` on 2026-12-19, and the kit areas come from
 | ted_dly_2   | X = A, two delay units        | 9     | 16.33      | sg13g2_dlygate4sd1_1, 14.52     |
 
 The transistor sizes are in cells/sizes.toml. They were chosen by pre-layout ngspice runs at tt,
-whose decks are benches/sizing/ted_or4err.sp and benches/sizing/ted_dly_2.sp. `make sizing`
-writes the schematics into build/sizing/ and runs both decks there. The table below gives the
-worst arc of each cell at 18.6 ps input slew and 23.4 fF load, from `make sizing` on a fresh
-clone of commit db4b5c0, at the sizes of cells/sizes.toml and at the sizes that were set
-aside.
+whose decks are in benches/sizing, one per cell. `make sizing` writes the schematics into
+build/sizing/ and runs every deck there. The error latch ted_errlat_1 has its schematic, sizes and
+deck ahead of its layout, and its deck also checks the latch's function. Its delays are given with
+its sizes in cells/sizes.toml. The table below gives the worst arc of each built cell at 18.6 ps
+input slew and 23.4 fF load, from `make sizing` on a fresh clone of commit db4b5c0, at the sizes of
+cells/sizes.toml and at the sizes that were set aside.
 
 | Cell       | Sizes                      | Worst arc         | Rise (ps) | Fall (ps) |
 |------------|----------------------------|-------------------|-----------|-----------|
