@@ -532,3 +532,393 @@ def test_least_implant_space_is_found_in_either_order(rule_table):
 
     assert probe(rule_table, two_nmos(250, 200)).least["pSD.d"] == 200
     assert probe(rule_table, two_nmos(200, 250)).least["pSD.d"] == 200
+
+
+# ----------------------------------------------------------------------------
+# Dense layouts: series gates, split gate columns, Metal2 pieces
+# ----------------------------------------------------------------------------
+
+def rule_nm(rule_table, name):
+    return geomcheck.nm(rule_table.rule(name))
+
+
+def grid_nm(rule_table):
+    return geomcheck.nm(rule_table.grid)
+
+
+def via1_in_metal2(rule_table):
+    side, end = rule_table.cut("Via1")["enclosure_above"]
+    return geomcheck.nm(side), geomcheck.nm(end)
+
+
+def bars(layer, widths, gaps, length=2000):
+    """Vertical bars of the given widths, left to right, with the given gaps between them."""
+    shapes, x = [], 0
+    for index, width in enumerate(widths):
+        if index:
+            x += gaps[index - 1]
+        shapes.append((layer, (x, 0, x + width, length)))
+        x += width
+    return shapes
+
+
+def contact_with_metal1(rule_table, x, y, length=1000):
+    cut = rule_nm(rule_table, "Cnt.a")
+    below = (length - cut) // 2
+    return [("Cont", (x, y, x + cut, y + cut)),
+            ("Metal1", (x, y - below, x + cut, y - below + length))]
+
+
+def gate_stack(rule_table, spaces=(), to_source=None, to_drain=None, height=600):
+    """An NMOS stack with contacts only on its outer diffusion."""
+    gate, cap = rule_nm(rule_table, "Gat.a"), rule_nm(rule_table, "Gat.c")
+    cut, cover = rule_nm(rule_table, "Cnt.a"), rule_nm(rule_table, "Cnt.c")
+    to_gate = rule_nm(rule_table, "Cnt.f")
+    lefts = [cover + cut + (to_gate if to_source is None else to_source)]
+    for space in spaces:
+        lefts.append(lefts[-1] + gate + space)
+    drain = lefts[-1] + gate + (to_gate if to_drain is None else to_drain)
+
+    shapes = [("Activ", (0, 0, drain + cut + cover, height))]
+    shapes += [("GatPoly", (x, -cap, x + gate, height + cap)) for x in lefts]
+    for x in (cover, drain):
+        shapes += contact_with_metal1(rule_table, x, (height - cut) // 2)
+    return shapes
+
+
+def split_column(rule_table, cut_gap, neighbour_gap=None, line=1000):
+    """Two gate lines end to end, each ending at the cut in a poly contact pad."""
+    gate, cut = rule_nm(rule_table, "Gat.a"), rule_nm(rule_table, "Cnt.a")
+    cover, end = rule_nm(rule_table, "Cnt.d"), rule_nm(rule_table, "M1.c1")
+    step = grid_nm(rule_table)
+    pad = cut + 2 * cover
+    offset = (pad - gate) // (2 * step) * step
+    upper = pad + cut_gap
+
+    shapes = []
+    for bottom, piece in ((0, (offset, -line, offset + gate, 0)),
+                          (upper, (offset, upper + pad, offset + gate, upper + pad + line))):
+        shapes.append(("GatPoly", (0, bottom, pad, bottom + pad)))
+        shapes.append(("GatPoly", piece))
+        shapes.append(("Cont", (cover, bottom + cover, cover + cut, bottom + cover + cut)))
+        shapes.append(("Metal1", (cover - 500, bottom + cover, cover + cut + end,
+                                  bottom + cover + cut)))
+
+    # neighbour gate line to the right of both pads
+    if neighbour_gap is not None:
+        x = pad + neighbour_gap
+        shapes.append(("GatPoly", (x, -line, x + gate, upper + pad + line)))
+    return shapes
+
+
+def metal2_pieces(rule_table, gap, arrangement, length=2000):
+    width = rule_nm(rule_table, "Mn.a")
+    if arrangement == "side-by-side":
+        return bars("Metal2", (width, width), (gap,), length)
+
+    shapes = [("Metal2", (0, 0, width, length)),
+              ("Metal2", (0, length + gap, width, 2 * length + gap))]
+    if arrangement == "end-to-end-with-vias":
+        via, step = rule_nm(rule_table, "V1.a"), grid_nm(rule_table)
+        side, end = rule_nm(rule_table, "V1.c"), rule_nm(rule_table, "V1.c1")
+        above = via1_in_metal2(rule_table)[1]
+        x = (width - via) // (2 * step) * step
+        for bottom in (length - above - via, length + gap + above):
+            shapes.append(("Via1", (x, bottom, x + via, bottom + via)))
+            shapes.append(("Metal1", (x - 400, bottom - side, x + via + end, bottom + via + side)))
+    return shapes
+
+
+def test_series_gates_at_gate_space_pass(rule_table):
+    space = rule_nm(rule_table, "Gat.b")
+    report = probe(rule_table, gate_stack(rule_table, (space,)))
+    assert report.clean, report.text()
+    assert report.least["Gat.b"] == space
+
+
+def test_series_gates_just_below_gate_space_fail(rule_table):
+    space = rule_nm(rule_table, "Gat.b") - grid_nm(rule_table)
+    report = probe(rule_table, gate_stack(rule_table, (space,)))
+    assert rules_hit(report) == {"Gat.b"}, report.text()
+    assert report.least["Gat.b"] == space
+
+
+def test_split_gate_cut_at_gate_space_passes(rule_table):
+    gap = rule_nm(rule_table, "Gat.b")
+    report = probe(rule_table, split_column(rule_table, gap))
+    assert report.clean, report.text()
+    assert report.least["Gat.b"] == gap
+
+
+def test_split_gate_cut_just_below_gate_space_fails(rule_table):
+    gap = rule_nm(rule_table, "Gat.b") - grid_nm(rule_table)
+    report = probe(rule_table, split_column(rule_table, gap))
+    assert rules_hit(report) == {"Gat.b"}, report.text()
+    assert report.least["Gat.b"] == gap
+
+
+def test_poly_pad_beside_neighbour_gate_at_gate_space_passes(rule_table):
+    space = rule_nm(rule_table, "Gat.b")
+    report = probe(rule_table, split_column(rule_table, space, neighbour_gap=space))
+    assert report.clean, report.text()
+    assert report.least["Gat.b"] == space
+
+
+def test_poly_pad_just_below_gate_space_from_neighbour_gate_fails(rule_table):
+    space = rule_nm(rule_table, "Gat.b")
+    gap = space - grid_nm(rule_table)
+    report = probe(rule_table, split_column(rule_table, space, neighbour_gap=gap))
+    assert rules_hit(report) == {"Gat.b"}, report.text()
+    assert report.least["Gat.b"] == gap
+
+
+ARRANGEMENTS = ["side-by-side", "end-to-end", "end-to-end-with-vias"]
+
+
+@pytest.mark.parametrize("arrangement", ARRANGEMENTS)
+def test_metal2_pieces_at_metal2_space_pass(rule_table, arrangement):
+    gap = rule_nm(rule_table, "Mn.b")
+    report = probe(rule_table, metal2_pieces(rule_table, gap, arrangement))
+    assert report.clean, report.text()
+    assert report.least["M2.b"] == gap
+
+
+@pytest.mark.parametrize("arrangement", ARRANGEMENTS)
+def test_metal2_pieces_just_below_metal2_space_fail(rule_table, arrangement):
+    gap = rule_nm(rule_table, "Mn.b") - grid_nm(rule_table)
+    report = probe(rule_table, metal2_pieces(rule_table, gap, arrangement))
+    assert rules_hit(report) == {"M2.b"}, report.text()
+    assert report.least["M2.b"] == gap
+
+
+# ----------------------------------------------------------------------------
+# Least values in both orders
+# ----------------------------------------------------------------------------
+
+def contacts_in_row(rule_table, first, second):
+    cut, cover, end = (rule_nm(rule_table, name) for name in ("Cnt.a", "Cnt.c", "M1.c1"))
+    lefts = [0, cut + first, 2 * cut + first + second]
+    right = lefts[-1] + cut
+    return ([("Activ", (-cover, -250, right + cover, cut + 250)),
+             ("Metal1", (-end, 0, right + end, cut))]
+            + [("Cont", (x, 0, x + cut, cut)) for x in lefts])
+
+
+def vias_in_row(rule_table, first, second):
+    via = rule_nm(rule_table, "V1.a")
+    side1, end1 = rule_nm(rule_table, "V1.c"), rule_nm(rule_table, "V1.c1")
+    side2, end2 = via1_in_metal2(rule_table)
+    lefts = [0, via + first, 2 * via + first + second]
+    right = lefts[-1] + via
+    return ([("Metal1", (-end1, -side1, right + end1, via + side1)),
+             ("Metal2", (-end2, -side2, right + end2, via + side2))]
+            + [("Via1", (x, 0, x + via, via)) for x in lefts])
+
+
+def poly_contacts_beside_activ(rule_table, first, second, width=600):
+    cut, cover = rule_nm(rule_table, "Cnt.a"), rule_nm(rule_table, "Cnt.d")
+    y = (width - cut) // 2
+    shapes = [("Activ", (0, 0, width, width))]
+    for x in (-first - cut, width + second):
+        shapes.append(("GatPoly", (x - cover, y - cover, x + cut + cover, y + cut + cover)))
+        shapes += contact_with_metal1(rule_table, x, y)
+    return shapes
+
+
+def poly_contacts(rule_table, first, second):
+    cut, shapes, x = rule_nm(rule_table, "Cnt.a"), [], 0
+    for cover in (first, second):
+        pad = cut + 2 * cover
+        shapes.append(("GatPoly", (x, 0, x + pad, pad)))
+        shapes += contact_with_metal1(rule_table, x + cover, cover)
+        x += pad + 1000
+    return shapes
+
+
+def contacts_in_activ(rule_table, first, second):
+    cut, shapes, x = rule_nm(rule_table, "Cnt.a"), [], 0
+    for cover in (first, second):
+        shapes.append(("Activ", (x, -250, x + cut + 2 * cover, cut + 250)))
+        shapes += contact_with_metal1(rule_table, x + cover, 0)
+        x += cut + 2 * cover + 1000
+    return shapes
+
+
+def contacts_under_metal1(rule_table, first, second):
+    cut, cover = rule_nm(rule_table, "Cnt.a"), rule_nm(rule_table, "Cnt.d")
+    shapes, x = [], 0
+    for end in (first, second):
+        shapes.append(("GatPoly", (x - cover, -cover, x + cut + cover, cut + cover)))
+        shapes.append(("Cont", (x, 0, x + cut, cut)))
+        shapes.append(("Metal1", (x - end, -250, x + cut + end, cut + 400)))
+        x += cut + 1000
+    return shapes
+
+
+def vias_in_metal1(rule_table, first, second):
+    via, end1 = rule_nm(rule_table, "V1.a"), rule_nm(rule_table, "V1.c1")
+    side2, end2 = via1_in_metal2(rule_table)
+    shapes, x = [], 0
+    for margin in (first, second):
+        shapes.append(("Via1", (x, 0, x + via, via)))
+        shapes.append(("Metal1", (x - margin, -end1, x + via + margin, via + 400)))
+        shapes.append(("Metal2", (x - side2, -end2, x + via + side2, via + 800)))
+        x += via + 1000
+    return shapes
+
+
+def vias_in_metal2(rule_table, first, second):
+    via = rule_nm(rule_table, "V1.a")
+    side1, end1 = rule_nm(rule_table, "V1.c"), rule_nm(rule_table, "V1.c1")
+    end2 = via1_in_metal2(rule_table)[1]
+    shapes, x = [], 0
+    for margin in (first, second):
+        shapes.append(("Via1", (x, 0, x + via, via)))
+        shapes.append(("Metal1", (x - 400, -side1, x + via + end1, via + side1)))
+        shapes.append(("Metal2", (x - margin, -end2, x + via + margin, via + 800)))
+        x += via + 1000
+    return shapes
+
+
+def poly_on_both_sides_of_activ(rule_table, first, second):
+    gate = rule_nm(rule_table, "Gat.a")
+    return [("Activ", (0, 0, 1000, 600)), ("GatPoly", (-first - gate, 0, -first, 600)),
+            ("GatPoly", (1000 + second, 0, 1000 + second + gate, 600))]
+
+
+def pmos_pair(well, implant):
+    """Two PMOS in one implant, the first at the left edge and the second at the right."""
+    def shapes(rule_table, first, second):
+        right = first + 600 + 1000 + 600 + second
+        return [("NWell", (-well, -well, right + well, 1600 + well)),
+                ("pSD", (-implant, -implant, right + implant, 1600 + implant)),
+                ("Activ", (first, 500, first + 600, 1100)),
+                ("Activ", (right - second - 600, 500, right - second, 1100))]
+    return shapes
+
+
+def nmos_on_both_sides(layer):
+    def shapes(rule_table, first, second):
+        return [(layer, (0, 0, 2000, 2000)),
+                ("Activ", (-first - 600, 500, -first, 1100)),
+                ("Activ", (2000 + second, 500, 2600 + second, 1100))]
+    return shapes
+
+
+def series_gates(rule_table, first, second):
+    return gate_stack(rule_table, (first, second))
+
+
+def contacts_around_gate(rule_table, first, second):
+    return gate_stack(rule_table, (), first, second)
+
+
+def widths(layer):
+    return lambda rule_table, first, second: bars(layer, (first, second), (1000,))
+
+
+def spaces(layer, width_rule):
+    def shapes(rule_table, first, second):
+        width = rule_nm(rule_table, width_rule)
+        return bars(layer, (width, width, width), (first, second))
+    return shapes
+
+
+# report rule, table rule, name, two features at unequal distances left to right
+ORDERS = [
+    ("Act.a", "Act.a", "bars",         widths("Activ")),
+    ("Gat.a", "Gat.a", "bars",         widths("GatPoly")),
+    ("M1.a",  "M1.a",  "bars",         widths("Metal1")),
+    ("M2.a",  "Mn.a",  "bars",         widths("Metal2")),
+    ("Act.b", "Act.b", "bars",         spaces("Activ", "Act.a")),
+    ("Gat.b", "Gat.b", "bars",         spaces("GatPoly", "Gat.a")),
+    ("Gat.b", "Gat.b", "series-gates", series_gates),
+    ("M1.b",  "M1.b",  "bars",         spaces("Metal1", "M1.a")),
+    ("M2.b",  "Mn.b",  "bars",         spaces("Metal2", "Mn.a")),
+    ("Cnt.b", "Cnt.b", "row",          contacts_in_row),
+    ("V1.b",  "V1.b",  "row",          vias_in_row),
+    ("Cnt.c", "Cnt.c", "enclosure",    contacts_in_activ),
+    ("Cnt.d", "Cnt.d", "enclosure",    poly_contacts),
+    ("Cnt.e", "Cnt.e", "beside-activ", poly_contacts_beside_activ),
+    ("Cnt.f", "Cnt.f", "beside-gate",  contacts_around_gate),
+    ("M1.c1", "M1.c1", "enclosure",    contacts_under_metal1),
+    ("V1.c",  "V1.c",  "enclosure",    vias_in_metal1),
+    ("M2.c",  None,    "enclosure",    vias_in_metal2),
+    ("Gat.d", "Gat.d", "beside-activ", poly_on_both_sides_of_activ),
+    ("NW.c",  "NW.c",  "enclosure",    pmos_pair(0, 0)),
+    ("NW.d",  "NW.d",  "beside-well",  nmos_on_both_sides("NWell")),
+    ("pSD.c", "pSD.c", "enclosure",    pmos_pair(1000, 0)),
+    ("pSD.d", "pSD.d", "beside-pSD",   nmos_on_both_sides("pSD")),
+]
+
+
+@pytest.mark.parametrize("rule, table_rule, shapes",
+                         [(rule, table_rule, shapes) for rule, table_rule, _, shapes in ORDERS],
+                         ids=[f"{rule}-{name}" for rule, _, name, _ in ORDERS])
+def test_least_value_is_the_same_in_both_orders(rule_table, rule, table_rule, shapes):
+    # M2.c takes its side enclosure from the Via1 cut table, as the check does
+    if table_rule is None:
+        limit = via1_in_metal2(rule_table)[0]
+    else:
+        limit = rule_nm(rule_table, table_rule)
+    step = grid_nm(rule_table)
+    near, far = limit + 2 * step, limit + 4 * step
+    for first, second in ((near, far), (far, near)):
+        report = probe(rule_table, shapes(rule_table, first, second))
+        assert report.clean, report.text()
+        assert report.least[rule] == near, report.text()
+
+
+AREAS = [("M1.d", "M1.d", "Metal1", "M1.a"), ("M2.d", "Mn.d", "Metal2", "Mn.a")]
+
+
+@pytest.mark.parametrize("rule, table_rule, layer, width_rule", AREAS,
+                         ids=[rule for rule, *_ in AREAS])
+def test_least_area_is_the_same_in_both_orders(rule_table, rule, table_rule, layer, width_rule):
+    width, step = rule_nm(rule_table, width_rule), grid_nm(rule_table)
+    area = geomcheck.nm(rule_table.rule(table_rule) * 1000)
+    shortest = -(-area // width // step) * step
+    near, far = shortest + 2 * step, shortest + 4 * step
+    for first, second in ((near, far), (far, near)):
+        shapes = [(layer, (0, 0, width, first)),
+                  (layer, (width + 1000, 0, 2 * width + 1000, second))]
+        report = probe(rule_table, shapes)
+        assert report.clean, report.text()
+        assert report.least[rule] == width * near, report.text()
+
+
+# ----------------------------------------------------------------------------
+# Notch inside one polygon
+# ----------------------------------------------------------------------------
+
+def u_shape(layer, width, notch, form, depth=1000):
+    outer, top = 2 * width + notch, width + depth
+    if form == "boxes":
+        return [(layer, (0, 0, width, top)), (layer, (width + notch, 0, outer, top)),
+                (layer, (0, 0, outer, width))]
+    points = [(0, 0), (outer, 0), (outer, top), (width + notch, top), (width + notch, width),
+              (width, width), (width, top), (0, top)]
+    return [(layer, db.Polygon([db.Point(x, y) for x, y in points]))]
+
+
+NOTCHES = [("Metal1", "M1.a", "M1.b", "M1.b"), ("Metal2", "Mn.a", "Mn.b", "M2.b")]
+
+
+@pytest.mark.parametrize("form", ["polygon", "boxes"])
+@pytest.mark.parametrize("layer, width_rule, space_rule, rule", NOTCHES,
+                         ids=[layer for layer, *_ in NOTCHES])
+def test_notch_just_below_space_fails(rule_table, layer, width_rule, space_rule, rule, form):
+    notch = rule_nm(rule_table, space_rule) - grid_nm(rule_table)
+    report = probe(rule_table, u_shape(layer, rule_nm(rule_table, width_rule), notch, form))
+    assert rules_hit(report) == {rule}, report.text()
+    assert report.least[rule] == notch
+
+
+@pytest.mark.parametrize("form", ["polygon", "boxes"])
+@pytest.mark.parametrize("layer, width_rule, space_rule, rule", NOTCHES,
+                         ids=[layer for layer, *_ in NOTCHES])
+def test_notch_at_space_passes(rule_table, layer, width_rule, space_rule, rule, form):
+    notch = rule_nm(rule_table, space_rule)
+    report = probe(rule_table, u_shape(layer, rule_nm(rule_table, width_rule), notch, form))
+    assert report.clean, report.text()
+    assert report.least[rule] == notch
