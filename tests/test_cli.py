@@ -11,7 +11,7 @@ import sys
 import pytest
 
 from ibslicegen import __main__ as cli
-from ibslicegen import flow, rules, tracks
+from ibslicegen import flow, netlist, rules, tracks
 
 from conftest import ROOT, change_one_byte, kit_copy
 
@@ -262,3 +262,31 @@ def test_source_key_that_is_no_kit_path_fails(tmp_path, key):
     table.write_text(text.replace(line, line + f'\n{key} = "sha256:{"0" * 64}"'))
     with pytest.raises(rules.RuleError, match="neither a kit file of the table nor a path"):
         rules.load(table)
+
+
+# ----------------------------------------------------------------------------
+# Costing runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("words, message", [
+    (["cost", "nosuch"], "no costing template"),
+    (["cost", "nosuch", "nosuch"], "template nosuch given more than once"),
+])
+def test_bad_cost_command_stops_with_one_line(words, message):
+    result = subprocess.run([sys.executable, "-m", "ibslicegen", *words], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert message in result.stderr
+
+
+def test_garbled_costing_template_fails():
+    with pytest.raises(netlist.NetlistError):
+        flow.cost("costing_garbled", folder=ROOT / "tests" / "cases")
+
+
+def test_costing_run_reports_the_sites_of_its_placement():
+    figures = flow.cost("ted_errlat_1", folder=flow.CELLS)
+    assert figures["transistors"] == 14 and figures["split"] >= 1
+    assert figures["sites"] * 480 / 1000 == pytest.approx(figures["width_um"])
+    assert all(leaf["status"] == "OPTIMAL" for leaf in figures["leaves"])

@@ -34,20 +34,29 @@ cut.
 ## 2. Cells
 
 The cells below are built today. Areas are the `area_um2` figures of the `signoff run
-signoff/ted.toml` made by `make test` on 2026-12-19, and the kit areas come from the kit's LEF.
+signoff/ted.toml` that `make test` made in the .ci/run of CIRUN, and the kit's areas come from
+its LEF. A transistor pair is an NMOS and a PMOS of one gate column, and the kit's cells are
+counted from their CDL in the same way.
 
-| Cell        | Function                      | Sites | Area (um2) | Kit reference, area (um2)       |
-|-------------|-------------------------------|-------|------------|---------------------------------|
-| ted_or4err  | X = A \| B \| C \| D, NAND2 of two NOR2 | 12 | 21.77 | sg13g2_or4_1, 14.52     |
-| ted_dly_2   | X = A, two delay units        | 9     | 16.33      | sg13g2_dlygate4sd1_1, 14.52     |
+| Cell         | Function                                   | Pairs | Sites | Sites per pair | Area (um2) | Kit cell, pairs, sites, sites per pair, area (um2) |
+|--------------|--------------------------------------------|-------|-------|----------------|------------|----------------------------------------------------|
+| ted_or4err   | X = A \| B \| C \| D, NAND2 of two NOR2     | 6     | 10    | 1.67           | 18.14      | sg13g2_or4_1, 5, 8, 1.60, 14.52                    |
+| ted_dly_2    | X = A, two delay units                     | 4     | 8     | 2.00           | 14.52      | sg13g2_dlygate4sd1_1, 4, 8, 2.00, 14.52            |
+| ted_errlat_1 | latch, transparent while GATE is high, RESET_B low clears Q | 7 | 12 | 1.71   | 21.77      | sg13g2_dlhrq_1, 10, 15, 1.50, 27.22                |
+
+ted_errlat_1 has no Liberty or Verilog yet. Both come with the sequential characteriser, and
+its logic, liberty, arcs and routed items stand on signoff/pending until then. Its D input
+passes a transmission gate onto the stored node, a NAND with RESET_B holds the inverse, and a
+clocked inverter feeds it back while GATE is low. The goals of signoff/ted.toml hold
+ted_errlat_1 to 27.22 um2 and ted_or4err to 10 sites, and both are met.
 
 The transistor sizes are in cells/sizes.toml. They were chosen by pre-layout ngspice runs at tt,
 whose decks are in benches/sizing, one per cell. `make sizing` writes the schematics into
-build/sizing/ and runs every deck there. The error latch ted_errlat_1 has its schematic, sizes and
-deck ahead of its layout, and its deck also checks the latch's function. Its delays are given with
-its sizes in cells/sizes.toml. The table below gives the worst arc of each built cell at 18.6 ps
-input slew and 23.4 fF load, from `make sizing` on a fresh clone of commit db4b5c0, at the sizes of
-cells/sizes.toml and at the sizes that were set aside.
+build/sizing/ and runs every deck there. The deck of ted_errlat_1 also checks the latch's
+function, and its delays are given with its sizes in cells/sizes.toml. The table below gives
+the worst arc of ted_or4err and ted_dly_2 at 18.6 ps input slew and 23.4 fF load, from `make
+sizing` on a fresh clone of commit db4b5c0, at the sizes of cells/sizes.toml and at the sizes
+that were set aside.
 
 | Cell       | Sizes                      | Worst arc         | Rise (ps) | Fall (ps) |
 |------------|----------------------------|-------------------|-----------|-----------|
