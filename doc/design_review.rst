@@ -747,6 +747,10 @@ tests). Severity is again the effect on a user.
        16, 24, 25, 27 and 28) passed drc and lvs in `signoff run signoff/ted.toml --only
        drc,lvs` with its GDS in place of the cell. Four leave the merged Activ unchanged, two
        cut a corner off the end of a diffusion away from every gate, and three move a tie
-       contact within its tie. They are on signoff/pending as review:mutant:seed1220 rows.
+       contact within its tie. ted_or4err was redrawn since, and at 1d43bb7 the same seed
+       caught 28 of 30. Its two survivors (mutants 25 and 27, each a tie contact moved within
+       its tie) passed drc and lvs in the same way, and they are the review:mutant:seed1220 rows
+       of signoff/pending now.
      - make mutants SEED=1220 and ten runs of `signoff run signoff/ted.toml --only drc,lvs` at
-       d7ea78d, one on the real cell and one per survivor
+       d7ea78d, one on the real cell and one per survivor, and the same at 1d43bb7 with three
+       runs

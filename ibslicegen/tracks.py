@@ -110,12 +110,11 @@ def terminals_of(cell, columns, contacts, frame):
 # ----------------------------------------------------------------------------
 
 class Model:
-    """Pieces of Metal1 between the terminal columns of each net, with branches down to
-    the terminals on Metal1 or, from a diffusion contact, on Metal2."""
+    """Pieces on Metal1 or Metal2 between the terminal columns of each net, with branches
+    down to the terminals on Metal1 or Metal2."""
 
-    def __init__(self, cell, columns, template, contacts, frame, rlimit, seed):
+    def __init__(self, cell, template, contacts, frame, rlimit, seed):
         self.cell = cell
-        self.columns = columns
         self.rows = template.rows
         self.contacts = contacts
         self.frame = frame
@@ -136,8 +135,7 @@ class Model:
         self.wides = {node: {} for node in nodes}
         self.vias = {node: {} for node in nodes}
         self.pad_choice = {}       # (column, half) -> {row: bool}
-        self.piece_rows = {}       # net -> [(first, last, {row: bool})]
-        self.upper = {}            # (column, side) -> bool
+        self.piece_rows = {}       # net -> [(first, last, {row: bool}, on Metal2)]
         self.stub_up = {}          # lone gate net -> bool
         self.pin_options = {}
         self.relaxed = {pair: self.boolean(f"relaxed_{pair[0]}_{pair[1]}")
@@ -231,7 +229,6 @@ class Model:
             anchor = max(rows) if terminal.kind == "n" else min(rows)
             anchors = {anchor: self.true}
         on_metal2 = self.boolean(f"metal2_{column}_{terminal.kind}")
-        self.upper[column, terminal.kind] = on_metal2
         for choice, piece_upper in reached:
             for r in self.rows:
                 inside = z3.Or([z3.And(at, on) for a, at in anchors.items()
@@ -268,7 +265,6 @@ class Model:
         column = lower.column
         low, high = max(lower.rows), min(upper.rows)
         on_metal2 = self.boolean(f"metal2_{column}_column")
-        self.upper[column, "column"] = on_metal2
         for r in range(low, high + 1):
             self.put(self.metal1, (column, r), net, z3.Not(on_metal2))
             self.put(self.metal2, (column, r), net, on_metal2)
@@ -471,7 +467,7 @@ def route(cell, columns, template, rlimit=RLIMIT, seed=SEED):
     contacts, frame = layout_frame(cell, columns, template)
     terminals = terminals_of(cell, columns, contacts, frame)
 
-    model = Model(cell, columns, template, contacts, frame, rlimit, seed)
+    model = Model(cell, template, contacts, frame, rlimit, seed)
     model.add_contacts()
     model.add_pads(terminals)
     for net in sorted(terminals):

@@ -6,10 +6,11 @@ kit's own cells and routes in a block like them. Each cell is built from source 
 section 3, and the machine's `signoff` command judges the result against the locked
 specification in signoff/ted.limits.toml.
 
-The first two cells of the library are built now, each with its schematic, layout, LEF,
-Liberty at both corners of the specification and Verilog. The double-sampling flop, the error
-latch, the window delay and the slices come later, and signoff/pending lists every part that is
-still open.
+Three cells of the library are built now, each with its schematic, layout and LEF. ted_or4err
+and ted_dly_2 also have Liberty at both corners of the specification and Verilog, which the
+error latch ted_errlat_1 gets with the sequential characteriser. The double-sampling flop, the
+window delay and the slices come later, and signoff/pending lists every part that is still
+open.
 
 ## 1. Set-up and use
 
@@ -320,15 +321,19 @@ neither timing nor antennas nor density.
 ## 6. Sign-off and open items
 
 signoff/ted.toml lists the built cells and the routed block, and includes the locked
-specification. The drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty,
-rebuilt, routed and lock pass for both cells, and so do all but two items of arcs. The spec and
-goals items are open until the other cells and the benches exist. The two open arcs items are
-the capacitance of A of ted_dly_2 at tt and ss. signoff compares rise_capacitance and
-fall_capacitance with the charge over swing that its own run finds (1.679 fF at tt in the
-.ci/run of f7cb63c), which is the charge of the slow slews and lies 1.37 times above the
-Liberty's figure at 18.6 ps, past its factor of 1.35. It does not read the capacitance ranges,
-which hold that figure. These rows start with 'tool:', and the AC comparison of section 7 stands
-in. signoff/pending gives each open row with its reason, and CI prints it.
+specification. The drawn checks (drc, abutment, lvs, pex, lef, original) pass for all three
+cells. Logic, liberty, rebuilt, routed and lock pass for ted_or4err and ted_dly_2, and so do all
+but two items of arcs. ted_errlat_1 has no Liberty or Verilog yet, so its logic, liberty and
+arcs items are open, and so is its routed item, because ted_pipe_soft is synthesised against
+the Liberty of the row cells. The spec items and the goal pn.ratio are open until the other
+cells and the benches exist, and the area goals of ted_errlat_1 and ted_or4err are met. The two
+open arcs items are the capacitance of A of ted_dly_2 at tt and ss. signoff compares
+rise_capacitance and fall_capacitance with the charge over swing that its own run finds (1.735
+fF at tt in the signoff run of CIRUN), which is the charge of the slow slews and lies 1.37
+times above the Liberty's figure at 18.6 ps, past its factor of 1.35. It does not read the
+capacitance ranges, which hold that figure. These rows start with 'tool:', and the AC
+comparison of section 7 stands in. signoff/pending gives each open row with its reason, and CI
+prints it.
 
 ## 7. Tests, CI and benchmark
 
