@@ -389,10 +389,14 @@ def mirrored(chain):
                    not p.flip_p if p.pair.p else False) for p in reversed(chain)]
 
 
-def join_leaves(chains):
-    """Order and mirror whole leaves for the most shared boundaries, then the least wiring."""
+def join_leaves(chains, limit=DETERMINISTIC_LIMIT, seed=SEED):
+    """Order and mirror whole leaves for the most shared boundaries, then the least wiring.
+
+    Up to six leaves every order is tried. More leaves are joined by CP-SAT for the most
+    shared boundaries alone.
+    """
     if len(chains) > 6:
-        raise PlacementError(f"{len(chains)} leaves exceed the exhaustive join of six")
+        return join_by_cp_sat(chains, limit, seed)
     best = None
     for order in itertools.permutations(range(len(chains))):
         for mirrors in itertools.product((False, True), repeat=len(chains)):
@@ -404,6 +408,61 @@ def join_leaves(chains):
             if best is None or value > best[0]:
                 best = (value, joined)
     return best[1]
+
+
+def join_by_cp_sat(chains, limit=DETERMINISTIC_LIMIT, seed=SEED):
+    count = len(chains)
+    options = [(chain, mirrored(chain)) for chain in chains]
+    model = cp_model.CpModel()
+    mirror = [model.NewBoolVar(f"mirror_{i}") for i in range(count)]
+    arc = {(i, j): model.NewBoolVar(f"arc_{i}_{j}")
+           for i in range(count + 1) for j in range(count + 1) if i != j}
+    model.AddCircuit([(i, j, literal) for (i, j), literal in arc.items()])
+
+    def oriented(i, flipped):
+        return mirror[i] if flipped else mirror[i].Not()
+
+    terms = []
+    for (i, j), literal in arc.items():
+        if i == 0 or j == 0:
+            continue
+        for mi, mj in itertools.product((0, 1), repeat=2):
+            if shares(options[i - 1][mi][-1], options[j - 1][mj][0]):
+                shared = model.NewBoolVar("")
+                model.AddImplication(shared, literal)
+                model.AddImplication(shared, oriented(i - 1, mi))
+                model.AddImplication(shared, oriented(j - 1, mj))
+                terms.append(SHARE_WEIGHT * shared)
+    for i in range(count):
+        for side, key in (("left", (0, i + 1)), ("right", (i + 1, 0))):
+            for m in (0, 1):
+                end = options[i][m][0] if side == "left" else options[i][m][-1]
+                if supply_end(end, side):
+                    bonus = model.NewBoolVar("")
+                    model.AddImplication(bonus, arc[key])
+                    model.AddImplication(bonus, oriented(i, m))
+                    terms.append(bonus)
+    model.Maximize(sum(terms))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_deterministic_time = limit
+    status = solver.Solve(model)
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"CP-SAT ended {solver.StatusName(status)} joining {count} leaves "
+                             f"(deterministic limit {limit})")
+    successor = {i: j for (i, j), literal in arc.items() if solver.Value(literal)}
+    blocks = []
+    node = successor[0]
+    while node != 0:
+        blocks.append(options[node - 1][solver.Value(mirror[node - 1])])
+        node = successor[node]
+    boundaries = SHARE_WEIGHT * sum(shares(a[-1], b[0]) for a, b in zip(blocks, blocks[1:]))
+    boundaries += supply_end(blocks[0][0], "left") + supply_end(blocks[-1][-1], "right")
+    if boundaries != round(solver.ObjectiveValue()):
+        raise PlacementError(f"CP-SAT join objective {solver.ObjectiveValue():.0f} disagrees "
+                             f"with its boundaries' score {boundaries}")
+    return [placed for block in blocks for placed in block]
 
 
 def wiring(chain):

@@ -121,9 +121,37 @@ def test_wide_device_is_folded_into_equal_fingers(row):
     assert sum(f.width for f in fingers) == pytest.approx(2.0)
 
 
-def test_more_than_six_leaves_are_refused():
+def test_join_of_seven_leaves_under_a_tiny_limit_fails_loudly():
     chains = [[placement.Placed(placement.Pair(f"g{i}", netlist.Transistor(
         f"MN{i}", "n", f"d{i}", f"g{i}", "VSS", "VSS", 0.5, 0.13)), False, False)]
         for i in range(7)]
-    with pytest.raises(placement.PlacementError, match="seven|7 leaves"):
-        placement.join_leaves(chains)
+    with pytest.raises(placement.PlacementError, match="joining 7 leaves"):
+        placement.join_leaves(chains, limit=1e-9)
+
+
+def test_cp_sat_join_equals_the_exhaustive_join(row):
+    for name in cli.library_cells():
+        sizes = netlist.load_sizes(flow.SIZES, name, 1)
+        text = netlist.fill_template(flow.CELLS / f"{name}.cdl.tmpl", sizes)
+        cell = netlist.parse_cdl(text, name)[name]
+        chains = [placement.order_leaf(leaf).chain for leaf in leaves_of(cell, row)]
+        exhaustive = placement.score(placement.join_leaves(chains))
+        joined = placement.join_by_cp_sat(chains)
+        assert sorted(p.pair.n.name if p.pair.n else p.pair.p.name for p in joined) == \
+            sorted(p.pair.n.name if p.pair.n else p.pair.p.name for c in chains for p in c)
+        assert placement.score(joined) == exhaustive, name
+
+
+def test_more_than_six_leaves_join_by_cp_sat():
+    # eight inverters on their own outputs share every supply boundary when mirrored in turn
+    devices = []
+    for index in range(8):
+        devices += [netlist.Transistor(f"MN{index}", "n", f"y{index}", f"a{index}", "VSS",
+                                       "VSS", 0.5, 0.13),
+                    netlist.Transistor(f"MP{index}", "p", f"y{index}", f"a{index}", "VDD",
+                                       "VDD", 0.5, 0.13)]
+    leaves = placement.split_leaves(devices)
+    assert len(leaves) == 8
+    joined = placement.join_leaves([placement.order_leaf(leaf).chain for leaf in leaves])
+    assert len(joined) == 8
+    assert sum(placement.shares(a, b) for a, b in zip(joined, joined[1:])) == 4

@@ -133,8 +133,9 @@ PMOS stack of a clocked inverter) are paired device by device from that node. Wh
 nets differ at the node, the pairs are taken the other way round if that keeps the column at
 the node whole, because two split columns beside one node would cross their clock nets. The
 other devices are paired by gate net. Each leaf (the devices that share a diffusion net other
-than a supply) is then ordered by CP-SAT for the most shared diffusions, and the leaves are
-joined for the most shared boundaries and then the least wiring.
+than a supply) is then ordered by CP-SAT for the most shared diffusions. Up to six leaves are
+joined by trying every order and mirror, for the most shared boundaries and then the least
+wiring, and more leaves are joined by CP-SAT for the most shared boundaries alone.
 
 Columns are as close as the rule table allows. All figures below are for 0.13 um gates.
 
