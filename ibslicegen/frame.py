@@ -62,9 +62,13 @@ def positions(columns, t, contacted, relaxed=()):
     A relaxed gate and contact pair is spaced so that the two columns may carry Metal1
     of different nets on one row.
     """
-    def space(left, right, length):
-        tight = t.contacted_space(length)
+    def space(left, right, gate):
+        tight = t.contacted_space(gate_length(columns[gate]), narrow(columns[gate]))
         return max(tight, t.near) if (left, right) in relaxed else tight
+
+    def narrow(column):
+        return any(t.narrow(round(device.width * 1000))
+                   for device in (column.n_device, column.p_device) if device is not None)
 
     xs = [None] * len(columns)
     last_contact = None
@@ -81,9 +85,8 @@ def positions(columns, t, contacted, relaxed=()):
             last_contact = xs[index]
         elif column.kind == "sd":
             gate = xs[index - 1]
-            length = gate_length(previous)
             if index in contacted or chain_end(columns, index):
-                xs[index] = max(gate + space(index - 1, index, length),
+                xs[index] = max(gate + space(index - 1, index, index - 1),
                                 last_contact + t.pair_space())
                 last_contact = xs[index]
             else:
@@ -93,7 +96,7 @@ def positions(columns, t, contacted, relaxed=()):
             length = gate_length(column)
             sd = index - 1
             if sd in contacted or chain_end(columns, sd):
-                xs[index] = xs[sd] + space(sd, index, length)
+                xs[index] = xs[sd] + space(sd, index, index)
             else:
                 gate = xs[sd - 1]
                 apart = t.uncontacted_space(gate_length(columns[sd - 1]), length)
@@ -135,7 +138,7 @@ def diffusion(columns, xs, t, contacted):
             for side in ("n", "p"):
                 if getattr(column, side) is None:
                     continue
-                low, high = t.shared_span(columns, index, side)
+                low, high = t.contact_span(columns, index, side)
                 shapes.append((side, xs[index] - reach, low, xs[index] + reach, high))
     return shapes
 

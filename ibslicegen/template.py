@@ -59,10 +59,17 @@ class Template:
     def row_y(self, row):
         return self.ys[row]
 
-    def contacted_space(self, length):
-        """Centre of a gate of this length to the centre of a diffusion contact."""
+    def contacted_space(self, length, narrow=False):
+        """Centre of a gate of this length to the centre of a diffusion contact.
+
+        Beside a device narrower than a contact, the wider diffusion of the contact keeps
+        Gat.d from the gate's poly.
+        """
         rule = self.rule
-        return snap_up(length / 2 + rule["Cnt.f"] + rule["Cnt.a"] / 2, self.grid)
+        space = length / 2 + rule["Cnt.f"] + rule["Cnt.a"] / 2
+        if narrow:
+            space = max(space, length / 2 + rule["Gat.d"] + self.contact_reach())
+        return snap_up(space, self.grid)
 
     def uncontacted_space(self, left, right):
         """Centre to centre of two series gates with no contact between them.
@@ -83,26 +90,26 @@ class Template:
     def contact_reach(self):
         return self.rule["Cnt.a"] // 2 + self.rule["Cnt.c"]
 
+    def narrow(self, width):
+        """Whether a device is narrower than the diffusion of a contact."""
+        return width < 2 * self.contact_reach()
+
     def n_span(self, width):
-        """Diffusion y range of an NMOS of the given width, anchored to row 2."""
+        """Diffusion y range of an NMOS of the given width, anchored to the first row."""
         first = self.row_y(self.rows[0])
         top = max(first + self.contact_reach(), self.n_bottom + width)
         bottom = top - width
         if bottom < self.n_bottom or top > self.n_top:
             raise TemplateError(f"NMOS width {width / 1000:.3f} um does not fit the row")
-        if bottom > first - self.contact_reach():
-            raise TemplateError(f"NMOS width {width / 1000:.3f} um is too narrow for a contact")
         return bottom, top
 
     def p_span(self, width):
-        """Diffusion y range of a PMOS of the given width, anchored to the top row."""
+        """Diffusion y range of a PMOS of the given width, anchored to the last row."""
         last = self.row_y(self.rows[-1])
         bottom = min(last - self.contact_reach(), self.p_top - width)
         top = bottom + width
         if bottom < self.p_bottom or top > self.p_top:
             raise TemplateError(f"PMOS width {width / 1000:.3f} um does not fit the row")
-        if top < last + self.contact_reach():
-            raise TemplateError(f"PMOS width {width / 1000:.3f} um is too narrow for a contact")
         return bottom, top
 
     def device_span(self, device, side):
@@ -121,6 +128,16 @@ class Template:
             bottom, top = self.device_span(device, side)
             low = bottom if low is None else max(low, bottom)
             high = top if high is None else min(high, top)
+        return low, high
+
+    def contact_span(self, columns, index, side):
+        """Diffusion y range of an S/D column, widened to a contact on the outer row where
+        its devices are narrower than one."""
+        low, high = self.shared_span(columns, index, side)
+        reach = self.contact_reach()
+        if low is not None and high - low < 2 * reach:
+            y = self.row_y(self.rows[0] if side == "n" else self.rows[-1])
+            low, high = min(low, y - reach), max(high, y + reach)
         return low, high
 
     def max_width(self, kind):

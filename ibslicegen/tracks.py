@@ -63,7 +63,7 @@ def contact_plan(cell, columns, template):
             if net == "VSS" and side == "p" or net == "VDD" and side == "n":
                 raise TrackError(f"{net} on the {side.upper()} diffusion of column {index} "
                                  f"is not supported by the row template")
-            low, high = template.shared_span(columns, index, side)
+            low, high = template.contact_span(columns, index, side)
             rows = template.contact_rows(low, high)
             if not rows:
                 raise TrackError(f"no contact row fits column {index} ({net})")

@@ -7,7 +7,7 @@ import pathlib
 import pytest
 
 from ibslicegen import __main__ as cli
-from ibslicegen import flow, frame, netlist, placement, tracks
+from ibslicegen import draw, flow, frame, geomcheck, netlist, placement, tracks
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -89,3 +89,24 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
     columns, _ = placement.place(cell.transistors, row)
     with pytest.raises(tracks.TrackError, match="not supported"):
         tracks.route(cell, columns, row)
+
+
+def test_devices_narrower_than_a_contact_draw_clean(row, rule_table, tmp_path):
+    path = CASES / "narrow_devices.cdl"
+    cell = netlist.parse_cdl(path.read_text())["narrow_devices"]
+    columns, _ = placement.place(cell.transistors, row, kept=cell.ports)
+    routing = tracks.route(cell, columns, row)
+    drawn = draw.draw("narrow_devices", routing, row, rule_table)
+    gds = tmp_path / "narrow_devices.gds"
+    drawn.layout.write(str(gds))
+    report = geomcheck.check(gds, path, "narrow_devices", rule_table)
+    assert report.clean, report.text()
+
+    # the contacts of a 0.15 um device sit on a diffusion widened to a contact
+    layout = frame.build(columns, row, {index for index, _ in routing.contacts}, routing.relaxed)
+    reach = row.contact_reach()
+    for (index, side), (_, rows) in routing.contacts.items():
+        low, high = row.contact_span(columns, index, side)
+        assert high - low >= 2 * reach
+        assert any(shape[0] == side and shape[1] == layout.xs[index] - reach
+                   for shape in layout.activ)

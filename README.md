@@ -150,7 +150,9 @@ Columns are as close as the rule table allows. All figures below are for 0.13 um
 | a pair that carries Metal1 of two nets on one row | 0.41             | a Via1 pad beside a wire (M1.b), and V1.b |
 
 The diffusion of a column is as tall as its device needs, and runs at least Act.c past its
-gate. Metal1 runs on eight rows between the rails: the outer two, at y = 0.63 and 3.15 um, hold
+gate. A device narrower than a contact (down to 0.15 um) keeps its own width under the gate,
+and its diffusion widens to the contact on the outer row, with the contact moved out to keep
+Gat.d from the gate's poly. Metal1 runs on eight rows between the rails: the outer two, at y = 0.63 and 3.15 um, hold
 the diffusion contacts next to the diffusion edges, and the inner six lie at the 0.34 um pitch
 of two plain wires (M1.a and M1.b), 0.405 um from the outer rows so that a Via1 pad there
 clears a wire of another net. Poly contact pads take inner rows that clear every diffusion by
