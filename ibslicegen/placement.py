@@ -139,16 +139,19 @@ def stacks(devices, kept):
             entry, following = onward[0]
             chain.append(following)
         placed.update(d.name for d in chain)
-        first_inner = {net for net, _ in neighbours(chain[0])}
-        last_inner = {net for net, _ in neighbours(chain[-1])}
-        first = next((net for net in chain[0].diffusion_nets() if net not in first_inner
-                      or len(chain) == 1), chain[0].drain)
-        last = next((net for net in reversed(chain[-1].diffusion_nets())
-                     if net not in last_inner or len(chain) == 1), chain[-1].source)
         if len(chain) == 1:
             first, last = chain[0].drain, chain[0].source
+        else:
+            first = outer_net(chain[0], chain[1])
+            last = outer_net(chain[-1], chain[-2])
         chains.append((chain, first, last))
     return chains
+
+
+def outer_net(device, neighbour):
+    """The diffusion net of device that it does not share with its neighbour in a chain."""
+    link = set(device.diffusion_nets()) & set(neighbour.diffusion_nets())
+    return next((net for net in device.diffusion_nets() if net not in link), device.drain)
 
 
 def aligned(n_chain, p_chain):
