@@ -176,9 +176,9 @@ in the last column.
        generator's check for N bits. A WIN driver in the header sized to meet it. D swept
        through the whole high phase in the cell and slice benches.
      - ted_errlat_1 is drawn now, and passed signoff's drc, abutment, lvs, pex, lef and
-       original in the .ci/run of CIRUN. Not built yet: its Liberty with the hold of D
-       against GATE falling, the slice header and generator, and the window and slice window
-       benches (section 1.1).
+       original in the .ci/run of 2026-12-20 on a fresh clone of commit 0ed51f4. Not built
+       yet: its Liberty with the hold of D against GATE falling, the slice header and
+       generator, and the window and slice window benches (section 1.1).
    * - S2
      - The detector of ted_sedff_1 is enabled during WIN, after the master has closed. Data
        150 ps late (tw = 300 ps) passes the master before WIN rises and sets nothing, while

@@ -35,9 +35,9 @@ cut.
 ## 2. Cells
 
 The cells below are built today. Areas are the `area_um2` figures of the `signoff run
-signoff/ted.toml` that `make test` made in the .ci/run of CIRUN, and the kit's areas come from
-its LEF. A transistor pair is an NMOS and a PMOS of one gate column, and the kit's cells are
-counted from their CDL in the same way.
+signoff/ted.toml` that `make test` made in the .ci/run of 2026-12-20 on a fresh clone of
+commit 0ed51f4, and the kit's areas come from its LEF. A transistor pair is an NMOS and a PMOS
+of one gate column, and the kit's cells are counted from their CDL in the same way.
 
 | Cell         | Function                                   | Pairs | Sites | Sites per pair | Area (um2) | Kit cell, pairs, sites, sites per pair, area (um2) |
 |--------------|--------------------------------------------|-------|-------|----------------|------------|----------------------------------------------------|
@@ -69,18 +69,18 @@ that were set aside.
 The decks find the kit through `$PDK_ROOT/ihp-sg13g2`, as every deck and script of the project
 does. None reads the variable PDK, which names another kit on these machines.
 
-The next table sets each cell beside its kit counterpart at the typical corner, at 18.6 ps input
-slew and 23.4 fF load. It was printed by `make compare` after the .ci/run of 2026-12-19 on a
-fresh clone of commit e1bc36d. The figures of our cells come from that run's
-build/lib/ted_tt_1p20V_25C.lib, and those of the kit's cells from its typical Liberty. Delay is
-the worst of every arc and edge, energy the worst rise_power plus fall_power of one arc, and
-leakage the mean over input states.
+The next table sets each cell that has a Liberty beside its kit counterpart at the typical
+corner, at 18.6 ps input slew and 23.4 fF load. It was printed by `make compare` after the
+.ci/run of 2026-12-20 on a fresh clone of commit 0ed51f4. The figures of our cells come from
+that run's build/lib/ted_tt_1p20V_25C.lib, and those of the kit's cells from its typical
+Liberty. Delay is the worst of every arc and edge, energy the worst rise_power plus fall_power
+of one arc, and leakage the mean over input states.
 
 | Cell                 | Area (um2) | Worst delay (ps) | Leakage (pW) | Energy (fJ) |
 |----------------------|------------|------------------|--------------|-------------|
-| ted_or4err           | 21.77      | 167              | 148          | 17.4        |
+| ted_or4err           | 18.14      | 158              | 148          | 15.3        |
 | sg13g2_or4_1         | 14.52      | 273              | 124          | 20.3        |
-| ted_dly_2            | 16.33      | 215              | 117          | 19.4        |
+| ted_dly_2            | 14.52      | 220              | 117          | 20.0        |
 | sg13g2_dlygate4sd1_1 | 14.52      | 190              | 187          | 25.4        |
 
 The kit's figures are its Liberty's, not a simulation of its cells here. Section 6 of "Kit and
@@ -88,7 +88,8 @@ tool notes" found extracted simulations of sg13g2_or4_1 and sg13g2_dlygate4sd1_1
 that Liberty at this point. Our leakage counts the power drawn from the inputs held high as well
 as from VDD, as signoff's arcs check does. ted_or4err is faster than sg13g2_or4_1 because its
 inner nodes rise through two PMOS in series (NOR2) where the kit's cell, by its CDL, has a NOR4
-with four. It is 1.5 times larger for the reason given in section 3.
+with four. It takes two sites more, because it has six transistor pairs to the kit cell's five
+and because the router widened two pairs of its columns to pass its nets.
 
 ## 3. Generator
 
@@ -152,7 +153,9 @@ Columns are as close as the rule table allows. All figures below are for 0.13 um
 The diffusion of a column is as tall as its device needs, and runs at least Act.c past its
 gate. A device narrower than a contact (down to 0.15 um) keeps its own width under the gate,
 and its diffusion widens to the contact on the outer row, with the contact moved out to keep
-Gat.d from the gate's poly. Metal1 runs on eight rows between the rails: the outer two, at y = 0.63 and 3.15 um, hold
+Gat.d from the gate's poly.
+
+Metal1 runs on eight rows between the rails. The outer two, at y = 0.63 and 3.15 um, hold
 the diffusion contacts next to the diffusion edges, and the inner six lie at the 0.34 um pitch
 of two plain wires (M1.a and M1.b), 0.405 um from the outer rows so that a Via1 pad there
 clears a wire of another net. Poly contact pads take inner rows that clear every diffusion by
@@ -332,7 +335,7 @@ the Liberty of the row cells. The spec items and the goal pn.ratio are open unti
 cells and the benches exist, and the area goals of ted_errlat_1 and ted_or4err are met. The two
 open arcs items are the capacitance of A of ted_dly_2 at tt and ss. signoff compares
 rise_capacitance and fall_capacitance with the charge over swing that its own run finds (1.735
-fF at tt in the signoff run of CIRUN), which is the charge of the slow slews and lies 1.37
+fF at tt in the .ci/run of 0ed51f4), which is the charge of the slow slews and lies 1.37
 times above the Liberty's figure at 18.6 ps, past its factor of 1.35. It does not read the
 capacitance ranges, which hold that figure. These rows start with 'tool:', and the AC
 comparison of section 7 stands in. signoff/pending gives each open row with its reason, and CI
@@ -394,10 +397,10 @@ core time, and the two-core estimate of the budget, with the probe count of the 
 stage. The estimate takes the wall time of the serial stages and half the core time of the
 parallel ones. The block stage runs on one core in some flow steps and on every core in others,
 so it counts with both its wall time and half its core time, which bounds it from above. The
-run of .ci/run on a fresh clone of commit f7cb63c on 2026-12-20, on an 8-core machine, took
-508 s of wall time and passed 530 pytest tests. Its characterisation stage ran 526 probes in
-262 core seconds, its block stage took 241 s of wall time and 940 core seconds, and its
-two-core estimate was 18.4 min (413.5 s serial plus 691.9 s half core time) of the 50 min
+run of .ci/run on a fresh clone of commit 0ed51f4 on 2026-12-20, on an 8-core machine, took
+642 s of wall time and passed 608 pytest tests. Its characterisation stage ran 526 probes in
+252 core seconds, its block stage took 148 s of wall time and 465 core seconds, and its
+two-core estimate was 16.4 min (544.1 s serial plus 438.1 s half core time) of the 50 min
 budget.
 
 `make bench` rebuilds every cell into build/bench and prints the time of each step and the
