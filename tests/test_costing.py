@@ -1,0 +1,254 @@
+# ============================================================================
+# test_costing.py    costing draft of ted_dfrbp_1 and its runner
+# ============================================================================
+
+import importlib.util
+import re
+
+import pytest
+
+from ibslicegen import netlist
+
+from conftest import ROOT
+
+BENCH = ROOT / "benches" / "costing"
+CASES = ROOT / "tests" / "cases"
+PORTS = ["D", "CLK", "CLKD", "RESET_B", "Q", "Q_N", "ERR", "VDD", "VSS"]
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("costing_run", BENCH / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+runner = load_runner()
+
+
+def cell_with(changes, cell="ted_dfrbp_1"):
+    sizes = dict(netlist.load_sizes(runner.SIZES, cell, 1), **changes)
+    text = netlist.fill_template(runner.TEMPLATES / f"{cell}.cdl.tmpl", sizes)
+    return netlist.parse_cdl(text, cell)[cell]
+
+
+# ----------------------------------------------------------------------------
+# Templates and sizes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", runner.VARIANTS)
+def test_template_passes_the_schematic_checks(cell):
+    text, subcircuit = runner.filled(cell)
+    assert subcircuit.ports == PORTS
+    assert runner.limit_problems(subcircuit) == []
+
+
+def test_variant_is_the_draft_without_its_detector():
+    text, full = runner.filled("ted_dfrbp_1")
+    _, variant = runner.filled("ted_dfrbp_1_nodetector")
+    detector = dict(runner.sections(text, "draft"))["Detector of a slowly settling master"]
+    kept = [device for device in full.transistors if device.name not in detector]
+    rewired = [device.__class__(**{**device.__dict__,
+                                   "source": "VSS" if device.source == "err_foot"
+                                   else device.source})
+               for device in kept]
+    assert rewired == variant.transistors
+
+
+def test_variant_sizes_are_those_of_the_draft():
+    full = netlist.load_sizes(runner.SIZES, "ted_dfrbp_1", 1)
+    variant = netlist.load_sizes(runner.SIZES, "ted_dfrbp_1_nodetector", 1)
+    assert variant == {key: full[key] for key in variant}
+
+
+# ----------------------------------------------------------------------------
+# Layout limits
+# ----------------------------------------------------------------------------
+
+def test_clocked_devices_are_gates_and_their_series_partners():
+    names = runner.clocked(cell_with({}))
+    assert {"MN4", "MP4", "MN5", "MP5", "MN10", "MP10", "MN13", "MN14"} <= names
+    assert not {"MN8", "MN9", "MP9", "MN15", "MP15", "MN11", "MN23"} & names
+
+
+@pytest.mark.parametrize("key, inside, past, message", [
+    ("wn_out", 0.96, 0.965, "widest NMOS limit"),
+    ("wp_out", 1.24, 1.245, "widest PMOS limit"),
+    ("wn_tg", 0.56, 0.565, "clocked NMOS limit"),
+    ("wp_tg", 0.98, 0.985, "clocked PMOS limit"),
+    ("wn_in", 0.56, 0.565, "clocked NMOS limit"),
+    ("wn_delay", 0.15, 0.145, "under 0.15 um"),
+    ("l_delay", 0.36, 0.365, "outside 0.13 to 0.36 um"),
+    ("l_min", 0.13, 0.125, "outside 0.13 to 0.36 um"),
+    ("wn_err", 0.40, 0.402, "off the 5 nm grid"),
+])
+def test_limit_just_past_fails(key, inside, past, message):
+    assert runner.limit_problems(cell_with({key: inside})) == []
+    problems = runner.limit_problems(cell_with({key: past}))
+    assert problems and all(message in line for line in problems)
+
+
+def test_off_grid_size_stops_the_schematic(tmp_path):
+    sizes = tmp_path / "sizes.toml"
+    table = runner.SIZES.read_text().replace("wn_err     = 0.40", "wn_err     = 0.402", 1)
+    sizes.write_text(table)
+    with pytest.raises(runner.CostingError, match="grid"):
+        runner.filled("ted_dfrbp_1", sizes=sizes)
+
+
+# ----------------------------------------------------------------------------
+# Pairs and sections
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, pairs, nmos, pmos", [
+    ("ted_dfrbp_1", 45, 45, 41),
+    ("ted_dfrbp_1_nodetector", 27, 27, 27),
+])
+def test_pair_counts(cell, pairs, nmos, pmos):
+    text, subcircuit = runner.filled(cell)
+    rows = runner.costing(subcircuit, text, cell)
+    assert sum(row.pairs for row in rows) == pairs
+    assert (sum(row.nmos for row in rows), sum(row.pmos for row in rows)) == (nmos, pmos)
+
+
+LONE = """.SUBCKT lone A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+* ----------------------------------------------------------------------------
+* Only
+* ----------------------------------------------------------------------------
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+M{side}1 Y A {rail} {rail} sg13_lv_{kind} m=1 w=0.3u l=0.13u ng=1
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("side, kind, rail", [("N", "nmos", "VSS"), ("P", "pmos", "VDD")])
+def test_lone_device_counts_as_one_pair_on_either_side(side, kind, rail):
+    text = LONE.format(side=side, kind=kind, rail=rail)
+    cell = netlist.parse_cdl(text)["lone"]
+    rows = runner.costing(cell, text, "lone")
+    assert [row.pairs for row in rows] == [2]
+    table = runner.costing_table("lone", rows, cell)
+    assert "least columns, any NMOS beside any PMOS: 2" in table
+
+
+def test_column_across_two_sections_fails():
+    text = (CASES / "ted_dfrbp_1_split_column.cdl").read_text()
+    cell = netlist.parse_cdl(text)["split"]
+    with pytest.raises(runner.CostingError, match="column 0 lies in two sections"):
+        runner.costing(cell, text, "split")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1\n", "before any section"),
+    ("* ----------------------------------------------------------------------------\n"
+     "* Open\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1\n", "not closed"),
+    ("* nothing\n", "no ruled section"),
+])
+def test_garbled_sections_fail(text, message):
+    with pytest.raises(runner.CostingError, match=message):
+        runner.sections(text, "case")
+
+
+def test_device_outside_the_column_names_fails():
+    text = LONE.format(side="N", kind="nmos", rail="VSS").replace("MN1 ", "MX1 ")
+    cell = netlist.parse_cdl(text.replace("MX1 ", "MN1 "))["lone"]
+    cell.transistors[-1] = cell.transistors[-1].__class__(
+        **{**cell.transistors[-1].__dict__, "name": "MNX"})
+    with pytest.raises(runner.CostingError, match="not MNk or MPk"):
+        runner.costing(cell, text, "lone")
+
+
+# ----------------------------------------------------------------------------
+# Deck and measures
+# ----------------------------------------------------------------------------
+
+DECK_TEXT = runner.DECK.read_text()
+
+
+def test_deck_takes_the_variant_in_both_lines():
+    text = runner.deck_for(DECK_TEXT, "ted_dfrbp_1_nodetector", "deck")
+    assert ".include ../spice/ted_dfrbp_1_nodetector.spice" in text
+    assert re.search(r"^xdut .* ted_dfrbp_1_nodetector$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".include ../spice/ted_dfrbp_1.spice", ""),
+    lambda text: text.replace("VSS ted_dfrbp_1\n", "VSS other\n"),
+    lambda text: text + ".include ../spice/ted_dfrbp_1.spice\n",
+])
+def test_deck_without_one_marked_line_fails(change):
+    with pytest.raises(runner.CostingError, match="exactly one"):
+        runner.deck_for(change(DECK_TEXT), "ted_dfrbp_1", "deck")
+
+
+def test_deck_never_reads_pdk():
+    assert "$PDK/" not in DECK_TEXT and "$PDK_ROOT/ihp-sg13g2/" in DECK_TEXT
+
+
+NAMES = ["q_low", "q_high", "clk_q_rise_delay", "err_peak"]
+LOG = ("q_low               =  1.000000e-03\n"
+       "q_high              =  1.190000e+00\n"
+       "clk_q_rise_delay    =  2.500000e-10 targ=  6.2e-09 trig=  6.0e-09\n"
+       "err_peak            =  9.000000e-01 at=  4.7e-09\n")
+
+
+def test_measures_are_read():
+    values = runner.measures(LOG, NAMES, "log")
+    assert values == pytest.approx({"q_low": 0.001, "q_high": 1.19, "clk_q_rise_delay": 250.0,
+                                    "err_peak": 0.9})
+    assert runner.judge(values) == []
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("q_high              =  1.190000e+00\n", ""), "no figure for q_high"),
+    (LOG.replace("1.190000e+00", "failed"), "unreadable value"),
+    (LOG.replace("1.190000e+00", "nan"), "q_high is nan"),
+    (LOG + "q_low = 2.0e-03\n", "printed twice"),
+    ("", "no figure"),
+])
+def test_missing_or_garbled_measure_fails(log, message):
+    with pytest.raises(runner.CostingError, match=message):
+        runner.measures(log, NAMES, "log")
+
+
+@pytest.mark.parametrize("name, value, fails", [
+    ("q_low", 0.119, False), ("q_low", 0.121, True),
+    ("q_high", 1.081, False), ("q_high", 1.079, True),
+    ("clk_q_rise_delay", 0.1, False), ("clk_q_rise_delay", -5.0, True),
+    ("err_peak", 1.2, False),
+])
+def test_judge_just_past_each_rule(name, value, fails):
+    assert bool(runner.judge({name: value})) == fails
+
+
+@pytest.mark.parametrize("text, message", [
+    ("meas tran q_value find v(Q) at=1n\n", "ends in none of"),
+    ("meas tran q_low find v(Q) at=1n\nmeas tran q_low find v(Q) at=2n\n", "twice"),
+    ("* nothing\n", "measures nothing"),
+])
+def test_bad_declarations_fail(text, message):
+    with pytest.raises(runner.CostingError, match=message):
+        runner.declared(text, "deck")
+
+
+# ----------------------------------------------------------------------------
+# Pre-layout run
+# ----------------------------------------------------------------------------
+
+def test_draft_works_before_layout(tmp_path):
+    text, _ = runner.filled("ted_dfrbp_1")
+    runner.write_schematic("ted_dfrbp_1", text, tmp_path)
+    values = runner.run_variant("ted_dfrbp_1", tmp_path)
+    assert runner.judge(values) == []
+    assert 150 < values["clk_q_rise_delay"] < 400
+    assert 150 < values["clk_q_fall_delay"] < 400
+
+
+def test_run_without_the_kit_fails(tmp_path, monkeypatch):
+    text, _ = runner.filled("ted_dfrbp_1_nodetector")
+    runner.write_schematic("ted_dfrbp_1_nodetector", text, tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(runner.CostingError, match="ngspice failed"):
+        runner.run_variant("ted_dfrbp_1_nodetector", tmp_path)
