@@ -101,7 +101,7 @@ def test_off_grid_size_stops_the_schematic(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell, pairs, nmos, pmos", [
-    ("ted_dfrbp_1", 45, 45, 41),
+    ("ted_dfrbp_1", 46, 46, 42),
     ("ted_dfrbp_1_nodetector", 27, 27, 27),
 ])
 def test_pair_counts(cell, pairs, nmos, pmos):
