@@ -183,8 +183,15 @@ def test_deck_without_one_marked_line_fails(change):
         runner.deck_for(change(DECK_TEXT), "ted_dfrbp_1", "deck")
 
 
-def test_deck_never_reads_pdk():
-    assert "$PDK/" not in DECK_TEXT and "$PDK_ROOT/ihp-sg13g2/" in DECK_TEXT
+@pytest.mark.parametrize("deck", [runner.DECK, runner.DETECTOR_DECK])
+def test_deck_never_reads_pdk(deck):
+    text = deck.read_text()
+    assert "$PDK/" not in text and "$PDK_ROOT/ihp-sg13g2/" in text
+
+
+def test_detector_deck_runs_on_the_draft_with_its_detector_only():
+    assert runner.DECKS == {"ted_dfrbp_1": (runner.DECK, runner.DETECTOR_DECK),
+                            "ted_dfrbp_1_nodetector": (runner.DECK,)}
 
 
 NAMES = ["q_low", "q_high", "clk_q_rise_delay", "err_peak"]
@@ -244,6 +251,16 @@ def test_draft_works_before_layout(tmp_path):
     assert runner.judge(values) == []
     assert 150 < values["clk_q_rise_delay"] < 400
     assert 150 < values["clk_q_fall_delay"] < 400
+
+
+def test_detector_flags_late_q_and_no_early_one(tmp_path):
+    text, _ = runner.filled("ted_dfrbp_1")
+    runner.write_schematic("ted_dfrbp_1", text, tmp_path)
+    values = runner.run_variant("ted_dfrbp_1", tmp_path, runner.DETECTOR_DECK)
+    assert runner.judge(values) == []
+    for late, early in (("late_50_fall_delay", "early_200_fall_delay"),
+                        ("late_100_rise_delay", "early_200_rise_delay")):
+        assert values[late] > 1.1 * values[early]
 
 
 def test_run_without_the_kit_fails(tmp_path, monkeypatch):

@@ -21,8 +21,10 @@ TEMPLATES = ROOT / "cells" / "costing"
 SIZES = ROOT / "cells" / "sizes.toml"
 BUILD = ROOT / "build" / "costing"
 DECK = BENCH / "ted_dfrbp_1.sp"
+DETECTOR_DECK = BENCH / "ted_dfrbp_1_detector.sp"
 CELL = "ted_dfrbp_1"
 VARIANTS = ("ted_dfrbp_1", "ted_dfrbp_1_nodetector")
+DECKS = {"ted_dfrbp_1": (DECK, DETECTOR_DECK), "ted_dfrbp_1_nodetector": (DECK,)}
 VDD = 1.2
 
 DECLARED = re.compile(r"^\s*meas\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -314,7 +316,7 @@ def run_variant(cell, build, deck=DECK):
         raise CostingError(f"deck {deck} is missing")
     text = deck_for(text, cell, deck)
     names = declared(text, deck)
-    folder = pathlib.Path(build) / cell
+    folder = pathlib.Path(build) / f"{cell}.{deck.stem}"
     shutil.rmtree(folder, ignore_errors=True)
     try:
         log = spice.run(text, folder)
@@ -323,8 +325,8 @@ def run_variant(cell, build, deck=DECK):
     return measures(log, names, folder / "ngspice.log")
 
 
-def measure_table(cell, values):
-    lines = [f"{cell}"]
+def measure_table(cell, deck, values):
+    lines = [f"{cell}, {pathlib.Path(deck).name}"]
     for name, value in values.items():
         unit = "ps" if name.endswith("_delay") else "V"
         lines.append(f"  {name:<34}{value:>9.3f} {unit}" if unit == "V"
@@ -357,9 +359,10 @@ def main(argv=None):
             if args.no_simulation:
                 continue
             write_schematic(cell, text, args.build)
-            values = run_variant(cell, args.build)
-            print(measure_table(cell, values))
-            failures += [f"{cell}: {line}" for line in judge(values)]
+            for deck in DECKS[cell]:
+                values = run_variant(cell, args.build, deck)
+                print(measure_table(cell, deck, values))
+                failures += [f"{cell}, {deck.name}: {line}" for line in judge(values)]
     except (CostingError, rules.KitError, rules.RuleError) as error:
         print(f"costing: {error}", file=sys.stderr)
         return 1
