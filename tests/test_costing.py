@@ -183,28 +183,31 @@ def test_deck_without_one_marked_line_fails(change):
         runner.deck_for(change(DECK_TEXT), "ted_dfrbp_1", "deck")
 
 
-@pytest.mark.parametrize("deck", [runner.DECK, runner.DETECTOR_DECK])
+@pytest.mark.parametrize("deck", [runner.DECK, runner.DETECTOR_DECK, runner.ENERGY_DECK,
+                                  runner.KIT_DECK])
 def test_deck_never_reads_pdk(deck):
     text = deck.read_text()
     assert "$PDK/" not in text and "$PDK_ROOT/ihp-sg13g2/" in text
 
 
 def test_detector_deck_runs_on_the_draft_with_its_detector_only():
-    assert runner.DECKS == {"ted_dfrbp_1": (runner.DECK, runner.DETECTOR_DECK),
-                            "ted_dfrbp_1_nodetector": (runner.DECK,)}
+    assert runner.DECKS == {
+        "ted_dfrbp_1": (runner.DECK, runner.DETECTOR_DECK, runner.ENERGY_DECK),
+        "ted_dfrbp_1_nodetector": (runner.DECK, runner.ENERGY_DECK)}
 
 
-NAMES = ["q_low", "q_high", "clk_q_rise_delay", "err_peak"]
+NAMES = ["q_low", "q_high", "clk_q_rise_delay", "err_peak", "idle_zero_energy"]
 LOG = ("q_low               =  1.000000e-03\n"
        "q_high              =  1.190000e+00\n"
        "clk_q_rise_delay    =  2.500000e-10 targ=  6.2e-09 trig=  6.0e-09\n"
-       "err_peak            =  9.000000e-01 at=  4.7e-09\n")
+       "err_peak            =  9.000000e-01 at=  4.7e-09\n"
+       "idle_zero_energy    =  5.233000e-14 from=  5.9e-09 to=  1.09e-08\n")
 
 
 def test_measures_are_read():
     values = runner.measures(LOG, NAMES, "log")
     assert values == pytest.approx({"q_low": 0.001, "q_high": 1.19, "clk_q_rise_delay": 250.0,
-                                    "err_peak": 0.9})
+                                    "err_peak": 0.9, "idle_zero_energy": 52.33})
     assert runner.judge(values) == []
 
 
@@ -225,6 +228,7 @@ def test_missing_or_garbled_measure_fails(log, message):
     ("q_high", 1.081, False), ("q_high", 1.079, True),
     ("clk_q_rise_delay", 0.1, False), ("clk_q_rise_delay", -5.0, True),
     ("err_peak", 1.2, False),
+    ("idle_zero_energy", 0.01, False), ("idle_zero_energy", -0.01, True),
 ])
 def test_judge_just_past_each_rule(name, value, fails):
     assert bool(runner.judge({name: value})) == fails
@@ -238,6 +242,52 @@ def test_judge_just_past_each_rule(name, value, fails):
 def test_bad_declarations_fail(text, message):
     with pytest.raises(runner.CostingError, match=message):
         runner.declared(text, "deck")
+
+
+# ----------------------------------------------------------------------------
+# Idle clock energy beside the kit flop
+# ----------------------------------------------------------------------------
+
+KIT = {"idle_zero_energy": 20.0, "idle_one_energy": 25.0, "kit_q_high": 1.2}
+
+
+def test_energy_ratios_per_state():
+    table = runner.energy_ratios({"draft": {"idle_zero_energy": 50.0,
+                                            "idle_one_energy": 40.0}}, KIT)
+    assert re.search(r"draft\s+one\s+40.00\s+25.00\s+1.60", table)
+    assert re.search(r"draft\s+zero\s+50.00\s+20.00\s+2.50", table)
+
+
+@pytest.mark.parametrize("draft, kit, message", [
+    ({"idle_zero_energy": 50.0}, KIT, "no figure idle_one_energy"),
+    ({"idle_zero_energy": 50.0, "idle_one_energy": 40.0}, dict(KIT, idle_one_energy=0.0),
+     "not an energy drawn"),
+])
+def test_energy_ratio_without_a_figure_fails(draft, kit, message):
+    with pytest.raises(runner.CostingError, match=message):
+        runner.energy_ratios({"draft": draft}, kit)
+
+
+def test_kit_schematic_is_copied_with_x_calls(tmp_path):
+    target = runner.kit_schematic(tmp_path)
+    text = target.read_text()
+    assert ".SUBCKT sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS" in text
+    assert not re.search(r"^M", text, re.MULTILINE)
+    assert len(re.findall(r"^XM", text, re.MULTILINE)) == 34
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("* nothing\n", "holds 0 subcircuits"),
+    (".SUBCKT sg13g2_dfrbp_1 Q VDD VSS\nMN0 Q Q VSS VSS nfet w=1u l=1u\n.ENDS\n",
+     "unknown device model"),
+])
+def test_missing_or_garbled_kit_schematic_fails(tmp_path, text, message):
+    source = tmp_path / "kit.cdl"
+    if text is not None:
+        source.write_text(text)
+    with pytest.raises(runner.CostingError, match=message):
+        runner.kit_schematic(tmp_path / "build", source)
 
 
 # ----------------------------------------------------------------------------

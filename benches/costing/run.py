@@ -22,9 +22,15 @@ SIZES = ROOT / "cells" / "sizes.toml"
 BUILD = ROOT / "build" / "costing"
 DECK = BENCH / "ted_dfrbp_1.sp"
 DETECTOR_DECK = BENCH / "ted_dfrbp_1_detector.sp"
+ENERGY_DECK = BENCH / "ted_dfrbp_1_energy.sp"
+KIT_DECK = BENCH / "sg13g2_dfrbp_1_energy.sp"
 CELL = "ted_dfrbp_1"
+KIT_CELL = "sg13g2_dfrbp_1"
+KIT_SCHEMATIC = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 VARIANTS = ("ted_dfrbp_1", "ted_dfrbp_1_nodetector")
-DECKS = {"ted_dfrbp_1": (DECK, DETECTOR_DECK), "ted_dfrbp_1_nodetector": (DECK,)}
+DECKS = {"ted_dfrbp_1": (DECK, DETECTOR_DECK, ENERGY_DECK),
+         "ted_dfrbp_1_nodetector": (DECK, ENERGY_DECK)}
+SUFFIXES = ("_low", "_high", "_delay", "_energy", "_peak")
 VDD = 1.2
 
 DECLARED = re.compile(r"^\s*meas\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -74,12 +80,30 @@ def filled(cell, templates=TEMPLATES, sizes=SIZES, grid=Limits.grid):
         raise CostingError(str(error))
 
 
+def kit_schematic(build, source=None):
+    """The kit flop's own schematic as build/spice/sg13g2_dfrbp_1.spice."""
+    source = pathlib.Path(source) if source else rules.kit_root() / KIT_SCHEMATIC
+    try:
+        text = source.read_text()
+    except FileNotFoundError:
+        raise CostingError(f"kit schematic {source} is missing")
+    found = re.findall(rf"^\.SUBCKT {KIT_CELL} .*?^\.ENDS\s*$", text,
+                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(found) != 1:
+        raise CostingError(f"{source} holds {len(found)} subcircuits {KIT_CELL}, not one")
+    try:
+        netlist.parse_cdl(found[0], str(source))
+    except netlist.NetlistError as error:
+        raise CostingError(str(error))
+    return write_schematic(KIT_CELL, found[0] + "\n", build)
+
+
 def write_schematic(cell, text, build):
     """build/cdl/CELL.cdl and its ngspice copy build/spice/CELL.spice."""
     build = pathlib.Path(build)
     target = build / "cdl" / f"{cell}.cdl"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"* {cell}.cdl    costing draft of {cell}, drive 1\n" + text)
+    target.write_text(f"* {cell}.cdl    schematic of {cell} for the costing decks\n" + text)
     sizing = load_sizing_runner()
     try:
         return sizing.prelayout(cell, build)
@@ -265,9 +289,9 @@ def declared(text, source):
     if not names:
         raise CostingError(f"{source} measures nothing")
     for name in names:
-        if not name.endswith(("_low", "_high", "_delay", "_peak")):
-            raise CostingError(f"{source}: measure {name} ends in none of _low, _high, "
-                               f"_delay, _peak")
+        if not name.endswith(SUFFIXES):
+            raise CostingError(f"{source}: measure {name} ends in none of "
+                               f"{', '.join(SUFFIXES)}")
     if len(set(names)) != len(names):
         raise CostingError(f"{source} declares a measure twice")
     return names
@@ -288,7 +312,8 @@ def measures(log, names, source):
             raise CostingError(f"{source}: measure {name} has unreadable value {value!r}")
         if not math.isfinite(number):
             raise CostingError(f"{source}: measure {name} is {value}")
-        found[name] = number * 1e12 if name.endswith("_delay") else number
+        scale = {"_delay": 1e12, "_energy": 1e15}.get(name[name.rindex("_"):], 1.0)
+        found[name] = number * scale
     missing = [name for name in names if name not in found]
     if missing:
         raise CostingError(f"{source}: no figure for {', '.join(missing)}")
@@ -305,6 +330,8 @@ def judge(values, vdd=VDD):
             failed.append(f"{name} = {value:.3f} V, not above {0.9 * vdd:.2f} V")
         elif name.endswith("_delay") and not value > 0:
             failed.append(f"{name} = {value:.1f} ps is not a delay")
+        elif name.endswith("_energy") and not value > 0:
+            failed.append(f"{name} = {value:.2f} fJ is not an energy drawn")
     return failed
 
 
@@ -314,7 +341,8 @@ def run_variant(cell, build, deck=DECK):
         text = deck.read_text()
     except FileNotFoundError:
         raise CostingError(f"deck {deck} is missing")
-    text = deck_for(text, cell, deck)
+    if cell != KIT_CELL:
+        text = deck_for(text, cell, deck)
     names = declared(text, deck)
     folder = pathlib.Path(build) / f"{cell}.{deck.stem}"
     shutil.rmtree(folder, ignore_errors=True)
@@ -328,9 +356,29 @@ def run_variant(cell, build, deck=DECK):
 def measure_table(cell, deck, values):
     lines = [f"{cell}, {pathlib.Path(deck).name}"]
     for name, value in values.items():
-        unit = "ps" if name.endswith("_delay") else "V"
-        lines.append(f"  {name:<34}{value:>9.3f} {unit}" if unit == "V"
-                     else f"  {name:<34}{value:>9.1f} {unit}")
+        if name.endswith("_delay"):
+            lines.append(f"  {name:<34}{value:>9.1f} ps")
+        elif name.endswith("_energy"):
+            lines.append(f"  {name:<34}{value:>9.2f} fJ")
+        else:
+            lines.append(f"  {name:<34}{value:>9.3f} V")
+    return "\n".join(lines)
+
+
+def energy_ratios(energies, kit):
+    """Idle clock energy of each variant over that of the kit flop, per data state."""
+    lines = [f"  {'variant':<26}{'state':<7}{'energy/fJ':>10}{'kit/fJ':>9}{'ratio':>7}"]
+    for cell, values in energies.items():
+        for name in sorted(kit):
+            if not name.endswith("_energy"):
+                continue
+            if name not in values:
+                raise CostingError(f"{cell} has no figure {name} to set beside the kit's")
+            if not kit[name] > 0:
+                raise CostingError(f"kit figure {name} = {kit[name]} is not an energy drawn")
+            state = name.split("_")[1]
+            lines.append(f"  {cell:<26}{state:<7}{values[name]:>10.2f}{kit[name]:>9.2f}"
+                         f"{values[name] / kit[name]:>7.2f}")
     return "\n".join(lines)
 
 
@@ -348,6 +396,7 @@ def main(argv=None):
                         help="check limits and count pairs only")
     args = parser.parse_args(argv)
     failures = []
+    energies = {}
     try:
         if not args.no_simulation:
             rules.check_models(rules.load(), rules.kit_root())
@@ -363,6 +412,15 @@ def main(argv=None):
                 values = run_variant(cell, args.build, deck)
                 print(measure_table(cell, deck, values))
                 failures += [f"{cell}, {deck.name}: {line}" for line in judge(values)]
+                if deck == ENERGY_DECK:
+                    energies[cell] = values
+        if energies:
+            kit_schematic(args.build)
+            kit = run_variant(KIT_CELL, args.build, KIT_DECK)
+            print(measure_table(KIT_CELL, KIT_DECK, kit))
+            failures += [f"{KIT_CELL}: {line}" for line in judge(kit)]
+            print("idle clock energy per cycle beside the kit flop")
+            print(energy_ratios(energies, kit))
     except (CostingError, rules.KitError, rules.RuleError) as error:
         print(f"costing: {error}", file=sys.stderr)
         return 1
