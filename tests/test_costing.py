@@ -101,8 +101,8 @@ def test_off_grid_size_stops_the_schematic(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell, pairs, nmos, pmos", [
-    ("ted_dfrbp_1", 46, 46, 42),
-    ("ted_dfrbp_1_nodetector", 27, 27, 27),
+    ("ted_dfrbp_1", 47, 47, 43),
+    ("ted_dfrbp_1_nodetector", 28, 28, 28),
 ])
 def test_pair_counts(cell, pairs, nmos, pmos):
     text, subcircuit = runner.filled(cell)

@@ -94,17 +94,10 @@ meas tran after_late_fall_q_low        find v(Q)           at=53.4n
 * ERR
 * ----------------------------------------------------------------------------
 
-* ERR of on-time data while CLK is high, where the error latch can be open.
-* While CLK and CLKD are both low, a rising D sets master_b and shadow_b low
-* one inverter delay before master and shadow rise, so ERR pulses there. That
-* pulse is printed as on_time_low_phase_err_peak and not judged.
-meas tran on_time_6_err_low            max  v(ERR)         from=6n    to=8.5n
-meas tran on_time_11_err_low           max  v(ERR)         from=11n   to=13.5n
-meas tran on_time_21_err_low           max  v(ERR)         from=21n   to=23.5n
-meas tran on_time_26_err_low           max  v(ERR)         from=26n   to=28.5n
-meas tran on_time_31_err_low           max  v(ERR)         from=31n   to=32n
-meas tran on_time_41_err_low           max  v(ERR)         from=41n   to=43.5n
-meas tran on_time_low_phase_err_peak   max  v(ERR)         from=4.6n  to=16n
+* On-time data at every instant, from the reset release to the late edge and
+* from the cycle after it to the next late edge, reset included
+meas tran on_time_first_err_low        max  v(ERR)         from=4.6n  to=16.1n
+meas tran on_time_second_err_low       max  v(ERR)         from=19.5n to=46.1n
 meas tran late_rise_err_high           find v(ERR)         at=18.4n
 meas tran late_fall_err_high           find v(ERR)         at=48.4n
 

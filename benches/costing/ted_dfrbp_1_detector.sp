@@ -72,16 +72,15 @@ meas tran early_500_fall_delay   trig v(CLK) val=0.6 rise=6 targ v(Q) val=0.6 fa
 
 * The flag must stay low through every cycle of an early edge and be set, with
 * ERR high, before CLK falls after a late one. Master and shadow agree in
-* every cycle, so ERR follows the flag except for the pulse that a rising D
-* gives while both latches are open (see ted_dfrbp_1.sp), printed here for the
-* cycles where it reaches past the rising CLK edge.
+* every cycle, so ERR follows the flag.
 meas tran early_500_rise_flag_low      max  v(xdut.flag) from=1n  to=5.9n
 meas tran early_200_fall_flag_low      max  v(xdut.flag) from=6n  to=10.9n
 meas tran early_200_rise_flag_low      max  v(xdut.flag) from=11n to=15.9n
 meas tran late_50_fall_err_high        find v(ERR)       at=18.45n
 meas tran late_100_rise_err_high       find v(ERR)       at=23.45n
 meas tran early_500_fall_flag_low      max  v(xdut.flag) from=26n to=28.6n
-meas tran early_200_rise_err_peak      max  v(ERR)       from=11n to=13.5n
+meas tran early_cycles_err_low         max  v(ERR)       from=0.4n to=15.9n
+meas tran last_early_err_low           max  v(ERR)       from=25n  to=28.6n
 .endc
 
 .end
