@@ -196,18 +196,17 @@ def test_detector_deck_runs_on_the_draft_with_its_detector_only():
         "ted_dfrbp_1_nodetector": (runner.DECK, runner.ENERGY_DECK)}
 
 
-NAMES = ["q_low", "q_high", "clk_q_rise_delay", "err_peak", "idle_zero_energy"]
+NAMES = ["q_low", "q_high", "clk_q_rise_delay", "idle_zero_energy"]
 LOG = ("q_low               =  1.000000e-03\n"
        "q_high              =  1.190000e+00\n"
        "clk_q_rise_delay    =  2.500000e-10 targ=  6.2e-09 trig=  6.0e-09\n"
-       "err_peak            =  9.000000e-01 at=  4.7e-09\n"
        "idle_zero_energy    =  5.233000e-14 from=  5.9e-09 to=  1.09e-08\n")
 
 
 def test_measures_are_read():
     values = runner.measures(LOG, NAMES, "log")
     assert values == pytest.approx({"q_low": 0.001, "q_high": 1.19, "clk_q_rise_delay": 250.0,
-                                    "err_peak": 0.9, "idle_zero_energy": 52.33})
+                                    "idle_zero_energy": 52.33})
     assert runner.judge(values) == []
 
 
@@ -227,7 +226,6 @@ def test_missing_or_garbled_measure_fails(log, message):
     ("q_low", 0.119, False), ("q_low", 0.121, True),
     ("q_high", 1.081, False), ("q_high", 1.079, True),
     ("clk_q_rise_delay", 0.1, False), ("clk_q_rise_delay", -5.0, True),
-    ("err_peak", 1.2, False),
     ("idle_zero_energy", 0.01, False), ("idle_zero_energy", -0.01, True),
 ])
 def test_judge_just_past_each_rule(name, value, fails):

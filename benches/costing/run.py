@@ -30,7 +30,7 @@ KIT_SCHEMATIC = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 VARIANTS = ("ted_dfrbp_1", "ted_dfrbp_1_nodetector")
 DECKS = {"ted_dfrbp_1": (DECK, DETECTOR_DECK, ENERGY_DECK),
          "ted_dfrbp_1_nodetector": (DECK, ENERGY_DECK)}
-SUFFIXES = ("_low", "_high", "_delay", "_energy", "_peak")
+SUFFIXES = ("_low", "_high", "_delay", "_energy")
 VDD = 1.2
 
 DECLARED = re.compile(r"^\s*meas\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
