@@ -136,6 +136,68 @@ The following rules define a correct capture and require its detection.
        clock_energy.
      - Cell costing ahead of layout, spec rows area_dfrbp and clock_energy
 
+1.3 Costing of ted_dfrbp_1 (C7)
+-------------------------------
+
+A first CDL draft of ted_dfrbp_1 is in cells/costing/, with its sizes in cells/sizes.toml and a
+pre-layout deck in benches/costing/. The main flop with reset, the shadow latch cleared with it
+(R4), ERR from the master and shadow nodes (R7) and the detector of C3 make up the draft, and
+two variants leave out the detector or take its strobe from the slice header. The generator
+placed each of them without routing (`make cost` on commit 2b3ad7f). The table below gives
+the sites at the least spacing of every column pair, which routing can only widen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 10 12 10 10
+
+   * - Draft
+     - Transistors
+     - Gate columns (split)
+     - Sites
+     - Area (um2)
+     - Leaves
+     - Largest leaf (pairs)
+   * - ted_dfrbp_1, with the detector
+     - 90
+     - 48 (7)
+     - 65
+     - 117.94
+     - 21
+     - 7
+   * - ted_dfrbp_1_headerstrobe, strobe from the header
+     - 84
+     - 45 (7)
+     - 60
+     - 108.86
+     - 18
+     - 7
+   * - ted_dfrbp_1_nodetector, no detector
+     - 56
+     - 29 (5)
+     - 40
+     - 72.58
+     - 13
+     - 5
+
+CP-SAT proved every leaf optimal, in 0.0061 deterministic seconds and 2335 branches over all
+leaves of the full draft. The pre-layout deck gave an idle clock energy per cycle of 52.3 fJ
+with the detector and 29.6 fJ without it, against 21.4 fJ for the kit's sg13g2_dfrbp_1 in the
+same deck (benches/costing/run.py on commit f492dcb, tt, D held). The detector draft also adds
+about 30 ps to the clock-to-Q (266.6 ps rising against 236.3 ps without it).
+
+C7 is decided on these figures. area_dfrbp allows 58 sites. The detector of the draft does not
+fit, because the flop needs 65 sites with it and still 60 with the strobe from the header,
+before any routing. The strobe therefore comes from the slice header on a fourth spine, and the
+ted_dfrbp_1 work must bring the rest of the detector (the sampling latch, the comparator and
+the keeper, 20 sites here) below the 18 sites left beside the 40 of the flop without it. The
+clock energy of the flop with the whole detector is 2.45 times the kit flop's before ted_errlat_1
+and the strobe spine are counted, against the limit of 3 of clock_energy.
+
+The draft without its detector does not route yet. `.venv/bin/python -m ibslicegen cost
+ted_dfrbp_1_nodetector --route 400000000` on the router of commit 2b3ad7f ended with z3
+proving that no track assignment exists for its placement, so the flop's layout needs more
+routing room than the error latch did.
+
 2. ted_sedff_1 (S2)
 ===================
 

@@ -177,10 +177,12 @@ def command_cost(args):
     names = args.cells or costing_templates()
     refuse_repeats("template", names)
     for name in names:
-        figures = flow.cost(name, args.rules)
+        figures = flow.cost(name, args.rules, route=args.route)
         print(f"{name}: {figures['sites']} sites ({figures['area_um2']:.2f} um2) for "
               f"{figures['columns']} gate columns ({figures['split']} split) of "
               f"{figures['transistors']} transistors, placed and not routed")
+        if "route" in figures:
+            print(f"  route: {figures['route']}")
         for index, leaf in enumerate(figures["leaves"]):
             print(f"  leaf {index:2d}  {leaf['pairs']:3d} pairs  objective {leaf['objective']:3d}  "
                   f"{leaf['status']}  deterministic time {leaf['deterministic_time']:.5f}  "
@@ -238,6 +240,9 @@ def check_options(args):
     jobs = getattr(args, "jobs", None)
     if jobs is not None and jobs < 1:
         raise flow.FlowError(f"--jobs {jobs}: give a count of at least 1")
+    route = getattr(args, "route", None)
+    if route is not None and route < 1:
+        raise flow.FlowError(f"--route {route}: give a resource limit of at least 1")
     build = getattr(args, "build", None)
     if build is not None and build.exists() and not build.is_dir():
         raise flow.FlowError(f"--build {build} is a file, not a folder")
@@ -283,6 +288,9 @@ def parser_of():
                                           "report its sites")
     costing.add_argument("cells", nargs="*",
                          help="template names (default: every template of cells/costing)")
+    costing.add_argument("--route", type=int, default=None, metavar="RLIMIT",
+                         help="also route each placement, with this z3 resource limit "
+                              "(a count of z3's resource units, not seconds)")
     kit_options(costing)
 
     views = sub.add_parser("characterise", help="Liberty of every corner from ngspice runs")

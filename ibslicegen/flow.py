@@ -236,11 +236,12 @@ def step_lef(name, build, rule_path=None):
     write_atomic(files["lef"], lef.write_lef(need(files["draw"], "draw"), name, info, rule_table))
 
 
-def cost(name, rule_path=None, folder=COSTING):
+def cost(name, rule_path=None, folder=COSTING, route=None):
     """Placement of a template that is not drawn yet, and the width it needs before routing.
 
     The width is that of the placed columns at their least spacing; the router may
-    widen close pairs of columns, so a drawn cell can come out wider.
+    widen close pairs of columns, so a drawn cell can come out wider. Given a resource
+    limit in route, the placement is also routed and the outcome reported.
     """
     _, row = load_context(rule_path)
     path = pathlib.Path(folder) / f"{name}.cdl.tmpl"
@@ -253,11 +254,23 @@ def cost(name, rule_path=None, folder=COSTING):
     contacts = tracks.contact_plan(cell, columns, row)
     layout = frame.build(columns, row, {index for index, _ in contacts})
     gates = [column for column in columns if column.kind == "gate"]
-    return {"cell": name, "transistors": len(cell.transistors), "columns": len(gates),
-            "split": sum(len(frame.halves(column)) > 1 for column in gates),
-            "sites": layout.width // row.site, "width_um": layout.width / 1000,
-            "area_um2": layout.width * row.height / 1e6,
-            "leaves": columns_to_json(columns, results)["leaves"]}
+    figures = {"cell": name, "transistors": len(cell.transistors), "columns": len(gates),
+               "split": sum(len(frame.halves(column)) > 1 for column in gates),
+               "sites": layout.width // row.site, "width_um": layout.width / 1000,
+               "area_um2": layout.width * row.height / 1e6,
+               "leaves": columns_to_json(columns, results)["leaves"]}
+    if route:
+        try:
+            routing = tracks.route(cell, columns, row, rlimit=route)
+        except tracks.TrackError as error:
+            figures["route"] = str(error)
+        else:
+            drawn = frame.build(columns, row, {index for index, _ in routing.contacts},
+                                routing.relaxed)
+            figures["route"] = (f"routed in {drawn.width // row.site} sites, "
+                                f"{routing.statistics['widened']} pairs widened, rlimit count "
+                                f"{routing.statistics['rlimit count']}")
+    return figures
 
 
 RUNNERS = {"schematic": step_schematic, "place": step_place, "route": step_route,

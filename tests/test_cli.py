@@ -271,6 +271,7 @@ def test_source_key_that_is_no_kit_path_fails(tmp_path, key):
 @pytest.mark.parametrize("words, message", [
     (["cost", "nosuch"], "no costing template"),
     (["cost", "nosuch", "nosuch"], "template nosuch given more than once"),
+    (["cost", "ted_dfrbp_1", "--route", "0"], "--route 0: give a resource limit of at least 1"),
 ])
 def test_bad_cost_command_stops_with_one_line(words, message):
     result = subprocess.run([sys.executable, "-m", "ibslicegen", *words], cwd=ROOT,
@@ -290,3 +291,10 @@ def test_costing_run_reports_the_sites_of_its_placement():
     assert figures["transistors"] == 14 and figures["split"] >= 1
     assert figures["sites"] * 480 / 1000 == pytest.approx(figures["width_um"])
     assert all(leaf["status"] == "OPTIMAL" for leaf in figures["leaves"])
+    assert "route" not in figures
+
+    # routed, the latch comes out as wide as its built layout
+    routed = flow.cost("ted_errlat_1", folder=flow.CELLS, route=tracks.RLIMIT)
+    assert routed["route"].startswith("routed in 12 sites")
+    failed = flow.cost("ted_errlat_1", folder=flow.CELLS, route=2000)
+    assert "z3 gave unknown" in failed["route"]
