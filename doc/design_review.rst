@@ -320,7 +320,12 @@ stays open until the part that carries it is built.
      - The detector is costed in sites and switched capacitance before the cell is drawn,
        and the strobe moves to the slice header on a fourth spine if it does not fit
        (rule C7). The keeper clear joins the E2 check (rule E2).
-     - Not built yet: ted_dfrbp_1, spec rows area_dfrbp and clock_energy.
+     - The costing of C7 ran on a first draft (`make cost` at 2b3ad7f, "Rules for Cells Not
+       Built Yet", section 1.3). Placed and not routed, the flop needs 65 sites with its
+       detector, 60 with the strobe from the header and 40 without the detector, against 58,
+       so the strobe moves to the header and the rest of the detector must shrink. Its
+       pre-layout idle clock energy is 2.45 times the kit flop's. Not built yet: ted_dfrbp_1,
+       spec rows area_dfrbp and clock_energy.
    * - V7
      - The bisection of C4 converges on the master's metastable point, where Q can cross
        toward the new value before the limit and fall back later. Q then reads correct at the

@@ -194,7 +194,7 @@ clock energy of the flop with the whole detector is 2.45 times the kit flop's be
 and the strobe spine are counted, against the limit of 3 of clock_energy.
 
 The draft without its detector does not route yet. `.venv/bin/python -m ibslicegen cost
-ted_dfrbp_1_nodetector --route 400000000` on the router of commit 2b3ad7f ended with z3
+ted_dfrbp_1_nodetector --route 400000000` at commit 6e2613f ended with z3
 proving that no track assignment exists for its placement, so the flop's layout needs more
 routing room than the error latch did.
 
