@@ -215,10 +215,10 @@ def command_bench(args):
     leaves += [(f"{figures['cell']} (cost)", index, leaf) for figures in costed
                for index, leaf in enumerate(figures["leaves"])]
     print("CP-SAT per leaf, by pairs")
-    print(f"  {'pairs':>5} {'cell':<20} {'leaf':>4} {'objective':>9} {'status':>8} "
+    print(f"  {'pairs':>5} {'cell':<32} {'leaf':>4} {'objective':>9} {'status':>8} "
           f"{'det. time':>9} {'branches':>8} {'conflicts':>9}")
     for name, index, leaf in sorted(leaves, key=lambda item: (item[2]["pairs"], item[0], item[1])):
-        print(f"  {leaf['pairs']:5d} {name:<20} {index:4d} {leaf['objective']:9d} "
+        print(f"  {leaf['pairs']:5d} {name:<32} {index:4d} {leaf['objective']:9d} "
               f"{leaf['status']:>8} {leaf['deterministic_time']:9.5f} {leaf['branches']:8d} "
               f"{leaf['conflicts']:9d}")
     print()
@@ -232,7 +232,7 @@ def command_bench(args):
     print()
     print("Costing runs, placed and not routed")
     for figures in costed:
-        print(f"  {figures['cell']:<14} {figures['sites']:3d} sites, {figures['columns']} gate "
+        print(f"  {figures['cell']:<26} {figures['sites']:3d} sites, {figures['columns']} gate "
               f"columns ({figures['split']} split), {figures['transistors']} transistors")
 
 

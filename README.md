@@ -403,8 +403,31 @@ run of .ci/run on a fresh clone of commit 0ed51f4 on 2026-12-20, on an 8-core ma
 two-core estimate was 16.4 min (544.1 s serial plus 438.1 s half core time) of the 50 min
 budget.
 
-`make bench` rebuilds every cell into build/bench and prints the time of each step and the
-CP-SAT and z3 statistics of every leaf and cell.
+`make bench` rebuilds every cell into build/bench, places the costing drafts of cells/costing,
+and prints the time of each step, the CP-SAT statistics of every leaf by its size and the z3
+statistics of every cell by its count of routed nets. The tables below sum up its run on commit
+6e2613f, where the leaves of the costing drafts of ted_dfrbp_1 are counted with those of the
+three cells. Leaves of one pair are placed without CP-SAT.
+
+| Pairs in a leaf | Leaves | Most deterministic time (s) | Most branches |
+|-----------------|--------|-----------------------------|---------------|
+| 1               | 35     | 0                           | 0             |
+| 2               | 11     | 0.00004                     | 14            |
+| 4               | 6      | 0.00052                     | 268           |
+| 5               | 9      | 0.00124                     | 425           |
+| 7               | 2      | 0.00255                     | 755           |
+
+| Cell         | Routed nets | Widened pairs | z3 rlimit count | z3 decisions |
+|--------------|-------------|---------------|-----------------|--------------|
+| ted_dly_2    | 5           | 2             | 2,661,512       | 5,983        |
+| ted_or4err   | 7           | 2             | 1,471,560       | 3,313        |
+| ted_errlat_1 | 7           | 4             | 4,244,008       | 5,558        |
+
+CP-SAT time grows with the pairs of a leaf, about tenfold from two pairs to four and fivefold
+from four to seven, and stays far below its limit of 20. z3's count follows the crowding of a
+cell more than its net count: ted_errlat_1, with its split column and feedback, takes three
+times the count of ted_or4err for the same number of nets. The costing draft of ted_dfrbp_1
+without its detector does not route, as "Rules for Cells Not Built Yet", section 1.3, says.
 
 | Target         | Use                                                                |
 |----------------|--------------------------------------------------------------------|
@@ -414,6 +437,7 @@ CP-SAT and z3 statistics of every leaf and cell.
 | `make block-image` | writes build/block/ted_pipe_soft.png from the routed GDS       |
 | `make corner`  | characterises a new corner, then adds it, as section 4 describes   |
 | `make sizing`  | runs the pre-layout sizing decks of section 2                      |
+| `make cost`    | places the costing drafts of cells/costing and prints their sites  |
 | `make mutants` | scores the geometric check on layout mutants, as above             |
 | `make rules`   | regenerates the rule table from the kit                            |
 | `make lock`    | copies the locked specification into signoff/                      |
