@@ -351,6 +351,17 @@ package, and the build of that copy must stop at the geometric check. tests/test
 and tests/test_records.py hold the bad sizes and templates of tests/cases, a step error of
 every kind at every step, stale and garbled step inputs, and two builds at once into one folder.
 
+The dense generator has tests of its own. CP-SAT equals brute force on leaves with split
+columns (tests/cases/leaf_split.cdl), and the CP-SAT join of more than six leaves equals the
+exhaustive join on every built cell. tests/test_frame.py checks the column spacing and rows
+against the rule table, and the router's spacing predicate just inside and just past each space
+in both orders. tests/cases/leaf_stacked_wide.cdl gives two series gates a single poly pad row,
+which z3 must find unsatisfiable, and tests/cases/narrow_devices.cdl draws clean with devices of
+0.15 um. The geometric check has cases just past Gat.b for series gates and for the cut of a
+split column, and just past Mn.b for Metal2 pieces, each with its least value in both orders.
+tests/test_costing.py checks the costing drafts of ted_dfrbp_1 against their limits and runs
+their pre-layout deck.
+
 `make mutants` draws 30 layout mutants of ted_or4err with seed 1 (SEED and COUNT change
 that), each a shrink, move or delete of one shape on Metal1, Activ, GatPoly or Cont, and prints
 how many the geometric check catches. It is a score and gates nothing. At commit 1d43bb7 it
