@@ -20,7 +20,7 @@ virtual environment `.venv` from requirements.txt on first use.
 
 | Command     | What it does                                                                          |
 |-------------|---------------------------------------------------------------------------------------|
-| `make`      | builds every view of every cell into build/ (schematic to LEF, Liberty, Verilog)      |
+| `make`      | builds every view of every cell into build/ (schematic to LEF, and Liberty and Verilog where the characteriser models the cell) |
 | `make test` | builds every view, routes ted_pipe_soft, runs pytest and `signoff run signoff/ted.toml` |
 
 The generator's own commands run in that environment, as `.venv/bin/python -m ibslicegen
@@ -408,11 +408,12 @@ core time, and the two-core estimate of the budget, with the probe count of the 
 stage. The estimate takes the wall time of the serial stages and half the core time of the
 parallel ones. The block stage runs on one core in some flow steps and on every core in others,
 so it counts with both its wall time and half its core time, which bounds it from above. The
-run of .ci/run on a fresh clone of commit 0ed51f4 on 2026-12-20, on an 8-core machine, took
-642 s of wall time and passed 608 pytest tests. Its characterisation stage ran 526 probes in
-252 core seconds, its block stage took 148 s of wall time and 465 core seconds, and its
-two-core estimate was 16.4 min (544.1 s serial plus 438.1 s half core time) of the 50 min
-budget.
+run of .ci/run on a fresh clone of commit 437328f on 2026-12-20, on an 8-core machine, took
+799 s of wall time and passed 671 pytest tests. Its characterisation stage ran 526 probes in
+266 core seconds, its block stage took 161 s of wall time and 532 core seconds, and its
+two-core estimate was 19.8 min (723.6 s serial plus 464.6 s half core time) of the 50 min
+budget. The pytest stage took 515 s, of which the ngspice runs of the costing drafts are a
+part.
 
 `make bench` rebuilds every cell into build/bench, places the costing drafts of cells/costing,
 and prints the time of each step, the CP-SAT statistics of every leaf by its size and the z3
