@@ -418,7 +418,7 @@ part.
 `make bench` rebuilds every cell into build/bench, places the costing drafts of cells/costing,
 and prints the time of each step, the CP-SAT statistics of every leaf by its size and the z3
 statistics of every cell by its count of routed nets. The tables below sum up its run on commit
-6e2613f, where the leaves of the costing drafts of ted_dfrbp_1 are counted with those of the
+c2d0223, where the leaves of the costing drafts of ted_dfrbp_1 are counted with those of the
 three cells. Leaves of one pair are placed without CP-SAT.
 
 | Pairs in a leaf | Leaves | Most deterministic time (s) | Most branches |
