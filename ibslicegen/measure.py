@@ -91,3 +91,30 @@ def slowest(candidates):
         if candidate["delay"] > best["delay"]:
             best = candidate
     return best
+
+
+# ----------------------------------------------------------------------------
+# Measures printed by an ngspice deck
+# ----------------------------------------------------------------------------
+
+def printed(log, names, source, pattern):
+    """Value of every declared measure that a log prints, each exactly once.
+
+    pattern finds (name, value) pairs in the log. Values are returned as read, and a
+    caller judges their sign and range.
+    """
+    found = {}
+    for name, value in pattern.findall(log):
+        name = name.lower()
+        if name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{source}: measure {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{source}: measure {name} has unreadable value {value!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source}: no figure for {', '.join(missing)}")
+    return found

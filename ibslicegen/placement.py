@@ -357,30 +357,39 @@ def order_leaf(pairs, limit=DETERMINISTIC_LIMIT, seed=SEED):
             terms.append(bonus)
 
     model.Maximize(sum(terms))
+    solver = solve(model, limit, seed, f"on a leaf of {count} pairs")
+    chain = [Placed(pairs[i], bool(solver.Value(flip[i, "n"])), bool(solver.Value(flip[i, "p"])))
+             for i in circuit_order(solver, arc)]
+    objective = int(round(solver.ObjectiveValue()))
+    if score(chain) != objective:
+        raise PlacementError(f"CP-SAT objective {objective} disagrees with its chain's "
+                             f"score {score(chain)}")
+    return LeafResult(chain, objective, "OPTIMAL", solver.deterministic_time,
+                      solver.num_branches, solver.num_conflicts)
+
+
+def solve(model, limit, seed, what):
+    """One worker, a fixed seed and a deterministic limit; anything but OPTIMAL fails."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = limit
     status = solver.Solve(model)
-    name = solver.StatusName(status)
     if status != cp_model.OPTIMAL:
-        raise PlacementError(f"CP-SAT ended {name} on a leaf of {count} pairs "
+        raise PlacementError(f"CP-SAT ended {solver.StatusName(status)} {what} "
                              f"(deterministic limit {limit})")
+    return solver
 
+
+def circuit_order(solver, arc):
+    """Indices from 0 in the order of a solved circuit through node 0."""
     successor = {i: j for (i, j), literal in arc.items() if solver.Value(literal)}
-    chain = []
+    order = []
     node = successor[0]
     while node != 0:
-        i = node - 1
-        chain.append(Placed(pairs[i], bool(solver.Value(flip[i, "n"])),
-                            bool(solver.Value(flip[i, "p"]))))
+        order.append(node - 1)
         node = successor[node]
-    objective = int(round(solver.ObjectiveValue()))
-    if score(chain) != objective:
-        raise PlacementError(f"CP-SAT objective {objective} disagrees with its chain's "
-                             f"score {score(chain)}")
-    return LeafResult(chain, objective, name, solver.deterministic_time, solver.num_branches,
-                      solver.num_conflicts)
+    return order
 
 
 # ----------------------------------------------------------------------------
@@ -446,20 +455,8 @@ def join_by_cp_sat(chains, limit=DETERMINISTIC_LIMIT, seed=SEED):
                     model.AddImplication(bonus, oriented(i, m))
                     terms.append(bonus)
     model.Maximize(sum(terms))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_deterministic_time = limit
-    status = solver.Solve(model)
-    if status != cp_model.OPTIMAL:
-        raise PlacementError(f"CP-SAT ended {solver.StatusName(status)} joining {count} leaves "
-                             f"(deterministic limit {limit})")
-    successor = {i: j for (i, j), literal in arc.items() if solver.Value(literal)}
-    blocks = []
-    node = successor[0]
-    while node != 0:
-        blocks.append(options[node - 1][solver.Value(mirror[node - 1])])
-        node = successor[node]
+    solver = solve(model, limit, seed, f"joining {count} leaves")
+    blocks = [options[i][solver.Value(mirror[i])] for i in circuit_order(solver, arc)]
     boundaries = SHARE_WEIGHT * sum(shares(a[-1], b[0]) for a, b in zip(blocks, blocks[1:]))
     boundaries += supply_end(blocks[0][0], "left") + supply_end(blocks[-1][-1], "right")
     if boundaries != round(solver.ObjectiveValue()):

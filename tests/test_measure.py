@@ -2,6 +2,8 @@
 # test_measure.py    crossings, edges, integrals and the slowest pick
 # ============================================================================
 
+import re
+
 import numpy
 import pytest
 
@@ -124,3 +126,27 @@ def test_slowest_tie_keeps_the_first_and_nothing_fails():
     assert measure.slowest([first, second]) is first
     with pytest.raises(measure.MeasureError):
         measure.slowest([])
+
+
+# ----------------------------------------------------------------------------
+# Printed measures
+# ----------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def test_printed_measures_are_read_once_each():
+    log = "a_x_rise = 1.5e-10\nother = 3\nA_X_FALL = -2e-10\n"
+    assert measure.printed(log, ["a_x_rise", "a_x_fall"], "deck", PRINTED) == \
+        {"a_x_rise": 1.5e-10, "a_x_fall": -2e-10}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("a = 1\na = 2\n", "measure a printed twice"),
+    ("a = 1.2.3\n", "unreadable value"),
+    ("b = 1\n", "no figure for a"),
+    ("", "no figure for a"),
+])
+def test_garbled_or_missing_printed_measure_fails(log, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.printed(log, ["a"], "deck", PRINTED)

@@ -14,7 +14,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ibslicegen import netlist, rules, spice  # noqa: E402
+from ibslicegen import measure, netlist, rules, spice  # noqa: E402
 
 BENCH = pathlib.Path(__file__).resolve().parent
 TEMPLATES = ROOT / "cells" / "costing"
@@ -299,24 +299,16 @@ def declared(text, source):
 
 def measures(log, names, source):
     """Value of every declared measure, in volts or for delays in ps."""
+    try:
+        values = measure.printed(log, names, source, PRINTED)
+    except measure.MeasureError as error:
+        raise CostingError(str(error)) from None
     found = {}
-    for name, value in PRINTED.findall(log):
-        name = name.lower()
-        if name not in names:
-            continue
-        if name in found:
-            raise CostingError(f"{source}: measure {name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise CostingError(f"{source}: measure {name} has unreadable value {value!r}")
+    for name, number in values.items():
         if not math.isfinite(number):
-            raise CostingError(f"{source}: measure {name} is {value}")
+            raise CostingError(f"{source}: measure {name} is {number:g}")
         scale = {"_delay": 1e12, "_energy": 1e15}.get(name[name.rindex("_"):], 1.0)
         found[name] = number * scale
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CostingError(f"{source}: no figure for {', '.join(missing)}")
     return found
 
 

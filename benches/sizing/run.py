@@ -13,7 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ibslicegen import rules, spice  # noqa: E402
+from ibslicegen import measure, rules, spice  # noqa: E402
 
 DECKS = pathlib.Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
@@ -82,23 +82,15 @@ def declared(text, source):
 
 def measures(log, names, source):
     """Delay in ps of every declared measure, from the ngspice log."""
+    try:
+        values = measure.printed(log, names, source, PRINTED)
+    except measure.MeasureError as error:
+        raise SizingError(str(error)) from None
     found = {}
-    for name, value in PRINTED.findall(log):
-        name = name.lower()
-        if name not in names:
-            continue
-        if name in found:
-            raise SizingError(f"{source}: measure {name} printed twice")
-        try:
-            seconds = float(value)
-        except ValueError:
-            raise SizingError(f"{source}: measure {name} has unreadable value {value!r}")
+    for name, seconds in values.items():
         if not math.isfinite(seconds) or seconds <= 0:
-            raise SizingError(f"{source}: measure {name} is {value}, not a delay")
+            raise SizingError(f"{source}: measure {name} is {seconds:g}, not a delay")
         found[name] = seconds * 1e12
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SizingError(f"{source}: no figure for {', '.join(missing)}")
     return found
 
 
