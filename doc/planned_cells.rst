@@ -144,7 +144,8 @@ pre-layout deck in benches/costing/. The main flop with reset, the shadow latch 
 (R4), ERR from the master and shadow nodes (R7) and the detector of C3 make up the draft, and
 two variants leave out the detector or take its strobe from the slice header. The generator
 placed each of them without routing (`make cost` on commit 2b3ad7f). The table below gives
-the sites at the least spacing of every column pair, which routing can only widen.
+the sites at the least spacing of every column pair, which routing can only widen. Each gate
+column holds one transistor pair, or a lone device.
 
 .. list-table::
    :header-rows: 1
