@@ -10,7 +10,7 @@ from . import frame as framing
 from .netlist import SUPPLIES
 
 SEED = 1
-RLIMIT = 40_000_000
+RLIMIT = 20_000_000
 COST_METAL2 = 3
 
 

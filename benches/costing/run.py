@@ -14,7 +14,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ibslicegen import measure, netlist, rules, spice  # noqa: E402
+from ibslicegen import measure, netlist, rules, spice, template  # noqa: E402
 
 BENCH = pathlib.Path(__file__).resolve().parent
 TEMPLATES = ROOT / "cells" / "costing"
@@ -45,14 +45,26 @@ class CostingError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Limits:
-    grid: float = 0.005
-    width_min: float = 0.15
-    n_max: float = 0.96
-    p_max: float = 1.24
-    n_clocked_max: float = 0.56
-    p_clocked_max: float = 0.98
-    length_min: float = 0.13
-    length_max: float = 0.36
+    grid: float
+    width_min: float
+    n_max: float
+    p_max: float
+    n_clocked_max: float
+    p_clocked_max: float
+    length_min: float
+    length_max: float
+
+
+def row_limits():
+    """Limits of the row template, and the draft's own bounds on clocked devices."""
+    row = template.build(rules.load())
+    return Limits(grid=row.grid / 1000, width_min=0.15,
+                  n_max=row.max_width("n") / 1000, p_max=row.max_width("p") / 1000,
+                  n_clocked_max=0.56, p_clocked_max=0.98,
+                  length_min=row.rule["Gat.a"] / 1000, length_max=row.max_length / 1000)
+
+
+LIMITS = row_limits()
 
 
 def load_sizing_runner():
@@ -67,7 +79,7 @@ def load_sizing_runner():
 # Schematics
 # ----------------------------------------------------------------------------
 
-def filled(cell, templates=TEMPLATES, sizes=SIZES, grid=Limits.grid):
+def filled(cell, templates=TEMPLATES, sizes=SIZES, grid=LIMITS.grid):
     """Template text of one variant with its sizes, and the checked subcircuit."""
     try:
         values = netlist.load_sizes(sizes, cell, 1, grid)
@@ -159,7 +171,7 @@ def clocked(cell):
     return names
 
 
-def limit_problems(cell, limits=Limits()):
+def limit_problems(cell, limits=LIMITS):
     """One line per device size outside the layout limits of the draft."""
     problems = []
     tight = clocked(cell)
