@@ -271,7 +271,7 @@ def test_source_key_that_is_no_kit_path_fails(tmp_path, key):
 @pytest.mark.parametrize("words, message", [
     (["cost", "nosuch"], "no costing template"),
     (["cost", "nosuch", "nosuch"], "template nosuch given more than once"),
-    (["cost", "ted_dfrbp_1", "--route", "0"], "--route 0: give a resource limit of at least 1"),
+    (["cost", "ted_dfrbp_1_draft", "--route", "0"], "--route 0: give a resource limit of at least 1"),
 ])
 def test_bad_cost_command_stops_with_one_line(words, message):
     result = subprocess.run([sys.executable, "-m", "ibslicegen", *words], cwd=ROOT,

@@ -26,7 +26,7 @@ def load_runner():
 runner = load_runner()
 
 
-def cell_with(changes, cell="ted_dfrbp_1"):
+def cell_with(changes, cell="ted_dfrbp_1_draft"):
     sizes = dict(netlist.load_sizes(runner.SIZES, cell, 1), **changes)
     text = netlist.fill_template(runner.TEMPLATES / f"{cell}.cdl.tmpl", sizes)
     return netlist.parse_cdl(text, cell)[cell]
@@ -44,7 +44,7 @@ def test_template_passes_the_schematic_checks(cell):
 
 
 def test_variant_is_the_draft_without_its_detector():
-    text, full = runner.filled("ted_dfrbp_1")
+    text, full = runner.filled("ted_dfrbp_1_draft")
     _, variant = runner.filled("ted_dfrbp_1_nodetector")
     detector = dict(runner.sections(text, "draft"))["Detector of a slowly settling master"]
     kept = [device for device in full.transistors if device.name not in detector]
@@ -57,13 +57,13 @@ def test_variant_is_the_draft_without_its_detector():
 
 @pytest.mark.parametrize("name", ["ted_dfrbp_1_nodetector", "ted_dfrbp_1_headerstrobe"])
 def test_variant_sizes_are_those_of_the_draft(name):
-    full = netlist.load_sizes(runner.SIZES, "ted_dfrbp_1", 1)
+    full = netlist.load_sizes(runner.SIZES, "ted_dfrbp_1_draft", 1)
     variant = netlist.load_sizes(runner.SIZES, name, 1)
     assert variant == {key: full[key] for key in variant}
 
 
 def test_header_strobe_variant_is_the_draft_without_its_strobe_delay():
-    _, full = runner.filled("ted_dfrbp_1")
+    _, full = runner.filled("ted_dfrbp_1_draft")
     _, variant = runner.filled("ted_dfrbp_1_headerstrobe")
     delay = {"MN27", "MP27", "MN45", "MP45", "MN28", "MP28"}
     assert {device.gate for device in full.transistors if device.name in delay} == \
@@ -110,7 +110,7 @@ def test_off_grid_size_stops_the_schematic(tmp_path):
     table = runner.SIZES.read_text().replace("wn_err     = 0.40", "wn_err     = 0.402", 1)
     sizes.write_text(table)
     with pytest.raises(runner.CostingError, match="grid"):
-        runner.filled("ted_dfrbp_1", sizes=sizes)
+        runner.filled("ted_dfrbp_1_draft", sizes=sizes)
 
 
 # ----------------------------------------------------------------------------
@@ -118,7 +118,7 @@ def test_off_grid_size_stops_the_schematic(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell, pairs, nmos, pmos", [
-    ("ted_dfrbp_1", 47, 47, 43),
+    ("ted_dfrbp_1_draft", 47, 47, 43),
     ("ted_dfrbp_1_nodetector", 28, 28, 28),
 ])
 def test_pair_counts(cell, pairs, nmos, pmos):
@@ -191,13 +191,13 @@ def test_deck_takes_the_variant_in_both_lines():
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace(".include ../spice/ted_dfrbp_1.spice", ""),
-    lambda text: text.replace("VSS ted_dfrbp_1\n", "VSS other\n"),
-    lambda text: text + ".include ../spice/ted_dfrbp_1.spice\n",
+    lambda text: text.replace(".include ../spice/ted_dfrbp_1_draft.spice", ""),
+    lambda text: text.replace("VSS ted_dfrbp_1_draft\n", "VSS other\n"),
+    lambda text: text + ".include ../spice/ted_dfrbp_1_draft.spice\n",
 ])
 def test_deck_without_one_marked_line_fails(change):
     with pytest.raises(runner.CostingError, match="exactly one"):
-        runner.deck_for(change(DECK_TEXT), "ted_dfrbp_1", "deck")
+        runner.deck_for(change(DECK_TEXT), "ted_dfrbp_1_draft", "deck")
 
 
 @pytest.mark.parametrize("deck", [runner.DECK, runner.DETECTOR_DECK, runner.ENERGY_DECK,
@@ -209,7 +209,7 @@ def test_deck_never_reads_pdk(deck):
 
 def test_detector_deck_runs_on_the_draft_with_its_detector_only():
     assert runner.DECKS == {
-        "ted_dfrbp_1": (runner.DECK, runner.DETECTOR_DECK, runner.ENERGY_DECK),
+        "ted_dfrbp_1_draft": (runner.DECK, runner.DETECTOR_DECK, runner.ENERGY_DECK),
         "ted_dfrbp_1_nodetector": (runner.DECK, runner.ENERGY_DECK)}
 
 
@@ -310,18 +310,18 @@ def test_missing_or_garbled_kit_schematic_fails(tmp_path, text, message):
 # ----------------------------------------------------------------------------
 
 def test_draft_works_before_layout(tmp_path):
-    text, _ = runner.filled("ted_dfrbp_1")
-    runner.write_schematic("ted_dfrbp_1", text, tmp_path)
-    values = runner.run_variant("ted_dfrbp_1", tmp_path)
+    text, _ = runner.filled("ted_dfrbp_1_draft")
+    runner.write_schematic("ted_dfrbp_1_draft", text, tmp_path)
+    values = runner.run_variant("ted_dfrbp_1_draft", tmp_path)
     assert runner.judge(values) == []
     assert 150 < values["clk_q_rise_delay"] < 400
     assert 150 < values["clk_q_fall_delay"] < 400
 
 
 def test_detector_flags_late_q_and_no_early_one(tmp_path):
-    text, _ = runner.filled("ted_dfrbp_1")
-    runner.write_schematic("ted_dfrbp_1", text, tmp_path)
-    values = runner.run_variant("ted_dfrbp_1", tmp_path, runner.DETECTOR_DECK)
+    text, _ = runner.filled("ted_dfrbp_1_draft")
+    runner.write_schematic("ted_dfrbp_1_draft", text, tmp_path)
+    values = runner.run_variant("ted_dfrbp_1_draft", tmp_path, runner.DETECTOR_DECK)
     assert runner.judge(values) == []
     for late, early in (("late_50_fall_delay", "early_200_fall_delay"),
                         ("late_100_rise_delay", "early_200_rise_delay")):

@@ -20,15 +20,15 @@ BENCH = pathlib.Path(__file__).resolve().parent
 TEMPLATES = ROOT / "cells" / "costing"
 SIZES = ROOT / "cells" / "sizes.toml"
 BUILD = ROOT / "build" / "costing"
-DECK = BENCH / "ted_dfrbp_1.sp"
-DETECTOR_DECK = BENCH / "ted_dfrbp_1_detector.sp"
-ENERGY_DECK = BENCH / "ted_dfrbp_1_energy.sp"
+DECK = BENCH / "ted_dfrbp_1_draft.sp"
+DETECTOR_DECK = BENCH / "ted_dfrbp_1_draft_detector.sp"
+ENERGY_DECK = BENCH / "ted_dfrbp_1_draft_energy.sp"
 KIT_DECK = BENCH / "sg13g2_dfrbp_1_energy.sp"
-CELL = "ted_dfrbp_1"
+CELL = "ted_dfrbp_1_draft"
 KIT_CELL = "sg13g2_dfrbp_1"
 KIT_SCHEMATIC = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-VARIANTS = ("ted_dfrbp_1", "ted_dfrbp_1_nodetector")
-DECKS = {"ted_dfrbp_1": (DECK, DETECTOR_DECK, ENERGY_DECK),
+VARIANTS = ("ted_dfrbp_1_draft", "ted_dfrbp_1_nodetector")
+DECKS = {"ted_dfrbp_1_draft": (DECK, DETECTOR_DECK, ENERGY_DECK),
          "ted_dfrbp_1_nodetector": (DECK, ENERGY_DECK)}
 SUFFIXES = ("_low", "_high", "_delay", "_energy")
 VDD = 1.2
@@ -286,7 +286,7 @@ def costing_table(name, rows, cell):
 # ----------------------------------------------------------------------------
 
 def deck_for(text, cell, source):
-    """The deck with CELL in place of ted_dfrbp_1 in its include and instance lines."""
+    """The deck with CELL in place of ted_dfrbp_1_draft in its include and instance lines."""
     include = re.compile(rf"^\.include\s+\.\./spice/{CELL}\.spice\s*$", re.MULTILINE)
     instance = re.compile(rf"^(xdut\s.*\s){CELL}\s*$", re.MULTILINE | re.IGNORECASE)
     for pattern, what in ((include, "include"), (instance, "xdut")):

@@ -3,7 +3,7 @@ sg13g2_dfrbp_1 kit flop, pre-layout clock energy with idle data at tt 1.2 V 25 C
 * sg13g2_dfrbp_1_energy.sp    Clock energy per cycle of the kit flop
 *******************************************************************************
 
-* The conditions are those of ted_dfrbp_1_energy.sp without CLKD. The kit's
+* The conditions are those of ted_dfrbp_1_draft_energy.sp without CLKD. The kit's
 * schematic is copied by benches/costing/run.py with its devices as X calls.
 * The kit is found through PDK_ROOT by its own name, never through PDK.
 

@@ -1,13 +1,13 @@
-ted_dfrbp_1 costing draft, pre-layout detector of a slow master at tt 1.2 V 25 C
+ted_dfrbp_1_draft costing draft, pre-layout detector of a slow master at tt 1.2 V 25 C
 *******************************************************************************
-* ted_dfrbp_1_detector.sp    Detector of the costing draft against late Q
+* ted_dfrbp_1_draft_detector.sp    Detector of the costing draft against late Q
 *******************************************************************************
 
 * benches/costing/run.py runs this deck on the draft with its detector only.
 * The kit is found through PDK_ROOT by its own name, never through PDK.
 
 .lib     $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../spice/ted_dfrbp_1.spice
+.include ../spice/ted_dfrbp_1_draft.spice
 .temp    25
 
 * Supplies and loads
@@ -17,7 +17,7 @@ cq     Q    0 23.4f
 cqn    Q_N  0 2f
 cerr   ERR  0 2f
 
-* Clocks as in ted_dfrbp_1.sp
+* Clocks as in ted_dfrbp_1_draft.sp
 vclk   CLK  0 pulse(0 1.2 1n   31p 31p 2.469n 5n)
 vclkd  CLKD 0 pulse(0 1.2 1.3n 31p 31p 2.469n 5n)
 
@@ -36,7 +36,7 @@ vd     D       0 pwl(0 0   0.5n 0    0.531n 1.2   5.8n 1.2   5.831n 0
 +                    20.9n 0   20.931n 1.2   25.5n 1.2    25.531n 0)
 vreset RESET_B 0 pwl(0 0 0.3n 0 0.331n 1.2)
 
-xdut   D CLK CLKD RESET_B Q Q_N ERR VDD VSS ted_dfrbp_1
+xdut   D CLK CLKD RESET_B Q Q_N ERR VDD VSS ted_dfrbp_1_draft
 
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi

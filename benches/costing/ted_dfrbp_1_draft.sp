@@ -1,6 +1,6 @@
-ted_dfrbp_1 costing draft, pre-layout function and clock-to-Q at tt 1.2 V 25 C
+ted_dfrbp_1_draft costing draft, pre-layout function and clock-to-Q at tt 1.2 V 25 C
 *******************************************************************************
-* ted_dfrbp_1.sp    Pre-layout function of the costing draft
+* ted_dfrbp_1_draft.sp    Pre-layout function of the costing draft
 *******************************************************************************
 
 * benches/costing/run.py writes the schematic to build/costing/spice/ and runs
@@ -8,7 +8,7 @@ ted_dfrbp_1 costing draft, pre-layout function and clock-to-Q at tt 1.2 V 25 C
 * The kit is found through PDK_ROOT by its own name, never through PDK.
 
 .lib     $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../spice/ted_dfrbp_1.spice
+.include ../spice/ted_dfrbp_1_draft.spice
 .temp    25
 
 * Supplies and loads
@@ -42,7 +42,7 @@ vd     D       0 pwl(0 1.2   9.5n 1.2   9.531n 0    16.15n 0    16.181n 1.2
 vreset RESET_B 0 pwl(0 0     4.5n 0     4.531n 1.2  32n 1.2  32.031n 0
 +                    39.5n 0   39.531n 1.2)
 
-xdut   D CLK CLKD RESET_B Q Q_N ERR VDD VSS ted_dfrbp_1
+xdut   D CLK CLKD RESET_B Q Q_N ERR VDD VSS ted_dfrbp_1_draft
 
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
