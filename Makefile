@@ -7,6 +7,7 @@ VENV        := .venv
 PY          := $(VENV)/bin/python
 BUILD       := build
 CELLS       := ted_or4err ted_dly_2 ted_errlat_1
+KIT_CELLS   := sg13g2_dfrbp_1
 LIB_CELLS   := ted_or4err ted_dly_2
 STEPS       := schematic place route draw check lef
 CORNERS     := cells/corners.toml
@@ -42,9 +43,10 @@ cells: $(PY)
 $(STEPS): $(PY)
 	$(PY) -m ibslicegen build $(CELLS) --build $(BUILD) --steps $@
 
-# netlists with parasitics, build/extracted/CELL.spice
+# netlists with parasitics, build/extracted/CELL.spice, and the kit flop that
+# the clock-to-Q bench sets beside ted_dfrbp_1
 extract:
-	signoff extract signoff/ted.toml $(CELLS)
+	signoff extract signoff/ted.toml $(CELLS) $(KIT_CELLS)
 
 # Liberty of every corner of cells/corners.toml, build/lib/
 characterise: $(PY)
