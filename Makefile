@@ -22,7 +22,7 @@ BLOCK_OUT   := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_STEPS := synth floorplan place cts route finish
 
 .PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
-        test pytest signoff pending bench cost sizing mutants rules lock clean
+        test pytest signoff pending bench cost sizing pn mutants rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every view of every cell into build/
@@ -134,6 +134,11 @@ cost: $(PY)
 # pre-layout delays of the decks in benches/sizing, build/sizing/
 sizing: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --build $(BUILD)/sizing
+
+# P/N ratio sweep of ted_dfrbp_1 beside the kit flop, build/pn/pn_table.txt
+pn: $(PY)
+	signoff extract signoff/ted.toml sg13g2_dfrbp_1
+	PDK_ROOT=$(PDK_ROOT) $(PY) benches/pn/run.py --build $(BUILD)/pn
 
 # layout mutants of ted_or4err against the geometric check, build/mutants/
 mutants: $(PY)
