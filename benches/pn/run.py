@@ -33,9 +33,10 @@ DRIVE = 1
 # follows the ratio. The NAND, XOR, err and flag groups keep their sizes.
 GROUPS = ("clk", "clkd", "tg", "fb", "fwd", "stg", "out", "qn", "sh")
 
-# wp_out reaches the row's widest PMOS (1.24 um) just past 1.675, so the
-# grid stops at 1.6.
-RATIOS = tuple(round(1.0 + 0.1 * step, 2) for step in range(7))
+# wp_out passes the widest PMOS of the row (1.24 um) above a ratio of 1.675,
+# so the grid stops at 1.6. At 0.5 the PMOS of clkd, fb and sh are at the
+# least width of 0.15 um.
+RATIOS = tuple(round(0.5 + 0.1 * step, 2) for step in range(12))
 
 SLEW = 0.0186         # ns, 20 to 80 %
 LOAD = 23.4           # fF on Q
@@ -274,6 +275,20 @@ def choose(rows):
     return best
 
 
+def equal_edges(rows):
+    """Ratio at which rising and falling clock-to-Q cross, between grid points, or None."""
+    ordered = sorted(rows.items())
+    for (low, below), (high, above) in zip(ordered, ordered[1:]):
+        first, second = below.rise - below.fall, above.rise - above.fall
+        if first == 0:
+            return low
+        if first * second < 0:
+            return low + (high - low) * first / (first - second)
+    if ordered and ordered[-1][1].rise == ordered[-1][1].fall:
+        return ordered[-1][0]
+    return None
+
+
 # ----------------------------------------------------------------------------
 # Pool
 # ----------------------------------------------------------------------------
@@ -414,6 +429,9 @@ def main(argv=None):
         chosen = choose(rows)
         blocks.append(table(corner, rows, chosen, found.get((corner.name, KIT_CELL))))
         blocks.append(f"  PMOS widths (um) at {chosen:.2f}: {widths(chosen)}")
+        equal = equal_edges(rows)
+        blocks.append("  rising and falling clock-to-Q are equal " +
+                      (f"near {equal:.2f}" if equal is not None else "nowhere on the grid"))
         blocks.append(f"{corner.name}: ratio = {chosen:g}")
     text = "\n".join(blocks)
     args.build.mkdir(parents=True, exist_ok=True)
