@@ -134,6 +134,7 @@ cost: $(PY)
 # pre-layout delays of the decks in benches/sizing, build/sizing/
 sizing: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --build $(BUILD)/sizing
+	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/detector.py --build $(BUILD)/sizing
 
 # layout mutants of ted_or4err against the geometric check, build/mutants/
 mutants: $(PY)

@@ -18,10 +18,14 @@ from ibslicegen import measure, rules, spice  # noqa: E402
 DECKS = pathlib.Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
 EDGES = ("rise", "fall")
+LEVELS = ("low", "high")
+VDD = 1.2
 
-# measure names are pin_output_edge_variant, and ngspice prints them lower-case
+# measure names are pin_output_edge_variant or pin_output_level_variant, and
+# ngspice prints them lower-case
 DECLARED = re.compile(r"^\s*meas\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s+targ=", re.MULTILINE)
+LEVEL_PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+at=\s*\S+)?[ \t]*$", re.MULTILINE)
 
 
 class SizingError(Exception):
@@ -73,17 +77,25 @@ def declared(text, source):
         raise SizingError(f"{source} measures nothing")
     for name in names:
         fields = name.split("_")
-        if len(fields) != 4 or fields[2] not in EDGES:
-            raise SizingError(f"{source}: measure {name} is not pin_output_edge_variant")
+        if len(fields) != 4 or fields[2] not in EDGES + LEVELS:
+            raise SizingError(f"{source}: measure {name} is not pin_output_edge_variant "
+                              f"or pin_output_level_variant")
     if len(set(names)) != len(names):
         raise SizingError(f"{source} declares a measure twice")
     return names
 
 
+def is_level(name):
+    return name.split("_")[2] in LEVELS
+
+
 def measures(log, names, source):
-    """Delay in ps of every declared measure, from the ngspice log."""
+    """Delay in ps or level in V of every declared measure, from the ngspice log."""
+    delays = [name for name in names if not is_level(name)]
+    levels = [name for name in names if is_level(name)]
     try:
-        values = measure.printed(log, names, source, PRINTED)
+        values = measure.printed(log, delays, source, PRINTED) if delays else {}
+        voltages = measure.printed(log, levels, source, LEVEL_PRINTED) if levels else {}
     except measure.MeasureError as error:
         raise SizingError(str(error)) from None
     found = {}
@@ -91,7 +103,23 @@ def measures(log, names, source):
         if not math.isfinite(seconds) or seconds <= 0:
             raise SizingError(f"{source}: measure {name} is {seconds:g}, not a delay")
         found[name] = seconds * 1e12
-    return found
+    for name, volts in voltages.items():
+        if not math.isfinite(volts):
+            raise SizingError(f"{source}: measure {name} is {volts:g}, not a level")
+        found[name] = volts
+    return {name: found[name] for name in names}
+
+
+def judge(values, vdd=VDD):
+    """Level measures outside their band, as lines; a low is under 10 % of VDD."""
+    failed = []
+    for name, value in values.items():
+        level = name.split("_")[2]
+        if level == "low" and not value < 0.1 * vdd:
+            failed.append(f"{name} = {value:.3f} V, not below {0.1 * vdd:.2f} V")
+        elif level == "high" and not value > 0.9 * vdd:
+            failed.append(f"{name} = {value:.3f} V, not above {0.9 * vdd:.2f} V")
+    return failed
 
 
 def check_models():
@@ -116,19 +144,25 @@ def run_deck(deck, build):
         log = spice.run(text, folder)
     except spice.SpiceError as error:
         raise SizingError(f"{deck.name}: {error}")
-    delays = measures(log, names, folder / "ngspice.log")
+    values = measures(log, names, folder / "ngspice.log")
+    failed = judge(values)
+    if failed:
+        raise SizingError(f"{deck.name}: " + "; ".join(failed))
     rows = []
     for name in names:
         pin, output, edge, variant = name.split("_")
-        rows.append((deck.stem, f"{pin.upper()} to {output.upper()}", edge, variant,
-                     delays[name]))
+        arc = f"{output.upper()} at {pin.upper()}" if is_level(name) else \
+            f"{pin.upper()} to {output.upper()}"
+        rows.append((deck.stem, arc, edge, variant, values[name]))
     return rows
 
 
 def table(rows):
-    lines = [f"{'cell':<14}{'arc':<14}{'edge':<6}{'variant':<12}{'delay/ps':>9}"]
-    lines += [f"{cell:<14}{arc:<14}{edge:<6}{variant:<12}{delay:>9.1f}"
-              for cell, arc, edge, variant, delay in rows]
+    """Delays in ps and levels in V, one row each."""
+    lines = [f"{'cell':<14}{'arc':<18}{'edge':<6}{'variant':<16}{'value':>9}"]
+    for cell, arc, edge, variant, value in rows:
+        figure = f"{value:>9.3f} V" if edge in LEVELS else f"{value:>9.1f} ps"
+        lines.append(f"{cell:<14}{arc:<18}{edge:<6}{variant:<16}{figure}")
     return "\n".join(lines)
 
 
