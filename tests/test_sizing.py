@@ -18,20 +18,21 @@ LOG = ROOT / "tests" / "cases" / "sizing_ted_dly_2.txt"
 NAMES = ["a_x_rise_sizes", "a_x_fall_sizes", "a_x_rise_slow300nm", "a_x_fall_slow300nm"]
 
 
-def load_runner():
-    spec = importlib.util.spec_from_file_location("sizing_run", DECKS / "run.py")
+def load_module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-runner = load_runner()
+runner = load_module("sizing_run", DECKS / "run.py")
+detector = load_module("sizing_detector", DECKS / "detector.py")
 
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
     build = tmp_path_factory.mktemp("sizing")
-    runner.make_schematics(["ted_dly_2", "ted_errlat_1", "ted_or4err"], build)
+    runner.make_schematics(["ted_dfrbp_1", "ted_dly_2", "ted_errlat_1", "ted_or4err"], build)
     return build
 
 
@@ -207,6 +208,227 @@ def test_latch_window_that_opens_before_an_earlier_edge_fails(schematics, tmp_pa
 
 
 # ----------------------------------------------------------------------------
+# Double-sampling flop
+# ----------------------------------------------------------------------------
+
+FLOP = DECKS / "ted_dfrbp_1.sp"
+FLOP_LOG = ROOT / "tests" / "cases" / "sizing_ted_dfrbp_1.txt"
+FLOP_DELAYS = [("CLK to Q", "rise"), ("CLK to Q", "fall"), ("CLK to QN", "rise"),
+               ("CLK to QN", "fall")]
+
+
+@pytest.fixture(scope="module")
+def flop_rows(schematics):
+    return runner.run_deck(FLOP, schematics)
+
+
+def test_flop_deck_gives_the_delays_and_meets_every_check(flop_rows):
+    found = figures(flop_rows)
+    for arc, edge in FLOP_DELAYS:
+        assert 150 < found[(arc, edge, "sizes")] < 350
+    levels = [key for key in found if key[1] in runner.LEVELS]
+    assert len(levels) == 21
+    assert ("ERR at STROBE", "high", "held") in levels
+    assert ("MASTER at RESETB", "low", "clkhigh") in levels
+    assert ("SHADOW at RESETB", "low", "clkdhigh") in levels
+
+
+def test_flop_bisection_deck_agrees_with_the_sizing_deck(flop_rows, schematics):
+    values = detector.run_edge(detector.ON_TIME, detector.STROBE, schematics, "agree")
+    sizing = figures(flop_rows)[("CLK to Q", "rise", "sizes")]
+    assert values[detector.Q_DELAY] == pytest.approx(sizing, rel=0.01)
+    assert values[detector.ERR] < 0.1 * runner.VDD
+
+
+@pytest.mark.parametrize("device, position, net, message", [
+    # STROBE never reaches the flag, so ERR follows the XNOR and falls once the master
+    # takes the late value in cycle 10
+    ("MN29", 2, "VSS", r"strobe_err_high_held = 0\.[0-9]+ V, not above"),
+    # no reset PMOS on the shadow, so RESET_B leaves the stored 1 in it while CLKD is
+    # high in cycle 6
+    ("MP20", None, None, r"resetb_shadow_low_clkdhigh = 1\.[0-9]+ V, not below"),
+])
+def test_flop_fault_fails_the_deck(schematics, tmp_path, device, position, net, message):
+    good = (schematics / "cdl" / "ted_dfrbp_1.cdl").read_text()
+    build = tmp_path / "build"
+    (build / "cdl").mkdir(parents=True)
+    (build / "cdl" / "ted_dfrbp_1.cdl").write_text(rewired(good, device, position, net))
+    runner.prelayout("ted_dfrbp_1", build)
+    with pytest.raises(runner.SizingError, match=message):
+        runner.run_deck(FLOP, build)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the master and shadow nodes settle together near CLK for the edge "
+                   "whose Q is first past the limit, so their XNOR stays above 1.18 V and "
+                   "ERR is 0 V when STROBE falls")
+def test_detector_catches_the_late_q_edge(schematics, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(schematics / "spice", build / "spice")
+    rows, limit, problems = detector.sweep(build)
+    assert problems == []
+
+
+# ----------------------------------------------------------------------------
+# Levels
+# ----------------------------------------------------------------------------
+
+FLOP_NAMES = [line.split("=")[0].strip() for line in FLOP_LOG.read_text().splitlines()
+              if "=" in line and not line.startswith("No.")]
+HELD = "strobe_err_high_held=  1.195557e+00\n"
+
+
+def test_levels_are_read_in_volts_beside_delays():
+    found = runner.measures(FLOP_LOG.read_text(), FLOP_NAMES, FLOP_LOG)
+    assert found["clk_q_rise_sizes"] == pytest.approx(249.9912)
+    assert found["strobe_err_high_held"] == pytest.approx(1.195557)
+    assert found["resetb_master_low_clklow"] == pytest.approx(8.378125e-05)
+    assert list(found) == FLOP_NAMES
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (HELD, HELD.replace("1.195557e+00", "1.19S557e+00"), "unreadable value"),
+    (HELD, HELD.replace("1.195557e+00", "nan"), "not a level"),
+    (HELD, "", "no figure for strobe_err_high_held"),
+    (HELD, HELD + HELD, "printed twice"),
+    # a level printed like a delay, and a delay printed like a level
+    (HELD, HELD.replace("\n", " targ=  4.8e-08 trig=  4.7e-08\n"),
+     "no figure for strobe_err_high_held"),
+    ("clk_q_rise_sizes    =  2.499912e-10 targ=  1.265491e-09 trig=  1.015500e-09\n",
+     "clk_q_rise_sizes    =  2.499912e-10\n", "no figure for clk_q_rise_sizes"),
+])
+def test_garbled_or_missing_level_fails(old, new, message):
+    text = FLOP_LOG.read_text()
+    assert old in text
+    with pytest.raises(runner.SizingError, match=message):
+        runner.measures(text.replace(old, new), FLOP_NAMES, FLOP_LOG)
+
+
+def test_minimum_with_its_time_is_read_as_a_level():
+    log = "clk_same_low_edge   =  1.188e+00 at=  1.2e-09\n"
+    assert runner.measures(log, ["clk_same_low_edge"], "log") == {"clk_same_low_edge": 1.188}
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("strobe_err_low_x", 0.119, True),
+    ("strobe_err_low_x", 0.121, False),
+    ("strobe_err_high_x", 1.081, True),
+    ("strobe_err_high_x", 1.079, False),
+    ("clk_q_rise_x", 0.05, True),
+])
+def test_level_just_past_its_limit_fails(name, value, passes):
+    assert (runner.judge({name: value}) == []) == passes
+
+
+def test_every_failed_level_is_named():
+    failed = runner.judge({"a_b_low_one": 0.5, "a_b_high_two": 1.19, "a_b_high_three": 0.2})
+    assert [line.split()[0] for line in failed] == ["a_b_low_one", "a_b_high_three"]
+
+
+def test_table_gives_levels_in_volts_and_delays_in_ps():
+    text = runner.table([("ted_dfrbp_1", "CLK to Q", "rise", "sizes", 249.99),
+                         ("ted_dfrbp_1", "ERR at STROBE", "high", "held", 1.1956)])
+    assert text.splitlines()[1].endswith("250.0 ps")
+    assert text.splitlines()[2].endswith("1.196 V")
+
+
+# ----------------------------------------------------------------------------
+# Bisection of the late-Q edge
+# ----------------------------------------------------------------------------
+
+def test_bisection_takes_its_count_of_steps_and_brackets_the_boundary():
+    calls = []
+
+    def is_late(arrival):
+        calls.append(arrival)
+        return arrival < 166.3
+
+    early, late = detector.bisect(is_late, 500.0, 0.0, steps=8)
+    assert len(calls) == 8
+    assert late < 166.3 <= early
+    assert early - late == pytest.approx(500 / 2 ** 8)
+
+
+@pytest.mark.parametrize("late_err, earlier_err, problems", [
+    (1.081, 0.119, 0),
+    (1.079, 0.119, 1),
+    (1.081, 0.121, 1),
+    (0.0, 1.2, 2),
+])
+def test_verdict_just_past_each_limit(late_err, earlier_err, problems):
+    assert len(detector.verdict(late_err, earlier_err)) == problems
+
+
+def model_run(boundary, err_from):
+    """A stand-in for ngspice: Q 250 ps on time, pushed out near a setup boundary."""
+    def run(arrival, strobe, build, index, deck):
+        if arrival <= boundary:
+            delay = 5250.0
+        else:
+            delay = 250.0 + 2000.0 / (arrival - boundary)
+        err = 1.2 if arrival < err_from else 0.0
+        return {detector.Q_DELAY: delay, detector.ERR: err, detector.SAME: 1.2,
+                detector.MASTER: 1.2}
+    return run
+
+
+@pytest.mark.parametrize("err_from, problems", [
+    # the late edge is near 195 ps, so ERR reaches it and not the edge at 245 ps
+    (220.0, 0),
+    # ERR only where Q never comes, as in the template
+    (130.0, 1),
+    # ERR also 50 ps ahead of the late edge
+    (260.0, 1),
+])
+def test_sweep_finds_the_late_edge_and_judges_err(tmp_path, err_from, problems):
+    rows, limit, found = detector.sweep(tmp_path, steps=8, run=model_run(130.0, err_from))
+    assert rows[0][0] == "on time"
+    assert limit == pytest.approx(1.1 * rows[0][3][detector.Q_DELAY])
+    what, late, strobe, values = rows[-1]
+    assert what == "late edge" and strobe == limit
+    assert values[detector.Q_DELAY] > limit
+    assert late < 130.0 + 2000 / (limit - 250.0) <= late + 500 / 2 ** 8
+    assert [row[0] for row in rows].count("bisection") == 8
+    assert rows[-2][1] == pytest.approx(late + 50.0)
+    assert len(found) == problems
+
+
+def test_sweep_without_a_late_bound_fails(tmp_path):
+    with pytest.raises(detector.DetectorError, match="nothing is bracketed"):
+        detector.sweep(tmp_path, run=model_run(-100.0, 0.0))
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param arrival = 1p\n", "one .param strobe"),
+    (".param arrival = 1p\n.param strobe = 2p\n.param strobe = 3p\n", "one .param strobe"),
+    (".param strobe = 2p\n", "one .param arrival"),
+])
+def test_deck_without_its_parameters_fails(text, message):
+    with pytest.raises(detector.DetectorError, match=message):
+        detector.deck_for(text, 100.0, 275.0, "deck.sp")
+
+
+def test_bisection_deck_without_a_measure_fails(tmp_path):
+    deck = tmp_path / "ted_dfrbp_1.sp"
+    text = detector.DECK.read_text()
+    line = "meas tran strobe_err_high_edge find v(ERR)         at=3.39n\n"
+    assert line in text
+    deck.write_text(text.replace(line, ""))
+    with pytest.raises(detector.DetectorError, match="no measure strobe_err_high_edge"):
+        detector.run_edge(100.0, 275.0, tmp_path, 0, deck)
+    with pytest.raises(detector.DetectorError, match="is missing"):
+        detector.run_edge(100.0, 275.0, tmp_path, 0, tmp_path / "none.sp")
+
+
+def test_bisection_with_garbled_output_fails(tmp_path, monkeypatch):
+    def garbled(text, folder):
+        return "clk_q_rise_edge = 2.5e-10 targ= 1e-09 trig= 1e-09\nstrobe_err_high_edge = x\n"
+    monkeypatch.setattr(detector.spice, "run", garbled)
+    with pytest.raises(detector.DetectorError, match="unreadable value"):
+        detector.run_edge(100.0, 275.0, tmp_path, 0)
+
+
+# ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
 
@@ -239,6 +461,7 @@ def test_garbled_or_missing_measure_fails(old, new, message):
     ("* deck\n.control\ntran 1p 1n\n.endc\n.end\n", "measures nothing"),
     ("* deck\n.control\nmeas tran a_rise trig v(A) val=0.6 rise=1\n.endc\n", "pin_output"),
     ("* deck\n.control\nmeas tran a_x_up_sizes trig v(A) val=0.6 rise=1\n.endc\n", "pin_output"),
+    ("* deck\n.control\nmeas tran a_x_middle_v find v(X) at=1n\n.endc\n", "pin_output"),
 ])
 def test_deck_without_proper_measures_fails(text, message):
     with pytest.raises(runner.SizingError, match=message):

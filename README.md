@@ -66,6 +66,15 @@ that were set aside.
 | ted_dly_2  | cells/sizes.toml           | A to X            | 198.0     | 198.1     |
 | ted_dly_2  | slow stages at L 0.30 um   | A to X            | 275.3     | 283.1     |
 
+The deck of ted_dfrbp_1 gives CLK to Q at 250.0 ps rising and 238.6 ps falling, against 249 ps
+and 224 ps in the kit's typical Liberty. It also checks capture, reset in each clock phase and
+ERR for late data, and every check was met in `make sizing` on a fresh clone of commit 7dde043.
+After the decks, `make sizing` runs benches/sizing/detector.py, which bisects the D arrival in
+8 steps for the first edge whose Q is later than the on-time clock-to-Q plus 10 %, with STROBE
+rising at that limit. In the same run it found that edge at a setup of 166.0 ps (Q at 276.3
+ps). ERR was 0 V when STROBE fell, and the XNOR of the master and shadow nodes never fell below
+1.19 V in that cycle, so the detector misses the edge and `make sizing` fails.
+
 The decks find the kit through `$PDK_ROOT/ihp-sg13g2`, as every deck and script of the project
 does. None reads the variable PDK, which names another kit on these machines.
 
