@@ -136,6 +136,7 @@ cost: $(PY)
 # pre-layout delays of the decks in benches/sizing, build/sizing/
 sizing: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --build $(BUILD)/sizing
+	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/detector.py --build $(BUILD)/sizing
 
 # P/N ratio sweep of ted_dfrbp_1 beside the kit flop, build/pn/pn_table.txt
 pn: $(PY)
