@@ -59,22 +59,24 @@ def test_edp_takes_the_slower_edge():
 
 
 @pytest.mark.parametrize("order", [(1.2, 1.4), (1.4, 1.2)])
-def test_choice_is_the_least_product_in_either_order(order):
+def test_choice_is_the_closest_edges_in_either_order(order):
     rows = {1.2: found(250, 260, 20), 1.4: found(250, 255, 21)}
     rows = {ratio: rows[ratio] for ratio in order}
-    assert choose_and_check(rows) == 1.2
-    rows[1.4] = found(250, 240, 20)
-    assert choose_and_check(rows) == 1.4
+    assert runner.choose(rows) == 1.4
+    rows[1.2] = found(250, 252, 20)
+    assert runner.choose(rows) == 1.2
 
 
-def choose_and_check(rows):
-    chosen = runner.choose(rows)
-    assert all(rows[chosen].product <= row.product for row in rows.values())
-    return chosen
+@pytest.mark.parametrize("order", [(1.2, 1.4), (1.4, 1.2)])
+def test_equal_differences_go_to_the_least_product(order):
+    rows = {1.2: found(250, 260, 21), 1.4: found(250, 260, 20)}
+    assert runner.choose({ratio: rows[ratio] for ratio in order}) == 1.4
+    rows[1.2] = found(250, 260, 19)
+    assert runner.choose({ratio: rows[ratio] for ratio in order}) == 1.2
 
 
 @pytest.mark.parametrize("order", [(1.1, 1.3, 1.5), (1.5, 1.3, 1.1)])
-def test_equal_products_go_to_the_smaller_ratio(order):
+def test_equal_differences_and_products_go_to_the_smaller_ratio(order):
     rows = {ratio: found(250, 250, 20) for ratio in order}
     rows[1.5] = found(200, 250, 20)
     assert runner.choose(rows) == 1.1

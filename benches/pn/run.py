@@ -265,14 +265,12 @@ def run_one(cell, netlist_path, corner, folder, header=None, runs=None):
 # ----------------------------------------------------------------------------
 
 def choose(rows):
-    """Ratio of least energy-delay product; of equal products, the smaller ratio wins."""
+    """Grid ratio whose rising and falling clock-to-Q lie closest together; of equal
+    differences, the least energy-delay product, then the smaller ratio."""
     if not rows:
         raise PnError("no ratio to choose from")
-    best = None
-    for ratio, found in sorted(rows.items()):
-        if best is None or found.product < rows[best].product:
-            best = ratio
-    return best
+    return min(sorted(rows), key=lambda ratio: (round(abs(rows[ratio].rise - rows[ratio].fall), 6),
+                                                 round(rows[ratio].product, 9)))
 
 
 def equal_edges(rows):
