@@ -359,8 +359,9 @@ def test_verdict_just_past_each_limit(late_err, earlier_err, problems):
     assert len(detector.verdict(late_err, earlier_err)) == problems
 
 
-def model_run(boundary, err_from):
-    """A stand-in for ngspice: Q 250 ps on time, pushed out near a setup boundary."""
+def model_run(boundary, err_from, lead=40.0):
+    """A stand-in for ngspice: Q 250 ps on time, pushed out near a setup boundary, with
+    slave_b falling lead ps ahead of Q."""
     def run(arrival, strobe, build, index, deck):
         if arrival <= boundary:
             delay = 5250.0
@@ -368,7 +369,7 @@ def model_run(boundary, err_from):
             delay = 250.0 + 2000.0 / (arrival - boundary)
         err = 1.2 if arrival < err_from else 0.0
         return {detector.Q_DELAY: delay, detector.ERR: err, detector.SAME: 1.2,
-                detector.MASTER: 1.2}
+                detector.MASTER: 1.2, detector.SLAVE_B: delay - lead}
     return run
 
 
@@ -385,12 +386,18 @@ def test_sweep_finds_the_late_edge_and_judges_err(tmp_path, err_from, problems):
     assert rows[0][0] == "on time"
     assert limit == pytest.approx(1.1 * rows[0][3][detector.Q_DELAY])
     what, late, strobe, values = rows[-1]
-    assert what == "late edge" and strobe == limit
+    assert what == "late edge" and strobe == pytest.approx(limit - 40.0)
     assert values[detector.Q_DELAY] > limit
     assert late < 130.0 + 2000 / (limit - 250.0) <= late + 500 / 2 ** 8
     assert [row[0] for row in rows].count("bisection") == 8
     assert rows[-2][1] == pytest.approx(late + 50.0)
     assert len(found) == problems
+
+
+@pytest.mark.parametrize("lead", [0.0, -5.0, 300.0])
+def test_slave_b_not_ahead_of_q_fails(tmp_path, lead):
+    with pytest.raises(detector.DetectorError, match="not ahead of Q"):
+        detector.sweep(tmp_path, run=model_run(130.0, 220.0, lead))
 
 
 def test_sweep_without_a_late_bound_fails(tmp_path):

@@ -30,6 +30,7 @@ Q_DELAY = "clk_q_rise_edge"
 ERR = "strobe_err_high_edge"
 SAME = "clk_same_low_edge"
 MASTER = "strobe_master_high_edge"
+SLAVE_B = "clk_slaveb_fall_edge"
 
 
 def load_sizing_runner():
@@ -72,7 +73,7 @@ def run_edge(arrival, strobe, build, index, deck=DECK):
         names = runner.declared(text, deck)
     except runner.SizingError as error:
         raise DetectorError(str(error))
-    missing = [name for name in (Q_DELAY, ERR, SAME, MASTER) if name not in names]
+    missing = [name for name in (Q_DELAY, ERR, SAME, MASTER, SLAVE_B) if name not in names]
     if missing:
         raise DetectorError(f"{deck} declares no measure {', '.join(missing)}")
     folder = pathlib.Path(build) / f"detector_{index}"
@@ -122,18 +123,25 @@ def sweep(build, deck=DECK, steps=STEPS, run=run_edge):
         rows.append((what, arrival, strobe, values))
         return values
 
-    on_time = edge(ON_TIME, STROBE, "on time")[Q_DELAY]
-    limit = on_time * (1 + PUSH_OUT)
-    if not edge(LATE, limit, "late bound")[Q_DELAY] > limit:
+    # The detector sees a rising Q at slave_b, one inverter ahead of Q, so STROBE
+    # leads the limit by that inverter's on-time delay.
+    on_time = edge(ON_TIME, STROBE, "on time")
+    limit = on_time[Q_DELAY] * (1 + PUSH_OUT)
+    lead = on_time[Q_DELAY] - on_time[SLAVE_B]
+    if not 0 < lead < on_time[Q_DELAY]:
+        raise DetectorError(f"slave_b falls {on_time[SLAVE_B]:.1f} ps after CLK against "
+                            f"{on_time[Q_DELAY]:.1f} ps for Q, which is not ahead of Q")
+    strobe = limit - lead
+    if not edge(LATE, strobe, "late bound")[Q_DELAY] > limit:
         raise DetectorError(f"Q is not late for D at {LATE:g} ps, so nothing is bracketed")
 
     def is_late(arrival):
-        return edge(arrival, limit, "bisection")[Q_DELAY] > limit
+        return edge(arrival, strobe, "bisection")[Q_DELAY] > limit
 
     _, late = bisect(is_late, ON_TIME, LATE, steps)
     caught = next(values for what, arrival, _, values in reversed(rows) if arrival == late)
-    earlier = edge(late + EARLIER, limit, "50 ps earlier")
-    rows.append(("late edge", late, limit, caught))
+    earlier = edge(late + EARLIER, strobe, "50 ps earlier")
+    rows.append(("late edge", late, strobe, caught))
     return rows, limit, verdict(caught[ERR], earlier[ERR])
 
 

@@ -11,7 +11,9 @@ ted_dfrbp_1 pre-layout detector of a late Q, one D edge, tt 1.2 V 25 C
 .include ../spice/ted_dfrbp_1.spice
 .temp    25
 
-* D 50 % point ahead of the CLK 50 % point, and STROBE 50 % point after it
+* D 50 % point ahead of the CLK 50 % point, and STROBE 50 % point after it.
+* The late edge of the bisection leaves Q high from the edge at 1 ns on, and
+* slave_b falls from its reset value at that edge.
 .param   arrival = 500p
 .param   strobe  = 280p
 
@@ -45,6 +47,8 @@ tran 1p 6.6n 0 1p
 
 meas tran clk_q_rise_edge      trig v(CLK)         val=0.6 rise=1 td=0.9n
 +                              targ v(Q)           val=0.6 rise=1 td=0.9n
+meas tran clk_slaveb_fall_edge trig v(CLK)         val=0.6 rise=1 td=0.9n
++                              targ v(xdut.slave_b) val=0.6 fall=1 td=0.9n
 meas tran strobe_err_high_edge find v(ERR)         at=3.39n
 meas tran clk_same_low_edge    min  v(xdut.same)   from=1n to=3.39n
 meas tran strobe_master_high_edge find v(xdut.master) at=3.39n
