@@ -65,8 +65,12 @@ the one given in the review.
      - high
      - The shadow latch is cleared together with the main flop. Recovery against CLK rising
        and removal against CLKD rising are Liberty arcs.
-     - Not built yet: reset-release bench (spec row reset_release) and the recovery and
-       removal arcs of ted_dfrbp_1 in signoff.
+     - The pre-layout deck of ted_dfrbp_1 in `make sizing` (tree of commit f8b9f95) asserts
+       RESET_B while CLK is low, while CLK is high and while CLKD is high, and reads the master
+       and shadow nodes low and ERR at 0 V after each release. The shadow's feedback has a
+       RESET_B foot and pull-up like the master's. Not built yet: the layout, the
+       reset-release bench (spec row reset_release) and the recovery and removal arcs in
+       signoff.
    * - R5
      - In the stock flow the 40 um halo and cut rows leave the slice rails without followpins,
        a via stack from TopMetal1 would cross the slice's Metal2, and the W pins lie under the
@@ -94,8 +98,10 @@ the one given in the review.
      - high
      - ERR is the XOR of the master-latch node and the shadow node, and the error latch is
        gated by WIN = CLK AND CLKD.
-     - Not built yet: window bench, with false errors counted at every instant of the cycle
-       (spec row false_errors).
+     - The template of ted_dfrbp_1 (cells/costing) takes the XNOR of the master and shadow
+       nodes, and the pre-layout deck of `make sizing` (tree of commit f8b9f95) reads ERR at
+       0 V after on-time captures of 0 and 1. Not built yet: the layout and the window bench,
+       with false errors counted at every instant of the cycle (spec row false_errors).
    * - R8
      - Bisecting four codes, two boundaries and two data directions (160 probes of 3 s) for
        each of 30 mismatch samples costs 288 core-minutes, or 36 minutes on 8 cores.
@@ -210,8 +216,14 @@ in the last column.
        times at the main flop's boundary
      - A capture is correct only if Q arrives within a stated clock-to-Q limit, and ERR = 0
        beyond it is a missed error. ted_dfrbp_1 gets a detector for a slowly settling master.
-     - Not built yet: ted_dfrbp_1 and the window bench, spec rows false_errors and
-       missed_errors (section 1.2).
+     - Open. The detector of ted_dfrbp_1 is a set-reset latch on ERR, set while STROBE is
+       high by Q or slave_b against the shadow. The bisection of benches/sizing/detector.py in
+       `make sizing` (tree of commit f8b9f95) finds the first edge whose Q is later than the
+       on-time clock-to-Q plus 10 % at a setup of 169.9 ps, and ERR stays at 0 V for it, a
+       listed miss (test_detector_catches_the_late_q_edge). The master and shadow nodes alone
+       could not show it, because both settle near CLK ("Rules for Cells Not Built Yet",
+       section 1.4). Not built yet: the layout and the window bench, spec rows false_errors
+       and missed_errors.
    * - S5
      - The header drives CLK and CLKD through separate drivers with different loads. With
        70 ps at code 0, a 130 ps CLK driver and an 80 ps CLKD driver every bit has a 20 ps
@@ -324,8 +336,12 @@ stays open until the part that carries it is built.
        Built Yet", section 1.3). Placed and not routed, the flop needs 65 sites with its
        detector, 60 with the strobe from the header and 40 without the detector, against 58,
        so the strobe moves to the header and the rest of the detector must shrink. Its
-       pre-layout idle clock energy is 2.45 times the kit flop's. Not built yet: ted_dfrbp_1,
-       spec rows area_dfrbp and clock_energy.
+       pre-layout idle clock energy is 2.45 times the kit flop's. The template of
+       ted_dfrbp_1 takes STROBE from the header and makes the rest of the detector a
+       set-reset latch on ERR. `ibslicegen cost ted_dfrbp_1` at 24506d7 places it in 52
+       sites, and the router finds no track assignment for it ("Rules for Cells Not Built
+       Yet", section 1.4). Not built yet: the layout, spec rows area_dfrbp and
+       clock_energy.
    * - V7
      - The bisection of C4 converges on the master's metastable point, where Q can cross
        toward the new value before the limit and fall back later. Q then reads correct at the

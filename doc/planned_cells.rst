@@ -139,8 +139,8 @@ The following rules define a correct capture and require its detection.
 1.3 Costing of ted_dfrbp_1 (C7)
 -------------------------------
 
-A first CDL draft of ted_dfrbp_1 is in cells/costing/, with its sizes in cells/sizes.toml and a
-pre-layout deck in benches/costing/. The main flop with reset, the shadow latch cleared with it
+A first CDL draft of ted_dfrbp_1, ted_dfrbp_1_draft, is in cells/costing/, with its sizes in
+cells/sizes.toml and a pre-layout deck in benches/costing/. The main flop with reset, the shadow latch cleared with it
 (R4), ERR from the master and shadow nodes (R7) and the detector of C3 make up the draft, and
 two variants leave out the detector or take its strobe from the slice header. The generator
 placed each of them without routing (`make cost` on commit 2b3ad7f). The table below gives
@@ -158,21 +158,21 @@ column holds one transistor pair, or a lone device.
      - Area (um2)
      - Leaves
      - Largest leaf (pairs)
-   * - ted_dfrbp_1, with the detector
+   * - ted_dfrbp_1_draft, with the detector
      - 90
      - 48 (7)
      - 65
      - 117.94
      - 21
      - 7
-   * - ted_dfrbp_1_headerstrobe, strobe from the header
+   * - ted_dfrbp_1_headerstrobe, the draft with the strobe from the header
      - 84
      - 45 (7)
      - 60
      - 108.86
      - 18
      - 7
-   * - ted_dfrbp_1_nodetector, no detector
+   * - ted_dfrbp_1_nodetector, the draft without the detector
      - 56
      - 29 (5)
      - 40
@@ -198,6 +198,66 @@ The draft without its detector does not route yet. `.venv/bin/python -m ibsliceg
 ted_dfrbp_1_nodetector --route 400000000` at commit 6e2613f ended with z3
 proving that no track assignment exists for its placement, so the flop's layout needs more
 routing room than the error latch did.
+
+1.4 Template of ted_dfrbp_1
+---------------------------
+
+The template of the flop itself is cells/costing/ted_dfrbp_1.cdl.tmpl, with its sizes under
+ted_dfrbp_1 in cells/sizes.toml. It stays in cells/costing until it routes, because every
+template in cells/ is a library cell that the flow draws. Its ports are D, CLK, CLKD, RESET_B,
+STROBE, Q, Q_N and ERR. The parts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Circuit
+   * - Data input
+     - NAND of D and RESET_B, shared by the master and the shadow
+   * - Main flop
+     - Transmission-gate master with a clocked feedback that RESET_B holds at the cleared
+       value, transmission-gate slave with a NAND keeper on RESET_B, Q from the NAND and Q_N
+       from the slave node
+   * - Shadow latch
+     - Transmission gate from the same NAND, open while CLKD is low, with a clocked feedback
+       cleared by RESET_B in both phases (R4). CLKD drives one side of its gates directly.
+   * - Comparison
+     - XNOR of the master and shadow nodes (R7), each pull-down taking opposite nodes of the
+       two latches
+   * - Detector (C3)
+     - Set-reset latch of ERR and flag_b, cleared while STROBE or RESET_B is low and set while
+       STROBE is high by Q high against a low shadow or by slave_b high against a high shadow
+
+The detector watches the outputs and not the master. The pre-layout bisection of the first
+sizing run showed that, for the first edge whose Q is late, the master and shadow nodes settle
+together near CLK and the XNOR of the two stays above 1.18 V. The lateness of Q is in the slave
+and output stages, and slave_b falls about 108 ps ahead of Q at 23.4 fF.
+
+C3 is not met yet. benches/sizing/detector.py, run alone on the build of `make sizing` on the
+tree of commit f8b9f95 with STROBE moved halfway between an on-time slave_b (149 ps after CLK)
+and one that puts Q at the limit (about 175 ps), read ERR at 0 V for every bisected edge whose Q
+was late, up to Q at 303.2 ps against a limit of 282.7 ps. Only an edge that Q missed entirely
+raised ERR. A probe of that run's 303.2 ps edge showed flag_b still at 1.22 V 25 ps after STROBE
+rose: its set path has four NMOS of 0.20 um in series, and slave_b falls through their gate while
+the path turns on. The 10 % push-out of C1 leaves 26 ps between an on-time slave_b and a late
+one, so the detector needs a regenerative sampler that decides at the STROBE edge, such as the
+sampling latch of the draft, which took about 20 sites. Review case S4 stays on
+signoff/pending.
+
+The template has 70 transistors in 36 gate columns. `.venv/bin/python -m ibslicegen cost
+ted_dfrbp_1 --route 20000000` at commit 24506d7 placed it in 52 sites (94.35 um2), inside the
+58 sites of area_dfrbp, and z3 then proved that no track assignment exists for that placement.
+Unsat cores taken over the nets of this and of reordered placements always lay in a few
+neighbouring columns. Three patterns recur there. A net with an NMOS and a PMOS contact in one
+column joins them by a full-height Metal1 branch, which no other net can cross on Metal1. A
+poly pad 0.26 um from such a column cannot clear it. The two split columns of a latch need
+clk_b and clk_buf in opposite vertical order, and the router changes layer only at a net's
+terminals, where the split pads leave no room for a via. Ordering the template's sections for
+the fewest nets across a column, and letting a piece jog and change layer once between its
+terminals, did not remove these cores in trials outside the repository. The generator
+therefore needs a router with Metal2 on its own track pitch, or layer changes away from the
+terminals, before the flop is drawn.
 
 2. ted_sedff_1 (S2)
 ===================

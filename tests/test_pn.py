@@ -93,6 +93,25 @@ def test_edges_that_never_cross_give_none():
     assert runner.equal_edges({1.0: found(240, 300, 15), 1.2: found(250, 280, 17)}) is None
 
 
+@pytest.mark.parametrize("order", [(1.2, 1.4), (1.4, 1.2)])
+def test_ratio_that_failed_its_levels_is_never_chosen(order):
+    rows = {1.2: runner.FunctionError("err_low = 0.124 V"), 1.4: found(250, 260, 20)}
+    assert runner.choose({ratio: rows[ratio] for ratio in order}) == 1.4
+    text = runner.table(spice.Corner("tt", "tt", 1.2, 25.0), rows, 1.4)
+    assert "1.20    fails: err_low = 0.124 V" in text and "chosen" in text
+
+
+def test_only_failed_ratios_fail():
+    with pytest.raises(runner.PnError, match="no ratio"):
+        runner.choose({1.2: runner.FunctionError("err_low = 0.124 V")})
+
+
+def test_level_past_its_limit_is_a_function_error():
+    log = log_of(dict(GOOD, zero_q_low="0.121"))
+    with pytest.raises(runner.FunctionError, match="zero_q_low = 0.121 V, not below 0.120 V"):
+        runner.result(log, list(GOOD), 1.2, "log")
+
+
 def test_no_ratio_fails():
     with pytest.raises(runner.PnError, match="no ratio"):
         runner.choose({})

@@ -259,9 +259,9 @@ def test_flop_fault_fails_the_deck(schematics, tmp_path, device, position, net, 
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the master and shadow nodes settle together near CLK for the edge "
-                   "whose Q is first past the limit, so their XNOR stays above 1.18 V and "
-                   "ERR is 0 V when STROBE falls")
+                   reason="for the edge whose Q is first past the limit, slave_b is near "
+                   "its midpoint when STROBE rises one output-stage delay ahead of the limit, "
+                   "and the set-reset latch of ERR does not set")
 def test_detector_catches_the_late_q_edge(schematics, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(schematics / "spice", build / "spice")
@@ -386,7 +386,8 @@ def test_sweep_finds_the_late_edge_and_judges_err(tmp_path, err_from, problems):
     assert rows[0][0] == "on time"
     assert limit == pytest.approx(1.1 * rows[0][3][detector.Q_DELAY])
     what, late, strobe, values = rows[-1]
-    assert what == "late edge" and strobe == pytest.approx(limit - 40.0)
+    assert what == "late edge"
+    assert strobe == pytest.approx(rows[0][3][detector.SLAVE_B] + (limit - rows[0][3][detector.Q_DELAY]) / 2)
     assert values[detector.Q_DELAY] > limit
     assert late < 130.0 + 2000 / (limit - 250.0) <= late + 500 / 2 ** 8
     assert [row[0] for row in rows].count("bisection") == 8

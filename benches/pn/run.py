@@ -59,6 +59,10 @@ class PnError(Exception):
     pass
 
 
+class FunctionError(PnError):
+    """A run whose outputs missed a level check; its ratio is listed and not chosen."""
+
+
 def load_costing_runner():
     spec = importlib.util.spec_from_file_location("costing_run", ROOT / "benches" / "costing" /
                                                   "run.py")
@@ -230,9 +234,11 @@ def result(log, names, vdd, source):
             raise PnError(f"{source}: measure {name} is {value:g}")
     for name, value in values.items():
         if name.endswith("_low") and not value < 0.1 * vdd:
-            raise PnError(f"{source}: {name} = {value:.3f} V, not below {0.1 * vdd:.3f} V")
+            raise FunctionError(f"{source}: {name} = {value:.3f} V, "
+                                f"not below {0.1 * vdd:.3f} V")
         if name.endswith("_high") and not value > 0.9 * vdd:
-            raise PnError(f"{source}: {name} = {value:.3f} V, not above {0.9 * vdd:.3f} V")
+            raise FunctionError(f"{source}: {name} = {value:.3f} V, "
+                                f"not above {0.9 * vdd:.3f} V")
     for name in ("clk_q_rise_delay", "clk_q_fall_delay", "zero_vdd_energy", "zero_clk_energy",
                  "one_vdd_energy", "one_clk_energy"):
         if name not in values:
@@ -266,7 +272,9 @@ def run_one(cell, netlist_path, corner, folder, header=None, runs=None):
 
 def choose(rows):
     """Grid ratio whose rising and falling clock-to-Q lie closest together; of equal
-    differences, the least energy-delay product, then the smaller ratio."""
+    differences, the least energy-delay product, then the smaller ratio. A ratio whose run
+    failed its level checks is never chosen."""
+    rows = {ratio: found for ratio, found in rows.items() if isinstance(found, Result)}
     if not rows:
         raise PnError("no ratio to choose from")
     return min(sorted(rows), key=lambda ratio: (round(abs(rows[ratio].rise - rows[ratio].fall), 6),
@@ -300,7 +308,10 @@ def sweep(jobs, workers=WORKERS):
         futures = {pool.submit(run_one, cell, path, corner, folder, header, runs): key
                    for key, cell, path, corner, folder, header in jobs}
         for future in concurrent.futures.as_completed(futures):
-            found[futures[future]] = future.result()
+            try:
+                found[futures[future]] = future.result()
+            except FunctionError as error:
+                found[futures[future]] = error
             print(f"pn {len(found):3d} of {len(futures)}  {futures[future]}", file=sys.stderr,
                   flush=True)
     except BaseException:
@@ -339,6 +350,9 @@ def table(corner, rows, chosen, kit=None):
                 f"{found.clk_energy:>9.2f}{found.energy:>11.2f}{found.product:>11.3f}{mark}")
 
     for ratio, found in sorted(rows.items()):
+        if isinstance(found, FunctionError):
+            lines.append(f"  {ratio:<8.2f}fails: {found}")
+            continue
         lines.append(line(f"{ratio:.2f}", found, "  chosen" if ratio == chosen else ""))
     if kit is not None:
         lines.append(line("kit", kit))
@@ -383,6 +397,8 @@ def signoff_run():
     rows = {ratio: value for (name, ratio), value in found.items() if name == corner.name}
     chosen = choose(rows)
     flop = found[("drawn", None)]
+    if isinstance(flop, FunctionError):
+        raise flop
     print(table(corner, rows, chosen), file=sys.stderr)
     print(f"drawn_rise_ps = {flop.rise:.1f}")
     print(f"drawn_fall_ps = {flop.fall:.1f}")
@@ -417,17 +433,25 @@ def main(argv=None):
             jobs += [((corner.name, KIT_CELL), KIT_CELL, KIT_NETLIST, corner,
                       args.build / corner.name / KIT_CELL, None) for corner in corners]
         found = sweep(jobs)
+        kits = [value for (_, key), value in found.items() if key == KIT_CELL]
+        for value in kits:
+            if isinstance(value, FunctionError):
+                raise value
+        choices = {}
+        for corner in corners:
+            rows = {key: value for (name, key), value in found.items()
+                    if name == corner.name and key != KIT_CELL}
+            choices[corner.name] = (rows, choose(rows))
     except (PnError, spice.SpiceError, rules.KitError, rules.RuleError) as error:
         print(f"pn: {error}", file=sys.stderr)
         return 1
     blocks = []
     for corner in corners:
-        rows = {key: value for (name, key), value in found.items()
-                if name == corner.name and key != KIT_CELL}
-        chosen = choose(rows)
+        rows, chosen = choices[corner.name]
         blocks.append(table(corner, rows, chosen, found.get((corner.name, KIT_CELL))))
         blocks.append(f"  PMOS widths (um) at {chosen:.2f}: {widths(chosen)}")
-        equal = equal_edges(rows)
+        equal = equal_edges({ratio: value for ratio, value in rows.items()
+                             if isinstance(value, Result)})
         blocks.append("  rising and falling clock-to-Q are equal " +
                       (f"near {equal:.2f}" if equal is not None else "nowhere on the grid"))
         blocks.append(f"{corner.name}: ratio = {chosen:g}")

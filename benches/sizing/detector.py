@@ -123,15 +123,15 @@ def sweep(build, deck=DECK, steps=STEPS, run=run_edge):
         rows.append((what, arrival, strobe, values))
         return values
 
-    # The detector sees a rising Q at slave_b, one inverter ahead of Q, so STROBE
-    # leads the limit by that inverter's on-time delay.
+    # The detector sees a rising Q at slave_b, one inverter ahead of Q. STROBE rises
+    # halfway between an on-time slave_b and one that puts Q at the limit.
     on_time = edge(ON_TIME, STROBE, "on time")
     limit = on_time[Q_DELAY] * (1 + PUSH_OUT)
     lead = on_time[Q_DELAY] - on_time[SLAVE_B]
     if not 0 < lead < on_time[Q_DELAY]:
         raise DetectorError(f"slave_b falls {on_time[SLAVE_B]:.1f} ps after CLK against "
                             f"{on_time[Q_DELAY]:.1f} ps for Q, which is not ahead of Q")
-    strobe = limit - lead
+    strobe = on_time[SLAVE_B] + (limit - on_time[Q_DELAY]) / 2
     if not edge(LATE, strobe, "late bound")[Q_DELAY] > limit:
         raise DetectorError(f"Q is not late for D at {LATE:g} ps, so nothing is bracketed")
 
