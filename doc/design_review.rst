@@ -218,9 +218,10 @@ in the last column.
        beyond it is a missed error. ted_dfrbp_1 gets a detector for a slowly settling master.
      - Open. The detector of ted_dfrbp_1 is a set-reset latch on ERR, set while STROBE is
        high by Q or slave_b against the shadow. The bisection of benches/sizing/detector.py in
-       `make sizing` (tree of commit f8b9f95) finds the first edge whose Q is later than the
-       on-time clock-to-Q plus 10 % at a setup of 169.9 ps, and ERR stays at 0 V for it, a
-       listed miss (test_detector_catches_the_late_q_edge). The master and shadow nodes alone
+       `make sizing` at commit 5107044 finds the first edge whose Q is later than the on-time
+       clock-to-Q plus 10 % at a setup of 169.9 ps, and ERR stays at 0 V for it and for every
+       later bisected edge that Q still reached, a listed miss
+       (test_detector_catches_the_late_q_edge). The master and shadow nodes alone
        could not show it, because both settle near CLK ("Rules for Cells Not Built Yet",
        section 1.4). Not built yet: the layout and the window bench, spec rows false_errors
        and missed_errors.

@@ -234,10 +234,10 @@ sizing run showed that, for the first edge whose Q is late, the master and shado
 together near CLK and the XNOR of the two stays above 1.18 V. The lateness of Q is in the slave
 and output stages, and slave_b falls about 108 ps ahead of Q at 23.4 fF.
 
-C3 is not met yet. benches/sizing/detector.py, run alone on the build of `make sizing` on the
-tree of commit f8b9f95 with STROBE moved halfway between an on-time slave_b (149 ps after CLK)
-and one that puts Q at the limit (about 175 ps), read ERR at 0 V for every bisected edge whose Q
-was late, up to Q at 303.2 ps against a limit of 282.7 ps. Only an edge that Q missed entirely
+C3 is not met yet. The bisection of benches/sizing/detector.py at commit 5107044 puts STROBE
+halfway between an on-time slave_b (149 ps after CLK) and one that puts Q at the limit (about
+175 ps). It read ERR at 0 V for every bisected edge whose Q was late, up to Q at 303.2 ps
+against a limit of 282.7 ps. Only an edge that Q missed entirely
 raised ERR. A probe of that run's 303.2 ps edge showed flag_b still at 1.22 V 25 ps after STROBE
 rose: its set path has four NMOS of 0.20 um in series, and slave_b falls through their gate while
 the path turns on. The 10 % push-out of C1 leaves 26 ps between an on-time slave_b and a late
