@@ -430,7 +430,9 @@ def test_bisection_deck_without_a_measure_fails(tmp_path):
 
 def test_bisection_with_garbled_output_fails(tmp_path, monkeypatch):
     def garbled(text, folder):
-        return "clk_q_rise_edge = 2.5e-10 targ= 1e-09 trig= 1e-09\nstrobe_err_high_edge = x\n"
+        return ("clk_q_rise_edge = 2.5e-10 targ= 1e-09 trig= 1e-09\n"
+                "clk_slaveb_fall_edge = 1.5e-10 targ= 1e-09 trig= 1e-09\n"
+                "strobe_err_high_edge = x\n")
     monkeypatch.setattr(detector.spice, "run", garbled)
     with pytest.raises(detector.DetectorError, match="unreadable value"):
         detector.run_edge(100.0, 275.0, tmp_path, 0)
