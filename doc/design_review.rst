@@ -65,7 +65,7 @@ the one given in the review.
      - high
      - The shadow latch is cleared together with the main flop. Recovery against CLK rising
        and removal against CLKD rising are Liberty arcs.
-     - The pre-layout deck of ted_dfrbp_1 in `make sizing` (tree of commit f8b9f95) asserts
+     - The pre-layout deck of ted_dfrbp_1 in `make sizing` at commit 5375f6e asserts
        RESET_B while CLK is low, while CLK is high and while CLKD is high, and reads the master
        and shadow nodes low and ERR at 0 V after each release. The shadow's feedback has a
        RESET_B foot and pull-up like the master's. Not built yet: the layout, the
@@ -99,7 +99,7 @@ the one given in the review.
      - ERR is the XOR of the master-latch node and the shadow node, and the error latch is
        gated by WIN = CLK AND CLKD.
      - The template of ted_dfrbp_1 (cells/costing) takes the XNOR of the master and shadow
-       nodes, and the pre-layout deck of `make sizing` (tree of commit f8b9f95) reads ERR at
+       nodes, and the pre-layout deck of `make sizing` at commit 5375f6e reads ERR at
        0 V after on-time captures of 0 and 1. Not built yet: the layout and the window bench,
        with false errors counted at every instant of the cycle (spec row false_errors).
    * - R8
@@ -218,8 +218,8 @@ in the last column.
        beyond it is a missed error. ted_dfrbp_1 gets a detector for a slowly settling master.
      - Open. The detector of ted_dfrbp_1 is a set-reset latch on ERR, set while STROBE is
        high by Q or slave_b against the shadow. The bisection of benches/sizing/detector.py in
-       `make sizing` at commit 5107044 finds the first edge whose Q is later than the on-time
-       clock-to-Q plus 10 % at a setup of 169.9 ps, and ERR stays at 0 V for it and for every
+       `make sizing` at commit 5375f6e finds the first edge whose Q is later than the on-time
+       clock-to-Q plus 10 % at a setup of 201.2 ps, and ERR stays at 0 V for it and for every
        later bisected edge that Q still reached, a listed miss
        (test_detector_catches_the_late_q_edge). The master and shadow nodes alone
        could not show it, because both settle near CLK ("Rules for Cells Not Built Yet",
@@ -339,7 +339,7 @@ stays open until the part that carries it is built.
        so the strobe moves to the header and the rest of the detector must shrink. Its
        pre-layout idle clock energy is 2.45 times the kit flop's. The template of
        ted_dfrbp_1 takes STROBE from the header and makes the rest of the detector a
-       set-reset latch on ERR. `ibslicegen cost ted_dfrbp_1` at 24506d7 places it in 52
+       set-reset latch on ERR. `ibslicegen cost ted_dfrbp_1` at 5375f6e places it in 52
        sites, and the router finds no track assignment for it ("Rules for Cells Not Built
        Yet", section 1.4). Not built yet: the layout, spec rows area_dfrbp and
        clock_energy.

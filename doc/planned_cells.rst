@@ -140,12 +140,12 @@ The following rules define a correct capture and require its detection.
 -------------------------------
 
 A first CDL draft of ted_dfrbp_1, ted_dfrbp_1_draft, is in cells/costing/, with its sizes in
-cells/sizes.toml and a pre-layout deck in benches/costing/. The main flop with reset, the shadow latch cleared with it
-(R4), ERR from the master and shadow nodes (R7) and the detector of C3 make up the draft, and
-two variants leave out the detector or take its strobe from the slice header. The generator
-placed each of them without routing (`make cost` on commit 2b3ad7f). The table below gives
-the sites at the least spacing of every column pair, which routing can only widen. Each gate
-column holds one transistor pair, or a lone device.
+cells/sizes.toml and a pre-layout deck in benches/costing/. The main flop with reset, the shadow
+latch cleared with it (R4), ERR from the master and shadow nodes (R7) and the detector of C3
+make up the draft, and two variants leave out the detector or take its strobe from the slice
+header. The generator placed each of them without routing (`make cost` on commit 2b3ad7f). The
+table below gives the sites at the least spacing of every column pair, which routing can only
+widen. Each gate column holds one transistor pair, or a lone device.
 
 .. list-table::
    :header-rows: 1
@@ -232,21 +232,22 @@ STROBE, Q, Q_N and ERR. The parts are listed in the table below.
 The detector watches the outputs and not the master. The pre-layout bisection of the first
 sizing run showed that, for the first edge whose Q is late, the master and shadow nodes settle
 together near CLK and the XNOR of the two stays above 1.18 V. The lateness of Q is in the slave
-and output stages, and slave_b falls about 108 ps ahead of Q at 23.4 fF.
+and output stages, and slave_b falls about 106 ps ahead of Q at 23.4 fF.
 
-C3 is not met yet. The bisection of benches/sizing/detector.py at commit 5107044 puts STROBE
-halfway between an on-time slave_b (149 ps after CLK) and one that puts Q at the limit (about
-175 ps). It read ERR at 0 V for every bisected edge whose Q was late, up to Q at 303.2 ps
-against a limit of 282.7 ps. Only an edge that Q missed entirely
-raised ERR. A probe of that run's 303.2 ps edge showed flag_b still at 1.22 V 25 ps after STROBE
-rose: its set path has four NMOS of 0.20 um in series, and slave_b falls through their gate while
-the path turns on. The 10 % push-out of C1 leaves 26 ps between an on-time slave_b and a late
-one, so the detector needs a regenerative sampler that decides at the STROBE edge, such as the
-sampling latch of the draft, which took about 20 sites. Review case S4 stays on
-signoff/pending.
+C3 is not met yet. The bisection of benches/sizing/detector.py in `make sizing` at commit
+5375f6e puts STROBE halfway between an on-time slave_b (152 ps after CLK) and one that puts Q at
+the limit (about 178 ps). It read ERR at 0 V for every bisected edge whose Q was late, from the
+first (setup 201.2 ps, Q at 284.6 ps against a limit of 283.9 ps) up to Q at 302.3 ps. Only an
+edge that Q missed entirely raised ERR. A probe outside the repository, of the edge with Q at
+303.2 ps in the same bisection at commit 5107044, showed flag_b still at 1.22 V 25 ps after
+STROBE rose. Its set path has four NMOS of 0.20 um in series, and slave_b falls through their
+gate while the path turns on. The 10 %
+push-out of C1 leaves 26 ps between an on-time slave_b and a late one, so the detector needs a
+regenerative sampler that decides at the STROBE edge, such as the sampling latch of the draft,
+which took about 20 sites. Review case S4 stays on signoff/pending.
 
 The template has 70 transistors in 36 gate columns. `.venv/bin/python -m ibslicegen cost
-ted_dfrbp_1 --route 20000000` at commit 24506d7 placed it in 52 sites (94.35 um2), inside the
+ted_dfrbp_1 --route 20000000` at commit 5375f6e placed it in 52 sites (94.35 um2), inside the
 58 sites of area_dfrbp, and z3 then proved that no track assignment exists for that placement.
 Unsat cores taken over the nets of this and of reordered placements always lay in a few
 neighbouring columns. Three patterns recur there. A net with an NMOS and a PMOS contact in one

@@ -10,9 +10,11 @@ the NMOS width of its group, rounded to the 5 nm grid. The NMOS widths, and the 
 and flag groups, keep the sizes of drive 1 in the size table. A width outside the row's limits
 (0.15 um to 0.96 um NMOS and 1.24 um PMOS) stops the run.
 
-The chosen ratio is the grid point of least energy-delay product. The delay is the larger of
-rising and falling clock-to-Q, and the energy is the clock energy of one cycle with idle data.
-Of two equal products, the smaller ratio is chosen.
+The chosen ratio is the grid point whose rising and falling clock-to-Q lie closest together.
+Of two equally close points, the one of least energy-delay product is chosen, where the delay is
+the larger of the two edges and the energy the clock energy of one cycle with idle data, and of
+two equal products the smaller ratio. A ratio whose run misses a level check is listed and
+never chosen.
 
 1. Conditions
 =============
@@ -55,7 +57,7 @@ and not a like-for-like comparison.
 ==========
 
 The sweep at tt is given in the table below. Energies are in fJ per cycle and the energy-delay
-product (EDP) is in fJ ns.
+product (EDP) is in fJ ns. The chosen ratio is in bold.
 
 .. list-table::
    :header-rows: 1
@@ -69,89 +71,89 @@ product (EDP) is in fJ ns.
      - Energy (fJ)
      - EDP
    * - 0.5
-     - 426.5
-     - 230.5
-     - 11.53
+     - 437.7
+     - 236.7
+     - 11.78
      - 0.68
-     - 12.21
-     - 5.206
+     - 12.46
+     - 5.454
    * - 0.6
-     - 382.2
-     - 229.5
-     - 12.20
+     - 392.5
+     - 235.7
+     - 12.46
      - 0.72
-     - 12.93
-     - 4.940
+     - 13.18
+     - 5.173
    * - 0.7
-     - 350.4
-     - 229.7
-     - 12.88
+     - 359.9
+     - 236.0
+     - 13.14
      - 0.76
-     - 13.64
-     - 4.781
+     - 13.90
+     - 5.003
    * - 0.8
-     - 327.9
-     - 230.7
-     - 13.55
+     - 336.9
+     - 236.9
+     - 13.81
      - 0.80
-     - 14.35
-     - 4.705
+     - 14.61
+     - 4.920
    * - 0.9
-     - 309.9
-     - 232.5
-     - 14.23
+     - 318.4
+     - 238.8
+     - 14.48
      - 0.84
-     - 15.07
-     - 4.668
-   * - **1.0**
-     - **295.9**
-     - **234.8**
-     - **14.89**
-     - **0.88**
-     - **15.77**
-     - **4.667**
+     - 15.32
+     - 4.878
+   * - 1.0
+     - 304.1
+     - 241.1
+     - 15.15
+     - 0.88
+     - 16.02
+     - 4.873
    * - 1.1
-     - 285.1
-     - 237.5
-     - 15.56
+     - 292.9
+     - 243.8
+     - 15.81
      - 0.92
-     - 16.48
-     - 4.696
+     - 16.73
+     - 4.900
    * - 1.2
-     - 276.4
-     - 240.6
-     - 16.23
+     - 284.0
+     - 246.8
+     - 16.48
      - 0.96
-     - 17.19
-     - 4.751
+     - 17.44
+     - 4.954
    * - 1.3
-     - 269.9
-     - 243.7
-     - 16.90
+     - 277.2
+     - 249.9
+     - 17.15
      - 1.00
-     - 17.89
-     - 4.829
+     - 18.14
+     - 5.031
    * - 1.4
-     - 264.3
-     - 247.1
-     - 17.57
+     - 271.5
+     - 253.2
+     - 17.82
      - 1.04
-     - 18.61
-     - 4.918
+     - 18.86
+     - 5.119
    * - 1.5
-     - 259.8
-     - 250.6
-     - 18.23
+     - 266.8
+     - 256.7
+     - 18.49
      - 1.08
-     - 19.31
-     - 5.017
-   * - 1.6
-     - 256.2
-     - 254.2
-     - 18.90
-     - 1.12
-     - 20.01
-     - 5.128
+     - 19.56
+     - 5.219
+   * - **1.6**
+     - **263.0**
+     - **260.4**
+     - **19.15**
+     - **1.12**
+     - **20.26**
+     - **5.331**
    * - kit
      - 222.7
      - 211.8
@@ -174,89 +176,89 @@ The sweep at ss is given in the table below, in the same units.
      - Energy (fJ)
      - EDP
    * - 0.5
-     - 680.6
-     - 369.7
-     - 9.23
+     - 697.9
+     - 379.2
+     - 9.43
      - 0.55
-     - 9.78
-     - 6.656
+     - 9.97
+     - 6.959
    * - 0.6
-     - 605.1
-     - 366.4
-     - 9.77
+     - 620.7
+     - 376.0
+     - 9.97
      - 0.58
-     - 10.35
-     - 6.262
+     - 10.54
+     - 6.543
    * - 0.7
-     - 552.3
-     - 365.9
-     - 10.31
+     - 566.7
+     - 375.5
+     - 10.51
      - 0.61
-     - 10.92
-     - 6.032
+     - 11.12
+     - 6.299
    * - 0.8
-     - 515.5
-     - 367.0
-     - 10.84
+     - 529.1
+     - 376.6
+     - 11.04
      - 0.64
-     - 11.49
-     - 5.921
+     - 11.68
+     - 6.179
    * - 0.9
-     - 486.5
-     - 369.7
-     - 11.38
+     - 499.4
+     - 379.3
+     - 11.58
      - 0.67
-     - 12.06
-     - 5.865
-   * - **1.0**
-     - **464.2**
-     - **373.3**
-     - **11.92**
-     - **0.70**
-     - **12.62**
-     - **5.858**
+     - 12.25
+     - 6.117
+   * - 1.0
+     - 476.7
+     - 382.8
+     - 12.11
+     - 0.70
+     - 12.81
+     - 6.107
    * - 1.1
-     - 447.0
-     - 377.5
-     - 12.45
+     - 459.2
+     - 387.1
+     - 12.64
      - 0.73
-     - 13.18
-     - 5.892
+     - 13.38
+     - 6.141
    * - 1.2
-     - 433.5
-     - 382.3
-     - 12.99
+     - 445.4
+     - 391.8
+     - 13.18
      - 0.77
-     - 13.75
-     - 5.962
+     - 13.94
+     - 6.211
    * - 1.3
-     - 423.4
-     - 387.3
-     - 13.52
+     - 435.0
+     - 396.8
+     - 13.71
      - 0.80
-     - 14.31
-     - 6.061
+     - 14.51
+     - 6.311
    * - 1.4
-     - 414.9
-     - 392.7
-     - 14.05
+     - 426.2
+     - 402.2
+     - 14.25
      - 0.83
-     - 14.88
-     - 6.175
+     - 15.08
+     - 6.426
    * - 1.5
-     - 408.1
-     - 398.4
-     - 14.59
+     - 419.1
+     - 407.8
+     - 14.78
      - 0.86
-     - 15.45
-     - 6.303
-   * - 1.6
-     - 402.7
-     - 404.2
-     - 15.12
-     - 0.89
-     - 16.01
-     - 6.471
+     - 15.64
+     - 6.554
+   * - **1.6**
+     - **413.5**
+     - **413.7**
+     - **15.31**
+     - **0.89**
+     - **16.20**
+     - **6.702**
    * - kit
      - 350.6
      - 342.7
@@ -268,16 +270,23 @@ The sweep at ss is given in the table below, in the same units.
 3. Choice
 =========
 
-The least energy-delay product lies at a ratio of 1.0 at both corners, which is the figure
-pn.ratio. At tt the product is nearly flat from 0.9 to 1.0 (4.668 against 4.667 fJ ns). Above
-1.0, each step of 0.1 adds 4 to 5 % to the clock energy and takes less than that off the rising
-clock-to-Q. Below 1.0, the rising clock-to-Q grows faster than the energy falls. The least
-product therefore does not fall where the two edges are equal. Rising and falling
-clock-to-Q cross near 1.59 at ss and just past the grid at tt (256.2 ps against 254.2 ps at
-1.6), which the widest PMOS of the row does not allow.
+The chosen ratio is 1.6 at both corners. The signoff entry of the bench prints it as the goal
+pn.ratio, and it waits in benches/pn/bench.toml until ted_dfrbp_1 is a library cell. At ss rising and falling
+clock-to-Q are equal there (413.5 ps against 413.7 ps). At tt they come closest there (263.0 ps
+against 260.4 ps) and would cross just past it, where the output inverter's PMOS would pass the
+widest PMOS of the row. The least energy-delay product lies at 1.0 at both corners, where rising
+clock-to-Q is 26 % slower than falling at tt. From 1.0 to 1.6 the clock energy grows by 26 % at
+tt and the product by 9 %.
 
-At a ratio of 1.0, rising clock-to-Q is 26 % slower than falling at tt and 24 % slower at ss.
-The PMOS widths that it gives are listed in the table below. Every other size keeps its value.
+In an earlier run at commit 5107044, with the shadow latch's devices at 0.30 um, the runs at
+1.4 to 1.6 at tt missed the level check on ERR, which rose to 0.124 to 0.158 V while both latches
+were open on a D edge. The XNOR of the master and shadow nodes turns on for a moment when the
+shadow node lags the master. The shadow's devices were made as wide as the master's
+transmission gate (0.42 um NMOS), and in the run of section 4 ERR stays under 0.12 V at every
+ratio.
+
+The PMOS widths at 1.6 are listed in the table below, and cells/sizes.toml now holds them.
+Every other size keeps its value.
 
 .. list-table::
    :header-rows: 1
@@ -288,39 +297,41 @@ The PMOS widths that it gives are listed in the table below. Every other size ke
      - PMOS (um)
    * - clk
      - 0.50
-     - 0.50
+     - 0.80
    * - clkd
      - 0.30
-     - 0.30
+     - 0.48
    * - tg
      - 0.42
-     - 0.42
+     - 0.67
    * - fb
      - 0.30
-     - 0.30
+     - 0.48
    * - fwd
      - 0.60
-     - 0.60
+     - 0.96
    * - stg
      - 0.60
-     - 0.60
+     - 0.96
    * - out
      - 0.74
-     - 0.74
+     - 1.185
    * - qn
      - 0.50
-     - 0.50
+     - 0.80
    * - sh
-     - 0.30
-     - 0.30
+     - 0.42
+     - 0.67
+
+At 1.6 the flop is 18 % slower than the extracted kit flop on rising Q at tt (263.0 ps against
+222.7 ps), before its own parasitics, and draws 14 % less clock energy (20.26 fJ against
+23.61 fJ).
 
 4. Run
 ======
 
-All figures come from ``make pn`` at commit 2c87c37, which ran
+All figures come from ``make pn`` at commit bd26ee9, which ran
 ``benches/pn/run.py --build build/pn`` on two ngspice processes of one thread each and wrote
-build/pn/pn_table.txt. The clock energy from VDD of the run at a ratio of 1.0 at tt is checked
-against a second simulation, which supplies VDD from a 5 pF capacitor and reads the energy from
-its voltage. The test test_vdd_energy_agrees_with_a_supply_capacitor holds the two within 10 %,
-and at the same commit they read 14.53 fJ against 14.89 fJ, the capacitor's reading lower by its
-sag of about 20 mV.
+build/pn/pn_table.txt in 10 minutes. The clock energy from VDD of the run at a ratio of 1.0 at
+tt is checked against a second simulation, which supplies VDD from a 5 pF capacitor and reads
+the energy from its voltage (test_vdd_energy_agrees_with_a_supply_capacitor, within 10 %).

@@ -8,7 +8,8 @@ specification in signoff/ted.limits.toml.
 
 Three cells of the library are built now, each with its schematic, layout and LEF. ted_or4err
 and ted_dly_2 also have Liberty at both corners of the specification and Verilog, which the
-error latch ted_errlat_1 gets with the sequential characteriser. The double-sampling flop, the
+error latch ted_errlat_1 gets with the sequential characteriser. The double-sampling flop
+ted_dfrbp_1 has its template, sizes, P/N study and pre-layout decks, and no layout yet. The
 window delay and the slices come later, and signoff/pending lists every part that is still
 open.
 
@@ -66,14 +67,52 @@ that were set aside.
 | ted_dly_2  | cells/sizes.toml           | A to X            | 198.0     | 198.1     |
 | ted_dly_2  | slow stages at L 0.30 um   | A to X            | 275.3     | 283.1     |
 
-The deck of ted_dfrbp_1 gives CLK to Q at 250.0 ps rising and 238.6 ps falling, against 249 ps
-and 224 ps in the kit's typical Liberty. It also checks capture, reset in each clock phase and
-ERR for late data, and every check was met in `make sizing` on a fresh clone of commit 7dde043.
-After the decks, `make sizing` runs benches/sizing/detector.py, which bisects the D arrival in
-8 steps for the first edge whose Q is later than the on-time clock-to-Q plus 10 %, with STROBE
-rising at that limit. In the same run it found that edge at a setup of 166.0 ps (Q at 276.3
-ps). ERR was 0 V when STROBE fell, and the XNOR of the master and shadow nodes never fell below
-1.19 V in that cycle, so the detector misses the edge and `make sizing` fails.
+ted_dfrbp_1, the double-sampling flop, is designed and has no layout yet. Its template and
+the reasons are in "Rules for Cells Not Built Yet", section 1.4. It stays in cells/costing/,
+because the generator places it in 52 sites (94.35 um2), inside the 58 sites of area_dfrbp,
+and its router finds no track assignment for that placement (`.venv/bin/python -m ibslicegen
+cost ted_dfrbp_1 --route 20000000` at commit 5375f6e). It therefore has no LEF, extracted
+netlist or Liberty, and signoff/pending lists the cell and every row that needs it. Its pins
+are D, CLK, CLKD, RESET_B, STROBE, Q, Q_N and ERR, where STROBE comes from the slice header.
+
+Its deck in benches/sizing checks capture, reset while CLK is low, while CLK is high and while
+CLKD is high, ERR at 0 V for on-time data and after reset, ERR for late data, and ERR held while
+STROBE is high. Every such check was met in `make sizing` at commit 5375f6e, which gave CLK to
+Q at 258.1 ps rising and 256.4 ps falling with 23.4 fF on Q and on Q_N. After the decks, `make
+sizing` runs benches/sizing/detector.py. It bisects the D arrival in 8 steps for the first edge
+whose Q is later than the on-time clock-to-Q plus 10 %, and ERR must be high for it when STROBE
+falls. In the same run ERR stayed at 0 V for that edge (setup 201.2 ps, Q at 284.6 ps), so the
+detector misses late edges and `make sizing` ends with that failure. Review case S4 stays open
+on signoff/pending.
+
+The PMOS to NMOS width ratio of the flop's inverters, clocked inverters and transmission gates
+comes from the study "P/N Ratio Study of ted_dfrbp_1", which `make pn` runs on the template at
+tt and ss beside the extracted kit flop. The table below gives its sweep from `make pn` at
+commit bd26ee9, at 18.6 ps slew and 23.4 fF on Q, with the clock energy of one 5 ns cycle of
+idle data. The study chooses 1.6, where rising and falling clock-to-Q come closest at both
+corners, and cells/sizes.toml holds its widths. Its signoff entry, which prints the goal
+pn.ratio, waits in benches/pn/bench.toml until ted_dfrbp_1 is a library cell.
+
+| Ratio | tt rise (ps) | tt fall (ps) | tt energy (fJ) | ss rise (ps) | ss fall (ps) | ss energy (fJ) |
+|-------|--------------|--------------|----------------|--------------|--------------|----------------|
+| 0.5 | 437.7 | 236.7 | 12.46 | 697.9 | 379.2 | 9.97 |
+| 0.6 | 392.5 | 235.7 | 13.18 | 620.7 | 376.0 | 10.54 |
+| 0.7 | 359.9 | 236.0 | 13.90 | 566.7 | 375.5 | 11.12 |
+| 0.8 | 336.9 | 236.9 | 14.61 | 529.1 | 376.6 | 11.68 |
+| 0.9 | 318.4 | 238.8 | 15.32 | 499.4 | 379.3 | 12.25 |
+| 1.0 | 304.1 | 241.1 | 16.02 | 476.7 | 382.8 | 12.81 |
+| 1.1 | 292.9 | 243.8 | 16.73 | 459.2 | 387.1 | 13.38 |
+| 1.2 | 284.0 | 246.8 | 17.44 | 445.4 | 391.8 | 13.94 |
+| 1.3 | 277.2 | 249.9 | 18.14 | 435.0 | 396.8 | 14.51 |
+| 1.4 | 271.5 | 253.2 | 18.86 | 426.2 | 402.2 | 15.08 |
+| 1.5 | 266.8 | 256.7 | 19.56 | 419.1 | 407.8 | 15.64 |
+| **1.6** | 263.0 | 260.4 | 20.26 | 413.5 | 413.7 | 16.20 |
+| sg13g2_dfrbp_1, extracted | 222.7 | 211.8 | 23.61 | 350.6 | 342.7 | 19.14 |
+
+At 1.6 the flop's pre-layout rising clock-to-Q is 18 % above the extracted kit flop's at tt,
+past the 15 % of clkq_dfrbp before its own parasitics are added, and its clock energy is 14 %
+below the kit flop's. The kit's typical Liberty gives 249 ps rising and 224 ps falling at the
+same point, and the kit flop is 52.62 um2 (29 sites).
 
 The decks find the kit through `$PDK_ROOT/ihp-sg13g2`, as every deck and script of the project
 does. None reads the variable PDK, which names another kit on these machines.
@@ -341,7 +380,10 @@ cells. Logic, liberty, rebuilt, routed and lock pass for ted_or4err and ted_dly_
 but two items of arcs. ted_errlat_1 has no Liberty or Verilog yet, so its logic, liberty and
 arcs items are open, and so is its routed item, because ted_pipe_soft is synthesised against
 the Liberty of the row cells. The spec items and the goal pn.ratio are open until the other
-cells and the benches exist, and the area goals of ted_errlat_1 and ted_or4err are met. The two
+cells and the benches exist, and the area goals of ted_errlat_1 and ted_or4err are met.
+signoff/ted.toml already holds the clock-to-Q bench clkq, which runs ted_dfrbp_1 beside the
+extracted kit flop in one deck per corner, and signoff reports its rows as errors until
+ted_dfrbp_1 is a library cell. The two
 open arcs items are the capacitance of A of ted_dly_2 at tt and ss. signoff compares
 rise_capacitance and fall_capacitance with the charge over swing that its own run finds (1.735
 fF at tt in the .ci/run of 0ed51f4), which is the charge of the slow slews and lies 1.37
@@ -369,7 +411,14 @@ which z3 must find unsatisfiable, and tests/cases/narrow_devices.cdl draws clean
 0.15 um. The geometric check has cases just past Gat.b for series gates and for the cut of a
 split column, and just past Mn.b for Metal2 pieces, each with its least value in both orders.
 tests/test_costing.py checks the costing drafts of ted_dfrbp_1 against their limits and runs
-their pre-layout deck.
+their pre-layout deck. tests/test_pn.py checks the choice of the P/N study with unequal figures
+in both orders, the row's width limits just past each end, and garbled or missing measures, and
+holds its clock energy from VDD within 10 % of a second run fed from a 5 pF capacitor.
+tests/test_clkq.py runs the clock-to-Q bench with a stand-in that wraps the kit flop in the
+place of ted_dfrbp_1, and holds the kit flop's clock-to-Q within 10 % of the kit's typical
+Liberty for each edge and its rise over fall within 10 % of the Liberty's, so that a swapped
+edge or a doubled delay fails. tests/test_sizing.py holds the late-Q bisection and its listed
+miss, test_detector_catches_the_late_q_edge.
 
 `make mutants` draws 30 layout mutants of ted_or4err with seed 1 (SEED and COUNT change
 that), each a shrink, move or delete of one shape on Metal1, Activ, GatPoly or Cont, and prints
@@ -458,7 +507,8 @@ without its detector does not route, as "Rules for Cells Not Built Yet", section
 | `make block-image` | writes build/block/ted_pipe_soft.png from the routed GDS       |
 | `make corner`  | characterises a new corner, then adds it, as section 4 describes   |
 | `make sizing`  | runs the pre-layout sizing decks of section 2                      |
-| `make cost`    | places the costing drafts of cells/costing and prints their sites  |
+| `make cost`    | places the templates of cells/costing and prints their sites       |
+| `make pn`      | runs the P/N study of ted_dfrbp_1 of section 2                     |
 | `make mutants` | scores the geometric check on layout mutants, as above             |
 | `make rules`   | regenerates the rule table from the kit                            |
 | `make lock`    | copies the locked specification into signoff/                      |
