@@ -12,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ibslicegen import spice  # noqa: E402
+from ibslicegen import search, spice  # noqa: E402
 
 BENCH = pathlib.Path(__file__).resolve().parent
 DECK = BENCH / "detector" / "ted_dfrbp_1.sp"
@@ -91,17 +91,6 @@ def run_edge(arrival, strobe, build, index, deck=DECK):
 # Bisection
 # ----------------------------------------------------------------------------
 
-def bisect(is_late, early, late, steps=STEPS):
-    """Arrivals that bracket the edge at which Q turns late, after a fixed count of steps."""
-    for _ in range(steps):
-        middle = (early + late) / 2
-        if is_late(middle):
-            late = middle
-        else:
-            early = middle
-    return early, late
-
-
 def verdict(late_err, earlier_err, vdd=runner.VDD):
     """Lines that say what the detector missed; none when it works."""
     problems = []
@@ -132,13 +121,14 @@ def sweep(build, deck=DECK, steps=STEPS, run=run_edge):
         raise DetectorError(f"slave_b falls {on_time[SLAVE_B]:.1f} ps after CLK against "
                             f"{on_time[Q_DELAY]:.1f} ps for Q, which is not ahead of Q")
     strobe = on_time[SLAVE_B] + (limit - on_time[Q_DELAY]) / 2
-    if not edge(LATE, strobe, "late bound")[Q_DELAY] > limit:
-        raise DetectorError(f"Q is not late for D at {LATE:g} ps, so nothing is bracketed")
 
-    def is_late(arrival):
-        return edge(arrival, strobe, "bisection")[Q_DELAY] > limit
+    def in_time(arrival):
+        return not edge(arrival, strobe, "bisection")[Q_DELAY] > limit
 
-    _, late = bisect(is_late, ON_TIME, LATE, steps)
+    try:
+        late = search.bisect(in_time, LATE, ON_TIME, steps).failing
+    except search.SearchError as error:
+        raise DetectorError(f"late-Q bisection: {error}, so nothing is bracketed") from None
     caught = next(values for what, arrival, _, values in reversed(rows) if arrival == late)
     earlier = edge(late + EARLIER, strobe, "50 ps earlier")
     rows.append(("late edge", late, strobe, caught))
