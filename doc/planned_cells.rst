@@ -246,6 +246,15 @@ push-out of C1 leaves 26 ps between an on-time slave_b and a late one, so the de
 regenerative sampler that decides at the STROBE edge, such as the sampling latch of the draft,
 which took about 20 sites. Review case S4 stays on signoff/pending.
 
+At the P/N ratio of 1.6, rising clock-to-Q at tt is 263.0 ps before layout against 222.7 ps for
+the extracted kit flop (`make pn` at commit bd26ee9), 18 % more and past the 15 % of clkq_dfrbp
+before any parasitics are added. Q rises through the two series NMOS of the slave's NAND.
+Exploratory ngspice runs outside the repository, on that run's netlist with single widths
+changed, gave 247.4 ps rising and 251.7 ps falling with the NAND at 0.96 um NMOS and 0.84 um
+PMOS, and 241.0 ps and 240.6 ps with the clock inverters also at 0.74 um and 1.185 um, for 20 %
+more energy from VDD. The sizes stay at the study's until the flop is drawn and its extracted
+clock-to-Q is known, because wider devices also take Metal1 rows from the router.
+
 The template has 70 transistors in 36 gate columns. `.venv/bin/python -m ibslicegen cost
 ted_dfrbp_1 --route 20000000` at commit 5375f6e placed it in 52 sites (94.35 um2), inside the
 58 sites of area_dfrbp, and z3 then proved that no track assignment exists for that placement.
