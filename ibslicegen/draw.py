@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import frame as framing
 from . import template as tpl
+from . import tracks
 from .netlist import SUPPLIES
 
 
@@ -146,10 +147,16 @@ def draw_metal1(painter, routing, frame):
             add(routing.metal1[c, r], centred(xs[c], t.row_y(r), *contact_pad))
     for (c, _), r in routing.gate_rows.items():
         add(routing.metal1[c, r], centred(xs[c], t.row_y(r), *t.gate_pad))
-    lone = {(c, rows[0]) for (c, _), (_, rows) in routing.contacts.items() if len(rows) == 1}
-    for c, r in routing.vias:
-        size = t.via_wide if (c, r) in lone else t.via_pad
-        add(routing.metal1[c, r], centred(xs[c], t.row_y(r), *size))
+    if routing.tracks is None:
+        lone = {(c, rows[0]) for (c, _), (_, rows) in routing.contacts.items() if len(rows) == 1}
+        for c, r in routing.vias:
+            size = t.via_wide if (c, r) in lone else t.via_pad
+            add(routing.metal1[c, r], centred(xs[c], t.row_y(r), *size))
+    else:
+        wide = tracks.wide_landings(t, routing.contacts, routing.vias, routing.metal2,
+                                    routing.tracks)
+        for c, k in routing.vias:
+            add(routing.metal2[c, k], via_landing(routing, c, k, xs, t, (c, k) in wide))
 
     # supply straps to the rails
     for (index, _), (net, contact_rows) in routing.contacts.items():
@@ -169,12 +176,28 @@ def draw_metal1(painter, routing, frame):
     return nets
 
 
+def via_landing(routing, c, k, xs, t, wide=False):
+    """Metal1 pad of a via on a Metal2 track, with the wire to the rows of its branch."""
+    net, y = routing.metal2[c, k], routing.tracks[k]
+    wire = t.rule["M1.a"]
+    shape = db.Region(centred(xs[c], y, *(t.via_wide if wide else t.via_pad)))
+    below = [r for r in routing.rows if t.row_y(r) <= y]
+    above = [r for r in routing.rows if t.row_y(r) >= y]
+    for rows in (below[-1:], above[:1]):
+        for r in rows:
+            if routing.metal1.get((c, r)) == net:
+                low, high = sorted((y, t.row_y(r)))
+                shape.insert(box(xs[c] - wire // 2, low, xs[c] + wire // 2, high))
+    return shape
+
+
 def draw_metal2(painter, routing, frame):
     """Metal2 by net, closed so that no notch of one net is narrower than Mn.b."""
     t, xs = painter.t, frame.xs
     rule = t.rule
+    level_y = t.row_y if routing.tracks is None else routing.tracks.__getitem__
     for c, r in sorted(routing.vias):
-        painter.insert("Via1", square(xs[c], t.row_y(r), rule["V1.a"]))
+        painter.insert("Via1", square(xs[c], level_y(r), rule["V1.a"]))
     nets = {}
 
     def add(net, shape):
@@ -183,14 +206,15 @@ def draw_metal2(painter, routing, frame):
     wire = rule["Mn.a"]
     following = dict(zip(frame.grid, frame.grid[1:]))
     for (c, r), net in routing.metal2.items():
-        x, y = xs[c], t.row_y(r)
+        x, y = xs[c], level_y(r)
         add(net, square(x, y, wire))
         if c in following and routing.metal2.get((following[c], r)) == net:
             add(net, box(x - wire // 2, y - wire // 2, xs[following[c]] + wire // 2, y + wire // 2))
         if routing.metal2.get((c, r + 1)) == net:
-            add(net, box(x - wire // 2, y - wire // 2, x + wire // 2, t.row_y(r + 1) + wire // 2))
+            add(net, box(x - wire // 2, y - wire // 2, x + wire // 2, level_y(r + 1) + wire // 2))
     for c, r in routing.vias:
-        add(routing.metal1[c, r], centred(xs[c], t.row_y(r), *t.via_pad_metal2))
+        net = routing.metal1[c, r] if routing.tracks is None else routing.metal2[c, r]
+        add(net, centred(xs[c], level_y(r), *t.via_pad_metal2))
     closing = rule["Mn.b"] // 2
     for net in sorted(nets):
         painter.insert("Metal2", nets[net].merged().sized(closing).sized(-closing))
@@ -212,8 +236,7 @@ def draw_pins(painter, routing, frame, nets):
 
 
 def draw(name, routing, t, rules):
-    contacted = {index for index, _ in routing.contacts}
-    frame = framing.build(routing.columns, t, contacted, routing.relaxed)
+    frame = tracks.drawn_frame(routing, t)
     painter = Painter(name, frame.width, t, rules)
     draw_frame(painter)
     draw_diffusion(painter, frame)

@@ -134,6 +134,7 @@ def routing_to_json(routing):
         "relaxed": routing.relaxed,
         "statistics": {k: v for k, v in sorted(routing.statistics.items())
                        if k not in VARYING_STATISTICS},
+        **({} if routing.tracks is None else {"tracks": list(routing.tracks)}),
     }
 
 
@@ -147,7 +148,8 @@ def routing_from_json(data, columns, path="routing"):
             {(c, half): r for c, half, r in data["gate_rows"]},
             {(c, side): (net, rows) for c, side, net, rows in data["contacts"]},
             {port: [tuple(node) for node in edge] for port, edge in data["pins"].items()},
-            data["pieces"], [tuple(pair) for pair in data["relaxed"]], data["statistics"])
+            data["pieces"], [tuple(pair) for pair in data["relaxed"]], data["statistics"],
+            tuple(data["tracks"]) if "tracks" in data else None)
     except (AttributeError, KeyError, TypeError, ValueError) as error:
         raise FlowError(f"{path} holds no valid routing ({type(error).__name__} {error})")
 
@@ -177,8 +179,10 @@ def step_schematic(name, build, rule_path=None, drive=1):
 
 def step_place(name, build, rule_path=None):
     _, row = load_context(rule_path)
-    cell = netlist.read_cell(need(paths(build, name)["schematic"], "schematic"), name)
-    columns, results = placement.place(cell.transistors, row, kept=cell.ports)
+    schematic = need(paths(build, name)["schematic"], "schematic")
+    cell = netlist.read_cell(schematic, name)
+    groups = netlist.sections(netlist.read_text(schematic, "schematic"))
+    columns, results = placement.place(cell.transistors, row, kept=cell.ports, sections=groups)
     write_atomic(paths(build, name)["place"], json.dumps(columns_to_json(columns, results), indent=1))
 
 
@@ -250,7 +254,8 @@ def cost(name, rule_path=None, folder=COSTING, route=None):
     sizes = netlist.load_sizes(SIZES, name, 1, row.grid / 1000)
     text = netlist.fill_template(path, sizes)
     cell = netlist.check_cell(netlist.parse_cdl(text, str(path))[name], str(path))
-    columns, results = placement.place(cell.transistors, row, kept=cell.ports)
+    columns, results = placement.place(cell.transistors, row, kept=cell.ports,
+                                       sections=netlist.sections(text))
     contacts = tracks.contact_plan(cell, columns, row)
     layout = frame.build(columns, row, {index for index, _ in contacts})
     gates = [column for column in columns if column.kind == "gate"]
@@ -265,8 +270,7 @@ def cost(name, rule_path=None, folder=COSTING, route=None):
         except tracks.TrackError as error:
             figures["route"] = str(error)
         else:
-            drawn = frame.build(columns, row, {index for index, _ in routing.contacts},
-                                routing.relaxed)
+            drawn = tracks.drawn_frame(routing, row)
             figures["route"] = (f"routed in {drawn.width // row.site} sites, "
                                 f"{routing.statistics['widened']} pairs widened, rlimit count "
                                 f"{routing.statistics['rlimit count']}")

@@ -20,6 +20,7 @@ class Frame:
     near: list                 # grid column pairs that share no Metal1 row
     pad_pairs: list            # close poly pads and their distance in x
     metal2_pairs: list         # grid column pairs whose Metal2 via pads may clash
+    least: list = None         # column centres at their least distances, before centring
 
 
 def gate_length(column):
@@ -56,15 +57,19 @@ def chain_end(columns, index):
 # Column positions
 # ----------------------------------------------------------------------------
 
-def positions(columns, t, contacted, relaxed=()):
+def positions(columns, t, contacted, relaxed=(), apart=None, paired=True):
     """Column centres from the left cell edge, before centring.
 
     A relaxed gate and contact pair is spaced so that the two columns may carry Metal1
-    of different nets on one row.
+    of different nets on one row, by apart or else by the near distance of the template.
+    Without paired, contacted columns are not held apart for their Metal2 via pads, which
+    gives the least distance of every two columns under any relaxed pairs.
     """
+    spread = apart or t.near
+
     def space(left, right, gate):
         tight = t.contacted_space(gate_length(columns[gate]), narrow(columns[gate]))
-        return max(tight, t.near) if (left, right) in relaxed else tight
+        return max(tight, spread) if (left, right) in relaxed else tight
 
     def narrow(column):
         return any(t.narrow(round(device.width * 1000))
@@ -87,7 +92,7 @@ def positions(columns, t, contacted, relaxed=()):
             gate = xs[index - 1]
             if index in contacted or chain_end(columns, index):
                 xs[index] = max(gate + space(index - 1, index, index - 1),
-                                last_contact + t.pair_space())
+                                last_contact + t.pair_space() if paired else 0)
                 last_contact = xs[index]
             else:
                 # placed halfway once the next gate is known
@@ -110,7 +115,7 @@ def positions(columns, t, contacted, relaxed=()):
                     apart = max(apart, snap_up(gate_length(columns[sd - 1]) / 2 + t.rule["Act.c"]
                                                + t.rule["Gat.d"] + length / 2, t.grid))
                 if (sd - 1, index) in relaxed:
-                    apart = max(apart, t.near)
+                    apart = max(apart, spread)
                 xs[index] = gate + apart
                 xs[sd] = (gate + xs[index]) // 2 // t.grid * t.grid
     return xs
@@ -184,10 +189,10 @@ def pad_rows(column, x, t, shapes, half):
 # Frame
 # ----------------------------------------------------------------------------
 
-def build(columns, t, contacted, relaxed=()):
+def build(columns, t, contacted, relaxed=(), apart=None):
     """Positions, diffusion and pad rows of a placed row; contacted lists sd columns."""
     contacted = set(contacted)
-    xs = positions(columns, t, contacted, {tuple(pair) for pair in relaxed})
+    xs = positions(columns, t, contacted, {tuple(pair) for pair in relaxed}, apart)
     span = xs[-1] + t.margin
     width = snap_up(span, t.site)
     shift = (width - span) // 2 // t.grid * t.grid
@@ -212,4 +217,5 @@ def build(columns, t, contacted, relaxed=()):
     rule = t.rule
     metal2_pairs = [(a, b) for i, a in enumerate(grid) for b in grid[i + 1:]
                     if xs[b] - xs[a] < t.via_pad_metal2[0] + rule["Mn.b"]]
-    return Frame(xs, width, grid, shapes, rows, near, pad_pairs, metal2_pairs)
+    least = positions(columns, t, contacted, paired=False)
+    return Frame(xs, width, grid, shapes, rows, near, pad_pairs, metal2_pairs, least)

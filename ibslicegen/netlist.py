@@ -222,6 +222,28 @@ def parse_mos(line, source):
                       parse_length(params["w"], line), parse_length(params["l"], line))
 
 
+RULE_LINE = re.compile(r"^\*\s*-{20,}\s*$")
+DEVICE_LINE = re.compile(r"^(M\S+)\s", re.IGNORECASE)
+
+
+def sections(text):
+    """Device names under each ruled section title of a netlist, in their order.
+
+    A title is a comment line between two ruled comment lines. Devices ahead of the first
+    title form a section of their own.
+    """
+    lines = text.splitlines()
+    found = [[]]
+    for index, line in enumerate(lines):
+        if (RULE_LINE.match(line) and index + 2 < len(lines)
+                and lines[index + 1].startswith("*") and RULE_LINE.match(lines[index + 2])):
+            found.append([])
+        match = DEVICE_LINE.match(line)
+        if match:
+            found[-1].append(match.group(1))
+    return [section for section in found if section]
+
+
 def read_cell(path, cell):
     path = pathlib.Path(path)
     cells = parse_cdl(read_text(path, "schematic"), str(path))

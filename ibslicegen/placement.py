@@ -13,6 +13,10 @@ from .netlist import SUPPLIES, Transistor
 SEED = 1
 DETERMINISTIC_LIMIT = 20.0
 SHARE_WEIGHT = 4
+MAX_PAIRS = 12
+PROFILE_TOP = 16
+PROFILE_FLOOR = 4
+EMPTY = (0,) * (PROFILE_TOP - PROFILE_FLOOR + 1)
 
 
 class PlacementError(Exception):
@@ -510,8 +514,263 @@ def columns(chain):
     return result
 
 
-def place(transistors, template, limit=DETERMINISTIC_LIMIT, kept=()):
-    """Columns of a row; kept names nets (ports) that a series chain may not pass through."""
+def column_nets(column):
+    if column.kind == "sd":
+        nets = (column.n, column.p)
+    elif column.kind == "gate":
+        nets = [device.gate for device in (column.n_device, column.p_device) if device]
+    else:
+        nets = ()
+    return {net for net in nets if net and net not in SUPPLIES}
+
+
+class Bits:
+    """Signal nets as bits of an integer."""
+
+    def __init__(self):
+        self.index = {}
+
+    def mask(self, nets):
+        value = 0
+        for net in nets:
+            if net is not None and net not in SUPPLIES:
+                value |= 1 << self.index.setdefault(net, len(self.index))
+        return value
+
+
+def counted(profile, crossing):
+    """A crossing profile, the count of columns at each number of crossing nets from the
+    most down, with one more column."""
+    if crossing < PROFILE_FLOOR:
+        return profile
+    index = PROFILE_TOP - min(crossing, PROFILE_TOP)
+    return profile[:index] + (profile[index] + 1,) + profile[index + 1:]
+
+
+def wall(n, p):
+    return n is not None and n == p and n not in SUPPLIES
+
+
+def arrange(pairs, left=(), right=()):
+    """Order and flip the pairs of a section for the fewest unshared boundaries, then the
+    least crossing profile (the fewest columns crossed by the most nets, then by one net
+    fewer, and so on), then the fewest nets passing a column whose NMOS and PMOS contacts
+    hold one net, then the fewest crossings in all.
+
+    left and right name the nets that reach in from the rest of the row. Every order is
+    covered by a dynamic program over subsets, ending in the last pair and its flips.
+    """
+    count = len(pairs)
+    if count > MAX_PAIRS:
+        raise PlacementError(f"a section of {count} gate columns is more than the {MAX_PAIRS} "
+                             f"that are arranged exactly; split it into more sections")
+    bits = Bits()
+    outside_left, outside_right = bits.mask(left), bits.mask(right)
+    shapes = []
+    for pair in pairs:
+        options = []
+        for fn, fp in orientations(pair):
+            placed = Placed(pair, fn, fp)
+            (n_left, n_right), (p_left, p_right) = placed.ends("n"), placed.ends("p")
+            gate = [device.gate for device in (pair.n, pair.p) if device is not None]
+            options.append((placed, (n_left, p_left), bits.mask(gate), (n_right, p_right)))
+        shapes.append(options)
+    whole = [bits.mask(column_nets(Column("sd", *options[0][1])) | column_nets(
+        Column("sd", *options[0][3])) | {d.gate for d in (pair.n, pair.p) if d})
+        for pair, options in zip(pairs, shapes)]
+    everything = (1 << count) - 1
+    nets_of = [0] * (1 << count)
+    for subset in range(1, 1 << count):
+        low = subset & -subset
+        nets_of[subset] = nets_of[subset ^ low] | whole[low.bit_length() - 1]
+
+    def merged(a, b):
+        return tuple(x if x is not None else y for x, y in zip(a, b))
+
+    def sd_cost(before, after, ends):
+        crossing = (before & after).bit_count()
+        passing = 0
+        if wall(*ends):
+            passing = (before & after & ~bits.mask(ends[:1])).bit_count()
+        return crossing, passing
+
+    def add(value, column):
+        gaps, profile, over, total = value
+        crossing, passing = column
+        return gaps, counted(profile, crossing), over + passing, total + crossing
+
+    # first pair: its left contact column and its gate column
+    best, parent = {}, {}
+    for j in range(count):
+        rest = nets_of[everything & ~(1 << j)] | outside_right
+        for o, (_, ends_left, gate, ends_right) in enumerate(shapes[j]):
+            left_mask, right_mask = bits.mask(ends_left), bits.mask(ends_right)
+            value = add((0, EMPTY, 0, 0), sd_cost(outside_left | left_mask,
+                                               rest | gate | right_mask, ends_left))
+            value = add(value, (((outside_left | left_mask | gate)
+                                 & (rest | right_mask)).bit_count(), 0))
+            best[1 << j, j, o] = value
+            parent[1 << j, j, o] = None
+
+    # each further pair: the contact column or columns before it, then its gate column
+    for subset in range(1, 1 << count):
+        for i in range(count):
+            if not subset >> i & 1:
+                continue
+            for oi, (placed_i, _, _, ends_i) in enumerate(shapes[i]):
+                key = (subset, i, oi)
+                if key not in best:
+                    continue
+                value = best[key]
+                reach = nets_of[subset] | outside_left
+                for j in range(count):
+                    if subset >> j & 1:
+                        continue
+                    grown = subset | 1 << j
+                    rest = nets_of[everything & ~grown] | outside_right
+                    for oj, (placed_j, ends_left, gate, ends_right) in enumerate(shapes[j]):
+                        left_mask, right_mask = bits.mask(ends_left), bits.mask(ends_right)
+                        after_gate = rest | right_mask
+                        if shares(placed_i, placed_j):
+                            step = add(value, sd_cost(reach | left_mask, after_gate | gate,
+                                                      merged(ends_i, ends_left)))
+                        else:
+                            gaps, *others = value
+                            step = add((gaps + 1, *others),
+                                       sd_cost(reach, rest | whole[j], ends_i))
+                            step = add(step, sd_cost(reach | left_mask, after_gate | gate,
+                                                     ends_left))
+                        step = add(step, (((reach | left_mask | gate) & after_gate).bit_count(), 0))
+                        target = (grown, j, oj)
+                        if target not in best or step < best[target]:
+                            best[target] = step
+                            parent[target] = key
+
+    # last pair: its right contact column
+    final = None
+    for i in range(count):
+        for oi, (_, _, _, ends_i) in enumerate(shapes[i]):
+            key = (everything, i, oi)
+            if key not in best:
+                continue
+            value = add(best[key], sd_cost(nets_of[everything] | outside_left, outside_right,
+                                           ends_i))
+            if final is None or value < final[0]:
+                final = (value, key)
+    chain = []
+    key = final[1]
+    while key is not None:
+        chain.append(shapes[key[1]][key[2]][0])
+        key = parent[key]
+    return chain[::-1], final[0]
+
+
+def arrange_blocks(blocks):
+    """Order and mirror whole sections for the fewest unshared boundaries between them,
+    then the least crossing profile, then the fewest crossings in all.
+
+    The columns of each section are counted as the section alone draws them.
+    """
+    count = len(blocks)
+    bits = Bits()
+    nets = [bits.mask({net for column in columns(block) for net in column_nets(column)})
+            for block in blocks]
+    everything = (1 << count) - 1
+    nets_of = [0] * (1 << count)
+    for subset in range(1, 1 << count):
+        low = subset & -subset
+        nets_of[subset] = nets_of[subset ^ low] | nets[low.bit_length() - 1]
+
+    shapes = []
+    for block in blocks:
+        options = []
+        for chain in (block, mirrored(block)):
+            placed = [column for column in columns(chain) if column.kind != "gap"]
+            masks = [bits.mask(column_nets(column)) for column in placed]
+            before, seen = [], 0
+            for value in masks:
+                seen |= value
+                before.append(seen)
+            after, seen = [], 0
+            for value in reversed(masks):
+                seen |= value
+                after.append(seen)
+            options.append((chain, list(zip(before, after[::-1][1:] + [0]))))
+        shapes.append(options)
+
+    best, parent = {(0, None, None): (0, EMPTY, 0)}, {}
+    for subset in range(1 << count):
+        for last in [None] if subset == 0 else range(count):
+            for last_mirror in [None] if subset == 0 else (0, 1):
+                key = (subset, last, last_mirror)
+                if key not in best:
+                    continue
+                gaps, profile, total = best[key]
+                for index in range(count):
+                    if subset >> index & 1:
+                        continue
+                    grown = subset | 1 << index
+                    reach_left, reach_right = nets_of[subset], nets_of[everything & ~grown]
+                    for mirror, (chain, ends) in enumerate(shapes[index]):
+                        crossings = [((reach_left | inside) & (reach_right | outside)).bit_count()
+                                     for inside, outside in ends]
+                        grown_profile = profile
+                        for crossing in crossings:
+                            grown_profile = counted(grown_profile, crossing)
+                        joined = last is None or shares(shapes[last][last_mirror][0][-1], chain[0])
+                        value = (gaps + (not joined), grown_profile, total + sum(crossings))
+                        target = (grown, index, mirror)
+                        if target not in best or value < best[target]:
+                            best[target] = value
+                            parent[target] = key
+    final = min((value, key) for key, value in best.items() if key[0] == everything)[1]
+    order = []
+    while final[1] is not None:
+        order.append(final[1:])
+        final = parent[final]
+    return order[::-1]
+
+
+def section_nets(chain):
+    return {net for column in columns(chain) for net in column_nets(column)}
+
+
+def place_sections(transistors, template, kept, sections):
+    """Sections as blocks, ordered along the row, each arranged for the nets around it."""
+    by_name = {device.name: device for device in transistors}
+    missing = sorted(set(by_name) - {name for section in sections for name in section})
+    if missing:
+        raise PlacementError(f"devices {' '.join(missing)} lie in no section")
+    groups = []
+    for section in sections:
+        devices = fold([by_name[name] for name in section], template.max_width, template.grid)
+        groups.append([pair for leaf in split_leaves(devices, kept) for pair in leaf])
+
+    # alone first, then again between its neighbours once the order is known
+    blocks = [arrange(pairs)[0] for pairs in groups]
+    order = arrange_blocks(blocks)
+    blocks = [mirrored(blocks[index]) if mirror else blocks[index] for index, mirror in order]
+    groups = [groups[index] for index, _ in order]
+    chain, results = [], []
+    for position, pairs in enumerate(groups):
+        left = set().union(*map(section_nets, blocks[:position]))
+        right = set().union(*map(section_nets, blocks[position + 1:]))
+        arranged, _ = arrange(pairs, left, right)
+        blocks[position] = arranged
+        chain.extend(arranged)
+        results.append(LeafResult(arranged, score(arranged), "OPTIMAL", 0.0, 0, 0))
+    return chain, results
+
+
+def place(transistors, template, limit=DETERMINISTIC_LIMIT, kept=(), sections=None):
+    """Columns of a row; kept names nets (ports) that a series chain may not pass through.
+
+    sections lists the device names of each ruled section of the template. With more than
+    one, the row is placed by place_sections.
+    """
+    if sections and len(sections) > 1:
+        chain, results = place_sections(transistors, template, kept, sections)
+        return columns(chain), results
     devices = fold(transistors, template.max_width, template.grid)
     leaves = split_leaves(devices, kept)
     results = [order_leaf(pairs, limit) for pairs in leaves]

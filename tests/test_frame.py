@@ -4,7 +4,7 @@
 
 import pytest
 
-from ibslicegen import frame, netlist, placement, tracks
+from ibslicegen import flow, frame, netlist, placement, tracks
 
 
 # ----------------------------------------------------------------------------
@@ -122,3 +122,20 @@ def test_clash_across_a_corner_is_euclidean():
 def test_overlapping_shapes_clash():
     assert tracks.clash(0, 0, WIRE, WIRE, 180)
     assert tracks.clash(100, 0, WIRE, PAD, 0.5)
+
+
+def test_least_positions_bound_every_relaxed_frame(row):
+    sizes = netlist.load_sizes(flow.SIZES, "ted_errlat_1", 1)
+    text = netlist.fill_template(flow.CELLS / "ted_errlat_1.cdl.tmpl", sizes)
+    cell = netlist.parse_cdl(text, "ted_errlat_1")["ted_errlat_1"]
+    columns, _ = placement.place(cell.transistors, row, kept=cell.ports)
+    contacts, layout = tracks.layout_frame(cell, columns, row)
+    contacted = {index for index, _ in contacts}
+    least = layout.least
+    choices = [[pair] for pair in layout.near] + [layout.near, []]
+    for relaxed in choices:
+        for apart in (None, tracks.relaxed_space(row)):
+            xs = frame.build(columns, row, contacted, relaxed, apart).xs
+            for a, b in zip(layout.grid, layout.grid[1:]):
+                assert xs[b] - xs[a] >= least[b] - least[a], (relaxed, a, b)
+

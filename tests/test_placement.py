@@ -2,6 +2,7 @@
 # test_placement.py    leaf ordering against brute force
 # ============================================================================
 
+import itertools
 import pathlib
 
 import pytest
@@ -155,3 +156,134 @@ def test_more_than_six_leaves_join_by_cp_sat():
     joined = placement.join_leaves([placement.order_leaf(leaf).chain for leaf in leaves])
     assert len(joined) == 8
     assert sum(placement.shares(a, b) for a, b in zip(joined, joined[1:])) == 4
+
+
+# ----------------------------------------------------------------------------
+# Sections placed as blocks
+# ----------------------------------------------------------------------------
+
+def small_sections():
+    text = (CASES / "sections_small.cdl").read_text()
+    cell = netlist.parse_cdl(text, "sections_small")["sections_small"]
+    return cell, netlist.sections(text)
+
+
+def section_pairs(cell, row, names):
+    by_name = {device.name: device for device in cell.transistors}
+    devices = placement.fold([by_name[name] for name in names], row.max_width, row.grid)
+    return [pair for leaf in placement.split_leaves(devices, cell.ports) for pair in leaf]
+
+
+def reference_value(chain, left=(), right=()):
+    """The arrangement value of a chain, counted column by column."""
+    placed = [column for column in placement.columns(chain) if column.kind != "gap"]
+    nets = [placement.column_nets(column) for column in placed]
+    gaps = sum(not placement.shares(a, b) for a, b in zip(chain, chain[1:]))
+    profile, over, total = placement.EMPTY, 0, 0
+    for index, column in enumerate(placed):
+        before = set(left).union(*nets[:index + 1]) - set(placement.SUPPLIES)
+        after = set(right).union(*nets[index + 1:]) - set(placement.SUPPLIES)
+        crossing = before & after
+        profile = placement.counted(profile, len(crossing))
+        total += len(crossing)
+        if column.kind == "sd" and placement.wall(column.n, column.p):
+            over += len(crossing - {column.n})
+    return gaps, profile, over, total
+
+
+def every_arrangement(pairs):
+    for order in itertools.permutations(pairs):
+        for flips in itertools.product(*(placement.orientations(pair) for pair in order)):
+            yield [placement.Placed(pair, fn, fp) for pair, (fn, fp) in zip(order, flips)]
+
+
+def test_sections_follow_the_ruled_titles():
+    _, sections = small_sections()
+    assert sections == [["MN9"], ["MN0", "MP0"],
+                        ["MN1", "MP1", "MN2", "MN3", "MP2", "MP3", "MN4", "MN5", "MP4", "MP5"],
+                        ["MN6", "MP6", "MP9"]]
+
+
+def test_a_text_without_titles_is_one_section():
+    text = (CASES / "leaf_split.cdl").read_text()
+    assert len(netlist.sections(text)) == 1
+
+
+@pytest.mark.parametrize("left, right", [((), ()), (("G", "D"), ("y",)), (("y",), ("G",))])
+def test_arrangement_equals_brute_force(row, left, right):
+    cell, sections = small_sections()
+    for names in sections:
+        pairs = section_pairs(cell, row, names)
+        if len(pairs) > 5:
+            pairs = pairs[:5]
+        chain, value = placement.arrange(pairs, left, right)
+        assert value == reference_value(chain, left, right)
+        best = min(reference_value(other, left, right) for other in every_arrangement(pairs))
+        assert value == best, names
+
+
+def test_block_order_equals_brute_force(row):
+    cell, sections = small_sections()
+    blocks = [placement.arrange(section_pairs(cell, row, names))[0] for names in sections]
+    order = placement.arrange_blocks(blocks)
+
+    def value(arrangement):
+        chains = [placement.mirrored(blocks[index]) if mirror else blocks[index]
+                  for index, mirror in arrangement]
+        gaps = sum(not placement.shares(a[-1], b[0]) for a, b in zip(chains, chains[1:]))
+        profile, total = placement.EMPTY, 0
+        for position, chain in enumerate(chains):
+            left = set().union(*map(placement.section_nets, chains[:position]))
+            right = set().union(*map(placement.section_nets, chains[position + 1:]))
+            _, part, _, part_total = reference_value(chain, left, right)
+            for level, number in enumerate(part):
+                for _ in range(number):
+                    profile = placement.counted(profile, placement.PROFILE_TOP - level)
+            total += part_total
+        return gaps, profile, total
+
+    every = [list(zip(order_, mirrors))
+             for order_ in itertools.permutations(range(len(blocks)))
+             for mirrors in itertools.product((0, 1), repeat=len(blocks))]
+    assert value(order) == min(value(arrangement) for arrangement in every)
+
+
+def test_profile_counts_from_the_floor_and_clamps_at_the_top():
+    empty = placement.EMPTY
+    assert placement.counted(empty, placement.PROFILE_FLOOR - 1) == empty
+    assert placement.counted(empty, placement.PROFILE_FLOOR)[-1] == 1
+    assert placement.counted(empty, placement.PROFILE_TOP)[0] == 1
+    assert placement.counted(empty, placement.PROFILE_TOP + 1)[0] == 1
+
+
+def test_more_crossings_rank_worse_in_both_orders():
+    many = placement.counted(placement.EMPTY, 7)
+    few = placement.counted(placement.counted(placement.EMPTY, 6), 6)
+    assert few < many
+    assert not many < few
+
+
+def test_section_over_the_pair_limit_fails_loudly(row, monkeypatch):
+    cell, sections = small_sections()
+    pairs = section_pairs(cell, row, sections[2])
+    monkeypatch.setattr(placement, "MAX_PAIRS", len(pairs) - 1)
+    with pytest.raises(placement.PlacementError, match="arranged exactly"):
+        placement.arrange(pairs)
+    monkeypatch.setattr(placement, "MAX_PAIRS", len(pairs))
+    placement.arrange(pairs)
+
+
+def test_device_outside_every_section_fails(row):
+    cell, sections = small_sections()
+    with pytest.raises(placement.PlacementError, match="MN9 lie in no section"):
+        placement.place(cell.transistors, row, kept=cell.ports, sections=sections[1:])
+
+
+def test_sections_place_every_device_once(row):
+    cell, sections = small_sections()
+    columns, results = placement.place(cell.transistors, row, kept=cell.ports,
+                                       sections=sections)
+    placed = [device.name for column in columns if column.kind == "gate"
+              for device in (column.n_device, column.p_device) if device is not None]
+    assert sorted(placed) == sorted(device.name for device in cell.transistors)
+    assert len(results) == len(sections)

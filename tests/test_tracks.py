@@ -110,3 +110,114 @@ def test_devices_narrower_than_a_contact_draw_clean(row, rule_table, tmp_path):
         assert high - low >= 2 * reach
         assert any(shape[0] == side and shape[1] == layout.xs[index] - reach
                    for shape in layout.activ)
+
+
+# ----------------------------------------------------------------------------
+# Metal2 on its own tracks
+# ----------------------------------------------------------------------------
+
+def track_routing(name, row):
+    cell, columns = placed(name, row)
+    return cell, columns, tracks.route_with(tracks.TrackModel, cell, columns, row)
+
+
+def test_library_cells_route_with_metal2_on_the_rows(row):
+    for name in cli.library_cells():
+        cell, columns = placed(name, row)
+        routing = tracks.route(cell, columns, row)
+        assert routing.tracks is None, name
+
+
+def test_metal2_tracks_keep_the_metal2_pitch_inside_the_cell(row):
+    ys, outer = tracks.metal2_tracks(row)
+    rule = row.rule
+    assert all(b - a >= rule["Mn.a"] + rule["Mn.b"] for a, b in zip(ys, ys[1:]))
+    inner = [y for k, y in enumerate(ys) if k not in outer]
+    assert row.ys[0] < inner[0] and inner[-1] < row.ys[-1]
+    assert outer == {0, len(ys) - 1}
+    assert ys[0] - rule["Mn.a"] // 2 >= rule["Mn.b"] // 2
+    assert row.height - ys[-1] - rule["Mn.a"] // 2 >= rule["Mn.b"] // 2
+
+    # one more inner track would reach an outer row
+    pitch = ys[2] - ys[1]
+    assert inner[0] - pitch <= row.ys[0] or inner[-1] + pitch >= row.ys[-1]
+
+
+@pytest.mark.parametrize("name", ["ted_or4err", "ted_errlat_1"])
+def test_metal2_tracks_route_and_draw_clean(name, row, rule_table, tmp_path):
+    cell, columns, routing = track_routing(name, row)
+    assert routing.tracks == tracks.metal2_tracks(row)[0]
+    assert routing.metal2 and routing.vias
+    text = flow.routing_to_json(routing)
+    routing = flow.routing_from_json(text, columns)
+    drawn = draw.draw(name, routing, row, rule_table)
+    gds = tmp_path / f"{name}.gds"
+    drawn.layout.write(str(gds))
+    schematic = tmp_path / f"{name}.cdl"
+    schematic.write_text(netlist.fill_template(flow.CELLS / f"{name}.cdl.tmpl",
+                                               netlist.load_sizes(flow.SIZES, name, 1)))
+    report = geomcheck.check(gds, schematic, name, rule_table)
+    assert report.clean, report.text()
+
+
+def test_landing_meets_metal1_area_just_past_the_limit(row):
+    cell, columns = placed("ted_or4err", row)
+    contacts, layout = tracks.layout_frame(cell, columns, row)
+    model = tracks.TrackModel(cell, row, contacts, layout, tracks.RLIMIT, tracks.SEED)
+    rule = row.rule
+    pad = tracks.Terminal("x", 0, "g", [2], pad=True)
+    wire = rule["M1.a"]
+    extra = (row.via_pad[0] - wire) * row.via_pad[1]
+    least = -(-(rule["M1.d"] - extra) // wire) - row.gate_pad[1] // 2 - row.via_pad[1] // 2
+    y = row.row_y(2)
+    ys = list(model.track_ys)
+
+    # a track just past the least distance lands, one just short does not
+    model.track_ys = tuple(ys[:1] + [y + least] + ys[2:])
+    assert model.landing_fits(pad, 2, 1)
+    model.track_ys = tuple(ys[:1] + [y + least - 1] + ys[2:])
+    assert not model.landing_fits(pad, 2, 1)
+
+    # a row between the anchor and the track always lands
+    model.track_ys = tuple(ys[:1] + [row.row_y(4)] + ys[2:])
+    assert model.landing_fits(pad, 2, 1)
+
+
+def test_metal2_tracks_fail_loudly_under_a_tiny_limit(row):
+    cell, columns = placed("ted_or4err", row)
+    with pytest.raises(tracks.TrackError, match="unknown.*own tracks"):
+        tracks.route_with(tracks.TrackModel, cell, columns, row, rlimit=2000)
+
+
+def test_routing_without_tracks_keeps_its_json(row):
+    cell, columns = placed("ted_dly_2", row)
+    routing = tracks.route(cell, columns, row)
+    assert "tracks" not in flow.routing_to_json(routing)
+    assert flow.routing_from_json(flow.routing_to_json(routing), columns).tracks is None
+
+
+def test_relaxed_space_clears_a_via_pad_beside_a_wire_and_no_less(row):
+    rule = row.rule
+    space = tracks.relaxed_space(row)
+    via = (row.via_pad[0] // 2, row.via_pad[1] // 2)
+    wire = (rule["M1.a"] // 2, rule["M1.a"] // 2)
+    assert not tracks.clash(space, 0, via, wire, rule["M1.b"])
+    assert tracks.clash(space - row.grid, 0, via, wire, rule["M1.b"])
+
+    # a wide via pad and two cuts still clash there, so their pairs are never relaxed
+    wide = (row.via_wide[0] // 2, row.via_wide[1] // 2)
+    cut = (rule["V1.a"] // 2, rule["V1.a"] // 2)
+    assert tracks.clash(space, 0, wide, wire, rule["M1.b"])
+    assert tracks.clash(space, 0, cut, cut, rule["V1.b"])
+
+
+def test_relaxed_pairs_are_spaced_by_the_given_space(row):
+    cell, columns = placed("ted_or4err", row)
+    contacts, layout = tracks.layout_frame(cell, columns, row)
+    pair = layout.near[0]
+    contacted = {index for index, _ in contacts}
+    for apart in (None, tracks.relaxed_space(row)):
+        widened = frame.build(columns, row, contacted, [pair], apart)
+        assert widened.xs[pair[1]] - widened.xs[pair[0]] >= (apart or row.near)
+    narrow = frame.build(columns, row, contacted, [pair], tracks.relaxed_space(row))
+    assert narrow.xs[pair[1]] - narrow.xs[pair[0]] < row.near
