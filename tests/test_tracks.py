@@ -25,10 +25,19 @@ def grid_of(routing, row):
                        routing.relaxed).grid
 
 
-def test_library_cells_route(row):
+ROW_ROUTED = ("ted_dly_2", "ted_errlat_1", "ted_or4err")
+
+
+def built_routing(built, name):
+    """The cell and routing that the session's build of a library cell wrote."""
+    files = flow.paths(built, name)
+    cell = netlist.read_cell(files["schematic"], name)
+    return cell, flow.read_routing(files["route"], flow.read_placement(files["place"]))
+
+
+def test_library_cells_route(row, built):
     for name in cli.library_cells():
-        cell, columns = placed(name, row)
-        routing = tracks.route(cell, columns, row)
+        cell, routing = built_routing(built, name)
         assert set(routing.pins) == set(cell.signal_ports())
         grid = grid_of(routing, row)
         for port, ((c0, r0), (c1, r1)) in routing.pins.items():
@@ -55,10 +64,9 @@ def test_stacked_pads_on_one_row_are_unsatisfiable(row):
         tracks.route(cell, columns, row)
 
 
-def test_metal2_keeps_clear_of_pins(row):
-    for name in cli.library_cells():
-        cell, columns = placed(name, row)
-        routing = tracks.route(cell, columns, row)
+def test_metal2_keeps_clear_of_pins(row, built):
+    for name in ROW_ROUTED:
+        cell, routing = built_routing(built, name)
         grid = grid_of(routing, row)
         for port, edge in routing.pins.items():
             for c, r in edge:
@@ -121,11 +129,14 @@ def track_routing(name, row):
     return cell, columns, tracks.route_with(tracks.TrackModel, cell, columns, row)
 
 
-def test_library_cells_route_with_metal2_on_the_rows(row):
-    for name in cli.library_cells():
-        cell, columns = placed(name, row)
-        routing = tracks.route(cell, columns, row)
-        assert routing.tracks is None, name
+def test_library_cells_route_with_metal2_on_the_rows(row, built):
+    for name in ROW_ROUTED:
+        assert built_routing(built, name)[1].tracks is None, name
+
+
+def test_flop_routes_with_metal2_on_its_own_tracks(row, built):
+    assert sorted(set(cli.library_cells()) - set(ROW_ROUTED)) == ["ted_dfrbp_1"]
+    assert built_routing(built, "ted_dfrbp_1")[1].tracks is not None
 
 
 def test_metal2_tracks_keep_the_metal2_pitch_inside_the_cell(row):

@@ -20,7 +20,7 @@ from ibslicegen import characterise, measure, netlist, rules, spice  # noqa: E40
 
 BENCH = pathlib.Path(__file__).resolve().parent
 DECK = BENCH / "pn.sp"
-TEMPLATE = ROOT / "cells" / "costing" / "ted_dfrbp_1.cdl.tmpl"
+TEMPLATE = ROOT / "cells" / "ted_dfrbp_1.cdl.tmpl"
 SIZES = ROOT / "cells" / "sizes.toml"
 CORNERS = ROOT / "cells" / "corners.toml"
 BUILD = ROOT / "build" / "pn"

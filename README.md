@@ -156,7 +156,19 @@ alone.
 
 CP-SAT runs with one worker, seed 1 and a deterministic limit, and any status but OPTIMAL stops
 the run. z3 runs with seed 1 in a context of its own with a resource limit, and unknown or
-unsat stops the run. `.venv/bin/python -m ibslicegen cost` places a template of cells/costing/
+unsat stops the run.
+
+A template with ruled section titles, such as that of ted_dfrbp_1, is placed section by
+section. Every order and flip of the gate columns of a section, up to 12 columns, is checked
+exactly for the fewest diffusion breaks, then the fewest columns crossed by the most nets, then
+the fewest nets over a column whose NMOS and PMOS contacts carry one net, and then the fewest
+crossings in all. The sections are ordered and mirrored the same way, and each is arranged
+again with the nets that enter it from either side. A template without sections keeps the leaf
+placement above. The router first solves with Metal2 on the Metal1 rows. Only where z3 proves
+that model unsatisfiable does it solve a second one with Metal2 on its own tracks at the Metal2
+pitch, seven between the contact rows and two beyond them, which branches on Metal1 reach
+through a via at the track's height. The second model minimises the added width alone, with a
+resource limit of 400 million, and ted_dfrbp_1 is the one cell that needs it. `.venv/bin/python -m ibslicegen cost` places a template of cells/costing/
 without routing it and prints the sites it needs at the least spacing of every pair.
 
 Each step also writes build/steps/NAME.STEP.json, which holds the SHA-256 of its output and of
