@@ -68,9 +68,8 @@ the one given in the review.
      - The pre-layout deck of ted_dfrbp_1 in `make sizing` at commit 5375f6e asserts
        RESET_B while CLK is low, while CLK is high and while CLKD is high, and reads the master
        and shadow nodes low and ERR at 0 V after each release. The shadow's feedback has a
-       RESET_B foot and pull-up like the master's. Not built yet: the layout, the
-       reset-release bench (spec row reset_release) and the recovery and removal arcs in
-       signoff.
+       RESET_B foot and pull-up like the master's. Not built yet: the reset-release bench
+       (spec row reset_release) and the recovery and removal arcs in signoff.
    * - R5
      - In the stock flow the 40 um halo and cut rows leave the slice rails without followpins,
        a via stack from TopMetal1 would cross the slice's Metal2, and the W pins lie under the
@@ -100,8 +99,8 @@ the one given in the review.
        gated by WIN = CLK AND CLKD.
      - The template of ted_dfrbp_1 (cells/costing) takes the XNOR of the master and shadow
        nodes, and the pre-layout deck of `make sizing` at commit 5375f6e reads ERR at
-       0 V after on-time captures of 0 and 1. Not built yet: the layout and the window bench,
-       with false errors counted at every instant of the cycle (spec row false_errors).
+       0 V after on-time captures of 0 and 1. Not built yet: the window bench, with false
+       errors counted at every instant of the cycle (spec row false_errors).
    * - R8
      - Bisecting four codes, two boundaries and two data directions (160 probes of 3 s) for
        each of 30 mismatch samples costs 288 core-minutes, or 36 minutes on 8 cores.
@@ -223,8 +222,8 @@ in the last column.
        later bisected edge that Q still reached, a listed miss
        (test_detector_catches_the_late_q_edge). The master and shadow nodes alone
        could not show it, because both settle near CLK ("Rules for Cells Not Built Yet",
-       section 1.4). Not built yet: the layout and the window bench, spec rows false_errors
-       and missed_errors.
+       section 1.4). Not built yet: the window bench, spec rows false_errors and
+       missed_errors.
    * - S5
      - The header drives CLK and CLKD through separate drivers with different loads. With
        70 ps at code 0, a 130 ps CLK driver and an 80 ps CLKD driver every bit has a 20 ps
@@ -339,10 +338,11 @@ stays open until the part that carries it is built.
        so the strobe moves to the header and the rest of the detector must shrink. Its
        pre-layout idle clock energy is 2.45 times the kit flop's. The template of
        ted_dfrbp_1 takes STROBE from the header and makes the rest of the detector a
-       set-reset latch on ERR. `ibslicegen cost ted_dfrbp_1` at 5375f6e places it in 52
-       sites, and the router finds no track assignment for it ("Rules for Cells Not Built
-       Yet", section 1.4). Not built yet: the layout, spec rows area_dfrbp and
-       clock_energy.
+       set-reset latch on ERR. Drawn at commit 30260a7, the flop takes 61 sites (110.68 um2)
+       against 58, and bench clkq gives its extracted clock energy with idle data as 1.56
+       times the kit flop's at tt, before ted_errlat_1 and the strobe spine are counted
+       ("Rules for Cells Not Built Yet", section 1.4). Spec row area_dfrbp is missed, and the
+       clock-energy bench of spec row clock_energy is not built yet.
    * - V7
      - The bisection of C4 converges on the master's metastable point, where Q can cross
        toward the new value before the limit and fall back later. Q then reads correct at the

@@ -202,10 +202,9 @@ routing room than the error latch did.
 1.4 Template of ted_dfrbp_1
 ---------------------------
 
-The template of the flop itself is cells/costing/ted_dfrbp_1.cdl.tmpl, with its sizes under
-ted_dfrbp_1 in cells/sizes.toml. It stays in cells/costing until it routes, because every
-template in cells/ is a library cell that the flow draws. Its ports are D, CLK, CLKD, RESET_B,
-STROBE, Q, Q_N and ERR. The parts are listed in the table below.
+The template of the flop itself is cells/ted_dfrbp_1.cdl.tmpl, with its sizes under
+ted_dfrbp_1 in cells/sizes.toml. Its ports are D, CLK, CLKD, RESET_B, STROBE, Q, Q_N and ERR.
+The parts are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -256,18 +255,23 @@ more energy from VDD. The sizes stay at the study's until the flop is drawn and 
 clock-to-Q is known, because wider devices also take Metal1 rows from the router.
 
 The template has 70 transistors in 36 gate columns. `.venv/bin/python -m ibslicegen cost
-ted_dfrbp_1 --route 20000000` at commit 5375f6e placed it in 52 sites (94.35 um2), inside the
-58 sites of area_dfrbp, and z3 then proved that no track assignment exists for that placement.
-Unsat cores taken over the nets of this and of reordered placements always lay in a few
-neighbouring columns. Three patterns recur there. A net with an NMOS and a PMOS contact in one
-column joins them by a full-height Metal1 branch, which no other net can cross on Metal1. A
-poly pad 0.26 um from such a column cannot clear it. The two split columns of a latch need
-clk_b and clk_buf in opposite vertical order, and the router changes layer only at a net's
-terminals, where the split pads leave no room for a via. Ordering the template's sections for
-the fewest nets across a column, and letting a piece jog and change layer once between its
-terminals, did not remove these cores in trials outside the repository. The generator
-therefore needs a router with Metal2 on its own track pitch, or layer changes away from the
-terminals, before the flop is drawn.
+ted_dfrbp_1 --route 20000000` at commit 5375f6e, with the leaf placement of the other cells,
+placed it in 52 sites (94.35 um2), inside the 58 sites of area_dfrbp, and z3 then proved that no
+track assignment exists for that placement. Unsat cores taken over the nets of this and of
+reordered placements always lay in a few neighbouring columns. Three patterns recur there. A
+net with an NMOS and a PMOS contact in one column joins them by a full-height Metal1 branch,
+which no other net can cross on Metal1. A poly pad 0.26 um from such a column cannot clear it.
+The two split columns of a latch need clk_b and clk_buf in opposite vertical order, and the
+router changes layer only at a net's terminals, where the split pads leave no room for a via.
+
+The generator now places a template with ruled sections section by section, and routes with
+Metal2 on its own tracks at the Metal2 pitch where the rows have no solution (README, section
+3). The flop places in 53 sites and routes in 61 sites (110.68 um2), with 39 column pairs spaced
+apart, and every drawn check of signoff passes (commit 30260a7). That is 3 sites over
+area_dfrbp. Its wiring is 56.5 fF, against 6.5 fF for ted_errlat_1, and bench clkq gives a
+clock-to-Q of 1.75 to 1.94 times the kit flop's against the 1.15 of clkq_dfrbp (README, section
+2). A smaller and faster layout needs fewer spaced pairs, shorter clock and data nets, and the
+wider slave NAND and clock inverters above.
 
 2. ted_sedff_1 (S2)
 ===================

@@ -6,10 +6,10 @@ kit's own cells and routes in a block like them. Each cell is built from source 
 section 3, and the machine's `signoff` command judges the result against the locked
 specification in signoff/ted.limits.toml.
 
-Three cells of the library are built now, each with its schematic, layout and LEF. ted_or4err
+Four cells of the library are built now, each with its schematic, layout and LEF. ted_or4err
 and ted_dly_2 also have Liberty at both corners of the specification and Verilog, which the
 error latch ted_errlat_1 gets with the sequential characteriser. The double-sampling flop
-ted_dfrbp_1 has its template, sizes, P/N study and pre-layout decks, and no layout yet. The
+ted_dfrbp_1 is drawn too, and gets its Liberty and Verilog with the same characteriser. The
 window delay and the slices come later, and signoff/pending lists every part that is still
 open.
 
@@ -45,6 +45,12 @@ of one gate column, and the kit's cells are counted from their CDL in the same w
 | ted_or4err   | X = A \| B \| C \| D, NAND2 of two NOR2     | 6     | 10    | 1.67           | 18.14      | sg13g2_or4_1, 5, 8, 1.60, 14.52                    |
 | ted_dly_2    | X = A, two delay units                     | 4     | 8     | 2.00           | 14.52      | sg13g2_dlygate4sd1_1, 4, 8, 2.00, 14.52            |
 | ted_errlat_1 | latch, transparent while GATE is high, RESET_B low clears Q | 7 | 12 | 1.71   | 21.77      | sg13g2_dlhrq_1, 10, 15, 1.50, 27.22                |
+| ted_dfrbp_1  | flop on rising CLK, shadow latch on CLKD, ERR, RESET_B low clears | 35 | 61 | 1.74 | 110.68 | sg13g2_dfrbp_1, 17, 29, 1.71, 52.62          |
+
+The area of ted_dfrbp_1 comes from `signoff run signoff/ted.toml --only
+drc,lvs,pex,lef,abutment,original` at commit 30260a7, in which every drawn check passed for all
+four cells. Its pairs are its 70 transistors counted two to a pair, as the kit's CDL is
+counted. The cell is 61 sites against the 58 of area_dfrbp.
 
 ted_errlat_1 has no Liberty or Verilog yet. Both come with the sequential characteriser, and
 its logic, liberty, arcs and routed items stand on signoff/pending until then. Its D input
@@ -67,13 +73,23 @@ that were set aside.
 | ted_dly_2  | cells/sizes.toml           | A to X            | 198.0     | 198.1     |
 | ted_dly_2  | slow stages at L 0.30 um   | A to X            | 275.3     | 283.1     |
 
-ted_dfrbp_1, the double-sampling flop, is designed and has no layout yet. Its template and
-the reasons are in "Rules for Cells Not Built Yet", section 1.4. It stays in cells/costing/,
-because the generator places it in 52 sites (94.35 um2), inside the 58 sites of area_dfrbp,
-and its router finds no track assignment for that placement (`.venv/bin/python -m ibslicegen
-cost ted_dfrbp_1 --route 20000000` at commit 5375f6e). It therefore has no LEF, extracted
-netlist or Liberty, and signoff/pending lists the cell and every row that needs it. Its pins
-are D, CLK, CLKD, RESET_B, STROBE, Q, Q_N and ERR, where STROBE comes from the slice header.
+ted_dfrbp_1 is the double-sampling flop, whose design is in "Rules for Cells Not Built Yet",
+section 1.4. Its pins are D, CLK, CLKD, RESET_B, STROBE, Q, Q_N and ERR, where STROBE comes from
+the slice header. Its template has ruled sections, so it is placed section by section (53 sites
+before routing), and the router draws it only with Metal2 on its own tracks, spacing 39 column
+pairs apart (section 3). The bench clkq of signoff/ted.toml runs the extracted cell beside the
+extracted kit flop at 18.6 ps slew and 23.4 fF on Q. `signoff sim signoff/ted.toml clkq` on the
+build of commit 30260a7 gave the figures below, and its wiring of 56.5 fF (pex) slows it far past
+the 15 % of clkq_dfrbp, which stays on signoff/pending.
+
+| Corner | ted_dfrbp_1 rise / fall (ps) | sg13g2_dfrbp_1 rise / fall (ps) | Ratio rise / fall | Clock energy, ours / kit (fJ) |
+|--------|------------------------------|---------------------------------|-------------------|-------------------------------|
+| tt     | 395.3 / 412.7                | 225.4 / 213.4                   | 1.75 / 1.93       | 36.8 / 23.6                   |
+| ss     | 639.0 / 670.9                | 354.6 / 345.2                   | 1.80 / 1.94       | 30.0 / 19.1                   |
+
+The clock energy is drawn in one 5 ns cycle with D at 0, from VDD and the clock sources (CLK,
+and for ted_dfrbp_1 also CLKD and STROBE), and the kit's typical Liberty gives 249 ps rising and
+224 ps falling for its flop at the same point.
 
 Its deck in benches/sizing checks capture, reset while CLK is low, while CLK is high and while
 CLKD is high, ERR at 0 V for on-time data and after reset, ERR for late data, and ERR held while
@@ -90,8 +106,9 @@ comes from the study "P/N Ratio Study of ted_dfrbp_1", which `make pn` runs on t
 tt and ss beside the extracted kit flop. The table below gives its sweep from `make pn` at
 commit bd26ee9, at 18.6 ps slew and 23.4 fF on Q, with the clock energy of one 5 ns cycle of
 idle data. The study chooses 1.6, where rising and falling clock-to-Q come closest at both
-corners, and cells/sizes.toml holds its widths. Its signoff entry, which prints the goal
-pn.ratio, waits in benches/pn/bench.toml until ted_dfrbp_1 is a library cell.
+corners, and cells/sizes.toml holds its widths. Its signoff entry, which would print the goal
+pn.ratio, waits in benches/pn/bench.toml, because its two corners would add about 15 minutes to
+the two-core estimate of CI (signoff/pending).
 
 | Ratio | tt rise (ps) | tt fall (ps) | tt energy (fJ) | ss rise (ps) | ss fall (ps) | ss energy (fJ) |
 |-------|--------------|--------------|----------------|--------------|--------------|----------------|
@@ -111,8 +128,7 @@ pn.ratio, waits in benches/pn/bench.toml until ted_dfrbp_1 is a library cell.
 
 At 1.6 the flop's pre-layout rising clock-to-Q is 18 % above the extracted kit flop's at tt,
 past the 15 % of clkq_dfrbp before its own parasitics are added, and its clock energy is 14 %
-below the kit flop's. The kit's typical Liberty gives 249 ps rising and 224 ps falling at the
-same point, and the kit flop is 52.62 um2 (29 sites).
+below the kit flop's. The layout raises both by about half, as the clkq table above shows.
 
 The decks find the kit through `$PDK_ROOT/ihp-sg13g2`, as every deck and script of the project
 does. None reads the variable PDK, which names another kit on these machines.
@@ -168,8 +184,9 @@ placement above. The router first solves with Metal2 on the Metal1 rows. Only wh
 that model unsatisfiable does it solve a second one with Metal2 on its own tracks at the Metal2
 pitch, seven between the contact rows and two beyond them, which branches on Metal1 reach
 through a via at the track's height. The second model minimises the added width alone, with a
-resource limit of 400 million, and ted_dfrbp_1 is the one cell that needs it. `.venv/bin/python -m ibslicegen cost` places a template of cells/costing/
-without routing it and prints the sites it needs at the least spacing of every pair.
+resource limit of 400 million, and ted_dfrbp_1 is the one cell that needs it.
+`.venv/bin/python -m ibslicegen cost` places a template of cells/costing/ without routing it and
+prints the sites it needs at the least spacing of every pair.
 
 Each step also writes build/steps/NAME.STEP.json, which holds the SHA-256 of its output and of
 every input it read: the outputs of earlier steps, and for the schematic the template, the
@@ -326,7 +343,7 @@ mix of its operands. Each of the 16 bits of the TED register holds a main sg13g2
 and a shadow sg13g2_dfrbp_1 on clk_d, and the eight XOR bits, one gate deep, pass a ted_dly_2
 ahead of both flops. Main and shadow outputs are compared bit by bit, and four ted_or4err with a
 fifth at the root gather the differences into err. The second stage adds the two halves of the
-main register into y. Kit flops stand in for ted_dfrbp_1 until it is built.
+main register into y. Kit flops stand in for ted_dfrbp_1 until it has a Liberty.
 
 The block has the following ports.
 
@@ -387,15 +404,15 @@ neither timing nor antennas nor density.
 ## 6. Sign-off and open items
 
 signoff/ted.toml lists the built cells and the routed block, and includes the locked
-specification. The drawn checks (drc, abutment, lvs, pex, lef, original) pass for all three
+specification. The drawn checks (drc, abutment, lvs, pex, lef, original) pass for all four
 cells. Logic, liberty, rebuilt, routed and lock pass for ted_or4err and ted_dly_2, and so do all
 but two items of arcs. ted_errlat_1 has no Liberty or Verilog yet, so its logic, liberty and
 arcs items are open, and so is its routed item, because ted_pipe_soft is synthesised against
 the Liberty of the row cells. The spec items and the goal pn.ratio are open until the other
 cells and the benches exist, and the area goals of ted_errlat_1 and ted_or4err are met.
-signoff/ted.toml already holds the clock-to-Q bench clkq, which runs ted_dfrbp_1 beside the
-extracted kit flop in one deck per corner, and signoff reports its rows as errors until
-ted_dfrbp_1 is a library cell. The two
+ted_dfrbp_1 has no Liberty or Verilog yet either, so its logic, liberty, arcs and routed items
+are open in the same way. Its spec rows area_dfrbp and clkq_dfrbp are measured and missed, with
+the figures of section 2 on signoff/pending. The two
 open arcs items are the capacitance of A of ted_dly_2 at tt and ss. signoff compares
 rise_capacitance and fall_capacitance with the charge over swing that its own run finds (1.735
 fF at tt in the .ci/run of 0ed51f4), which is the charge of the slow slews and lies 1.37
