@@ -113,7 +113,9 @@ def test_scratch_names_differ(tmp_path):
 
 
 def test_two_builds_at_once_equal_one(tmp_path):
-    command = [sys.executable, "-m", "ibslicegen", "build", "--build"]
+    # the cells routed on the Metal1 rows; the flop's route step alone takes minutes
+    command = [sys.executable, "-m", "ibslicegen", "build", "ted_dly_2", "ted_errlat_1",
+               "ted_or4err", "--build"]
     built = tmp_path / "alone"
     subprocess.run(command + [str(built)], cwd=ROOT, check=True, capture_output=True)
     for trial in range(TRIALS):
