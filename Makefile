@@ -117,8 +117,9 @@ test: $(PY)
 	$(STAGE) pytest -- $(MAKE) --no-print-directory pytest
 	$(STAGE) signoff -- $(MAKE) --no-print-directory signoff
 
+# one worker per core; the tests read the cells that the build stage left in build/
 pytest: $(PY)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $$(nproc) tests
 
 signoff: $(PY)
 	signoff run signoff/ted.toml

@@ -9,6 +9,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
 sys.path.insert(0, str(ROOT))
 
 from ibslicegen import __main__ as cli  # noqa: E402
@@ -25,13 +26,29 @@ def row(rule_table):
     return template.build(rule_table)
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    """Every library cell built once from its template."""
-    build = tmp_path_factory.mktemp("build")
+def stale_cells(build):
+    """Library cells of a build folder that are missing or older than their sources."""
+    problems = []
     for name in cli.library_cells():
-        flow.build_cell(name, build)
-    return build
+        try:
+            flow.CellBuild(name, build).verify("lef")
+        except flow.FlowError as error:
+            problems.append(f"{name}: {error}")
+    return problems
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The build stage's folder, with every library cell checked back to its sources.
+
+    Tests read it and never write into it. A cell that is missing, or whose template, sizes or
+    rule table changed since it was built, fails every test that asks for it.
+    """
+    problems = stale_cells(BUILD)
+    if problems:
+        pytest.fail(f"{BUILD} is not the build of these sources ({'; '.join(problems)}); "
+                    f"build it with make cells", pytrace=False)
+    return BUILD
 
 
 # ----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import json
 import re
+import shutil
 import tomllib
 
 import klayout.db as db
@@ -12,7 +13,7 @@ import pytest
 from ibslicegen import __main__ as cli
 from ibslicegen import flow, lef, netlist
 
-from conftest import ROOT
+from conftest import ROOT, stale_cells
 
 
 def regions(gds, name, rule_table):
@@ -105,3 +106,34 @@ def test_lef_writer_refuses_a_layout_without_outline_or_labels(built, rule_table
         layout.write(str(damaged))
         with pytest.raises(lef.LefError, match=message):
             lef.write_lef(damaged, "ted_dly_2", info, rule_table)
+
+
+# ----------------------------------------------------------------------------
+# The build stage's folder that the tests read
+# ----------------------------------------------------------------------------
+
+def test_build_stage_folder_is_fresh(built):
+    assert stale_cells(built) == []
+
+
+def test_missing_or_changed_cell_of_the_build_stage_is_refused(built, tmp_path):
+    missing = tmp_path / "missing"
+    shutil.copytree(built, missing)
+    flow.paths(missing, "ted_dly_2")["draw"].unlink()
+    assert [line.split(":")[0] for line in stale_cells(missing)] == ["ted_dly_2"]
+
+    changed = tmp_path / "changed"
+    shutil.copytree(built, changed)
+    lef = flow.paths(changed, "ted_or4err")["lef"]
+    lef.write_text(lef.read_text().replace("SYMMETRY X Y", "SYMMETRY X"))
+    problems = stale_cells(changed)
+    assert len(problems) == 1 and "differs from what the lef step wrote" in problems[0]
+
+
+def test_build_of_other_sizes_is_refused(built, tmp_path, monkeypatch):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(flow.SIZES.read_text().replace("wn_nor  = 0.30", "wn_nor  = 0.35"))
+    monkeypatch.setattr(flow, "SIZES", sizes)
+    problems = stale_cells(built)
+    assert [line.split(":")[0] for line in problems] == ["ted_or4err"]
+    assert "was made from another sizes of ted_or4err" in problems[0]

@@ -54,12 +54,38 @@ def test_missing_or_garbled_probe_count_fails_the_stage(tmp_path, content):
 def test_estimate_is_serial_wall_plus_half_parallel_core(tmp_path):
     log = tmp_path / "stages.tsv"
     log.write_text("build\t60.0\t58.0\t0\t-\ncharacterise\t20.0\t80.0\t0\t526\n"
-                   "signoff\t30.0\t120.0\t0\t-\npytest\t40.0\t39.0\t0\t-\n")
+                   "signoff\t30.0\t120.0\t0\t-\nverilog\t40.0\t39.0\t0\t-\n"
+                   "pytest\t50.0\t300.0\t0\t-\n")
     text = run(TABLE, log).stdout
-    # 60 + 40 serial seconds and (80 + 120) / 2 core seconds make 200 s
-    assert "100.0 s serial + 100.0 s half core" in text
-    assert "3.3 min" in text
+    # 60 + 40 serial seconds and (80 + 120 + 300) / 2 core seconds make 350 s
+    assert "100.0 s serial + 250.0 s half core" in text
+    assert "5.8 min" in text
     assert "526" in text
+
+
+def share_lines(text):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("share "))
+    return {line[:18].strip(): line[18:].split() for line in lines[start + 1:] if line.strip()}
+
+
+@pytest.mark.parametrize("core, past", [(360.0, False), (360.2, True)])
+def test_a_share_is_past_just_over_its_minutes(tmp_path, core, past):
+    log = tmp_path / "stages.tsv"
+    log.write_text(f"pytest\t50.0\t{core}\t0\t-\n")
+    shares = share_lines(run(TABLE, log).stdout)
+    assert shares["pytest"][:2] == [f"{core / 2:.1f}", "180"]
+    assert ("past" in shares["pytest"]) == past
+
+
+def test_a_share_adds_its_stages_and_keeps_others_apart(tmp_path):
+    log = tmp_path / "stages.tsv"
+    log.write_text("characterise\t20.0\t100.0\t0\t5\nverilog\t7.0\t6.0\t0\t-\n"
+                   "build\t60.0\t58.0\t0\t-\nextract\t190.0\t9.0\t0\t-\n")
+    shares = share_lines(run(TABLE, log).stdout)
+    assert shares["characterisation"] == ["57.0", "840"]
+    assert shares["build and extract"] == ["250.0", "180", "past", "its", "share"]
+    assert shares["pytest"] == ["0.0", "180"]
 
 
 def test_a_mixed_stage_counts_its_wall_and_half_its_core(tmp_path):
