@@ -96,24 +96,42 @@ def built_cells(build):
 
 def write_libraries(args, cells, corners, rule_table):
     """Characterise cells at corners; each Liberty also keeps the other built cells."""
+    probes = args.build / "char" / "probes.txt"
+    for corner in corners:
+        liberty.library_path(args.build, corner).unlink(missing_ok=True)
+        liberty.record_path(args.build, corner).unlink(missing_ok=True)
+    probes.unlink(missing_ok=True)
     others = [name for name in built_cells(args.build) if name not in cells]
     kept = characterise.kept_records(others, corners, args.build, rule_table.models)
-    libraries = {corner.name: args.build / "lib" / f"{corner.library()}.lib" for corner in corners}
-    probes = args.build / "char" / "probes.txt"
-    for path in (*libraries.values(), probes):
-        path.unlink(missing_ok=True)
     areas = {name: liberty.lef_area(args.build / "lef" / f"{name}.lef")
              for name in [*cells, *others]}
     records = characterise.characterise(cells, corners, args.build, args.jobs, args.pdk_root,
                                         models=rule_table.models)
+    files, lines = {}, []
     for corner in corners:
         chosen = [record for record in records + kept if record["corner"]["name"] == corner.name]
         text = liberty.write(corner, chosen, areas, rule_table.models)
-        flow.write_atomic(libraries[corner.name], text)
+        library = liberty.library_path(args.build, corner)
+        files[library] = text
+        files[liberty.record_path(args.build, corner)] = liberty.record_text(
+            args.build, corner, [record["cell"] for record in chosen], text)
         count = sum(record["probes"] for record in records
                     if record["corner"]["name"] == corner.name)
-        print(f"{libraries[corner.name]}  {len(chosen)} cells, {count} probes run")
+        lines.append(f"{library}  {len(chosen)} cells, {count} probes run")
+    write_all(files)
+    print("\n".join(lines))
     flow.write_atomic(probes, f"{sum(record['probes'] for record in records)}\n")
+
+
+def write_all(files):
+    """Write every file of a command, or none when one of them fails."""
+    try:
+        for path, text in files.items():
+            flow.write_atomic(path, text)
+    except BaseException:
+        for path in files:
+            path.unlink(missing_ok=True)
+        raise
 
 
 def command_characterise(args):
@@ -133,21 +151,27 @@ def command_corner(args):
 
 
 def typical_library(args):
+    """The typical Liberty, once it is found to be what characterise wrote."""
     table = spice.load_corners(args.corner_table)
     if TYPICAL not in table:
         raise spice.SpiceError(f"{args.corner_table} has no {TYPICAL} corner")
-    return args.build / "lib" / f"{table[TYPICAL].library()}.lib"
+    return liberty.check_library(args.build, table[TYPICAL])
 
 
 def command_verilog(args):
+    cells = chosen_cells(args, modelled=True)
+    paths = {name: args.build / "verilog" / f"{name}.v" for name in cells}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
     library = typical_library(args)
-    for name in chosen_cells(args, modelled=True):
+    texts = {}
+    for name in cells:
         schematic = netlist.read_cell(args.build / "cdl" / f"{name}.cdl", name)
         function = logic.load(characterise.FUNCTIONS, name, schematic.inputs(),
                               schematic.outputs())
-        path = args.build / "verilog" / f"{name}.v"
-        flow.write_atomic(path, verilog.write(name, library, schematic, function))
-        print(path)
+        texts[paths[name]] = verilog.write(name, library, schematic, function)
+    write_all(texts)
+    print("\n".join(str(path) for path in texts))
 
 
 def command_compare(args):

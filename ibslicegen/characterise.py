@@ -5,6 +5,7 @@
 import concurrent.futures
 import contextlib
 import dataclasses
+import hashlib
 import json
 import os
 import pathlib
@@ -48,7 +49,10 @@ CAPACITANCE_POINT = (0, 0)
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
 # raised whenever the fields of a record change, so older records are not kept
-RECORD_FORMAT = 2
+RECORD_FORMAT = 3
+
+# the command that remakes an extracted netlist
+EXTRACT = "signoff extract signoff/ted.toml"
 
 
 class CharacteriseError(Exception):
@@ -263,21 +267,93 @@ def run_job(job, function, pdk_root=None, runs=None):
 
 
 # ----------------------------------------------------------------------------
+# Extracted netlists against their schematics
+# ----------------------------------------------------------------------------
+
+def device_widths(devices):
+    """Total width of the devices of each kind, gate, diffusion pair, bulk and length.
+
+    Fingers that the layout draws side by side add up to the one schematic device
+    they come from.
+    """
+    widths = {}
+    for kind, gate, ends, bulk, length, width in devices:
+        key = (kind, gate, tuple(sorted(ends)), bulk, round(length, 4))
+        widths[key] = widths.get(key, 0.0) + width
+    return {key: round(width, 4) for key, width in widths.items()}
+
+
+def extracted_devices(path, name):
+    """MOS devices of the subcircuit name in an extracted netlist; parasitics are passed over."""
+    devices, inside = [], False
+    for line in netlist.joined_lines(netlist.read_text(path, "extracted netlist")):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword[0] in "xm":
+            if len(words) < 6 or words[5] not in netlist.DEVICE_KINDS:
+                raise CharacteriseError(f"{path}: device {words[0]} is no MOS device of the "
+                                        f"kit's schematics: {line}")
+            params = dict(word.lower().partition("=")[::2] for word in words[6:])
+            try:
+                width = netlist.parse_length(params["w"], line)
+                length = netlist.parse_length(params["l"], line)
+                count = float(params.get("m", "1"))
+                if not (width > 0 and length > 0 and count > 0):
+                    raise ValueError
+            except (KeyError, ValueError, netlist.NetlistError):
+                raise CharacteriseError(f"{path}: cannot read the size of {words[0]}: "
+                                        f"{line}") from None
+            devices.append((netlist.DEVICE_KINDS[words[5]], words[2], (words[1], words[3]),
+                            words[4], length, width * count))
+        elif inside and keyword[0] not in "cr":
+            raise CharacteriseError(f"{path}: cannot read line: {line}")
+    return devices
+
+
+def check_extracted(build, name, schematic=None):
+    """The extracted netlist of name, if its ports and devices are those of build/cdl."""
+    build = pathlib.Path(build)
+    source = build / "cdl" / f"{name}.cdl"
+    schematic = schematic or netlist.read_cell(source, name)
+    extracted = build / "extracted" / f"{name}.spice"
+    if not extracted.is_file():
+        raise CharacteriseError(f"{extracted} is missing; run signoff extract first")
+    remake = f"run {EXTRACT} {name}"
+
+    # decks instantiate the extracted cell by position
+    ports = netlist.subckt_ports(extracted, name)
+    if ports != schematic.ports:
+        raise CharacteriseError(f"{extracted} lists the ports of {name} as {' '.join(ports)}, "
+                                f"but its schematic as {' '.join(schematic.ports)}; {remake}")
+
+    drawn = device_widths(extracted_devices(extracted, name))
+    wanted = device_widths((device.kind, device.gate, device.diffusion_nets(), device.bulk,
+                            device.length, device.width) for device in schematic.transistors)
+    for key in sorted(set(drawn) | set(wanted)):
+        if drawn.get(key) != wanted.get(key):
+            kind, gate, ends, _, length = key
+            raise CharacteriseError(
+                f"{extracted} was not extracted from the layout of {source}: {kind} devices "
+                f"on gate {gate} between {' and '.join(ends)} with L {length:g} um are "
+                f"{wanted.get(key, 0):g} um wide in the schematic and {drawn.get(key, 0):g} um "
+                f"in the netlist; {remake}")
+    return extracted
+
+
+# ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
 
 def cell_jobs(name, corner, build, functions=FUNCTIONS):
     build = pathlib.Path(build)
     schematic = netlist.read_cell(build / "cdl" / f"{name}.cdl", name)
-    extracted = build / "extracted" / f"{name}.spice"
-    if not extracted.is_file():
-        raise CharacteriseError(f"{extracted} is missing; run signoff extract first")
-
-    # decks instantiate the extracted cell by position
-    ports = netlist.subckt_ports(extracted, name)
-    if ports != schematic.ports:
-        raise CharacteriseError(f"{extracted} lists the ports of {name} as {' '.join(ports)}, "
-                                f"but its schematic as {' '.join(schematic.ports)}")
+    extracted = check_extracted(build, name, schematic)
     function = logic.load(functions, name, schematic.inputs(), schematic.outputs())
     base = dict(cell=name, corner=corner, ports=tuple(schematic.ports),
                 inputs=tuple(schematic.inputs()), outputs=tuple(schematic.outputs()),
@@ -356,27 +432,50 @@ def record_path(build, corner, name):
     return pathlib.Path(build) / "char" / corner.name / f"{name}.json"
 
 
+def content_digest(record):
+    body = {key: value for key, value in record.items() if key != "digest"}
+    text = json.dumps(body, sort_keys=True)
+    return "sha256:" + hashlib.sha256(text.encode()).hexdigest()
+
+
+def seal(record):
+    """The record with the digest of its own content, so that an edit shows."""
+    return {**record, "digest": content_digest(record)}
+
+
+def read_record(build, corner, name):
+    """One cell's record as characterise wrote it, or CharacteriseError naming the file."""
+    path = record_path(build, corner, name)
+    hint = f"characterise {name} --corners {corner.name} remakes it"
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"{name} has no record {path} at {corner.name}; {hint}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CharacteriseError(f"{path} is not a readable record: {error}; {hint}") from None
+    if not isinstance(record, dict) or record.get("format") != RECORD_FORMAT:
+        raise CharacteriseError(f"{path} was written by another version of the "
+                                f"characteriser; {hint}")
+    if record.get("digest") != content_digest(record):
+        raise CharacteriseError(f"{path} differs from what characterise wrote; {hint}")
+    return record
+
+
 def kept_records(names, corners, build, models=None):
     """Records of cells left out of this run, made from today's netlist and model files."""
     kept = []
     for corner in corners:
         for name in names:
             path = record_path(build, corner, name)
-            hint = f"characterise {name} at {corner.name} too"
-            try:
-                record = json.loads(path.read_text())
-            except FileNotFoundError:
+            hint = f"characterise {name} --corners {corner.name} remakes it"
+            if not path.exists():
                 raise CharacteriseError(f"the {corner.name} Liberty would lack {name}, which has "
-                                        f"no record {path}; {hint}") from None
-            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-                raise CharacteriseError(f"{path} is not a readable record: {error}") from None
-            extracted = pathlib.Path(build) / "extracted" / f"{name}.spice"
-            if not isinstance(record, dict) or record.get("format") != RECORD_FORMAT:
-                raise CharacteriseError(f"{path} was written by another version of the "
-                                        f"characteriser; {hint}")
+                                        f"no record {path}; {hint}")
+            record = read_record(build, corner, name)
             if record.get("corner") != dataclasses.asdict(corner):
                 raise CharacteriseError(f"{path} was made at another {corner.name} corner; {hint}")
-            if not extracted.is_file() or record.get("netlist") != rules.file_digest(extracted):
+            extracted = check_extracted(build, name)
+            if record.get("netlist") != rules.file_digest(extracted):
                 raise CharacteriseError(f"{path} was made from another netlist than {extracted}; "
                                         f"{hint}")
             if record.get("models") != models:
@@ -456,6 +555,7 @@ def characterise(cells, corners, build, workers=None, pdk_root=None, functions=F
         record["format"] = RECORD_FORMAT
         record["netlist"] = rules.file_digest(build / "extracted" / f"{name}.spice")
         record["models"] = models
+        record = seal(record)
         record_path(build, corner, name).write_text(json.dumps(record, indent=1))
         records.append(record)
     return records

@@ -3,10 +3,12 @@
 # ============================================================================
 
 import dataclasses
+import hashlib
+import json
 import pathlib
 import re
 
-from . import characterise
+from . import characterise, rules
 
 # the kit's index points where figures are quoted and specify delays are read
 REFERENCE_SLEW = 0.0186
@@ -291,3 +293,68 @@ def write(corner, records, areas, models):
         lines += cell_lines(record, areas[record["cell"]])
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Records of written Liberty
+# ----------------------------------------------------------------------------
+
+def library_path(build, corner):
+    return pathlib.Path(build) / "lib" / f"{corner.library()}.lib"
+
+
+def record_path(build, corner):
+    return pathlib.Path(build) / "steps" / f"{corner.library()}.lib.json"
+
+
+def cell_sources(build, corner, name):
+    """Files that one cell's part of a Liberty is made from."""
+    build = pathlib.Path(build)
+    return {"record": characterise.record_path(build, corner, name),
+            "netlist": build / "extracted" / f"{name}.spice",
+            "lef": build / "lef" / f"{name}.lef"}
+
+
+def record_text(build, corner, names, text):
+    """Record of the Liberty text of corner, made from the cells names."""
+    cells = {name: {label: rules.file_digest(path)
+                    for label, path in cell_sources(build, corner, name).items()}
+             for name in sorted(names)}
+    output = "sha256:" + hashlib.sha256(text.encode()).hexdigest()
+    record = {"library": corner.library(), "corner": dataclasses.asdict(corner),
+              "output": output, "cells": cells}
+    return json.dumps(record, indent=1, sort_keys=True) + "\n"
+
+
+def check_library(build, corner):
+    """The Liberty of corner, if it is what characterise wrote from the files of today."""
+    path = library_path(build, corner)
+    source = record_path(build, corner)
+    hint = f"run characterise --corners {corner.name}"
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} is missing; {hint}")
+    try:
+        record = json.loads(source.read_text())
+        written = record["output"]
+        cells = {name: dict(inputs) for name, inputs in record["cells"].items()}
+        made_at = record["corner"]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError):
+        raise LibertyError(f"{path} has no readable record in {source}; {hint}") from None
+    if rules.file_digest(path) != written:
+        raise LibertyError(f"{path} differs from what characterise wrote; {hint}")
+    if made_at != dataclasses.asdict(corner):
+        raise LibertyError(f"{path} was made at another {corner.name} corner; {hint}")
+    for name, inputs in sorted(cells.items()):
+        sources = cell_sources(build, corner, name)
+        if sorted(inputs) != sorted(sources):
+            raise LibertyError(f"{source} records other inputs of {name} than characterise "
+                               f"reads; {hint}")
+        for label, file in sources.items():
+            try:
+                found = rules.file_digest(file)
+            except OSError:
+                found = None
+            if found != inputs[label]:
+                raise LibertyError(f"{path} was made from another {file}; {hint}")
+        characterise.check_extracted(build, name)
+    return path

@@ -88,8 +88,9 @@ def test_wrong_sense_fails_in_the_pool(build, tmp_path):
 
 
 def test_deck_that_ngspice_refuses_fails(build):
+    # a parasitic, which the device check passes over
     netlist = build / "extracted" / "ted_dly_2.spice"
-    netlist.write_text(netlist.read_text().replace("sg13_lv_nmos", "nosuchmodel"))
+    netlist.write_text(netlist.read_text().replace("Cw0 A VDD 1.2274e-16", "Cw0 A VDD {nosuch}"))
     with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
         characterise.characterise(["ted_dly_2"], [typical()], build, 2)
 
@@ -215,7 +216,7 @@ def test_one_cell_run_with_a_record_of_other_inputs_stops(both, capsys, key, val
     path = both / "char" / "tt" / "ted_or4err.json"
     record = json.loads(path.read_text())
     record[key] = value
-    path.write_text(json.dumps(record))
+    path.write_text(json.dumps(characterise.seal(record)))
     assert cli.main(["characterise", "ted_dly_2", "--corners", "tt", "--build", str(both)]) == 1
     assert message in capsys.readouterr().err
     assert not (both / "lib").exists()

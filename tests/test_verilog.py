@@ -8,9 +8,10 @@ import shutil
 import pytest
 
 from ibslicegen import __main__ as cli
-from ibslicegen import liberty, logic, netlist, verilog
+from ibslicegen import characterise, liberty, logic, netlist, spice, verilog
 
 from conftest import ROOT
+from test_characterise import copy_inputs
 
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = netlist.Subcircuit("fast", ["A", "Y", "VDD", "VSS"], {"A": "I", "Y": "O"}, [])
@@ -64,12 +65,15 @@ def test_arc_from_an_unknown_pin_fails(fast):
 # ----------------------------------------------------------------------------
 
 def verilog_build(tmp_path, library):
-    build = tmp_path / "build"
-    (build / "cdl").mkdir(parents=True)
-    (build / "lib").mkdir()
-    assert (ROOT / "build" / "cdl" / "ted_or4err.cdl").is_file(), "run make first"
-    shutil.copy(ROOT / "build" / "cdl" / "ted_or4err.cdl", build / "cdl")
-    shutil.copy(library, build / "lib" / "ted_tt_1p20V_25C.lib")
+    """ted_or4err's inputs, with library recorded as the typical Liberty that characterise wrote."""
+    build = copy_inputs(tmp_path / "build", ["ted_or4err"], records=["tt"])
+    corner = spice.load_corners(characterise.CORNERS)["tt"]
+    path = liberty.library_path(build, corner)
+    path.parent.mkdir()
+    shutil.copy(library, path)
+    record = liberty.record_path(build, corner)
+    record.parent.mkdir()
+    record.write_text(liberty.record_text(build, corner, ["ted_or4err"], path.read_text()))
     return build
 
 
