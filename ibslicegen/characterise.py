@@ -283,6 +283,19 @@ def device_widths(devices):
     return {key: round(width, 4) for key, width in widths.items()}
 
 
+def device_size(params, line):
+    """Length and total width (um) of one extracted device, or None."""
+    try:
+        length = netlist.parse_length(params["l"], line)
+        width = netlist.parse_length(params["w"], line)
+        count = float(params.get("m", "1"))
+    except (KeyError, ValueError, netlist.NetlistError):
+        return None
+    if min(length, width, count) <= 0:
+        return None
+    return length, width * count
+
+
 def extracted_devices(path, name):
     """MOS devices of the subcircuit name in an extracted netlist; parasitics are passed over."""
     devices, inside = [], False
@@ -297,20 +310,14 @@ def extracted_devices(path, name):
             inside = False
         elif inside and keyword[0] in "xm":
             if len(words) < 6 or words[5] not in netlist.DEVICE_KINDS:
-                raise CharacteriseError(f"{path}: device {words[0]} is no MOS device of the "
-                                        f"kit's schematics: {line}")
-            params = dict(word.lower().partition("=")[::2] for word in words[6:])
-            try:
-                width = netlist.parse_length(params["w"], line)
-                length = netlist.parse_length(params["l"], line)
-                count = float(params.get("m", "1"))
-                if not (width > 0 and length > 0 and count > 0):
-                    raise ValueError
-            except (KeyError, ValueError, netlist.NetlistError):
-                raise CharacteriseError(f"{path}: cannot read the size of {words[0]}: "
-                                        f"{line}") from None
+                raise CharacteriseError(f"{path}: {words[0]} is none of the MOS devices "
+                                        f"{', '.join(netlist.DEVICE_KINDS)}: {line}")
+            size = device_size(dict(word.lower().partition("=")[::2] for word in words[6:]),
+                               line)
+            if size is None:
+                raise CharacteriseError(f"{path}: cannot read the size of {words[0]}: {line}")
             devices.append((netlist.DEVICE_KINDS[words[5]], words[2], (words[1], words[3]),
-                            words[4], length, width * count))
+                            words[4], *size))
         elif inside and keyword[0] not in "cr":
             raise CharacteriseError(f"{path}: cannot read line: {line}")
     return devices
@@ -449,8 +456,6 @@ def read_record(build, corner, name):
     hint = f"characterise {name} --corners {corner.name} remakes it"
     try:
         record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharacteriseError(f"{name} has no record {path} at {corner.name}; {hint}") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise CharacteriseError(f"{path} is not a readable record: {error}; {hint}") from None
     if not isinstance(record, dict) or record.get("format") != RECORD_FORMAT:

@@ -352,8 +352,9 @@ def check_library(build, corner):
         for label, file in sources.items():
             try:
                 found = rules.file_digest(file)
-            except OSError:
-                found = None
+            except OSError as error:
+                raise LibertyError(f"{path} was made from {file}, which cannot be read now "
+                                   f"({error.strerror}); {hint}") from None
             if found != inputs[label]:
                 raise LibertyError(f"{path} was made from another {file}; {hint}")
         characterise.check_extracted(build, name)

@@ -130,6 +130,22 @@ def test_liberty_of_an_input_changed_since_stops(typical, capsys, folder, name):
     one_line(capsys, f"was made from another {changed}", "characterise --corners tt")
 
 
+def test_liberty_record_of_other_inputs_stops(typical, capsys):
+    path = liberty.record_path(typical, TYPICAL)
+    record = json.loads(path.read_text())
+    del record["cells"]["ted_or4err"]["lef"]
+    path.write_text(json.dumps(record))
+    assert cli.main(["verilog", "--build", str(typical)]) == 1
+    one_line(capsys, f"{path} records other inputs of ted_or4err")
+
+
+def test_liberty_of_a_removed_input_stops(typical, capsys):
+    netlist = typical / "extracted" / "ted_or4err.spice"
+    netlist.unlink()
+    assert cli.main(["verilog", "--build", str(typical)]) == 1
+    one_line(capsys, f"was made from {netlist}, which cannot be read now")
+
+
 def test_liberty_of_another_corner_stops(typical, tmp_path, capsys):
     table = tmp_path / "corners.toml"
     table.write_text(characterise.CORNERS.read_text().replace('process = "tt"',
@@ -161,8 +177,8 @@ def test_failed_verilog_removes_the_earlier_models(typical, capsys):
 def test_verilog_without_a_liberty_removes_the_earlier_model(typical, capsys):
     liberty.library_path(typical, TYPICAL).unlink()
     assert cli.main(["verilog", "ted_or4err", "--build", str(typical)]) == 1
-    one_line(capsys, "is missing", "characterise --corners tt")
     assert sorted(path.name for path in (typical / "verilog").iterdir()) == ["ted_dly_2.v"]
+    one_line(capsys, "is missing", "characterise --corners tt")
 
 
 # ----------------------------------------------------------------------------
@@ -244,8 +260,8 @@ def test_width_just_off_the_schematic_stops(typical, width):
     ("D9 X VSS dantenna", "cannot read line"),
     ("X9 X A VDD VDD sg13_lv_pmos w=0.1u", "cannot read the size of X9"),
     ("X9 X A VDD VDD sg13_lv_pmos w=wide l=0.13u", "cannot read the size of X9"),
-    ("X9 X A VDD rppd w=0.1u l=0.13u", "no MOS device"),
-    ("X9 X A", "no MOS device"),
+    ("X9 X A VDD rppd w=0.1u l=0.13u", "none of the MOS devices"),
+    ("X9 X A", "none of the MOS devices"),
 ])
 def test_extra_or_unreadable_device_stops(typical, line, message):
     edited(typical, ".ends ted_dly_2", f"{line}\n.ends ted_dly_2")
