@@ -191,6 +191,45 @@ def check_cut_size(report, rule, region, size):
                                            f"at {box}"))
 
 
+def check_side_edges(report, activ, boundary, space):
+    """Activ between the left and right cell edges, on an edge or half of Act.b from it."""
+    report.checked.append("edge")
+    outlines = list(boundary.merged().each())
+    if len(outlines) != 1 or not outlines[0].is_box():
+        report.findings.append(Finding("edge", f"{len(outlines)} prBoundary shapes "
+                                       f"where one box is needed"))
+        return
+    if activ.is_empty():
+        return
+    outline = outlines[0].bbox()
+    span = activ.bbox()
+    inside = db.Region(db.Box(outline.left, span.bottom, outline.right, span.top))
+    for polygon in (activ - inside).merged().each():
+        report.findings.append(Finding("edge", "Activ past the left or right cell edge",
+                                       f"at {polygon.bbox()}"))
+
+    # A neighbour keeps its own Activ the same half space from the shared edge,
+    # so Act.b holds across the abutment. Activ on the edge is a tie strip that
+    # runs on into the neighbour's strip.
+    margin = (space + 1) // 2
+    closest = None
+    for polygon in activ.merged().each():
+        for edge in (outline.left, outline.right):
+            gaps = [(abs(point.x - edge), point) for point in polygon.each_point_hull()
+                    if point.x != edge and outline.left <= point.x <= outline.right]
+            if not gaps:
+                continue
+            gap, point = min(gaps, key=lambda item: item[0])
+            closest = gap if closest is None else min(closest, gap)
+            if gap < margin:
+                report.findings.append(Finding(
+                    "edge", f"Activ {gap / 1000:.3f} um from the cell edge, below half "
+                            f"of Act.b ({margin / 1000:.3f} um)",
+                    f"at ({point.x / 1000:.3f}, {point.y / 1000:.3f})"))
+    if closest is not None and closest < HORIZON:
+        report.least["edge"] = closest
+
+
 def check_pins(report, geometry, metal):
     drawn = geometry.region(metal)
     pins = geometry.region(metal, "pin")
@@ -272,6 +311,14 @@ def geometry_checks(report, geometry, rules):
     check_separation(report, "NW.d", nmos_diffusion, nwell, value("NW.d"))
     check_enclosure(report, "pSD.c", psd, (activ & psd & nwell), value("pSD.c"))
     check_separation(report, "pSD.d", psd, nmos_diffusion, value("pSD.d"))
+
+    # The kit's deck takes every Activ shape that reaches into pSD, and then
+    # its part outside NWell, so Activ poking out of the implant is found too.
+    ties = activ.not_outside(psd) - nwell
+    check_enclosure(report, "pSD.c1", psd, ties, value("pSD.c1"))
+
+    # cell edges
+    check_side_edges(report, activ, geometry.region("prBoundary", "boundary"), value("Act.b"))
 
 
 # ----------------------------------------------------------------------------

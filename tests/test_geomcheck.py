@@ -10,11 +10,17 @@ import pytest
 from ibslicegen import flow, geomcheck
 
 
+# far from every probe shape, for probes that give no cell outline of their own
+PROBE_OUTLINE = ("prBoundary", "boundary", (-50000, -50000, 50000, 50000))
+
+
 def probe(rule_table, shapes):
     """A scratch cell holding (layer, box in nm) or (layer, purpose, shape) entries."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("probe")
+    if not any(entry[0] == "prBoundary" for entry in shapes):
+        shapes = [*shapes, PROBE_OUTLINE]
     for entry in shapes:
         name, purpose, shape = entry if len(entry) == 3 else (entry[0], "drawing", entry[1])
         number, datatype = rule_table.layer(name, purpose)
@@ -254,6 +260,26 @@ def implant_beside_nmos(gap):
     return [("pSD", (0, 0, 2000, 2000)), ("Activ", (2000 + gap, 500, 2600 + gap, 1100))]
 
 
+def implant_around_tie(enclosure):
+    return [("pSD", (0, 0, 2000, 1000)), ("Activ", (enclosure, 300, enclosure + 600, 700))]
+
+
+CELL_OUTLINE = ("prBoundary", "boundary", (0, 0, 4800, 3780))
+
+
+def activ_beside_edge(side):
+    def shapes(gap):
+        left = gap if side == "left" else 4800 - gap - 600
+        return [CELL_OUTLINE, ("Activ", (left, 1000, left + 600, 1600))]
+    return shapes
+
+
+def arm_beside_edge(gap):
+    # a tie strip on both edges with an arm that stops short of the right one
+    return [CELL_OUTLINE, ("Activ", (0, -150, 4800, 150)), ("Activ", (1000, 150, 1300, 1000)),
+            ("Activ", (1000, 700, 4800 - gap, 1000))]
+
+
 LIMITS = [
     ("Act.a", lambda d: [("Activ", (0, 0, 150 - d, 1000))]),
     ("Act.b", lambda d: two("Activ", 300, 210 - d)),
@@ -277,6 +303,10 @@ LIMITS = [
     ("Gat.d", lambda d: gate_beside_other_activ(70 - d)),
     ("pSD.c", lambda d: implant_around_pmos(180 - d)),
     ("pSD.d", lambda d: implant_beside_nmos(180 - d)),
+    ("pSD.c1", lambda d: implant_around_tie(30 - d)),
+    ("edge", activ_beside_edge("left")),
+    ("edge", activ_beside_edge("right")),
+    ("edge", arm_beside_edge),
 ]
 
 
@@ -284,6 +314,12 @@ LIMITS = [
 def test_each_limit_just_past_fails_and_at_limit_passes(rule_table, rule, shapes):
     assert rule in rules_hit(probe(rule_table, shapes(5)))
     assert rule not in rules_hit(probe(rule_table, shapes(0)))
+
+
+def test_edge_limit_is_half_the_activ_space(rule_table):
+    half = rule_nm(rule_table, "Act.b") // 2
+    assert findings(probe(rule_table, activ_beside_edge("left")(half - 5)), "edge")
+    assert probe(rule_table, activ_beside_edge("left")(half)).least["edge"] == half
 
 
 def test_least_width_is_found_in_either_order(rule_table):
@@ -493,7 +529,17 @@ def metal3_inside(rule_table):
     return change
 
 
-REVIEW = [("pin", grow_a_pin), ("Gat.d", poly_beside_first_device), ("layers", metal3_inside)]
+def tie_moved_right(rule_table):
+    # mutant 11 of make mutants SEED=5077: the VSS tie Activ moved right by 60 nm
+    def change(layout, cell):
+        index = layout.find_layer(*rule_table.layer("Activ"))
+        tie = next(shape for shape in cell.shapes(index).each() if shape.bbox().bottom < 0)
+        tie.polygon = tie.polygon.moved(60, 0)
+    return change
+
+
+REVIEW = [("pin", grow_a_pin), ("Gat.d", poly_beside_first_device), ("layers", metal3_inside),
+          ("pSD.c1", tie_moved_right), ("edge", tie_moved_right)]
 
 
 @pytest.mark.parametrize("rule, mutant", REVIEW, ids=[rule for rule, _ in REVIEW])
@@ -504,9 +550,10 @@ def test_review_mutant_is_found(built, tmp_path, rule_table, rule, mutant):
     assert rule in rules_hit(report), report.text()
 
 
-def test_second_built_cell_is_clean(built, rule_table):
-    files = flow.paths(built, "ted_dly_2")
-    report = geomcheck.check(files["draw"], files["schematic"], "ted_dly_2", rule_table)
+@pytest.mark.parametrize("name", ["ted_dly_2", "ted_errlat_1", "ted_dfrbp_1"])
+def test_other_built_cells_are_clean(built, rule_table, name):
+    files = flow.paths(built, name)
+    report = geomcheck.check(files["draw"], files["schematic"], name, rule_table)
     assert report.clean, report.text()
 
 
@@ -532,6 +579,53 @@ def test_least_implant_space_is_found_in_either_order(rule_table):
 
     assert probe(rule_table, two_nmos(250, 200)).least["pSD.d"] == 200
     assert probe(rule_table, two_nmos(200, 250)).least["pSD.d"] == 200
+
+
+def test_tie_running_out_of_its_implant_fails(rule_table):
+    shapes = [("pSD", (0, 0, 2000, 1000)), ("Activ", (1800, 300, 2400, 700))]
+    assert "not covered" in findings(probe(rule_table, shapes), "pSD.c1")[0].text
+
+
+def test_pmos_in_the_well_is_not_held_to_the_tie_enclosure(rule_table):
+    report = probe(rule_table, implant_around_pmos(30))
+    assert "pSD.c" in rules_hit(report)
+    assert "pSD.c1" not in rules_hit(report)
+
+
+# ----------------------------------------------------------------------------
+# Activ at the left and right cell edges
+# ----------------------------------------------------------------------------
+
+def tie_strip(left, right):
+    return [CELL_OUTLINE, ("pSD", (-70, -180, 4870, 180)), ("Activ", (left, -150, right, 150))]
+
+
+def test_tie_strip_flush_with_both_edges_passes(rule_table):
+    report = probe(rule_table, tie_strip(0, 4800))
+    assert report.clean, report.text()
+    assert "edge" not in report.least
+
+
+@pytest.mark.parametrize("left, right", [(-5, 4800), (0, 4805)], ids=["left", "right"])
+def test_tie_strip_just_past_an_edge_fails(rule_table, left, right):
+    assert "past" in findings(probe(rule_table, tie_strip(left, right)), "edge")[0].text
+
+
+@pytest.mark.parametrize("outline", [
+    [],
+    [("prBoundary", "boundary", (0, 0, 2400, 3780)),
+     ("prBoundary", "boundary", (3000, 0, 4800, 3780))],
+    [("prBoundary", "boundary", (0, 0, 4800, 3780)),
+     ("prBoundary", "boundary", (0, 3780, 2400, 4000))],
+], ids=["none", "two", "not-a-box"])
+def test_cell_outline_other_than_one_box_fails(rule_table, outline):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    for name, purpose, box in [*outline, ("Activ", "drawing", (1000, 1000, 1600, 1600))]:
+        cell.shapes(layout.layer(*rule_table.layer(name, purpose))).insert(db.Box(*box))
+    report = geomcheck.geometry_report(layout, cell, rule_table)
+    assert "prBoundary" in findings(report, "edge")[0].text
 
 
 # ----------------------------------------------------------------------------
@@ -805,6 +899,18 @@ def nmos_on_both_sides(layer):
     return shapes
 
 
+def ties_in_implant(rule_table, first, second):
+    right = first + 600 + 1000 + 600 + second
+    return [("pSD", (0, 0, right, 1600)),
+            ("Activ", (first, 500, first + 600, 1100)),
+            ("Activ", (right - second - 600, 500, right - second, 1100))]
+
+
+def activ_between_edges(rule_table, first, second):
+    return [CELL_OUTLINE, ("Activ", (first, 1000, first + 600, 1600)),
+            ("Activ", (4800 - second - 600, 1000, 4800 - second, 1600))]
+
+
 def series_gates(rule_table, first, second):
     return gate_stack(rule_table, (first, second))
 
@@ -826,29 +932,31 @@ def spaces(layer, width_rule):
 
 # report rule, table rule, name, two features at unequal distances left to right
 ORDERS = [
-    ("Act.a", "Act.a", "bars",         widths("Activ")),
-    ("Gat.a", "Gat.a", "bars",         widths("GatPoly")),
-    ("M1.a",  "M1.a",  "bars",         widths("Metal1")),
-    ("M2.a",  "Mn.a",  "bars",         widths("Metal2")),
-    ("Act.b", "Act.b", "bars",         spaces("Activ", "Act.a")),
-    ("Gat.b", "Gat.b", "bars",         spaces("GatPoly", "Gat.a")),
-    ("Gat.b", "Gat.b", "series-gates", series_gates),
-    ("M1.b",  "M1.b",  "bars",         spaces("Metal1", "M1.a")),
-    ("M2.b",  "Mn.b",  "bars",         spaces("Metal2", "Mn.a")),
-    ("Cnt.b", "Cnt.b", "row",          contacts_in_row),
-    ("V1.b",  "V1.b",  "row",          vias_in_row),
-    ("Cnt.c", "Cnt.c", "enclosure",    contacts_in_activ),
-    ("Cnt.d", "Cnt.d", "enclosure",    poly_contacts),
-    ("Cnt.e", "Cnt.e", "beside-activ", poly_contacts_beside_activ),
-    ("Cnt.f", "Cnt.f", "beside-gate",  contacts_around_gate),
-    ("M1.c1", "M1.c1", "enclosure",    contacts_under_metal1),
-    ("V1.c",  "V1.c",  "enclosure",    vias_in_metal1),
-    ("M2.c",  None,    "enclosure",    vias_in_metal2),
-    ("Gat.d", "Gat.d", "beside-activ", poly_on_both_sides_of_activ),
-    ("NW.c",  "NW.c",  "enclosure",    pmos_pair(0, 0)),
-    ("NW.d",  "NW.d",  "beside-well",  nmos_on_both_sides("NWell")),
-    ("pSD.c", "pSD.c", "enclosure",    pmos_pair(1000, 0)),
-    ("pSD.d", "pSD.d", "beside-pSD",   nmos_on_both_sides("pSD")),
+    ("Act.a",  "Act.a",  "bars",         widths("Activ")),
+    ("Gat.a",  "Gat.a",  "bars",         widths("GatPoly")),
+    ("M1.a",   "M1.a",   "bars",         widths("Metal1")),
+    ("M2.a",   "Mn.a",   "bars",         widths("Metal2")),
+    ("Act.b",  "Act.b",  "bars",         spaces("Activ", "Act.a")),
+    ("Gat.b",  "Gat.b",  "bars",         spaces("GatPoly", "Gat.a")),
+    ("Gat.b",  "Gat.b",  "series-gates", series_gates),
+    ("M1.b",   "M1.b",   "bars",         spaces("Metal1", "M1.a")),
+    ("M2.b",   "Mn.b",   "bars",         spaces("Metal2", "Mn.a")),
+    ("Cnt.b",  "Cnt.b",  "row",          contacts_in_row),
+    ("V1.b",   "V1.b",   "row",          vias_in_row),
+    ("Cnt.c",  "Cnt.c",  "enclosure",    contacts_in_activ),
+    ("Cnt.d",  "Cnt.d",  "enclosure",    poly_contacts),
+    ("Cnt.e",  "Cnt.e",  "beside-activ", poly_contacts_beside_activ),
+    ("Cnt.f",  "Cnt.f",  "beside-gate",  contacts_around_gate),
+    ("M1.c1",  "M1.c1",  "enclosure",    contacts_under_metal1),
+    ("V1.c",   "V1.c",   "enclosure",    vias_in_metal1),
+    ("M2.c",   None,     "enclosure",    vias_in_metal2),
+    ("Gat.d",  "Gat.d",  "beside-activ", poly_on_both_sides_of_activ),
+    ("NW.c",   "NW.c",   "enclosure",    pmos_pair(0, 0)),
+    ("NW.d",   "NW.d",   "beside-well",  nmos_on_both_sides("NWell")),
+    ("pSD.c",  "pSD.c",  "enclosure",    pmos_pair(1000, 0)),
+    ("pSD.d",  "pSD.d",  "beside-pSD",   nmos_on_both_sides("pSD")),
+    ("pSD.c1", "pSD.c1", "enclosure",    ties_in_implant),
+    ("edge",   "Act.b",  "cell-edges",   activ_between_edges),
 ]
 
 
