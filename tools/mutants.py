@@ -5,7 +5,11 @@
 import argparse
 import pathlib
 import random
+import re
+import shutil
+import signal
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -29,9 +33,21 @@ SIDES      = ("left", "right", "bottom", "top")
 STEP       = 5
 STEPS      = 20
 
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
 
 class MutantError(Exception):
     pass
+
+
+class Stopped(Exception):
+    def __init__(self, number):
+        self.number = number
+        super().__init__(f"stopped by {signal.Signals(number).name}; no mutants kept")
+
+
+def stop(number, frame):
+    raise Stopped(number)
 
 
 # ----------------------------------------------------------------------------
@@ -87,7 +103,10 @@ def make_mutant(gds, name, rule_table, mutant, target):
         cell.shapes(index).insert(move(polygon, side, amount))
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    layout.write(str(target), options)
+    try:
+        layout.write(str(target), options)
+    except RuntimeError as error:
+        raise MutantError(f"cannot write {target}: {error}") from None
 
 
 def describe(mutant):
@@ -109,15 +128,57 @@ def run(args):
         if not path.is_file():
             raise MutantError(f"{path} is missing, build the cell first")
     out = pathlib.Path(args.out) if args.out else pathlib.Path(args.build) / "mutants"
-    scratch = out / args.cell
-    scratch.mkdir(parents=True, exist_ok=True)
-    for old in scratch.glob("*.gds"):
-        old.unlink()
+    folder = out / args.cell
+    for path in (out, folder):
+        if path.exists() and not path.is_dir():
+            raise MutantError(f"{path} is not a folder")
 
+    # Mutants go to a scratch folder that takes the place of the last run's
+    # only once every mutant is checked, so a stopped or failed run leaves
+    # the earlier results as they were.
+    created = [path for path in (out, *out.parents) if not path.exists()]
+    scratch = None
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        scratch = pathlib.Path(tempfile.mkdtemp(prefix=f".{args.cell}.", dir=out))
+        survivors = score(args, rule_table, gds, schematic, folder, scratch)
+        header = f"# {args.cell} seed {args.seed} count {args.count}\n"
+        (scratch / "survivors.txt").write_text(header + "".join(line + "\n"
+                                                                for line in survivors))
+    except BaseException:
+        hold_signals()
+        if scratch is not None:
+            shutil.rmtree(scratch, ignore_errors=True)
+        for path in created:
+            try:
+                path.rmdir()
+            except OSError:
+                break
+        raise
+
+    hold_signals()
+    folder.mkdir(exist_ok=True)
+    for old in folder.glob("*.gds"):
+        old.unlink()
+    for new in scratch.glob("*.gds"):
+        new.replace(folder / new.name)
+    (scratch / "survivors.txt").replace(out / "survivors.txt")
+    scratch.rmdir()
+
+
+def hold_signals():
+    """Ignore further stop signals while files are removed or moved into place."""
+    for number in STOP_SIGNALS:
+        signal.signal(number, signal.SIG_IGN)
+
+
+def score(args, rule_table, gds, schematic, folder, scratch):
+    """Draw and check each mutant; return the survivor lines."""
     # the cell itself must pass, or no mutant result means anything
     baseline = geomcheck.check(gds, schematic, args.cell, rule_table)
     if not baseline.clean:
-        raise MutantError(f"{gds} is not clean before mutation:\n{baseline.text()}")
+        raise MutantError(f"{gds} is not clean before mutation: "
+                          f"{'; '.join(finding.rule for finding in baseline.findings)}")
 
     layout, cell = geomcheck.read_layout(gds, args.cell)
     counts = {layer: len(shapes_of(layout, cell, rule_table, layer)[1]) for layer in LAYERS}
@@ -127,20 +188,26 @@ def run(args):
         mutant = draw_mutant(rng, counts)
         if mutant[1] is None:
             raise MutantError(f"{args.cell} has no {mutant[0]} shape to mutate")
-        target = scratch / f"s{args.seed}_{index:03d}.gds"
-        make_mutant(gds, args.cell, rule_table, mutant, target)
-        report = geomcheck.check(target, schematic, args.cell, rule_table)
+        name = f"s{args.seed}_{index:03d}.gds"
+        make_mutant(gds, args.cell, rule_table, mutant, scratch / name)
+        report = geomcheck.check(scratch / name, schematic, args.cell, rule_table)
         if report.clean:
             line = f"{index:3d}  {describe(mutant)}  survived"
-            survivors.append(f"{line}  {target}")
+            survivors.append(f"{line}  {folder / name}")
         else:
             caught += 1
             line = f"{index:3d}  {describe(mutant)}  caught    {report.findings[0].rule}"
         print(line, flush=True)
 
     print(f"caught {caught} of {args.count}")
-    header = f"# {args.cell} seed {args.seed} count {args.count}\n"
-    (out / "survivors.txt").write_text(header + "".join(line + "\n" for line in survivors))
+    return survivors
+
+
+def check_options(args):
+    if args.count < 1:
+        raise MutantError(f"--count {args.count}: give a count of at least 1")
+    if not re.fullmatch(r"[A-Za-z0-9_]+", args.cell):
+        raise MutantError(f"--cell {args.cell!r} is not a cell name")
 
 
 def main(argv=None):
@@ -151,12 +218,20 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", help="scratch folder, BUILD/mutants if not given")
     args = parser.parse_args(argv)
-    if args.count < 1:
-        parser.error("--count must be at least 1")
+    for number in STOP_SIGNALS:
+        signal.signal(number, stop)
     try:
+        check_options(args)
         run(args)
+    except Stopped as error:
+        print(f"mutants: {error}", file=sys.stderr)
+        return 128 + error.number
     except (MutantError, geomcheck.CheckError, rules.RuleError) as error:
         print(f"mutants: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f" {error.filename}" if error.filename else ""
+        print(f"mutants: cannot write{where}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 
