@@ -133,9 +133,9 @@ def run(args):
         if path.exists() and not path.is_dir():
             raise MutantError(f"{path} is not a folder")
 
-    # Mutants go to a scratch folder that takes the place of the last run's
-    # only once every mutant is checked, so a stopped or failed run leaves
-    # the earlier results as they were.
+    # Mutants are written to a scratch folder and moved into place only once
+    # every one is checked, so a stopped or failed run leaves the earlier
+    # results as they were.
     created = [path for path in (out, *out.parents) if not path.exists()]
     scratch = None
     try:
