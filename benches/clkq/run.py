@@ -43,6 +43,7 @@ D_RISE = 13.5e-9
 D_FALL = 28.5e-9
 STOP = 34e-9
 STEP = 1e-12
+MAX_STEP = 5e-12
 LEAD = 0.1e-9
 AFTER = 2e-9
 
@@ -207,7 +208,7 @@ def deck(bench, ted_ports, kit_ports, kit_path):
                   for clock in CLOCKS[cell]]
         lines += [f"cq_{prefix} q_{prefix} 0 {load}", instance(cell, ports, prefix)]
     lines += [""] + spice.control_start()
-    lines += [f"tran {ps(STEP)} {ps(STOP)} 0 {ps(STEP)}", ""]
+    lines += [f"tran {ps(STEP)} {ps(STOP)} 0 {ps(MAX_STEP)}", ""]
     for cell, prefix in PREFIX.items():
         # clock energy of ted_dfrbp_1 counts CLKD and STROBE as well
         drawn = " - ".join([f"{vdd:g} * i(vdd_{prefix})"] +

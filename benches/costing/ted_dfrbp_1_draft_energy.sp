@@ -37,7 +37,7 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
 
-tran 1p 27n 0 1p
+tran 1p 27n 0 5p
 
 * ----------------------------------------------------------------------------
 * Energy drawn from VDD, CLK and CLKD in one full cycle

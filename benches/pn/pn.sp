@@ -41,7 +41,7 @@ vreset  RESET_B 0 pwl(0 0 0.5n 0 {reset_end} {vdd})
 set num_threads=1
 option numdgt=9
 
-tran 1p 34n 0 1p
+tran 1p 34n 0 5p
 
 * ----------------------------------------------------------------------------
 * Clock-to-Q at 18.6 ps slew and 23.4 fF

@@ -73,7 +73,7 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
 
-tran 1p 54n 0 1p
+tran 1p 54n 0 5p
 
 * ----------------------------------------------------------------------------
 * Delays

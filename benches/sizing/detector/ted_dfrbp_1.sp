@@ -43,7 +43,7 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
 
-tran 1p 6.6n 0 1p
+tran 1p 6.6n 0 5p
 
 meas tran clk_q_rise_edge      trig v(CLK)         val=0.6 rise=1 td=0.9n
 +                              targ v(Q)           val=0.6 rise=1 td=0.9n
