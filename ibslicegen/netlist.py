@@ -179,6 +179,12 @@ def parse_cdl(text, source="CDL"):
             words = stripped.split()
             if len(words) < 2:
                 raise NetlistError(f"{source}: .SUBCKT without a name")
+            if repeated(cells, words[1]):
+                raise NetlistError(f"{source}: subcircuit {words[1]} is defined twice")
+            for index, port in enumerate(words[2:]):
+                if repeated(words[2:index + 2], port):
+                    raise NetlistError(f"{source}: port {port} is named twice on .SUBCKT "
+                                       f"{words[1]}")
             current = Subcircuit(words[1], words[2:], {}, [])
             continue
         if upper.startswith(".ENDS"):
@@ -191,12 +197,22 @@ def parse_cdl(text, source="CDL"):
             raise NetlistError(f"{source}: line outside a subcircuit: {stripped}")
         if upper[0] != "M":
             raise NetlistError(f"{source}: only MOS devices are read: {stripped}")
-        current.transistors.append(parse_mos(stripped, source))
+        device = parse_mos(stripped, source)
+        if repeated([other.name for other in current.transistors], device.name):
+            raise NetlistError(f"{source}: device name {device.name} is used twice in "
+                               f"{current.name}")
+        current.transistors.append(device)
     if current is not None:
         raise NetlistError(f"{source}: {current.name} has no .ENDS")
     if not cells:
         raise NetlistError(f"{source}: no subcircuit found")
     return cells
+
+
+def repeated(names, name):
+    """Whether name is among names. SPICE and CDL names ignore case, so the extractor
+    and the simulator take Q and q for one name."""
+    return name.casefold() in {other.casefold() for other in names}
 
 
 def parse_mos(line, source):
@@ -242,6 +258,15 @@ def sections(text):
         if match:
             found[-1].append(match.group(1))
     return [section for section in found if section]
+
+
+def template_cell(text, path, cell):
+    """The subcircuit of a filled template, which holds exactly the template's own cell."""
+    cells = parse_cdl(text, str(path))
+    others = sorted(name for name in cells if name != cell)
+    if others:
+        raise NetlistError(f"{path}: .SUBCKT {others[0]} is not the template's cell {cell}")
+    return check_cell(cells[cell], str(path))
 
 
 def read_cell(path, cell):

@@ -32,11 +32,11 @@ def outputs(build, name="ted_dly_2"):
                   if path.is_file()) if build.exists() else []
 
 
-def failed_once(capsys, *texts):
+def failed_once(capsys, *texts, cell="ted_dly_2"):
     """The build failed with one line on stderr naming each text."""
     error = capsys.readouterr().err
     assert error.count("\n") == 1, error
-    assert error.startswith("ibslicegen: ted_dly_2, ")
+    assert error.startswith(f"ibslicegen: {cell}, ")
     for text in texts:
         assert str(text) in error, error
     return error
@@ -112,6 +112,54 @@ def test_bad_template_fails_and_writes_nothing(cells, tmp_path, capsys, case, me
     assert build(tmp_path / "build") == 1
     failed_once(capsys, cells / "ted_dly_2.cdl.tmpl", message)
     assert outputs(tmp_path / "build") == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ted_errlat_1_port_twice.cdl.tmpl", "port Q is named twice on .SUBCKT ted_errlat_1"),
+    ("ted_errlat_1_device_twice.cdl.tmpl", "device name MN1 is used twice in ted_errlat_1"),
+    ("ted_errlat_1_renamed.cdl.tmpl", ".SUBCKT ted_errlat_2 is not the template's cell "
+                                      "ted_errlat_1"),
+])
+def test_template_names_twice_or_renamed_fail(cells, tmp_path, capsys, case, message):
+    template = cells / "ted_errlat_1.cdl.tmpl"
+    shutil.copy(CASES / case, template)
+    folder = tmp_path / "build"
+    assert cli.main(["build", "ted_errlat_1", "--build", str(folder)]) == 1
+    failed_once(capsys, f"{template}: {message}", cell="ted_errlat_1")
+    assert outputs(folder, "ted_errlat_1") == []
+
+
+@pytest.mark.parametrize("subckt, devices, message", [
+    (".SUBCKT probe A X x VDD VSS", ("MN0", "MN1"), "port x is named twice"),
+    (".SUBCKT probe A X VDD VSS", ("MN0", "mn0"), "device name mn0 is used twice"),
+    (".SUBCKT probe A X VDD VSS", ("MN0", "MN1"), None),
+])
+def test_names_that_differ_only_in_case_are_one_name(subckt, devices, message):
+    lines = [subckt, "*.PININFO A:I X:O VDD:B VSS:B",
+             f"{devices[0]} X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u",
+             f"{devices[1]} X A VDD VDD sg13_lv_pmos w=0.3u l=0.13u", ".ENDS"]
+    if message is None:
+        assert [device.name for device in netlist.parse_cdl("\n".join(lines))["probe"]
+                .transistors] == list(devices)
+    else:
+        with pytest.raises(netlist.NetlistError, match=f"^probe.cdl: {message}"):
+            netlist.parse_cdl("\n".join(lines), "probe.cdl")
+
+
+def test_subcircuit_defined_twice_fails():
+    cell = ".SUBCKT probe A X VDD VSS\n.ENDS\n"
+    with pytest.raises(netlist.NetlistError, match="subcircuit PROBE is defined twice"):
+        netlist.parse_cdl(cell + cell.replace("probe", "PROBE"), "probe.cdl")
+
+
+def test_costing_template_of_another_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "SIZES", tmp_path / "sizes.toml")
+    flow.SIZES.write_text("[costing_other.1]\n")
+    text = (CASES / "costing_garbled.cdl.tmpl").read_text()
+    (tmp_path / "costing_other.cdl.tmpl").write_text(text.replace("MN0 Y VSS", "MN0 Y A VSS"))
+    with pytest.raises(netlist.NetlistError, match="costing_garbled is not the template's cell "
+                                                   "costing_other"):
+        flow.cost("costing_other", folder=tmp_path)
 
 
 def test_output_that_only_feeds_a_gate_fails():
