@@ -131,8 +131,9 @@ def _check_file(table, path, digest):
         raise KitError(f"cannot read kit file {path} ({error.strerror}); the rule table "
                        f"{table.path} was made from it") from None
     if found != digest:
-        raise KitError(f"kit file {path} differs from the one the rule table {table.path} "
-                       f"was made from; regenerate the table with make rules")
+        raise KitError(f"kit file {path} differs from the one recorded in the rule table "
+                       f"{table.path}, so this kit is not the one the table was made from; "
+                       f"make rules would record the changed file as good")
 
 
 def check_sources(table, root):

@@ -109,6 +109,25 @@ def test_changed_kit_file_fails_and_writes_nothing(tmp_path, capsys, key):
     assert files_under(build) == []
 
 
+@pytest.mark.parametrize("command, name", [
+    ("build", rules.KITS[rules.DEFAULT_KIT]["cell_lef"]),
+    ("characterise", "libs.tech/ngspice/models/cornerMOSlv.lib"),
+])
+def test_changed_kit_file_is_reported_without_advice_to_record_it(tmp_path, capsys, command,
+                                                                   name):
+    pdk = kit_copy(tmp_path)
+    changed = pdk / rules.DEFAULT_KIT / name
+    change_one_byte(changed)
+    build = tmp_path / "build"
+    assert cli.main([command, "--pdk-root", str(pdk), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert error.splitlines() == [
+        f"ibslicegen: kit file {changed} differs from the one recorded in the rule table "
+        f"{rules.DEFAULT_TABLE}, so this kit is not the one the table was made from; "
+        f"make rules would record the changed file as good"]
+    assert files_under(build) == []
+
+
 @pytest.mark.parametrize("value", ['"sha256:12"', '"md5:' + "0" * 64 + '"', "3"])
 def test_garbled_source_digest_fails(tmp_path, value):
     text = rules.DEFAULT_TABLE.read_text()
