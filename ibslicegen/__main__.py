@@ -3,13 +3,14 @@
 # ============================================================================
 
 import argparse
+import contextlib
 import json
 import pathlib
 import sys
 import time
 
-from . import (block, characterise, compare, flow, geomcheck, liberty, logic, measure, netlist,
-               placement, rules, spice, template, tracks, verilog)
+from . import (block, characterise, compare, flow, geomcheck, interrupt, liberty, logic, measure,
+               netlist, placement, rules, spice, template, tracks, verilog)
 
 ERRORS = (block.BlockError, flow.FlowError, geomcheck.CheckError, netlist.NetlistError,
           placement.PlacementError, rules.KitError, rules.RuleError, template.TemplateError,
@@ -17,6 +18,9 @@ ERRORS = (block.BlockError, flow.FlowError, geomcheck.CheckError, netlist.Netlis
           logic.LogicError, measure.MeasureError, spice.SpiceError, verilog.VerilogError)
 
 TYPICAL = "tt"
+
+# commands whose solver runs a signal ends
+SOLVING = ("build", "bench", "cost")
 
 
 def library_cells():
@@ -331,8 +335,9 @@ def main(argv=None):
                 "corner": command_corner, "compare": command_compare, "block": command_block}
     try:
         check_options(args)
-        commands[args.command](args)
-    except characterise.Interrupted as error:
+        with interrupt.watched() if args.command in SOLVING else contextlib.nullcontext():
+            commands[args.command](args)
+    except (characterise.Interrupted, interrupt.Interrupted) as error:
         print(f"ibslicegen: {error}", file=sys.stderr)
         return 128 + error.number
     except (*ERRORS, OSError) as error:

@@ -12,7 +12,7 @@ import time
 
 import klayout.db as klayout_db
 
-from . import draw, frame, geomcheck, lef, netlist, placement, rules, template, tracks
+from . import draw, frame, geomcheck, interrupt, lef, netlist, placement, rules, template, tracks
 from .netlist import Transistor
 from .rules import file_digest
 
@@ -394,9 +394,14 @@ def build_cell(name, build, steps=STEPS, rule_path=None):
     timings = {}
     try:
         for step in steps:
+            interrupt.check()
             start = time.perf_counter()
             cell.run(step, RUNNERS[step])
             timings[step] = time.perf_counter() - start
+    except interrupt.Interrupted as error:
+        remove_outputs(name, build, steps)
+        raise interrupt.Interrupted(error.number, f"{name}, {step} step: {error}; the outputs "
+                                                  f"of its steps are removed") from None
     except STEP_ERRORS as error:
         remove_outputs(name, build, steps)
         text = str(error)

@@ -8,6 +8,8 @@ import math
 
 from ortools.sat.python import cp_model
 
+from . import interrupt
+
 from .netlist import SUPPLIES, Transistor
 
 SEED = 1
@@ -378,7 +380,9 @@ def solve(model, limit, seed, what):
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = limit
-    status = solver.Solve(model)
+    solver.parameters.catch_sigint_signal = False
+    with interrupt.solving(solver.StopSearch):
+        status = solver.Solve(model)
     if status != cp_model.OPTIMAL:
         raise PlacementError(f"CP-SAT ended {solver.StatusName(status)} {what} "
                              f"(deterministic limit {limit})")
@@ -614,6 +618,7 @@ def arrange(pairs, left=(), right=()):
 
     # each further pair: the contact column or columns before it, then its gate column
     for subset in range(1, 1 << count):
+        interrupt.check()
         for i in range(count):
             if not subset >> i & 1:
                 continue
@@ -700,6 +705,7 @@ def arrange_blocks(blocks):
 
     best, parent = {(0, None, None): (0, EMPTY, 0)}, {}
     for subset in range(1 << count):
+        interrupt.check()
         for last in [None] if subset == 0 else range(count):
             for last_mirror in [None] if subset == 0 else (0, 1):
                 key = (subset, last, last_mirror)

@@ -7,6 +7,7 @@ import dataclasses
 import z3
 
 from . import frame as framing
+from . import interrupt
 from .netlist import SUPPLIES
 from .template import snap_up
 
@@ -134,6 +135,8 @@ class Model:
         self.context = z3.Context()
         self.solver = z3.Optimize(ctx=self.context)
         self.solver.set("rlimit", rlimit)
+        # z3 would take SIGINT for itself and give unknown; interrupt.watched takes it
+        self.solver.set("ctrl_c", False)
         z3.set_param("smt.random_seed", seed)
         z3.set_param("sat.random_seed", seed)
         self.true = z3.BoolVal(True, self.context)
@@ -161,11 +164,13 @@ class Model:
         return choice
 
     def put(self, table, node, net, term):
+        interrupt.check()
         if node not in table:
             raise TrackError(f"node {node} lies off the routing grid")
         table[node].setdefault(net, []).append(term)
 
     def used(self, table, node, net):
+        interrupt.check()
         terms = table[node].get(net)
         return z3.Or(terms) if terms else self.false
 
@@ -742,7 +747,8 @@ def solve(model, widening, cost):
     model.solver.minimize(widening)
     if model.least_wiring:
         model.solver.minimize(cost)
-    result = model.solver.check()
+    with interrupt.solving(model.context.interrupt):
+        result = model.solver.check()
     if result == z3.unknown:
         raise TrackError(f"z3 gave unknown ({model.solver.reason_unknown()}) with rlimit "
                          f"{model.rlimit} ({model.description})")

@@ -3,15 +3,24 @@
 # ============================================================================
 
 import argparse
+import contextlib
+import os
+import random
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
+import time
+import types
 
 import pytest
+import z3
+from ortools.sat.python import cp_model
 
 from ibslicegen import __main__ as cli
-from ibslicegen import flow, netlist, rules, tracks
+from ibslicegen import flow, interrupt, netlist, placement, rules, tracks
 
 from conftest import ROOT, change_one_byte, kit_copy
 
@@ -75,6 +84,104 @@ def test_single_step_reruns_from_earlier_outputs(tmp_path):
 def test_step_without_its_input_fails(tmp_path, capsys):
     assert cli.main(["build", "ted_dly_2", "--build", str(tmp_path), "--steps", "route"]) == 1
     assert "run the schematic step first" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Signals during a build
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("number, step, after", [
+    (signal.SIGINT, "place", "schematic"),
+    (signal.SIGTERM, "route", "place"),
+])
+def test_a_signal_stops_a_build_and_leaves_no_output(tmp_path, number, step, after):
+    build = tmp_path / "build"
+    command = [sys.executable, "-m", "ibslicegen", "build", "ted_dfrbp_1", "--build", str(build)]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        # the record of the step before is the last file written ahead of the signal,
+        # polled a bounded number of times
+        for _ in range(1200):
+            if flow.record_path(build, "ted_dfrbp_1", after).exists():
+                break
+            time.sleep(0.05)
+        os.killpg(process.pid, number)
+        sent = time.monotonic()
+        _, error = process.communicate(timeout=60)
+        stopped = time.monotonic() - sent
+    finally:
+        process.kill()
+        process.wait()
+    assert process.returncode == 128 + number
+    assert error.splitlines() == [f"ibslicegen: ted_dfrbp_1, {step} step: stopped by "
+                                  f"{signal.Signals(number).name}; the outputs of its steps "
+                                  f"are removed"]
+    assert stopped < 5
+    assert files_under(build) == []
+
+
+@contextlib.contextmanager
+def late_signal(number):
+    """A signal to this process once the solver of the block has run for a while."""
+    sender = threading.Timer(0.5, os.kill, (os.getpid(), number))
+    with interrupt.watched():
+        sender.start()
+        try:
+            yield
+        finally:
+            sender.cancel()
+
+
+def test_a_signal_ends_a_z3_run():
+    # n + 1 pigeons in n holes, which z3 takes minutes to refute
+    context = z3.Context()
+    solver = z3.Optimize(ctx=context)
+    solver.set("ctrl_c", False)
+    holes = 14
+    at = [[z3.Bool(f"at_{i}_{j}", context) for j in range(holes)] for i in range(holes + 1)]
+    for i in range(holes + 1):
+        solver.add(z3.Or(at[i]))
+    for j in range(holes):
+        for i in range(holes + 1):
+            for k in range(i + 1, holes + 1):
+                solver.add(z3.Not(z3.And(at[i][j], at[k][j])))
+    model = types.SimpleNamespace(solver=solver, context=context, least_wiring=False,
+                                  rlimit=10**12, description="pigeon holes")
+    zero = z3.IntVal(0, context)
+    start = time.monotonic()
+    with pytest.raises(interrupt.Interrupted, match="stopped by SIGINT"):
+        with late_signal(signal.SIGINT):
+            tracks.solve(model, zero, zero)
+    assert time.monotonic() - start < 3
+
+
+def test_a_signal_ends_a_cp_sat_run():
+    # most satisfied clauses of a random 3-SAT, which CP-SAT takes seconds to prove
+    generator = random.Random(1)
+    model = cp_model.CpModel()
+    values = [model.NewBoolVar(f"value_{i}") for i in range(60)]
+    satisfied = []
+    for k in range(400):
+        chosen = generator.sample(values, 3)
+        literals = [v if generator.random() < 0.5 else v.Not() for v in chosen]
+        clause = model.NewBoolVar(f"clause_{k}")
+        model.AddBoolOr(literals).OnlyEnforceIf(clause)
+        satisfied.append(clause)
+    model.Maximize(sum(satisfied))
+    start = time.monotonic()
+    with pytest.raises(interrupt.Interrupted, match="stopped by SIGTERM"):
+        with late_signal(signal.SIGTERM):
+            placement.solve(model, 100.0, 1, "of random clauses")
+    assert time.monotonic() - start < 3
+
+
+def test_signal_handlers_are_restored_after_a_build(tmp_path):
+    before = [signal.getsignal(number) for number in interrupt.SIGNALS]
+    assert cli.main(["build", "ted_dly_2", "--steps", "schematic", "--build",
+                     str(tmp_path)]) == 0
+    assert [signal.getsignal(number) for number in interrupt.SIGNALS] == before
+    assert signal.set_wakeup_fd(-1) == -1
 
 
 # ----------------------------------------------------------------------------
