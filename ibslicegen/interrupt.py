@@ -99,4 +99,9 @@ def watched():
             signal.signal(number, action)
         os.close(reading)
         os.close(writing)
-    check()
+
+        # later solver runs of this process must not see this signal
+        taken = list(_received)
+        _received.clear()
+    if taken:
+        raise Interrupted(taken[0])

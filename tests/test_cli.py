@@ -176,12 +176,21 @@ def test_a_signal_ends_a_cp_sat_run():
     assert time.monotonic() - start < 3
 
 
-def test_signal_handlers_are_restored_after_a_build(tmp_path):
+def test_a_signal_at_the_end_is_reported(tmp_path, capsys):
+    def build_then_signal(*args):
+        flow.build_cell("ted_dly_2", tmp_path, ("schematic",))
+        os.kill(os.getpid(), signal.SIGTERM)
+
     before = [signal.getsignal(number) for number in interrupt.SIGNALS]
-    assert cli.main(["build", "ted_dly_2", "--steps", "schematic", "--build",
-                     str(tmp_path)]) == 0
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(cli, "command_build", build_then_signal)
+        assert cli.main(["build", "ted_dly_2", "--build", str(tmp_path)]) == 128 + signal.SIGTERM
+    assert capsys.readouterr().err == "ibslicegen: stopped by SIGTERM\n"
+
+    # handlers as they were, and no signal left over for the next solver run
     assert [signal.getsignal(number) for number in interrupt.SIGNALS] == before
     assert signal.set_wakeup_fd(-1) == -1
+    interrupt.check()
 
 
 # ----------------------------------------------------------------------------
