@@ -240,6 +240,19 @@ def step_lef(name, build, rule_path=None):
     write_atomic(files["lef"], lef.write_lef(need(files["draw"], "draw"), name, info, rule_table))
 
 
+def section_title(text, device):
+    """Title of the ruled section that holds a device line."""
+    lines = text.splitlines()
+    title = None
+    for index, line in enumerate(lines):
+        if (netlist.RULE_LINE.match(line) and index + 2 < len(lines)
+                and netlist.RULE_LINE.match(lines[index + 2])):
+            title = lines[index + 1].lstrip("*").strip()
+        if line.split()[:1] == [device]:
+            return title
+    return None
+
+
 def cost(name, rule_path=None, folder=COSTING, route=None):
     """Placement of a template that is not drawn yet, and the width it needs before routing.
 
@@ -254,8 +267,13 @@ def cost(name, rule_path=None, folder=COSTING, route=None):
     sizes = netlist.load_sizes(SIZES, name, 1, row.grid / 1000)
     text = netlist.fill_template(path, sizes)
     cell = netlist.check_cell(netlist.parse_cdl(text, str(path))[name], str(path))
-    columns, results = placement.place(cell.transistors, row, kept=cell.ports,
-                                       sections=netlist.sections(text))
+    try:
+        columns, results = placement.place(cell.transistors, row, kept=cell.ports,
+                                           sections=netlist.sections(text))
+    except placement.SectionError as error:
+        title = section_title(text, error.devices[0])
+        where = f'section "{title}"' if title else "devices ahead of the first section title"
+        raise FlowError(f"{path}, {where}: {error}") from None
     contacts = tracks.contact_plan(cell, columns, row)
     layout = frame.build(columns, row, {index for index, _ in contacts})
     gates = [column for column in columns if column.kind == "gate"]

@@ -23,6 +23,16 @@ class PlacementError(Exception):
     pass
 
 
+class SectionError(PlacementError):
+    """A ruled section with more pairs than arrange orders exactly."""
+
+    def __init__(self, devices, count):
+        self.devices = devices
+        super().__init__(f"a section of {count} gate columns, {devices[0]} to {devices[-1]}, "
+                         f"is more than the {MAX_PAIRS} that are arranged exactly; split it "
+                         f"into more sections")
+
+
 @dataclasses.dataclass(frozen=True)
 class Pair:
     """One gate column: an NMOS, a PMOS or both; split when their gate nets differ."""
@@ -744,7 +754,10 @@ def place_sections(transistors, template, kept, sections):
     groups = []
     for section in sections:
         devices = fold([by_name[name] for name in section], template.max_width, template.grid)
-        groups.append([pair for leaf in split_leaves(devices, kept) for pair in leaf])
+        pairs = [pair for leaf in split_leaves(devices, kept) for pair in leaf]
+        if len(pairs) > MAX_PAIRS:
+            raise SectionError(section, len(pairs))
+        groups.append(pairs)
 
     # alone first, then again between its neighbours once the order is known
     blocks = [arrange(pairs)[0] for pairs in groups]

@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from ibslicegen import netlist
+from ibslicegen import __main__ as cli
+from ibslicegen import flow, netlist, placement
 
 from conftest import ROOT
 
@@ -46,7 +47,8 @@ def test_template_passes_the_schematic_checks(cell):
 def test_variant_is_the_draft_without_its_detector():
     text, full = runner.filled("ted_dfrbp_1_draft")
     _, variant = runner.filled("ted_dfrbp_1_nodetector")
-    detector = dict(runner.sections(text, "draft"))["Detector of a slowly settling master"]
+    detector = {name for title, names in runner.sections(text, "draft")
+                if title.startswith("Detector") for name in names}
     kept = [device for device in full.transistors if device.name not in detector]
     rewired = [device.__class__(**{**device.__dict__,
                                    "source": "VSS" if device.source == "err_foot"
@@ -175,6 +177,65 @@ def test_device_outside_the_column_names_fails():
         **{**cell.transistors[-1].__dict__, "name": "MNX"})
     with pytest.raises(runner.CostingError, match="not MNk or MPk"):
         runner.costing(cell, text, "lone")
+
+
+# ----------------------------------------------------------------------------
+# Placement by the cost command
+# ----------------------------------------------------------------------------
+
+COSTED = cli.costing_templates()
+DRAFT_TEMPLATE = runner.TEMPLATES / "ted_dfrbp_1_draft.cdl.tmpl"
+
+
+def test_every_costing_template_is_costed():
+    assert set(COSTED) == {"ted_dfrbp_1_draft", "ted_dfrbp_1_headerstrobe",
+                           "ted_dfrbp_1_nodetector"}
+
+
+@pytest.mark.parametrize("name", COSTED)
+def test_cost_command_places_the_template(name, capsys):
+    assert cli.main(["cost", name]) == 0
+    assert re.match(rf"{name}: \d+ sites \(", capsys.readouterr().out)
+
+
+def merged_detector(tmp_path):
+    """The draft with its three detector sections under the first title alone."""
+    text = DRAFT_TEMPLATE.read_text()
+    for title in ("Detector sampling latch, transparent while the strobe is low",
+                  "Detector comparator and keeper"):
+        ruled = re.search(rf"^\* -+\n\* {title}\n\* -+\n", text, re.MULTILINE)
+        text = text[:ruled.start()] + text[ruled.end():]
+    (tmp_path / DRAFT_TEMPLATE.name).write_text(text)
+    return tmp_path / DRAFT_TEMPLATE.name
+
+
+def test_section_over_the_limit_names_template_and_section(tmp_path):
+    path = merged_detector(tmp_path)
+    with pytest.raises(flow.FlowError) as caught:
+        flow.cost("ted_dfrbp_1_draft", folder=tmp_path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}, section \"Detector of a slowly settling master, "
+                              f"strobe delay\": a section of 20 gate columns, MN27 to MP44,")
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("limit, fails", [(7, True), (8, False)])
+def test_section_just_past_the_limit_fails(monkeypatch, limit, fails):
+    monkeypatch.setattr(placement, "MAX_PAIRS", limit)
+    if fails:
+        with pytest.raises(flow.FlowError, match='section "Slave latch, transparent while CLK '
+                                                 'is high": a section of 8 gate columns'):
+            flow.cost("ted_dfrbp_1_nodetector")
+    else:
+        assert flow.cost("ted_dfrbp_1_nodetector")["columns"] == 29
+
+
+def test_section_title_of_a_device():
+    text = DRAFT_TEMPLATE.read_text()
+    assert flow.section_title(text, "MN44") == "Detector comparator and keeper"
+    assert flow.section_title(text, "MN0") == "Clock phases"
+    assert flow.section_title("MN0 Y A VSS VSS nmos\n" + text, "MN0") is None
+    assert flow.section_title(text, "MN99") is None
 
 
 # ----------------------------------------------------------------------------
