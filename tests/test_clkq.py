@@ -258,6 +258,29 @@ def test_missing_kit_netlist_fails_with_its_message(tmp_path, capsys):
     assert not (tmp_path / "run").exists()
 
 
+KIT_STAND_IN = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n"
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                  "--kit-netlist"])
+def test_path_of_the_wrong_kind_fails_with_one_line(tmp_path, capsys, name):
+    files = signoff_files(tmp_path)
+    kit = tmp_path / "kit.spice"
+    kit.write_text(KIT_STAND_IN)
+    (tmp_path / "taken.txt").write_text("kept\n")
+    wrong = tmp_path / "taken.txt" if name == "SIGNOFF_DIR" else tmp_path
+    if name == "--kit-netlist":
+        kit = wrong
+    else:
+        files[name] = str(wrong)
+    assert runner.main(["--kit-netlist", str(kit)], files) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and len(captured.err.splitlines()) == 1
+    kind = "file, not a folder" if name == "SIGNOFF_DIR" else "folder, not a file"
+    assert f"{wrong} is a {kind}" in captured.err
+    assert not (tmp_path / "run").exists()
+
+
 @pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                   "SIGNOFF_VDD", "SIGNOFF_CORNER"])
 def test_bench_outside_signoff_fails(tmp_path, capsys, name):

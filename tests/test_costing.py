@@ -389,6 +389,19 @@ def test_detector_flags_late_q_and_no_early_one(tmp_path):
         assert values[late] > 1.1 * values[early]
 
 
+@pytest.mark.parametrize("under", ["", "sub"])
+def test_build_on_a_file_fails_with_one_line(tmp_path, capsys, under):
+    taken = tmp_path / "taken.txt"
+    taken.write_text("kept\n")
+    build = taken / under if under else taken
+    assert runner.main(["ted_dfrbp_1_nodetector", "--build", str(build)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"costing: --build {build} ")
+    assert len(captured.err.splitlines()) == 1
+    assert taken.read_text() == "kept\n"
+
+
 def test_run_without_the_kit_fails(tmp_path, monkeypatch):
     text, _ = runner.filled("ted_dfrbp_1_nodetector")
     runner.write_schematic("ted_dfrbp_1_nodetector", text, tmp_path)

@@ -259,6 +259,35 @@ def test_signoff_corner_needs_every_variable(monkeypatch):
     assert runner.signoff_corner() == spice.Corner("ss", "ss", 1.08, 125.0)
 
 
+@pytest.mark.parametrize("under", ["", "sub"])
+def test_build_on_a_file_fails_with_one_line(tmp_path, capsys, under):
+    taken = tmp_path / "README.md"
+    taken.write_text("kept\n")
+    build = taken / under if under else taken
+    assert runner.main(["--build", str(build), "--no-kit"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"pn: --build {build} ")
+    assert len(captured.err.splitlines()) == 1
+    assert taken.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_signoff_path_of_the_wrong_kind_fails(tmp_path, monkeypatch, capsys, name):
+    folder, taken = tmp_path / "run", tmp_path / "taken.spice"
+    taken.write_text("* taken\n")
+    paths = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": taken, "SIGNOFF_NETLIST": taken}
+    paths[name] = taken if name == "SIGNOFF_DIR" else tmp_path
+    for key, value in dict(paths, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2",
+                           SIGNOFF_TEMP="25").items():
+        monkeypatch.setenv(key, str(value))
+    assert runner.main(["--signoff"]) == 1
+    captured = capsys.readouterr()
+    kind = "file, not a folder" if name == "SIGNOFF_DIR" else "folder, not a file"
+    assert captured.err == f"pn: {name} {paths[name]} is a {kind}\n"
+    assert not folder.exists()
+
+
 # ----------------------------------------------------------------------------
 # Second reading of the clock energy
 # ----------------------------------------------------------------------------

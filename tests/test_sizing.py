@@ -494,6 +494,36 @@ def test_deck_of_a_cell_without_a_template_fails(tmp_path, capsys):
     assert "no schematic template for nocell" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("under", ["", "sub"])
+def test_build_on_a_file_fails_with_one_line(tmp_path, capsys, under):
+    taken = tmp_path / "taken.txt"
+    taken.write_text("kept\n")
+    build = taken / under if under else taken
+    assert runner.main(["--build", str(build)]) == 1
+    assert detector.main(["--build", str(build)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    prefixes = [line.split(": --build ")[0] for line in captured.err.splitlines()]
+    assert prefixes == ["sizing", "detector"], captured.err
+    assert str(taken) in captured.err and "is a file, not a folder" in captured.err
+    assert taken.read_text() == "kept\n"
+
+
+def test_deck_that_is_a_folder_fails(tmp_path, capsys):
+    assert runner.main([str(tmp_path), "--build", str(tmp_path / "build")]) == 1
+    assert capsys.readouterr().err == f"sizing: deck {tmp_path} is a folder, not a file\n"
+
+
+def test_paths_just_inside_pass(tmp_path):
+    assert runner.folder_path(tmp_path / "new" / "deeper", "--build") == \
+        tmp_path / "new" / "deeper"
+    assert runner.folder_path(tmp_path, "--build") == tmp_path
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    assert runner.file_path(tmp_path / "deck.sp", "deck") == tmp_path / "deck.sp"
+    with pytest.raises(runner.SizingError, match="is missing"):
+        runner.file_path(tmp_path / "other.sp", "deck")
+
+
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(runner.SizingError, match="ted_dly_2.cdl is missing"):
         runner.prelayout("ted_dly_2", tmp_path)

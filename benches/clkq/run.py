@@ -4,6 +4,7 @@
 
 import argparse
 import dataclasses
+import importlib.util
 import math
 import os
 import pathlib
@@ -62,6 +63,17 @@ class BenchError(Exception):
     pass
 
 
+def load_sizing_runner():
+    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" /
+                                                  "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+sizing = load_sizing_runner()
+
+
 @dataclasses.dataclass(frozen=True)
 class Settings:
     corner: str
@@ -86,9 +98,9 @@ def settings(environ):
     found = Settings(environ["SIGNOFF_CORNER"], vdd, pathlib.Path(environ["SIGNOFF_DIR"]),
                      pathlib.Path(environ["SIGNOFF_HEADER"]),
                      pathlib.Path(environ["SIGNOFF_NETLIST"]))
-    for what, path in (("header", found.header), ("netlist", found.netlist)):
-        if not path.is_file():
-            raise BenchError(f"signoff's {what} {path} is missing")
+    sizing.file_path(found.header, "signoff's header", BenchError)
+    sizing.file_path(found.netlist, "signoff's netlist", BenchError)
+    sizing.folder_path(found.folder, "SIGNOFF_DIR", BenchError)
     return found
 
 
@@ -116,6 +128,8 @@ def subckt_ports(path, cell):
 
 def kit_netlist(path=KIT_NETLIST):
     path = pathlib.Path(path)
+    if path.is_dir():
+        raise BenchError(f"--kit-netlist {path} is a folder, not a file")
     if not path.is_file():
         raise BenchError(f"the extracted kit flop {path} is missing; make it with "
                          f"'signoff extract signoff/ted.toml {KIT_CELL}' (make extract)")
@@ -325,7 +339,7 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
     try:
         found = run(settings(os.environ if environ is None else environ), args.kit_netlist)
-    except (BenchError, spice.SpiceError, liberty.LibertyError) as error:
+    except (BenchError, spice.SpiceError, liberty.LibertyError, OSError) as error:
         print(f"clkq: {error}", file=sys.stderr)
         return 1
     print(printout(found))

@@ -402,6 +402,7 @@ def main(argv=None):
     failures = []
     energies = {}
     try:
+        load_sizing_runner().folder_path(args.build, "--build", CostingError)
         if not args.no_simulation:
             rules.check_models(rules.load(), rules.kit_root())
         for cell in args.variants:
@@ -425,7 +426,7 @@ def main(argv=None):
             failures += [f"{KIT_CELL}: {line}" for line in judge(kit)]
             print("idle clock energy per cycle beside the kit flop")
             print(energy_ratios(energies, kit))
-    except (CostingError, rules.KitError, rules.RuleError) as error:
+    except (CostingError, rules.KitError, rules.RuleError, OSError) as error:
         print(f"costing: {error}", file=sys.stderr)
         return 1
     for line in failures:

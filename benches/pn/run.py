@@ -390,6 +390,10 @@ def signoff_run():
     build = os.environ.get("SIGNOFF_DIR")
     if not header or not drawn or not build:
         raise PnError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must all be set")
+    sizing = costing.load_sizing_runner()
+    sizing.file_path(header, "SIGNOFF_HEADER", PnError)
+    sizing.file_path(drawn, "SIGNOFF_NETLIST", PnError)
+    sizing.folder_path(build, "SIGNOFF_DIR", PnError)
     jobs = ratio_jobs([corner], RATIOS, build, header)
     jobs.append((("drawn", None), CELL, pathlib.Path(drawn), corner,
                  pathlib.Path(build) / corner.name / "drawn", header))
@@ -416,6 +420,8 @@ def main(argv=None):
                         help="one corner from signoff's variables, printing ratio = X")
     args = parser.parse_args(argv)
     try:
+        if not args.signoff:
+            costing.load_sizing_runner().folder_path(args.build, "--build", PnError)
         rules.check_models(rules.load(), rules.kit_root())
         if args.signoff:
             signoff_run()
@@ -442,7 +448,7 @@ def main(argv=None):
             rows = {key: value for (name, key), value in found.items()
                     if name == corner.name and key != KIT_CELL}
             choices[corner.name] = (rows, choose(rows))
-    except (PnError, spice.SpiceError, rules.KitError, rules.RuleError) as error:
+    except (PnError, spice.SpiceError, rules.KitError, rules.RuleError, OSError) as error:
         print(f"pn: {error}", file=sys.stderr)
         return 1
     blocks = []

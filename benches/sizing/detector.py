@@ -156,14 +156,14 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=STEPS)
     args = parser.parse_args(argv)
     try:
-        if not DECK.is_file():
-            raise DetectorError(f"deck {DECK} is missing")
+        runner.file_path(DECK, "deck", DetectorError)
+        runner.folder_path(args.build, "--build", DetectorError)
         if args.steps < 1:
             raise DetectorError(f"{args.steps} bisection steps")
         runner.check_models()
         runner.make_schematics([CELL], args.build)
         rows, limit, problems = sweep(args.build, steps=args.steps)
-    except (DetectorError, runner.SizingError) as error:
+    except (DetectorError, runner.SizingError, OSError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
     print(table(rows, limit))

@@ -36,6 +36,32 @@ class SizingError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Paths given on the command line
+# ----------------------------------------------------------------------------
+
+def folder_path(path, what, error=SizingError):
+    """path, unless it or a folder above it is a file, where no folder can be made."""
+    path = pathlib.Path(path)
+    for above in (path, *path.parents):
+        if above.is_dir():
+            break
+        if above == path and above.exists():
+            raise error(f"{what} {path} is a file, not a folder")
+        if above.exists():
+            raise error(f"{what} {path} lies under {above}, which is a file, not a folder")
+    return path
+
+
+def file_path(path, what, error=SizingError):
+    path = pathlib.Path(path)
+    if path.is_dir():
+        raise error(f"{what} {path} is a folder, not a file")
+    if not path.is_file():
+        raise error(f"{what} {path} is missing")
+    return path
+
+
+# ----------------------------------------------------------------------------
 # Schematics
 # ----------------------------------------------------------------------------
 
@@ -209,12 +235,12 @@ def main(argv=None):
         if not decks:
             raise SizingError(f"no deck in {DECKS}")
         for deck in decks:
-            if not deck.is_file():
-                raise SizingError(f"deck {deck} is missing")
+            file_path(deck, "deck")
+        folder_path(args.build, "--build")
         check_models()
         make_schematics(sorted({deck.stem for deck in decks}), args.build)
         rows = [row for deck in decks for row in run_deck(deck, args.build)]
-    except SizingError as error:
+    except (SizingError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     print(table(rows))
