@@ -23,7 +23,8 @@ BLOCK_OUT   := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_STEPS := synth floorplan place cts route finish
 
 .PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
-        test pytest signoff pending bench cost sizing pn mutants rules lock clean
+        test pytest signoff pending bench cost sizing sizing-extracted pn mutants \
+        rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every view of every cell into build/
@@ -137,6 +138,13 @@ cost: $(PY)
 sizing: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --build $(BUILD)/sizing
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/detector.py --build $(BUILD)/sizing
+
+# The same decks on the netlists that make extract wrote, build/sizing-extracted/.
+# ted_dfrbp_1 is left out, because its deck reads levels at times set for the
+# pre-layout flop, and the clkq bench of signoff measures the drawn one.
+sizing-extracted: $(PY)
+	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --extracted $(BUILD)/extracted \
+	    --build $(BUILD)/sizing-extracted $(foreach cell,$(LIB_CELLS) ted_errlat_1,benches/sizing/$(cell).sp)
 
 # P/N ratio sweep of ted_dfrbp_1 beside the kit flop, build/pn/pn_table.txt
 pn: $(PY)

@@ -6,6 +6,7 @@ import dataclasses
 import importlib.util
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -14,7 +15,8 @@ from ibslicegen import characterise, netlist, spice
 from conftest import ROOT, change_one_byte, kit_copy
 
 DECKS = ROOT / "benches" / "sizing"
-LOG = ROOT / "tests" / "cases" / "sizing_ted_dly_2.txt"
+CASES = ROOT / "tests" / "cases"
+LOG = CASES / "sizing_ted_dly_2.txt"
 NAMES = ["a_x_rise_sizes", "a_x_fall_sizes", "a_x_rise_slow300nm", "a_x_fall_slow300nm"]
 
 
@@ -474,6 +476,114 @@ def test_measure_that_is_never_met_fails(tmp_path, capsys):
     assert runner.main([str(deck), "--build", str(tmp_path / "build")]) == 1
     captured = capsys.readouterr()
     assert "a_x_fall_sizes" in captured.err and captured.out == ""
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlists
+# ----------------------------------------------------------------------------
+
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+@pytest.fixture(scope="module")
+def extracted_dly():
+    path = EXTRACTED / "ted_dly_2.spice"
+    if not path.is_file():
+        result = subprocess.run(["signoff", "extract", "signoff/ted.toml", "ted_dly_2"],
+                                cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return path
+
+
+def test_extracted_run_leaves_out_the_altered_devices(extracted_dly, tmp_path, capsys):
+    build = tmp_path / "build"
+    assert runner.main([str(DECKS / "ted_dly_2.sp"), "--build", str(build),
+                        "--extracted", str(extracted_dly.parent)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "ted_dly_2.sp: Slow stages at L 0.30 um left out, as it alters devices by name"
+    assert lines[1] == f"netlists: extracted, {extracted_dly.parent}/CELL.spice"
+    assert [line.split()[-4:-2] for line in lines[3:]] == [["rise", "sizes"], ["fall", "sizes"]]
+    copied = (build / "spice" / "ted_dly_2.spice").read_text()
+    assert copied.endswith(extracted_dly.read_text())
+
+
+def test_missing_extracted_netlist_fails_with_one_line(tmp_path, capsys):
+    build = tmp_path / "build"
+    assert runner.main([str(DECKS / "ted_dly_2.sp"), "--build", str(build),
+                        "--extracted", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"sizing: extracted netlist {tmp_path}/ted_dly_2.spice is missing\n"
+    assert not build.exists()
+
+
+def test_extracted_ports_in_another_order_fail_with_one_line(tmp_path, capsys):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    shutil.copy(CASES / "ted_dly_2_ports_swapped.spice", folder / "ted_dly_2.spice")
+    build = tmp_path / "build"
+    assert runner.main([str(DECKS / "ted_dly_2.sp"), "--build", str(build),
+                        "--extracted", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == (f"sizing: {folder}/ted_dly_2.spice lists the ports of ted_dly_2 as "
+                            f"X A VDD VSS, but its schematic as A X VDD VSS\n")
+    assert not (build / "ted_dly_2").exists()
+
+
+def test_extracted_ports_in_the_schematic_order_pass(schematics, tmp_path):
+    (tmp_path / "cdl").mkdir()
+    shutil.copy(schematics / "cdl" / "ted_dly_2.cdl", tmp_path / "cdl")
+    source = tmp_path / "ted_dly_2.spice"
+    source.write_text((CASES / "ted_dly_2_ports_swapped.spice").read_text()
+                      .replace("ted_dly_2 X A VDD VSS", "ted_dly_2 A X VDD VSS"))
+    target = runner.use_extracted("ted_dly_2", tmp_path, tmp_path)
+    assert target == tmp_path / "spice" / "ted_dly_2.spice"
+    assert target.read_text().endswith(source.read_text())
+
+
+ALTERED = """\
+title
+vsrc A 0 0
+.control
+* ----------------------------------------------------------------------------
+* Plain
+* ----------------------------------------------------------------------------
+alter @vsrc[dc] = 1
+meas tran a_x_rise_plain trig v(A) val=0.6 rise=1 targ v(X) val=0.6 rise=1
+* ----------------------------------------------------------------------------
+* Wider
+* ----------------------------------------------------------------------------
+alter @n.xdut.xmn1.nsg13_lv_nmos[w] = 1u
+meas tran a_x_rise_wider trig v(A) val=0.6 rise=1 targ v(X) val=0.6 rise=1
+* ----------------------------------------------------------------------------
+* Last
+* ----------------------------------------------------------------------------
+meas tran a_x_fall_last trig v(A) val=0.6 fall=1 targ v(X) val=0.6 fall=1
+.endc
+.end
+"""
+
+
+def test_sections_altering_devices_are_left_out():
+    text, dropped = runner.without_device_alters(ALTERED, "deck")
+    assert dropped == ["Wider"]
+    assert runner.declared(text, "deck") == ["a_x_rise_plain", "a_x_fall_last"]
+    assert "@vsrc[dc]" in text and text.endswith(".endc\n.end\n")
+    plain = ALTERED.replace("@n.xdut.xmn1.nsg13_lv_nmos[w]", "@vsrc[ac]")
+    assert runner.without_device_alters(plain, "deck") == (plain, [])
+
+
+@pytest.mark.parametrize("text, message", [
+    (ALTERED.replace(".control\n", ".control\nalter @n.xdut.xmn0.nsg13_lv_nmos[w] = 1u\n"),
+     "ahead of its first ruled section"),
+    (ALTERED.replace(".endc\n", ""), "exactly one .control block"),
+    (ALTERED.replace(".control\n", ""), "exactly one .control block"),
+    (ALTERED + ".control\n.endc\n", "exactly one .control block"),
+])
+def test_deck_that_cannot_be_cut_fails(text, message):
+    with pytest.raises(runner.SizingError, match=message):
+        runner.without_device_alters(text, "deck")
 
 
 # ----------------------------------------------------------------------------

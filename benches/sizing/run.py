@@ -1,5 +1,5 @@
 # ============================================================================
-# run.py    pre-layout sizing decks through ngspice
+# run.py    sizing decks through ngspice
 # ============================================================================
 
 import argparse
@@ -29,6 +29,11 @@ VDD = 1.2
 DECLARED = re.compile(r"^\s*meas\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s+targ=", re.MULTILINE)
 LEVEL_PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+at=\s*\S+)?[ \t]*$", re.MULTILINE)
+CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
+END_CONTROL = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
+
+# an alter of a name with a dot in it reaches a device inside the cell
+DEVICE_ALTER = re.compile(r"^\s*alter\s+@[^\s\[]*\.", re.IGNORECASE)
 
 
 class SizingError(Exception):
@@ -121,6 +126,27 @@ def prelayout(cell, build):
     return target
 
 
+def use_extracted(cell, folder, build):
+    """FOLDER/CELL.spice in place of the pre-layout copy, once its ports match the schematic's."""
+    build = pathlib.Path(build)
+    source = pathlib.Path(folder) / f"{cell}.spice"
+
+    # the decks call the cell by position
+    try:
+        ports = netlist.subckt_ports(source, cell)
+        expected = netlist.read_cell(build / "cdl" / f"{cell}.cdl", cell).ports
+        text = source.read_text()
+    except (netlist.NetlistError, OSError) as error:
+        raise SizingError(str(error)) from None
+    if ports != expected:
+        raise SizingError(f"{source} lists the ports of {cell} as {' '.join(ports)}, "
+                          f"but its schematic as {' '.join(expected)}")
+    target = build / "spice" / f"{cell}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {cell}.spice    {cell} as extracted, from {source}\n" + text)
+    return target
+
+
 # ----------------------------------------------------------------------------
 # Decks and measures
 # ----------------------------------------------------------------------------
@@ -184,13 +210,44 @@ def check_models():
         raise SizingError(str(error))
 
 
-def run_deck(deck, build):
-    """Rows of cell, arc, edge, variant and delay (ps) of one deck."""
+def without_device_alters(text, source):
+    """The deck less every ruled section of its control block that alters a device of the
+    cell, and the titles of the sections left out."""
+    lines = text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if CONTROL.match(line)]
+    ends = [index for index, line in enumerate(lines) if END_CONTROL.match(line)]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SizingError(f"{source} needs exactly one .control block, closed by .endc")
+    start, end = starts[0], ends[0]
+    titles = [index for index in range(start, end - 2)
+              if netlist.RULE_LINE.match(lines[index]) and netlist.RULE_LINE.match(lines[index + 2])]
+    bounds = list(zip([start] + titles, titles + [end]))
+    kept, dropped = lines[:start], []
+    for number, (first, last) in enumerate(bounds):
+        if not any(DEVICE_ALTER.match(line) for line in lines[first:last]):
+            kept += lines[first:last]
+        elif number == 0:
+            raise SizingError(f"{source} alters a device ahead of its first ruled section")
+        else:
+            dropped.append(lines[first + 1].lstrip("*").strip())
+    return "".join(kept + lines[end:]), dropped
+
+
+def run_deck(deck, build, extracted=False):
+    """Rows of cell, arc, edge, variant and delay (ps) of one deck.
+
+    On an extracted netlist, whose devices are named X0, X1 and so on, the sections that
+    alter devices by their schematic names are left out.
+    """
     deck, build = pathlib.Path(deck), pathlib.Path(build)
     try:
         text = deck.read_text()
     except FileNotFoundError:
         raise SizingError(f"deck {deck} is missing")
+    if extracted:
+        text, dropped = without_device_alters(text, deck)
+        for title in dropped:
+            print(f"{deck.name}: {title} left out, as it alters devices by name")
     names = declared(text, deck)
     folder = build / deck.stem
     shutil.rmtree(folder, ignore_errors=True)
@@ -225,24 +282,40 @@ def table(rows):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pre-layout delays of the sizing decks.")
+    parser = argparse.ArgumentParser(description="Delays of the sizing decks, on the "
+                                                 "pre-layout schematics or extracted netlists.")
     parser.add_argument("decks", nargs="*", type=pathlib.Path,
                         help="decks named after their cells (default: benches/sizing/*.sp)")
     parser.add_argument("--build", type=pathlib.Path, default=BUILD)
+    parser.add_argument("--extracted", type=pathlib.Path, default=None, metavar="FOLDER",
+                        help="run on FOLDER/CELL.spice, as signoff extract writes it, in place "
+                             "of the pre-layout schematic")
     args = parser.parse_args(argv)
     decks = args.decks or sorted(DECKS.glob("*.sp"))
+    cells = sorted({deck.stem for deck in decks})
     try:
         if not decks:
             raise SizingError(f"no deck in {DECKS}")
         for deck in decks:
             file_path(deck, "deck")
         folder_path(args.build, "--build")
+        if args.extracted:
+            for cell in cells:
+                file_path(args.extracted / f"{cell}.spice", "extracted netlist")
         check_models()
-        make_schematics(sorted({deck.stem for deck in decks}), args.build)
-        rows = [row for deck in decks for row in run_deck(deck, args.build)]
+        make_schematics(cells, args.build)
+        if args.extracted:
+            for cell in cells:
+                use_extracted(cell, args.extracted, args.build)
+        rows = [row for deck in decks
+                for row in run_deck(deck, args.build, extracted=bool(args.extracted))]
     except (SizingError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
+    if args.extracted:
+        print(f"netlists: extracted, {args.extracted}/CELL.spice")
+    else:
+        print(f"netlists: pre-layout schematics, {args.build}/cdl/CELL.cdl")
     print(table(rows))
     return 0
 
