@@ -4,7 +4,6 @@
 
 import argparse
 import dataclasses
-import importlib.util
 import math
 import os
 import pathlib
@@ -14,6 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.sizing import run as sizing  # noqa: E402
 from ibslicegen import characterise, liberty, measure, spice  # noqa: E402
 
 CELL = "ted_dfrbp_1"
@@ -61,17 +61,6 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:[^\n]*)(?:\n\+[^\n]*)*)",
 
 class BenchError(Exception):
     pass
-
-
-def load_sizing_runner():
-    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" /
-                                                  "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sizing = load_sizing_runner()
 
 
 @dataclasses.dataclass(frozen=True)
