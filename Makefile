@@ -144,7 +144,8 @@ sizing: $(PY)
 # pre-layout flop, and the clkq bench of signoff measures the drawn one.
 sizing-extracted: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --extracted $(BUILD)/extracted \
-	    --build $(BUILD)/sizing-extracted $(foreach cell,$(LIB_CELLS) ted_errlat_1,benches/sizing/$(cell).sp)
+	    --build $(BUILD)/sizing-extracted \
+	    $(foreach cell,$(LIB_CELLS) ted_errlat_1,benches/sizing/$(cell).sp)
 
 # P/N ratio sweep of ted_dfrbp_1 beside the kit flop, build/pn/pn_table.txt
 pn: $(PY)

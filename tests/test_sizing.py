@@ -500,7 +500,8 @@ def test_extracted_run_leaves_out_the_altered_devices(extracted_dly, tmp_path, c
     assert runner.main([str(DECKS / "ted_dly_2.sp"), "--build", str(build),
                         "--extracted", str(extracted_dly.parent)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "ted_dly_2.sp: Slow stages at L 0.30 um left out, as it alters devices by name"
+    assert lines[0] == ("ted_dly_2.sp: Slow stages at L 0.30 um left out, as it alters "
+                        "devices by name")
     assert lines[1] == f"netlists: extracted, {extracted_dly.parent}/CELL.spice"
     assert [line.split()[-4:-2] for line in lines[3:]] == [["rise", "sizes"], ["fall", "sizes"]]
     copied = (build / "spice" / "ted_dly_2.spice").read_text()

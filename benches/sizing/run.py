@@ -219,8 +219,8 @@ def without_device_alters(text, source):
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise SizingError(f"{source} needs exactly one .control block, closed by .endc")
     start, end = starts[0], ends[0]
-    titles = [index for index in range(start, end - 2)
-              if netlist.RULE_LINE.match(lines[index]) and netlist.RULE_LINE.match(lines[index + 2])]
+    ruled = [bool(netlist.RULE_LINE.match(line)) for line in lines]
+    titles = [index for index in range(start, end - 2) if ruled[index] and ruled[index + 2]]
     bounds = list(zip([start] + titles, titles + [end]))
     kept, dropped = lines[:start], []
     for number, (first, last) in enumerate(bounds):
