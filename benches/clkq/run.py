@@ -13,6 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.sizing import run as sizing  # noqa: E402
 from ibslicegen import characterise, liberty, measure, spice  # noqa: E402
 
 CELL = "ted_dfrbp_1"
@@ -87,9 +88,9 @@ def settings(environ):
     found = Settings(environ["SIGNOFF_CORNER"], vdd, pathlib.Path(environ["SIGNOFF_DIR"]),
                      pathlib.Path(environ["SIGNOFF_HEADER"]),
                      pathlib.Path(environ["SIGNOFF_NETLIST"]))
-    for what, path in (("header", found.header), ("netlist", found.netlist)):
-        if not path.is_file():
-            raise BenchError(f"signoff's {what} {path} is missing")
+    sizing.file_path(found.header, "signoff's header", BenchError)
+    sizing.file_path(found.netlist, "signoff's netlist", BenchError)
+    sizing.folder_path(found.folder, "SIGNOFF_DIR", BenchError)
     return found
 
 
@@ -117,6 +118,8 @@ def subckt_ports(path, cell):
 
 def kit_netlist(path=KIT_NETLIST):
     path = pathlib.Path(path)
+    if path.is_dir():
+        raise BenchError(f"--kit-netlist {path} is a folder, not a file")
     if not path.is_file():
         raise BenchError(f"the extracted kit flop {path} is missing; make it with "
                          f"'signoff extract signoff/ted.toml {KIT_CELL}' (make extract)")
@@ -326,7 +329,7 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
     try:
         found = run(settings(os.environ if environ is None else environ), args.kit_netlist)
-    except (BenchError, spice.SpiceError, liberty.LibertyError) as error:
+    except (BenchError, spice.SpiceError, liberty.LibertyError, OSError) as error:
         print(f"clkq: {error}", file=sys.stderr)
         return 1
     print(printout(found))
