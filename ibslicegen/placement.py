@@ -6,8 +6,6 @@ import dataclasses
 import itertools
 import math
 
-from ortools.sat.python import cp_model
-
 from . import interrupt
 
 from .netlist import SUPPLIES, Transistor
@@ -309,6 +307,10 @@ class LeafResult:
 
 
 def order_leaf(pairs, limit=DETERMINISTIC_LIMIT, seed=SEED):
+    # CP-SAT is imported where it solves, because it loads pandas, and that
+    # second would delay every command of the generator
+    from ortools.sat.python import cp_model
+
     count = len(pairs)
     if count == 1:
         only = pairs[0]
@@ -386,6 +388,8 @@ def order_leaf(pairs, limit=DETERMINISTIC_LIMIT, seed=SEED):
 
 def solve(model, limit, seed, what):
     """One worker, a fixed seed and a deterministic limit; anything but OPTIMAL fails."""
+    from ortools.sat.python import cp_model
+
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
@@ -441,6 +445,8 @@ def join_leaves(chains, limit=DETERMINISTIC_LIMIT, seed=SEED):
 
 
 def join_by_cp_sat(chains, limit=DETERMINISTIC_LIMIT, seed=SEED):
+    from ortools.sat.python import cp_model
+
     count = len(chains)
     options = [(chain, mirrored(chain)) for chain in chains]
     model = cp_model.CpModel()

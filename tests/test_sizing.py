@@ -190,8 +190,8 @@ def test_latch_fault_fails_the_deck(schematics, tmp_path, device, position, net,
 def test_latch_window_that_ends_before_its_edge_fails(schematics, tmp_path):
     rise = figures(runner.run_deck(latch_deck(tmp_path, 1), schematics))
     edge = D_RISE_TRIGGER + rise[("D to Q", "rise", "sizes")] / 1000
-    stop = "tran 1p 1.1n 0 1p"
-    late = latch_deck(tmp_path, 1, (stop, f"tran 1p {edge + 0.005:.4f}n 0 1p"))
+    stop = "tran 1p 1.1n 0 5p"
+    late = latch_deck(tmp_path, 1, (stop, f"tran 1p {edge + 0.005:.4f}n 0 5p"))
     assert figures(runner.run_deck(late, schematics)) == pytest.approx(rise, rel=1e-3)
     early = latch_deck(tmp_path, 1, (stop, f"tran 1p {edge - 0.005:.4f}n 0 1p"))
     with pytest.raises(runner.SizingError, match="measure +d_q_rise_sizes"):

@@ -75,13 +75,15 @@ set num_threads=1
 * gives a negative delay, and a missing or inverted edge leaves the measure
 * unmet, and either fails the run. Each window is simulated up to 0.6 ns
 * after its last input edge, so that an edge of a later window is never
-* taken. The step is held to 1 ps because at 2 ps ngspice stopped with a time
-* step too small at a RESET_B rising edge.
+* taken. The largest step is 5 ps. At 2 ps an earlier sizing of the latch
+* stopped with a time step too small at a RESET_B rising edge, and the
+* present one runs clean at 5 ps with every delay within 0.15 ps of a run at
+* 1 ps.
 * Variant sizes is at 23.4 fF and load2ff at 2 fF. Variants afterclear and
 * gatehigh are function checks at 23.4 fF.
 
 * Window 1, D to Q rising
-tran 1p 1.1n 0 1p
+tran 1p 1.1n 0 5p
 meas tran d_q_rise_sizes         trig v(D)       val=0.6 rise=1 td=0.4n
 +                                targ v(q_load)  val=0.6 rise=1 td=0n
 meas tran d_q_rise_load2ff       trig v(D)       val=0.6 rise=1 td=0.4n
@@ -89,7 +91,7 @@ meas tran d_q_rise_load2ff       trig v(D)       val=0.6 rise=1 td=0.4n
 destroy all
 
 * Window 2, Q = 1 holds through GATE falling and D changes, GATE to Q falling
-tran 1p 2.9n 0 1p
+tran 1p 2.9n 0 5p
 meas tran gate_q_fall_sizes      trig v(GATE)    val=0.6 rise=1 td=2.2n
 +                                targ v(q_load)  val=0.6 fall=1 td=1n
 meas tran gate_q_fall_load2ff    trig v(GATE)    val=0.6 rise=1 td=2.2n
@@ -97,7 +99,7 @@ meas tran gate_q_fall_load2ff    trig v(GATE)    val=0.6 rise=1 td=2.2n
 destroy all
 
 * Window 3, Q = 0 holds through GATE falling and D changes, GATE to Q rising
-tran 1p 4.7n 0 1p
+tran 1p 4.7n 0 5p
 meas tran gate_q_rise_sizes      trig v(GATE)    val=0.6 rise=1 td=4n
 +                                targ v(q_load)  val=0.6 rise=1 td=2.8n
 meas tran gate_q_rise_load2ff    trig v(GATE)    val=0.6 rise=1 td=4n
@@ -105,7 +107,7 @@ meas tran gate_q_rise_load2ff    trig v(GATE)    val=0.6 rise=1 td=4n
 destroy all
 
 * Window 4, RESET_B to Q falling while GATE is low
-tran 1p 5.7n 0 1p
+tran 1p 5.7n 0 5p
 meas tran resetb_q_fall_sizes    trig v(RESET_B) val=0.6 fall=1 td=5n
 +                                targ v(q_load)  val=0.6 fall=1 td=4.6n
 meas tran resetb_q_fall_load2ff  trig v(RESET_B) val=0.6 fall=1 td=5n
@@ -113,25 +115,25 @@ meas tran resetb_q_fall_load2ff  trig v(RESET_B) val=0.6 fall=1 td=5n
 destroy all
 
 * Window 5, Q = 0 under RESET_B low and after its release while GATE is low
-tran 1p 8.8n 0 1p
+tran 1p 8.8n 0 5p
 meas tran gate_q_rise_afterclear trig v(GATE)    val=0.6 rise=1 td=8.1n
 +                                targ v(q_load)  val=0.6 rise=1 td=5.6n
 destroy all
 
 * Window 6, RESET_B clears Q while GATE is high and D is high
-tran 1p 9.5n 0 1p
+tran 1p 9.5n 0 5p
 meas tran resetb_q_fall_gatehigh trig v(RESET_B) val=0.6 fall=1 td=8.8n
 +                                targ v(q_load)  val=0.6 fall=1 td=8.7n
 destroy all
 
 * Window 7, Q = 0 under RESET_B low, then follows D once RESET_B rises
-tran 1p 10.7n 0 1p
+tran 1p 10.7n 0 5p
 meas tran resetb_q_rise_gatehigh trig v(RESET_B) val=0.6 rise=1 td=10n
 +                                targ v(q_load)  val=0.6 rise=1 td=9.4n
 destroy all
 
 * Window 8, D to Q falling
-tran 1p 11.4n 0 1p
+tran 1p 11.4n 0 5p
 meas tran d_q_fall_sizes         trig v(D)       val=0.6 fall=1 td=10.7n
 +                                targ v(q_load)  val=0.6 fall=1 td=10.6n
 meas tran d_q_fall_load2ff       trig v(D)       val=0.6 fall=1 td=10.7n
