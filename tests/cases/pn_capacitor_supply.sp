@@ -34,7 +34,7 @@ vreset  RESET_B 0 pwl(0 0 0.5n 0 {reset_end} {vdd})
 {osdi}
 set num_threads=1
 
-tran 1p 26n 0 1p
+tran 1p 26n 0 5p
 
 meas tran zero_start_supply find v(VDD) at=5.9n
 meas tran zero_end_supply   find v(VDD) at=10.9n
