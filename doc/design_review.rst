@@ -776,3 +776,110 @@ tests). Severity is again the effect on a user.
      - make mutants SEED=1220 and ten runs of `signoff run signoff/ted.toml --only drc,lvs` at
        d7ea78d, one on the real cell and one per survivor, and the same at 1d43bb7 with three
        runs
+
+6. Repairs of the fourth review
+===============================
+
+A fourth review tried commit 75005af with bad input, interrupts, stale files in build/ and layout
+mutants, and compared the input capacitance of the characteriser with the kit's own Liberty. The
+table below carries its eleven cases. For cases 1 to 8 the new tests were copied into a work tree
+of 75005af and run there, and every test of a failing input failed there. The exceptions are
+named in the row. Severity is again the effect on a user.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - `make mutants SEED=5077` mutant 11 moved the VSS tie Activ of ted_or4err 60 nm right,
+       past the cell edge. The geometric check passed it, and the kit's DRC failed it on pSD.c1
+       and the abutment check on Act.b.
+     - bad layout passed the own check
+     - The check holds pSD.c1 (0.03 um) on every Activ inside pSD and outside NWell. Activ may
+       not pass the left or right cell edge, and a corner that does not lie on the edge keeps
+       half of Act.b (0.105 um) from it, so two cells keep Act.b across an abutment. The kit's
+       84 cells draw their tie strips from edge to edge and keep every other corner that far.
+     - tests/test_geomcheck.py (pSD.c1 at 30 and 25 nm, the edge rule at 105 and 100 nm on
+       both sides, a tie 5 nm past either edge, a missing or split outline, least values in both
+       orders, mutant 11 on a built ted_or4err); tests/test_mutants.py (seed 5077). Mutant 11
+       and mutants 3, 4 and 22 of that seed, each in place of the cell, in `signoff run
+       signoff/ted.toml --only drc,lvs`: mutant 11 fails drc on pSD.c1, and the other three
+       pass both and are the review:mutant:seed5077 rows of signoff/pending
+   * - 2
+     - A template with Q twice on its .SUBCKT line, or two devices named MN1, built with exit 0,
+       and a .SUBCKT renamed to ted_errlat_2 ended in a KeyError traceback.
+     - wrong cell built
+     - The CDL reader refuses a port named twice, a device name used twice and a subcircuit
+       defined twice, comparing names without case as SPICE does. The schematic step and the
+       cost command refuse a .SUBCKT whose name is not the template's cell. Each stops with
+       one line that names the template and the name.
+     - tests/test_bad_input.py with tests/cases/ted_errlat_1_port_twice.cdl.tmpl,
+       ted_errlat_1_device_twice.cdl.tmpl and ted_errlat_1_renamed.cdl.tmpl, names that differ
+       in case, a subcircuit defined twice and a costing template of another cell
+   * - 3
+     - Records of build/char edited by hand, a Liberty edited after characterisation, and a
+       netlist extracted before the schematic changed were each taken as fresh, with exit 0.
+     - wrong Liberty released
+     - Every record of build/char carries the SHA-256 of its own content (record format 3).
+       Each Liberty gets a record in build/steps with its digest and those of the records,
+       extracted netlists and LEF it was made from, and compare and verilog check it first.
+       Before a run, and for every kept cell, the characteriser compares the devices of the
+       extracted netlist with build/cdl (widths summed by kind, gate, diffusion nets, bulk and
+       L). Each refusal names the file and the command that remakes it.
+     - tests/test_stale.py (an edited record, an edited Liberty with compare and verilog, a
+       Liberty without its record, l_min 0.15 um built and not extracted, a kept cell with a
+       stale netlist, widths 0.9999 and 1.0001 um, garbled records)
+   * - 4
+     - SIGINT 25 s into `build ted_dfrbp_1` was swallowed inside z3 and the build exited 0 228 s
+       later. SIGINT 4 s into tools/mutants.py ended in a KeyboardInterrupt traceback.
+     - interrupt ignored
+     - For build, bench and cost, the signal handlers only record the signal, and a watcher
+       thread interrupts z3 and CP-SAT, which no longer take SIGINT themselves. The build
+       removes the outputs of its steps and exits 128 plus the signal's number with one line.
+       SIGINT or SIGTERM 25, 150 and 200 s into a build of ted_dfrbp_1 ended it within 0.4 to
+       0.8 s with no file left. Mutants are written into a scratch folder and moved into place
+       only after the last one is checked.
+     - tests/test_cli.py (SIGINT during place and SIGTERM during route of a real build of
+       ted_dfrbp_1, a signal inside a z3 run and a CP-SAT run); tests/test_mutants.py (SIGINT
+       and SIGTERM on a real run, earlier results kept). The z3 and CP-SAT tests use the new
+       interrupt module and were not run on 75005af, where the build test exits -2 and -15.
+       The check step does not poll, and a signal during it waits for it to end (1.7 s at
+       most in one instrumented build of ted_dfrbp_1).
+   * - 5
+     - `make cost` failed on a clean clone, because the detector of ted_dfrbp_1_draft (20 gate
+       columns) and of its header-strobe variant (17) formed one section, past the 12 that
+       are arranged exactly, and the message named neither template.
+     - documented target failed
+     - The detector of both drafts is split under three ruled titles, with the devices
+       unchanged. A section past the limit stops with the template, the section title and its
+       first and last device.
+     - tests/test_costing.py (the cost command on every template of cells/costing, the
+       merged detector, and a largest section of 8 columns against limits of 7 and 8)
+   * - 6
+     - `pn --build README.md` and `mutants --out README.md` ended in NotADirectoryError
+       tracebacks.
+     - first use failed
+     - Every bench runner and tools/mutants.py check their paths before anything runs and stop
+       with one line, and any other OSError of a runner is one line too.
+     - tests/test_pn.py, test_sizing.py, test_costing.py and test_clkq.py (a file given as a
+       folder and a folder as a file for each runner); tests/test_mutants.py (--out on a file
+       and below a file, --count 0, a cell that is not a plain name)
+   * - 7
+     - A failed `verilog` left the earlier model of the cell in build/verilog.
+     - stale view released
+     - verilog removes the models of its cells first and writes all of them or none, and a
+       failed characterise removes the Liberty of its corners.
+     - tests/test_stale.py (a Liberty that the verilog step refuses, and a missing Liberty)
+   * - 8
+     - A changed kit model file was refused with the advice to run `make rules`, which would
+       record the changed file as good.
+     - wrong kit accepted
+     - The message names the file, says that the kit differs from the one that the rule table
+       recorded, and warns that `make rules` would record the changed file as good.
+     - tests/test_cli.py (a changed cell LEF with build and a changed cornerMOSlv.lib with
+       characterise)

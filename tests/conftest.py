@@ -26,14 +26,31 @@ def row(rule_table):
     return template.build(rule_table)
 
 
-def stale_cells(build):
-    """Library cells of a build folder that are missing or older than their sources."""
+def newest_source():
+    """The latest change to the generator's code, templates, sizes and rule table."""
+    paths = [*(ROOT / "ibslicegen").rglob("*.py"), *(ROOT / "ibslicegen" / "data").iterdir(),
+             *(ROOT / "cells").glob("*.tmpl"), ROOT / "cells" / "sizes.toml"]
+    return max(paths, key=lambda path: path.stat().st_mtime)
+
+
+def stale_cells(build, newest=None):
+    """Library cells of a build folder that are missing or older than their sources.
+
+    The step records tie each output to the template, sizes and rule table, but not to the
+    generator's code, so an output older than the newest source file is stale too.
+    """
+    newest = newest or newest_source()
     problems = []
     for name in cli.library_cells():
         try:
             flow.CellBuild(name, build).verify("lef")
         except flow.FlowError as error:
             problems.append(f"{name}: {error}")
+            continue
+        older = [path for path in flow.paths(build, name).values()
+                 if path.stat().st_mtime < newest.stat().st_mtime]
+        if older:
+            problems.append(f"{name}: {older[0]} is older than {newest}")
     return problems
 
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import os
 import re
 import shutil
 import tomllib
@@ -128,6 +129,21 @@ def test_missing_or_changed_cell_of_the_build_stage_is_refused(built, tmp_path):
     lef.write_text(lef.read_text().replace("SYMMETRY X Y", "SYMMETRY X"))
     problems = stale_cells(changed)
     assert len(problems) == 1 and "differs from what the lef step wrote" in problems[0]
+
+
+def test_build_older_than_the_code_is_refused(built, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(built, copy)
+    newest = min(path.stat().st_mtime for name in cli.library_cells()
+                 for path in flow.paths(copy, name).values())
+    source = tmp_path / "geomcheck.py"
+    source.write_text("")
+    os.utime(source, (newest, newest))
+    assert stale_cells(copy, source) == []
+
+    os.utime(source, (newest + 1, newest + 1))
+    problems = stale_cells(copy, source)
+    assert problems and all(f"is older than {source}" in line for line in problems)
 
 
 def test_build_of_other_sizes_is_refused(built, tmp_path, monkeypatch):

@@ -112,12 +112,16 @@ def test_scratch_names_differ(tmp_path):
     assert first.parent == second.parent == tmp_path
 
 
-def test_two_builds_at_once_equal_one(tmp_path):
+def test_two_builds_at_once_equal_one(built, tmp_path):
     # the cells routed on the Metal1 rows; the flop's route step alone takes minutes
-    command = [sys.executable, "-m", "ibslicegen", "build", "ted_dly_2", "ted_errlat_1",
-               "ted_or4err", "--build"]
-    built = tmp_path / "alone"
-    subprocess.run(command + [str(built)], cwd=ROOT, check=True, capture_output=True)
+    cells = ["ted_dly_2", "ted_errlat_1", "ted_or4err"]
+    command = [sys.executable, "-m", "ibslicegen", "build", *cells, "--build"]
+
+    # the build stage's folder is the build of one process
+    alone = sorted([*(path.relative_to(built) for name in cells
+                      for path in flow.paths(built, name).values()),
+                    *(flow.record_path(built, name, step).relative_to(built)
+                      for name in cells for step in flow.STEPS)])
     for trial in range(TRIALS):
         shared = tmp_path / f"shared_{trial}"
         runs = [subprocess.Popen(command + [str(shared)], cwd=ROOT, stdout=subprocess.PIPE,
@@ -126,7 +130,6 @@ def test_two_builds_at_once_equal_one(tmp_path):
             _, error = run.communicate()
             assert run.returncode == 0, error
         made = sorted(path.relative_to(shared) for path in shared.rglob("*") if path.is_file())
-        alone = sorted(path.relative_to(built) for path in built.rglob("*") if path.is_file())
         assert made == alone
         for path in made:
             assert (shared / path).read_bytes() == (built / path).read_bytes(), path

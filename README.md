@@ -6,12 +6,15 @@ kit's own cells and routes in a block like them. Each cell is built from source 
 section 3, and the machine's `signoff` command judges the result against the locked
 specification in signoff/ted.limits.toml.
 
-Four cells of the library are built now, each with its schematic, layout and LEF. ted_or4err
-and ted_dly_2 also have Liberty at both corners of the specification and Verilog, which the
-error latch ted_errlat_1 gets with the sequential characteriser. The double-sampling flop
-ted_dfrbp_1 is drawn too, and gets its Liberty and Verilog with the same characteriser. The
-window delay and the slices come later, and signoff/pending lists every part that is still
-open.
+Four cells of the library are built now, each with its schematic, layout, LEF and extracted
+netlist. ted_or4err and ted_dly_2 also have Liberty at both corners of the specification and
+Verilog. The error latch ted_errlat_1 and the double-sampling flop ted_dfrbp_1 have neither yet,
+because the characteriser does not model sequential cells so far. The window delay and the
+slices come later, and signoff/pending lists every part that is still open.
+
+Every delay in this file names the netlist it comes from. A schematic figure is a pre-layout
+run of the filled template, and an extracted figure is a run of the netlist with parasitics that
+`signoff extract` writes from the layout. Where both exist, the extracted one is given.
 
 ## 1. Set-up and use
 
@@ -60,11 +63,12 @@ ted_errlat_1 to 27.22 um2 and ted_or4err to 10 sites, and both are met.
 
 The transistor sizes are in cells/sizes.toml. They were chosen by pre-layout ngspice runs at tt,
 whose decks are in benches/sizing, one per cell. `make sizing` writes the schematics into
-build/sizing/ and runs every deck there. The deck of ted_errlat_1 also checks the latch's
-function, and its delays are given with its sizes in cells/sizes.toml. The table below gives
-the worst arc of ted_or4err and ted_dly_2 at 18.6 ps input slew and 23.4 fF load, from `make
+build/sizing/ and runs every deck there, and `make sizing-extracted` runs the decks of
+ted_or4err, ted_dly_2 and ted_errlat_1 on their extracted netlists in build/extracted/. The deck
+of ted_errlat_1 also checks the latch's function. The table below gives the worst arc of
+ted_or4err and ted_dly_2 on the schematic at 18.6 ps input slew and 23.4 fF load, from `make
 sizing` on a fresh clone of commit db4b5c0, at the sizes of cells/sizes.toml and at the sizes
-that were set aside.
+that were set aside. It records the choice of sizes, which was made before layout.
 
 | Cell       | Sizes                      | Worst arc         | Rise (ps) | Fall (ps) |
 |------------|----------------------------|-------------------|-----------|-----------|
@@ -197,8 +201,16 @@ each process, and two builds into one folder give the same files as one build.
 
 The schematic step refuses a size off the 5 nm manufacturing grid of the rule table, a channel
 length outside 0.13 um to the 0.36 um that a gate column takes, an internal net with a single
-terminal and a gate net that nothing drives. Every error of a step ends the build with one line
-that names the cell and the file, and the outputs of every step of that run are removed.
+terminal and a gate net that nothing drives. It also refuses a port named twice on the
+.SUBCKT line, a device name used twice (SPICE names ignore case) and a .SUBCKT whose name is not
+the template's cell. Every error of a step ends the build with one line that names the cell and
+the file, and the outputs of every step of that run are removed.
+
+SIGINT or SIGTERM stops `build`, `bench` and `cost` within about a second, also inside a z3 or
+CP-SAT run, because a watcher thread interrupts the solver instead of leaving the signal to it.
+The outputs of every step of the run are removed, and the command exits with 128 plus the
+signal's number and one line. The check step does not look for the signal, so a signal that
+comes during it waits for it to end, which took at most 1.7 s for ted_dfrbp_1.
 
 The row template follows the kit: rails of 0.44 um on Metal1 at y = 0 and 3.78 um, a substrate
 tie under VSS and an NWell tie under VDD in every cell, and NWell and pSD drawn past the cell
@@ -257,6 +269,9 @@ SHA-256 of every kit file that ngspice reads: cornerMOSlv.lib, the five model fi
 includes in any of its sections (ngspice opens them all) and the four OSDI files.
 Characterisation and the sizing runner stop before any ngspice run with one line naming such a
 file when it is missing or differs, and a build, which reads none of them, does not check them.
+The line says that the kit differs from the one the table was made from. Note that `make rules`
+would record the changed file as good, so it is run only for a kit that is meant to replace the
+recorded one.
 
 ## 4. Characterisation
 
@@ -328,6 +343,18 @@ that still holds every other cell built in the same build folder. Those cells ar
 records of earlier runs in build/char/CORNER/, and the run stops before it starts when a record
 is missing or unreadable, or was made from another extracted netlist, corner, set of model files
 or record format. A cell or corner given twice is refused.
+
+Nothing in build/ is taken as fresh on its word. Every record carries the SHA-256 of its own
+content, so an edited record is refused with `characterise CELL --corners CORNER` as the remedy.
+Each Liberty is written with a record, build/steps/LIBRARY.lib.json, which holds its SHA-256 and
+those of the records, extracted netlists and LEF it was made from, and `verilog` and `compare`
+refuse a Liberty that differs from it or whose inputs changed. Before any ngspice run, and for
+every kept cell, the devices of build/extracted/CELL.spice are compared with build/cdl/CELL.cdl,
+with the widths of fingers summed by kind, gate, diffusion nets, bulk and length, so a netlist
+extracted before the schematic changed is refused with `signoff extract signoff/ted.toml CELL`.
+A change of wiring alone leaves the devices as they were and is not seen there, but the netlist's
+digest in the records still catches a netlist extracted again after it. A failed `verilog`
+removes the models of its cells, and a failed `characterise` the Liberty of its corners.
 
 `make corner CORNER=ff PROCESS=ff VDD=1.32 TEMP=-40` characterises every built cell at a new
 corner and then appends the corner to cells/corners.toml. A corner whose characterisation fails
@@ -456,7 +483,12 @@ caught 28 of 30, and `make mutants SEED=1220` caught 28 of 30 as well. Two of th
 survivors delete one of the two contacts on a diffusion column, and two move a tie contact
 along its tie. Each of the four, copied over build/gds/ted_or4err.gds, passed drc and lvs in
 `signoff run signoff/ted.toml --only drc,lvs`, and they are on signoff/pending with their
-reasons.
+reasons. Since the check holds pSD.c1 and keeps Activ off the side edges of the cell, `make
+mutants SEED=5077` at commit febd6d0 catches mutant 11, a VSS tie moved 60 nm past the right
+edge, which the kit's DRC fails on pSD.c1. It caught 27 of 30 there, and seeds 1 and 1220 still
+caught 28 of 30. The three survivors of seed 5077 delete or move a tie contact within its tie
+and rail, pass drc and lvs in the same way, and are on signoff/pending. SIGINT or SIGTERM ends a
+mutants run with one line and keeps the results of the run before it.
 
 The characteriser's tests read the netlists and Liberty that `make` wrote into build/, so they
 fail when run before it. They hold crossings just inside and just outside their window, the
