@@ -40,15 +40,10 @@ STEP_LIMITS = (1e-12, 20e-12)
 # slew rows run as separate jobs, so that one arc spreads over the pool
 ROW_GROUPS = ((0, 1), (2, 3), (4, 5), (6,))
 
-# Input capacitance is read at the fastest slew and smallest load, where the
-# ramp is over before the first stage's output has moved far. At slower slews
-# the ramp takes in that stage's Miller charge as well.
-CAPACITANCE_POINT = (0, 0)
-
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
 # raised whenever the fields of a record change, so older records are not kept
-RECORD_FORMAT = 2
+RECORD_FORMAT = 3
 
 
 class CharacteriseError(Exception):
@@ -177,6 +172,23 @@ def leakage_deck(job, function, pdk_root=None):
 # Measurements
 # ----------------------------------------------------------------------------
 
+# The window ends at the input's delay threshold, so the figure is the capacitor
+# that gives the driving cell the same delay. Later charge, such as the Miller
+# charge of a first stage that switches late, does not delay the driver.
+def input_capacitance(time, source, drive, vdd, start, rising, length, pin):
+    """Capacitance (pF) of an input edge that starts at start and lasts length:
+    the charge its source delivers up to the delay threshold, over the swing
+    to that threshold."""
+    level = THRESHOLDS["delay"] * vdd
+    before = 0.0 if rising else vdd
+    measure.settled(time, source, before, SETTLED * vdd, start, f"{pin} at the start of its edge")
+    try:
+        middle = measure.crossing(time, source, level, rising, start, start + length)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{pin} within its ramp: {error}") from None
+    return abs(measure.integral(time, drive, start, middle)) / abs(level - before) * 1e12
+
+
 def measure_point(job, data, slew, load):
     """Figures of the input's rising and falling edge at one grid point."""
     vdd = job.corner.vdd
@@ -205,16 +217,9 @@ def measure_point(job, data, slew, load):
             # the supply's share of the charge now held by the load
             swing = measure.value_at(time, target, stop) - measure.value_at(time, target, start)
             energy -= load * 1e-12 * vdd * swing
-        # charge over the input's own ramp only
-        ramp_stop = start + ramp(slew)
-        low, high = (0.0, vdd) if source_rising else (vdd, 0.0)
-        measure.settled(time, source, low, SETTLED * vdd, start,
-                        f"{job.pin} at the start of its ramp")
-        measure.settled(time, source, high, SETTLED * vdd, ramp_stop,
-                        f"{job.pin} at the end of its ramp")
-        charge = measure.integral(time, drive, start, ramp_stop)
         found["energy"] = energy * 1e12
-        found["capacitance"] = abs(charge) / vdd * 1e12
+        found["capacitance"] = input_capacitance(time, source, drive, vdd, start,
+                                                 source_rising, ramp(slew), job.pin)
         found["delay"] *= 1e9
         found["slew"] *= 1e9
         figures["rise" if target_rising else "fall"] = found
@@ -294,25 +299,17 @@ def cell_jobs(name, corner, build, functions=FUNCTIONS):
 
 
 def tables(job_results):
-    """Slowest side state at every grid point, for each output edge; the largest
-    input capacitance over side states at CAPACITANCE_POINT, and its range over
-    the grid."""
+    """Slowest side state at every grid point, for each output edge; the input
+    capacitance of each input edge, the largest mean over the grid of any side
+    state, and its range over the grid and side states."""
     states = {}
     for job, result in job_results:
         states.setdefault(job.side, {}).update(result["points"])
-    merged = {}
-    for edge in ("rise", "fall"):
-        for key in ("delay", "slew", "energy"):
-            merged[f"{edge}_{key}"] = [[None] * len(LOADS) for _ in SLEWS]
+
+    # input capacitance first, which names a grid point that no job holds
     capacitance = {"rise": 0.0, "fall": 0.0}
     spread = {"rise": [], "fall": []}
-    for point in points():
-        i, j = point
-        for edge in ("rise", "fall"):
-            candidates = [found[point][edge] for found in states.values()]
-            chosen = measure.slowest(candidates)
-            for key in ("delay", "slew", "energy"):
-                merged[f"{edge}_{key}"][i][j] = chosen[key]
+    grids = {}
     for job, result in job_results:
         for point, figures in result["points"].items():
             for edge, found in figures.items():
@@ -320,10 +317,33 @@ def tables(job_results):
                 rising_input = (edge == "rise") == (job.sense == "positive")
                 side = "rise" if rising_input else "fall"
                 spread[side].append(found["capacitance"])
-                if point == CAPACITANCE_POINT:
-                    capacitance[side] = max(capacitance[side], found["capacitance"])
+                grids.setdefault((job.side, side), {})[point] = found["capacitance"]
+    for (_, side), grid in grids.items():
+        capacitance[side] = max(capacitance[side], grid_mean(grid, f"{side} input"))
+
+    merged = {}
+    for edge in ("rise", "fall"):
+        for key in ("delay", "slew", "energy"):
+            merged[f"{edge}_{key}"] = [[None] * len(LOADS) for _ in SLEWS]
+    for point in points():
+        i, j = point
+        for edge in ("rise", "fall"):
+            candidates = [found[point][edge] for found in states.values()]
+            chosen = measure.slowest(candidates)
+            for key in ("delay", "slew", "energy"):
+                merged[f"{edge}_{key}"][i][j] = chosen[key]
     ranges = {side: [min(values), max(values)] for side, values in spread.items()}
     return merged, capacitance, ranges
+
+
+def grid_mean(grid, what):
+    """Mean of a figure over every point of the grid, which must all be there."""
+    missing = sorted(set(points()) - set(grid))
+    if missing:
+        raise CharacteriseError(f"capacitance of the {what} lacks {len(missing)} of "
+                                f"{len(points())} grid points, first slew {SLEWS[missing[0][0]]} "
+                                f"ns, load {LOADS[missing[0][1]]} pF")
+    return sum(grid[point] for point in points()) / len(points())
 
 
 def assemble(name, corner, function, jobs, results):

@@ -19,7 +19,7 @@ CORNERS = spice.load_corners(characterise.CORNERS)
 # 15 %: the first stage's Miller charge adds about 40 % and a factor of 2 adds 100 %
 TOLERANCE = 0.15
 
-# fastest slew and smallest load, as the README gives it
+# a grid point with a ramp of about 31 ps, so that pulses of 10 ps fit within its first half
 POINT = (0, 0)
 SLEW, LOAD = characterise.SLEWS[POINT[0]], characterise.LOADS[POINT[1]]
 STEP = 0.1e-12
@@ -41,9 +41,9 @@ def edge_shape(time, start, length, rising, vdd):
 
 
 def waveforms(pulses, stretch=1.0):
-    """One grid point of A to X at the capacitance point, with triangular pulses
-    of input current (offset from the edge's start, duration, charge) on both
-    input edges; stretch lengthens the input ramp against the window."""
+    """One grid point of A to X, with triangular pulses of input current (offset
+    from the edge's start, duration, charge) on both input edges; stretch
+    lengthens the input ramp against the window."""
     vdd = CORNERS["tt"].vdd
     width = characterise.segment(SLEW, LOAD)
     ramp = characterise.ramp(SLEW) * stretch
@@ -68,63 +68,92 @@ def capacitance(pulses, stretch=1.0):
     return figures["rise"]["capacitance"], figures["fall"]["capacitance"]
 
 
-def test_charge_inside_the_ramp_is_counted():
-    ramp = characterise.ramp(SLEW)
-    # 1.2 fC over 1.2 V is 1 fF, and the pulse ends 0.5 ps before the ramp does
-    rise, fall = capacitance([(ramp - 10.5e-12, 10e-12, 1.2e-15)])
+def test_charge_just_before_the_delay_threshold_is_counted():
+    middle = characterise.ramp(SLEW) / 2
+    # 0.6 fC over the 0.6 V up to the threshold is 1 fF; the pulse ends 0.5 ps early
+    rise, fall = capacitance([(middle - 10.5e-12, 10e-12, 0.6e-15)])
     assert rise == pytest.approx(0.001, rel=1e-3)
     assert fall == pytest.approx(0.001, rel=1e-3)
 
 
-def test_charge_just_after_the_ramp_is_left_out():
-    ramp = characterise.ramp(SLEW)
-    rise, fall = capacitance([(5e-12, 10e-12, 1.2e-15), (ramp + 0.5e-12, 100e-12, 3.6e-15)])
+def test_charge_just_after_the_delay_threshold_is_left_out():
+    middle = characterise.ramp(SLEW) / 2
+    rise, fall = capacitance([(5e-12, 5e-12, 0.6e-15), (middle + 0.5e-12, 10e-12, 3.6e-15)])
     assert rise == pytest.approx(0.001, rel=1e-3)
     assert fall == pytest.approx(0.001, rel=1e-3)
 
 
-def test_input_ramp_just_within_the_window_is_measured():
-    assert capacitance([(5e-12, 10e-12, 1.2e-15)], stretch=1.005)[0] == \
+def test_charge_just_before_the_edge_is_left_out():
+    rise, fall = capacitance([(5e-12, 5e-12, 0.6e-15), (-10.5e-12, 10e-12, 3.6e-15)])
+    assert rise == pytest.approx(0.001, rel=1e-3)
+    assert fall == pytest.approx(0.001, rel=1e-3)
+
+
+def test_threshold_just_within_the_ramp_is_measured():
+    # the threshold comes at 0.995 of the nominal ramp
+    assert capacitance([(5e-12, 5e-12, 0.6e-15)], stretch=1.99)[0] == \
         pytest.approx(0.001, rel=1e-3)
 
 
-def test_input_ramp_longer_than_the_window_fails():
-    with pytest.raises(measure.MeasureError, match="A at the end of its ramp"):
-        capacitance([(5e-12, 10e-12, 1.2e-15)], stretch=1.02)
+def test_threshold_past_the_ramp_fails():
+    with pytest.raises(measure.MeasureError, match="A within its ramp"):
+        capacitance([(5e-12, 5e-12, 0.6e-15)], stretch=2.02)
+
+
+def test_input_away_from_its_rail_at_the_start_fails():
+    data = waveforms([(5e-12, 5e-12, 0.6e-15)])
+    data["v(A)"] = data["v(A)"] + 0.02 * CORNERS["tt"].vdd
+    with pytest.raises(measure.MeasureError, match="A at the start of its edge"):
+        characterise.measure_point(arc_job(), data, SLEW, LOAD)
 
 
 # ----------------------------------------------------------------------------
 # Figure of the arc
 # ----------------------------------------------------------------------------
 
-def arc_results(at_point, sense="positive", side=()):
-    """Jobs of one arc that agree everywhere except the capacitance (rise and
-    fall of the output edge) at the capacitance point, larger elsewhere."""
+def arc_results(pair, sense="positive", side=(), left_out=None):
+    """Jobs of one arc whose capacitance (rise and fall of the output edge) is pair
+    at every grid point but the first and the last, which hold half and one and a
+    half times pair, so that the grid's mean is pair. left_out is a grid point
+    that no job holds."""
     job = arc_job(sense, side)
+    first, last = characterise.points()[0], characterise.points()[-1]
+    scale = {first: 0.5, last: 1.5}
     results = []
     for rows in characterise.ROW_GROUPS:
         found = {}
         for point in characterise.points(rows):
-            values = at_point if point == POINT else (0.009, 0.009)
-            found[point] = {edge: {"delay": 0.1, "slew": 0.1, "energy": 0.1, "capacitance": value}
-                            for edge, value in zip(("rise", "fall"), values)}
+            if point == left_out:
+                continue
+            found[point] = {edge: {"delay": 0.1, "slew": 0.1, "energy": 0.1,
+                                   "capacitance": value * scale.get(point, 1.0)}
+                            for edge, value in zip(("rise", "fall"), pair)}
         results.append((dataclasses.replace(job, rows=rows),
                         {"probes": len(found), "points": found}))
     return results
 
 
-def test_capacitance_point_is_the_fastest_slew_and_smallest_load():
-    assert characterise.CAPACITANCE_POINT == POINT
+def same_figures(found, expected):
+    """Figures and ranges equal to expected, to rounding."""
+    assert sorted(found) == sorted(expected)
+    for key, value in expected.items():
+        assert found[key] == pytest.approx(value), key
 
 
-def test_capacitance_is_read_at_its_point_only():
-    _, found, _ = characterise.tables(arc_results((0.002, 0.003)))
-    assert found == {"rise": 0.002, "fall": 0.003}
+def test_capacitance_is_the_mean_over_the_grid():
+    _, found, ranges = characterise.tables(arc_results((0.002, 0.003)))
+    same_figures(found, {"rise": 0.002, "fall": 0.003})
+    same_figures(ranges, {"rise": [0.001, 0.003], "fall": [0.0015, 0.0045]})
+
+
+def test_grid_without_a_point_fails():
+    with pytest.raises(characterise.CharacteriseError, match="lacks 1 of 49 grid points"):
+        characterise.tables(arc_results((0.002, 0.003), left_out=(3, 4)))
 
 
 def test_inverting_arc_takes_the_opposite_input_edge():
     _, found, _ = characterise.tables(arc_results((0.002, 0.003), sense="negative"))
-    assert found == {"rise": 0.003, "fall": 0.002}
+    same_figures(found, {"rise": 0.003, "fall": 0.002})
 
 
 def test_largest_side_state_and_range_in_both_orders():
@@ -132,9 +161,8 @@ def test_largest_side_state_and_range_in_both_orders():
     second = arc_results((0.003, 0.001), side=(("B", 1),))
     for results in (first + second, second + first):
         _, found, ranges = characterise.tables(results)
-        assert found == {"rise": 0.003, "fall": 0.004}
-        # the other grid points read 0.009 in arc_results
-        assert ranges == {"rise": [0.002, 0.009], "fall": [0.001, 0.009]}
+        same_figures(found, {"rise": 0.003, "fall": 0.004})
+        same_figures(ranges, {"rise": [0.001, 0.0045], "fall": [0.0005, 0.006]})
 
 
 def test_pin_figures_span_every_arc_of_the_pin_in_both_orders():
@@ -145,9 +173,9 @@ def test_pin_figures_span_every_arc_of_the_pin_in_both_orders():
                                       for job, result in arc_results(second)]
         jobs, results = zip(*pairs)
         record = characterise.assemble("ted_dly_2", CORNERS["tt"], function, jobs, results)
-        assert record["pins"]["A"] == {
+        same_figures(record["pins"]["A"], {
             "rise_capacitance": 0.004, "fall_capacitance": 0.003,
-            "rise_capacitance_range": [0.001, 0.009], "fall_capacitance_range": [0.002, 0.009]}
+            "rise_capacitance_range": [0.0005, 0.006], "fall_capacitance_range": [0.001, 0.0045]})
 
 
 # ----------------------------------------------------------------------------
