@@ -8,6 +8,7 @@ PY          := $(VENV)/bin/python
 BUILD       := build
 CELLS       := ted_or4err ted_dly_2 ted_errlat_1 ted_dfrbp_1
 KIT_CELLS   := sg13g2_dfrbp_1
+CAP_CELLS   := sg13g2_or4_1 sg13g2_dlygate4sd1_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1
 LIB_CELLS   := ted_or4err ted_dly_2
 STEPS       := schematic place route draw check lef
 CORNERS     := cells/corners.toml
@@ -23,7 +24,7 @@ BLOCK_OUT   := $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_STEPS := synth floorplan place cts route finish
 
 .PHONY: all cells $(STEPS) extract characterise verilog corner compare views block block-image \
-        test pytest signoff pending bench cost sizing pn mutants rules lock clean
+        test pytest signoff pending bench cost sizing pn capacitance mutants rules lock clean
 
 # ----------------------------------------------------------------------------
 # Main job: every view of every cell into build/
@@ -142,6 +143,12 @@ sizing: $(PY)
 pn: $(PY)
 	signoff extract signoff/ted.toml sg13g2_dfrbp_1
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/pn/run.py --build $(BUILD)/pn
+
+# input capacitance of extracted kit cells against the kit's typical Liberty,
+# build/capacitance/kit_table.md
+capacitance: $(PY)
+	signoff extract signoff/ted.toml $(CAP_CELLS)
+	PDK_ROOT=$(PDK_ROOT) $(PY) benches/capacitance/run.py --jobs 2
 
 # layout mutants of ted_or4err against the geometric check, build/mutants/
 mutants: $(PY)
