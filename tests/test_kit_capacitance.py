@@ -190,6 +190,8 @@ def test_tolerance_just_inside_and_just_past_each_side():
 
 def test_missing_netlist_fails_with_one_line_and_no_table(tmp_path, capsys):
     out = tmp_path / "out"
+    out.mkdir()
+    (out / "kit_table.md").write_text("an earlier run's table\n")
     status = bench.main(["--netlists", str(tmp_path / "none"), "--build", str(out)])
     error = capsys.readouterr().err
     assert status == 1

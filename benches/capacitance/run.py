@@ -336,16 +336,18 @@ def main(argv=None):
     parser.add_argument("--netlists", type=pathlib.Path, default=NETLISTS)
     parser.add_argument("--jobs", type=int, default=WORKERS)
     args = parser.parse_args(argv)
+    table = args.build / "kit_table.md"
     try:
+        table.unlink(missing_ok=True)
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs} is not a count of runs")
         corner = spice.load_corners(characterise.CORNERS)[CORNER]
         results = run(corner, args.build, args.netlists, args.jobs)
         text = printout(results, CORNER)
         args.build.mkdir(parents=True, exist_ok=True)
-        (args.build / "kit_table.md").write_text(text + "\n")
+        table.write_text(text + "\n")
     except (BenchError, spice.SpiceError, liberty.LibertyError, characterise.CharacteriseError,
-            rules.KitError) as error:
+            rules.KitError, OSError) as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
