@@ -142,8 +142,9 @@ sizing: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/detector.py --build $(BUILD)/sizing
 
 # The same decks on the netlists that make extract wrote, build/sizing-extracted/.
-# ted_dfrbp_1 is left out, because its deck reads levels at times set for the
-# pre-layout flop, and the clkq bench of signoff measures the drawn one.
+# ted_dfrbp_1 is left out: its deck fails seven of its level checks on the
+# extracted flop, for a cause not found yet, and the clkq bench of signoff
+# measures the drawn flop.
 sizing-extracted: $(PY)
 	PDK_ROOT=$(PDK_ROOT) $(PY) benches/sizing/run.py --extracted $(BUILD)/extracted \
 	    --build $(BUILD)/sizing-extracted \

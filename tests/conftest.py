@@ -26,9 +26,15 @@ def row(rule_table):
     return template.build(rule_table)
 
 
+# modules that the build steps run, and whose change can move a built file
+BUILD_CODE = ("flow", "draw", "frame", "geomcheck", "interrupt", "lef", "netlist", "placement",
+              "rules", "template", "tracks")
+
+
 def newest_source():
-    """The latest change to the generator's code, templates, sizes and rule table."""
-    paths = [*(ROOT / "ibslicegen").rglob("*.py"), *(ROOT / "ibslicegen" / "data").iterdir(),
+    """The latest change to the build's code, templates, sizes and rule table."""
+    paths = [*(ROOT / "ibslicegen" / f"{name}.py" for name in BUILD_CODE),
+             *(ROOT / "ibslicegen" / "data").iterdir(),
              *(ROOT / "cells").glob("*.tmpl"), ROOT / "cells" / "sizes.toml"]
     return max(paths, key=lambda path: path.stat().st_mtime)
 

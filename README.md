@@ -77,6 +77,22 @@ that were set aside. It records the choice of sizes, which was made before layou
 | ted_dly_2  | cells/sizes.toml           | A to X            | 198.0     | 198.1     |
 | ted_dly_2  | slow stages at L 0.30 um   | A to X            | 275.3     | 283.1     |
 
+The next table gives the extracted delays of the three cells at the same slew and load, with the
+pre-layout figure of the same deck beside each. The extracted figures come from `make
+sizing-extracted` at commit 2e3529e on the netlists that `make all` extracted at that commit,
+and the pre-layout ones from `make sizing`, which cells/sizes.toml quotes. The function checks of
+ted_errlat_1 were met on its extracted netlist in the same run.
+
+| Cell         | Arc                   | Extracted rise / fall (ps) | Schematic rise / fall (ps) |
+|--------------|-----------------------|----------------------------|----------------------------|
+| ted_or4err   | C to X (worst)        | 156.4 / 158.3              | 168.3 / 170.2              |
+| ted_dly_2    | A to X                | 219.7 / 218.2              | 198.0 / 198.1              |
+| ted_errlat_1 | D to Q                | 209.7 / 210.6              | 181.1 / 181.6              |
+| ted_errlat_1 | GATE to Q             | 241.7 / 219.6              | 203.2 / 189.1              |
+| ted_errlat_1 | RESET_B to Q, falling | 196.7                      | 182.0                      |
+
+The extracted ted_or4err is 7 % faster than its schematic, and the latch is 8 to 19 % slower.
+
 ted_dfrbp_1 is the double-sampling flop, whose design is in "Rules for Cells Not Built Yet",
 section 1.4. Its pins are D, CLK, CLKD, RESET_B, STROBE, Q, Q_N and ERR, where STROBE comes from
 the slice header. Its template has ruled sections, so it is placed section by section (53 sites
@@ -98,7 +114,12 @@ and for ted_dfrbp_1 also CLKD and STROBE), and the kit's typical Liberty gives 2
 Its deck in benches/sizing checks capture, reset while CLK is low, while CLK is high and while
 CLKD is high, ERR at 0 V for on-time data and after reset, ERR for late data, and ERR held while
 STROBE is high. Every such check was met in `make sizing` at commit 5375f6e, which gave CLK to
-Q at 258.1 ps rising and 256.4 ps falling with 23.4 fF on Q and on Q_N. After the decks, `make
+Q at 258.1 ps rising and 256.4 ps falling on the schematic with 23.4 fF on Q and on Q_N. The
+extracted flop's clock-to-Q is the one of the clkq table above. The same deck run on the
+extracted netlist (`benches/sizing/run.py --extracted build/extracted` at commit 5cb9a0b) fails
+seven of its level checks, among them MASTER at 0.554 V 230 ps after RESET_B falls while CLK is
+high and ERR at 0 V for late data. The cause is not found yet, so `make sizing-extracted` leaves
+the flop out. After the decks, `make
 sizing` runs benches/sizing/detector.py. It bisects the D arrival in 8 steps for the first edge
 whose Q is later than the on-time clock-to-Q plus 10 %, and ERR must be high for it when STROBE
 falls. In the same run ERR stayed at 0 V for that edge (setup 201.2 ps, Q at 284.6 ps), so the
@@ -310,24 +331,60 @@ The points below are not obvious from the Liberty itself.
 |--------|--------------------|
 | delay, slew | each input edge in turn, after the output has settled within 1 % of its rail; the slowest side state is kept where several sensitise the arc |
 | energy | supply energy over the edge's window, less the resting power and, for a rising output, the supply's share of the load's charge |
-| capacitance | charge delivered by the input source over its own ramp, over swing, for the rising and the falling input apart, at 0.0186 ns and 0.001 pF; `capacitance` is the larger of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` span the whole grid |
+| capacitance | charge delivered by the input source from the start of its edge to its 50 % crossing, over half the swing, for the rising and the falling input apart, as the mean over the 49 grid points; `capacitance` is the larger of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` span the whole grid and every side state |
 | leakage | `op` in every input state, with the power drawn from inputs held high |
 
-The input capacitance counts the charge from the start to the end of the input's ramp only. The
-charge that flows after the ramp is the Miller charge of the first stage's output edge, which
-comes when the driving cell's edge is over and does not load it. The figure is taken at the
-fastest slew and smallest load of the grid, because there the ramp is over before the first
-stage's output has moved far, and the figure holds the gate and wiring capacitance of the input
-with little of that Miller charge. At slower slews the first stage switches within the ramp, and
-the charge approaches that of the whole edge. The Liberty of commit d7ea78d counted the whole
-edge and gave 1.68 fF for A of ted_dly_2 at tt, where `.venv/bin/python -m ibslicegen
-characterise` at commit ae36370 gives 1.25 fF (rise) and 1.23 fF (fall). Note that a slow driver
-sees a larger load. At input slews of 0.33 ns and above, the charge over the ramp of A of
-ted_dly_2 at tt came to 1.68 fF, a third more, in a run of the same measurement at every grid
-point at commit ae36370 whose script was not kept. The ranges of each pin therefore run from the
-least to the largest figure over the grid and every side state (1.214 to 1.679 fF for the
-falling input of A of ted_dly_2 at tt, in the Liberty that the .ci/run of f7cb63c rebuilt).
-OpenSTA reads them, and its `get_property capacitance` of that pin gives the upper end.
+The input capacitance is the capacitor that would give the driving cell the same 50 % delay,
+so the charge is counted from the start of the input's edge to its 50 % crossing. The Miller
+charge that the first stage draws after that point does not delay the driver. The Liberty gives
+the mean of that figure over the grid, and the ranges span its least and largest value over the
+grid and every side state. For A of ted_dly_2 at tt this gives 1.254 fF rising and 1.276 fF
+falling, within ranges of 1.095 to 1.373 fF and 1.139 to 1.373 fF, in the Liberty that
+`.venv/bin/python -m ibslicegen characterise` wrote at commit c06cc94. The Liberty of commit
+75005af took the charge over the whole ramp at 18.6 ps alone (1.270 and 1.244 fF). OpenSTA reads
+the ranges, and its `get_property capacitance` of a pin gives the upper end.
+
+`make capacitance` runs the same measurement on extracted kit cells and sets it beside the kit's
+typical Liberty. The table below is its run at commit 4cb3d1b at tt, in fF. The ratio is ours
+over the kit's, and the spread ratio is the width of our range over the grid against the width
+of the kit's range.
+
+| Cell                 | Pin | Edge | Ours  | Kit   | Ratio | Spread ratio |
+|----------------------|-----|------|-------|-------|-------|--------------|
+| sg13g2_or4_1         | A   | rise | 2.117 | 2.601 | 0.81  | 1.03         |
+| sg13g2_or4_1         | A   | fall | 2.165 | 2.575 | 0.84  | 0.98         |
+| sg13g2_or4_1         | B   | rise | 2.059 | 2.532 | 0.81  | 0.97         |
+| sg13g2_or4_1         | B   | fall | 2.079 | 2.462 | 0.84  | 0.94         |
+| sg13g2_or4_1         | C   | rise | 2.076 | 2.515 | 0.83  | 0.97         |
+| sg13g2_or4_1         | C   | fall | 2.069 | 2.413 | 0.86  | 0.94         |
+| sg13g2_or4_1         | D   | rise | 1.952 | 2.487 | 0.78  | 0.95         |
+| sg13g2_or4_1         | D   | fall | 1.873 | 2.278 | 0.82  | 0.97         |
+| sg13g2_dlygate4sd1_1 | A   | rise | 1.495 | 1.472 | 1.02  | 1.11         |
+| sg13g2_dlygate4sd1_1 | A   | fall | 1.526 | 1.501 | 1.02  | 1.08         |
+| sg13g2_inv_1         | A   | rise | 2.276 | 2.919 | 0.78  | 0.96         |
+| sg13g2_inv_1         | A   | fall | 2.300 | 2.816 | 0.82  | 0.98         |
+| sg13g2_nand2_1       | A   | rise | 2.362 | 2.928 | 0.81  | 0.98         |
+| sg13g2_nand2_1       | A   | fall | 2.404 | 2.844 | 0.85  | 0.99         |
+| sg13g2_nand2_1       | B   | rise | 2.480 | 3.096 | 0.80  | 0.98         |
+| sg13g2_nand2_1       | B   | fall | 2.374 | 2.860 | 0.83  | 0.99         |
+| sg13g2_dfrbp_1       | D   | rise | 1.435 | 1.417 | 1.01  | 1.01         |
+| sg13g2_dfrbp_1       | D   | fall | 1.491 | 1.682 | 0.89  | 0.75         |
+| sg13g2_dfrbp_1       | CLK | rise | 2.395 | 2.970 | 0.81  | 1.02         |
+| sg13g2_dfrbp_1       | CLK | fall | 2.433 | 2.536 | 0.96  | 0.99         |
+
+Four of the twenty pin edges lie within 10 % of the kit's figure. The misses are every pin of
+sg13g2_or4_1 (0.78 to 0.86), sg13g2_inv_1 (0.78 and 0.82) and sg13g2_nand2_1 (0.80 to 0.85),
+and D falling (0.89) and CLK rising (0.81) of sg13g2_dfrbp_1. The spread over the grid matches
+the kit's within 0.94 to 1.11 on every pin edge but D falling of the flop, whose kit figure sits
+at the bottom of its own range. No window or grid point closes the level on all five cells. The
+same run tried the charge up to the threshold, over the ramp and over the whole edge, each at the
+fastest point, the slowest point and the mean of the grid, and the best gave 15 of 20 (the whole
+ramp, averaged), by adding Miller charge that the driver never sees, 1.41 times the kit's figure
+on sg13g2_dlygate4sd1_1 and with ranges up to 1.36 times too wide. The charge up to the threshold
+on the kit's own schematic netlists, run through the same script, came within 10 % on 15 of 20.
+The shortfall on the extracted cells therefore comes from the extracted netlist, whose devices
+take the models with pre_layout=0, which shortens their overlap charge, and whose wiring does not
+make that up on the small gates.
 
 The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
 hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
@@ -441,11 +498,14 @@ ted_dfrbp_1 has no Liberty or Verilog yet either, so its logic, liberty, arcs an
 are open in the same way. Its spec rows area_dfrbp and clkq_dfrbp are measured and missed, with
 the figures of section 2 on signoff/pending. The two
 open arcs items are the capacitance of A of ted_dly_2 at tt and ss. signoff compares
-rise_capacitance and fall_capacitance with the charge over swing that its own run finds (1.735
-fF at tt in the .ci/run of 0ed51f4), which is the charge of the slow slews and lies 1.37
-times above the Liberty's figure at 18.6 ps, past its factor of 1.35. It does not read the
-capacitance ranges, which hold that figure. These rows start with 'tool:', and the AC
-comparison of section 7 stands in. signoff/pending gives each open row with its reason, and CI
+rise_capacitance and fall_capacitance with the charge over swing that its own run finds, which
+is the charge of the whole ramp at the slow slews and holds the first stage's Miller charge. In
+`signoff run signoff/ted.toml --only arcs` on the Liberty of commit 1e183af, whose capacitance
+figures are those committed now, it found 1.735 fF at tt against 1.276 fF (1.36 times) and 1.689
+fF at ss against 1.212 fF (1.39 times), past its factor of 1.35. The same charge of the kit's
+sg13g2_dlygate4sd1_1 at the slowest slew is 1.48 times its Liberty's rise_capacitance (make
+capacitance at 4cb3d1b), so the comparison would fail the kit's own cell too. These rows start
+with 'tool:', and the AC comparison of section 7 stands in. signoff/pending gives each open row with its reason, and CI
 prints it.
 
 ## 7. Tests, CI and benchmark
@@ -513,6 +573,16 @@ run, exit with 128 plus the signal's number and leave no Liberty. A `make corner
 characterisation fails must leave its corner table as it was. The Verilog step must refuse
 tests/cases/ted_or4err_without_b_arc.lib and ted_or4err_and_function.lib, and files written by
 the build must take the mode of the umask.
+
+tests/test_stale.py edits a record, a Liberty and a schematic after the step that used them,
+removes the record of a Liberty and gives widths 0.0001 um either side of the schematic's, and
+each stale file must be refused with one line. tests/test_cli.py sends SIGINT and SIGTERM to a
+real build of ted_dfrbp_1 during place and route, which must end within 5 s with no output
+left, and tests/test_bad_input.py holds templates with a port or device named twice and a
+renamed .SUBCKT (tests/cases/ted_errlat_1_port_twice.cdl.tmpl, ted_errlat_1_device_twice.cdl.tmpl
+and ted_errlat_1_renamed.cdl.tmpl). tests/test_kit_capacitance.py checks the reading code of
+`make capacitance` with tests/cases/kit_capacitance.lib, and its live test holds the spread of
+the extracted kit flop's CLK capacitance over the grid within 10 % of the kit's range.
 
 The block's tests count plain and escaped instances in a netlist, and fail on a netlist that
 lacks one row cell (tests/cases/block_netlist_missing.v, where ted_dly_2 sits only in another
