@@ -8,8 +8,9 @@ it. Section 1 carries findings R1 to R12 of the design review of the architectur
 fixes are in the second version of the plan. Section 2 carries cases S1 to S6 of a later review,
 which read only the plan and the locked specification. Section 3 carries findings V1 to V22 of a
 further review of the rules that the fixes of section 2 add for parts not built yet. Section 4
-carries nine cases of a trial of the generator with bad input and layout mutants, and section 5
-the twelve cases of a second review of the characterisation side and the routed block. Nothing
+carries nine cases of a trial of the generator with bad input and layout mutants, section 5
+the twelve cases of a second review of the characterisation side and the routed block, and
+section 6 the eleven cases of a fourth review of stale files, interrupts and capacitance. Nothing
 was simulated for sections 2 and 3, because none of the cells involved exists yet, and each
 verdict there comes from reading the plan.
 
@@ -883,3 +884,44 @@ named in the row. Severity is again the effect on a user.
        recorded, and warns that `make rules` would record the changed file as good.
      - tests/test_cli.py (a changed cell LEF with build and a changed cornerMOSlv.lib with
        characterise)
+   * - 9
+     - The characteriser, pointed at kit cells, gave sg13g2_or4_1 0.75 to 0.84 times the
+       capacitance of the kit's Liberty on every pin and edge, below the kit's own ranges.
+     - pin load in timing too small
+     - The charge is taken from the start of the input edge to its 50 % crossing, the
+       capacitor that gives the driver the same delay, and the Liberty gives its mean over the
+       grid. `make capacitance` sets the figure of five kit cells beside the kit's. Four of 20
+       pin edges are within 10 %, and the spread over the grid is within 0.94 to 1.11 of the
+       kit's on 19 of 20. No window or grid point meets 10 % on every pin, and the kit's own
+       schematic netlists meet it on 15 of 20, so the rest is laid to the extracted netlists.
+       The misses are listed in the README, section 4.
+     - tests/test_capacitance.py (pulses 0.5 ps either side of the threshold and of the edge's
+       start, a threshold at 0.995 and 1.01 of the ramp, the grid mean and a missing grid
+       point); tests/test_kit_capacitance.py (garbled and missing kit figures and ngspice
+       tables, the farthest ratio and spread in both orders, 10 % just inside and past, and a
+       live run of the kit flop's CLK); make capacitance at 4cb3d1b
+   * - 10
+     - The delays of ted_errlat_1 in the README were pre-layout, 16 to 19 % below the extracted
+       cell's, and the opening paragraph said that ted_dfrbp_1 had Liberty and Verilog.
+     - figure without its netlist
+     - `make sizing-extracted` runs the sizing decks of ted_or4err, ted_dly_2 and ted_errlat_1
+       on their extracted netlists after checking the port order, and the README gives the
+       extracted delays beside the pre-layout ones and names the netlist of every delay. The
+       same deck on the extracted ted_dfrbp_1 fails seven level checks, for a cause not found
+       yet, and the flop is left out of the target.
+     - make sizing-extracted at 2e3529e; tests/test_sizing.py (a missing netlist, ports in
+       another order, sections that alter devices by name left out)
+   * - 11
+     - In the fresh-clone CI run of 75005af, pytest took 1350 s of wall time and 1412 s of one
+       core against its 3-minute share of the two-core budget, and the fixture that built every
+       cell again took about 250 s of it.
+     - CI budget overrun
+     - Tests that inspect a built cell read the build stage's folder and fail when a cell there
+       is missing, differs from its step records or is older than the build's code. pytest
+       runs on every core (pytest-xdist) and counts as a parallel stage. The sizing, detector,
+       costing, P/N and clock-to-Q decks step at most 5 ps instead of 1 ps, which moved no
+       delay by more than 0.5 ps, and CP-SAT is imported only where it solves. The stage
+       table prints each stage's part of the estimate against its share.
+     - tests/test_cells.py (a fresh build, a missing layout, a changed LEF, other sizes, a
+       build older than the code); tests/test_stages.py (a share just past its minutes, the
+       stages of one share added); the CI run named in the README, section 7

@@ -46,7 +46,7 @@ REQUIRED = (
     "Act.a", "Act.b",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "pSD.c", "pSD.d", "pSD.i", "pSD.j",
+    "pSD.c", "pSD.c1", "pSD.d", "pSD.i", "pSD.j",
     "NW.c", "NW.d", "NW.e",
     "M1.a", "M1.b", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
