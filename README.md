@@ -596,13 +596,41 @@ and calls `make test`. It ends with the pending list and a table of its stages w
 core time, and the two-core estimate of the budget, with the probe count of the characterisation
 stage. The estimate takes the wall time of the serial stages and half the core time of the
 parallel ones. The block stage runs on one core in some flow steps and on every core in others,
-so it counts with both its wall time and half its core time, which bounds it from above. The
-run of .ci/run on a fresh clone of commit 437328f on 2026-12-20, on an 8-core machine, took
-799 s of wall time and passed 671 pytest tests. Its characterisation stage ran 526 probes in
-266 core seconds, its block stage took 161 s of wall time and 532 core seconds, and its
-two-core estimate was 19.8 min (723.6 s serial plus 464.6 s half core time) of the 50 min
-budget. The pytest stage took 515 s, of which the ngspice runs of the costing drafts are a
-part.
+so it counts with both its wall time and half its core time, which bounds it from above. A
+second table sets the part of each group of stages beside its share of the budget in the
+architecture plan, section 10, and marks a group that is past it.
+
+pytest runs with one worker per core (pytest-xdist), so it counts as a parallel stage. Its tests
+read the cells that the build stage left in build/ and fail when one is missing, differs from its
+step records, or is older than the generator's build code, its template, sizes or rule table.
+The decks of benches/sizing, benches/costing and benches/pn, the capacitor deck of the P/N test
+and the clkq bench step at most 5 ps, where they stepped at most 1 ps before. At 5 ps the clkq
+bench took 47 core seconds where it took 159, and its delays moved by at most 0.5 ps and its
+clock energies by at most 0.5 % (`signoff sim signoff/ted.toml clkq` on the build of 75005af at
+both steps). The flop's sizing deck took 21 s where it took 101 s and the latch's 9 s where it
+took 43 s, and no delay of either moved by more than 0.15 ps, in runs of each deck at both steps
+on the schematics of 75005af.
+
+The run of .ci/run on a fresh clone of commit 3051025 on 2026-12-20, on an 8-core machine that
+was running other ngspice jobs, passed 970 pytest tests with one listed miss, and its two-core
+estimate was 22.3 min (449.4 s serial plus 891.1 s half core time) of the 50 min budget, against
+46.4 min in the run of 75005af. The table below gives its groups.
+
+| Group                 | Counted (s) | Share (s) |
+|-----------------------|-------------|-----------|
+| set-up                | 40.4        | 240       |
+| build and extract     | 224.4       | 180       |
+| characterisation      | 116.8       | 840       |
+| pytest                | 360.2       | 180       |
+| place and route       | 497.4       | 480       |
+| signoff               | 101.3       | 1080      |
+
+pytest took 160.5 s of wall time and 720.5 core seconds there, so it stays past its share by a
+factor of two. About half of that time is ngspice runs of the sizing, costing, P/N and kit
+capacitance tests, led by the listed miss of the detector (31 s) and the kit flop's capacitance
+over the grid (32 s), and most of the rest is builds of small cells in the bad-input and
+two-builds tests. The build of ted_dfrbp_1 keeps the build stage past its share, and the block
+stage is past its share as counted here.
 
 `make bench` rebuilds every cell into build/bench, places the costing drafts of cells/costing,
 and prints the time of each step, the CP-SAT statistics of every leaf by its size and the z3
