@@ -129,11 +129,12 @@ on signoff/pending.
 The PMOS to NMOS width ratio of the flop's inverters, clocked inverters and transmission gates
 comes from the study "P/N Ratio Study of ted_dfrbp_1", which `make pn` runs on the template at
 tt and ss beside the extracted kit flop. The table below gives its sweep from `make pn` at
-commit bd26ee9, at 18.6 ps slew and 23.4 fF on Q, with the clock energy of one 5 ns cycle of
-idle data. The study chooses 1.6, where rising and falling clock-to-Q come closest at both
-corners, and cells/sizes.toml holds its widths. Its signoff entry, which would print the goal
-pn.ratio, waits in benches/pn/bench.toml, because its two corners would add about 15 minutes to
-the two-core estimate of CI (signoff/pending).
+commit bd26ee9, on the schematic at 18.6 ps slew and 23.4 fF on Q, with the clock energy of one
+5 ns cycle of idle data. The study chooses 1.6, where rising and falling clock-to-Q come closest
+at both corners, and cells/sizes.toml holds its widths. Its signoff entry, which would print the
+goal pn.ratio, waits in benches/pn/bench.toml (signoff/pending). At the 1 ps step of that run its
+two corners would have added about 15 minutes to the two-core estimate of CI, and at the 5 ps
+step of section 7 `make pn` takes about 300 core seconds.
 
 | Ratio | tt rise (ps) | tt fall (ps) | tt energy (fJ) | ss rise (ps) | ss fall (ps) | ss energy (fJ) |
 |-------|--------------|--------------|----------------|--------------|--------------|----------------|
@@ -604,12 +605,18 @@ pytest runs with one worker per core (pytest-xdist), so it counts as a parallel 
 read the cells that the build stage left in build/ and fail when one is missing, differs from its
 step records, or is older than the generator's build code, its template, sizes or rule table.
 The decks of benches/sizing, benches/costing and benches/pn, the capacitor deck of the P/N test
-and the clkq bench step at most 5 ps, where they stepped at most 1 ps before. At 5 ps the clkq
-bench took 47 core seconds where it took 159, and its delays moved by at most 0.5 ps and its
-clock energies by at most 0.5 % (`signoff sim signoff/ted.toml clkq` on the build of 75005af at
-both steps). The flop's sizing deck took 21 s where it took 101 s and the latch's 9 s where it
-took 43 s, and no delay of either moved by more than 0.15 ps, in runs of each deck at both steps
-on the schematics of 75005af.
+and the clkq bench step at most 5 ps, where they stepped at most 1 ps before. The table below
+compares `make sizing`, `benches/costing/run.py` and `make pn` at commit 3c261b6 (5 ps) with the
+same commands at 75005af (1 ps), and `signoff sim signoff/ted.toml clkq` on the build of 75005af
+at both steps. The latch's deck moved to 5 ps later, in commit d89305b. No check changed its
+verdict, the late-Q bisection took the same steps, and the P/N study still chose 1.6.
+
+| Run           | Core s at 1 ps | Core s at 5 ps | Largest change of a delay | Largest change of an energy |
+|---------------|----------------|----------------|---------------------------|-----------------------------|
+| make sizing   | 236 to 262     | 88 to 106      | 0.14 ps                   |                             |
+| costing decks | 322 to 343     | 68 to 70       | 0.34 ps                   | 0.11 %                      |
+| make pn       | 1227 to 1244   | 295 to 307     | 0.47 ps                   | 0.9 %                       |
+| clkq bench    | 159            | 47             | 0.46 ps                   | 0.5 %                       |
 
 The run of .ci/run on a fresh clone of commit 3051025 on 2026-12-20, on an 8-core machine that
 was running other ngspice jobs, passed 970 pytest tests with one listed miss, and its two-core
