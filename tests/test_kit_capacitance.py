@@ -211,12 +211,18 @@ def test_missing_netlist_fails_with_one_line_and_no_table(tmp_path, capsys):
 SPREAD_BOUND = 0.10
 
 
-def test_spread_over_the_grid_matches_the_kit_range(tmp_path):
+def test_spread_over_the_grid_matches_the_kit_range(tmp_path, capsys):
     netlists = ROOT / "build" / "extracted"
     assert (netlists / "sg13g2_dfrbp_1.spice").is_file(), "run make extract first"
     pins = (("sg13g2_dfrbp_1", "CLK", ({"D": 0, "RESET_B": 1},)),)
     results = bench.run(CORNERS["tt"], tmp_path, netlists, workers=2,
                         pdk_root=os.environ.get("PDK_ROOT"), pins=pins)
+
+    # a line as each ngspice run ends, one run per group of slew rows
+    runs = len(characterise.ROW_GROUPS)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[1:4] for line in lines] == \
+        [[str(done), "of", str(runs)] for done in range(1, runs + 1)]
     for row in results[("threshold", "mean")]:
         ours = row["ours_range"][1] / row["ours_range"][0]
         kit = row["kit_range"][1] / row["kit_range"][0]

@@ -308,10 +308,12 @@ def run(corner, build=BUILD, netlists=NETLISTS, workers=WORKERS, pdk_root=None, 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_case, case, pdk_root, runs): case for case in plan}
         try:
-            for future in concurrent.futures.as_completed(futures):
+            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
                 cell, pin, held = futures[future][:3]
                 key = (cell, pin, tuple(sorted(held.items())))
                 grids.setdefault(key, {}).update(future.result())
+                print(f"capacitance {done:4d} of {len(plan)}  {cell}  {pin}  "
+                      f"{futures[future][9].name}", flush=True)
         except BaseException:
             pool.shutdown(wait=False, cancel_futures=True)
             runs.stop()

@@ -162,8 +162,8 @@ does. None reads the variable PDK, which names another kit on these machines.
 The next table sets each cell that has a Liberty beside its kit counterpart at the typical
 corner, at 18.6 ps input slew and 23.4 fF load. It was printed by `make compare` after the
 .ci/run of 2026-12-20 on a fresh clone of commit 0ed51f4. The figures of our cells come from
-that run's build/lib/ted_tt_1p20V_25C.lib, and those of the kit's cells from its typical
-Liberty. Delay is the worst of every arc and edge, energy the worst rise_power plus fall_power
+that run's build/lib/ted_tt_1p20V_25C.lib, characterised on the extracted netlists, and those
+of the kit's cells from its typical Liberty. Delay is the worst of every arc and edge, energy the worst rise_power plus fall_power
 of one arc, and leakage the mean over input states.
 
 | Cell                 | Area (um2) | Worst delay (ps) | Leakage (pW) | Energy (fJ) |
@@ -673,6 +673,8 @@ without its detector does not route, as "Rules for Cells Not Built Yet", section
 | `make block-image` | writes build/block/ted_pipe_soft.png from the routed GDS       |
 | `make corner`  | characterises a new corner, then adds it, as section 4 describes   |
 | `make sizing`  | runs the pre-layout sizing decks of section 2                      |
+| `make sizing-extracted` | runs the sizing decks of ted_or4err, ted_dly_2 and ted_errlat_1 on their extracted netlists |
+| `make capacitance` | extracts five kit cells and sets their input capacitance beside the kit's Liberty, as section 4 describes |
 | `make cost`    | places the templates of cells/costing and prints their sites       |
 | `make pn`      | runs the P/N study of ted_dfrbp_1 of section 2                     |
 | `make mutants` | scores the geometric check on layout mutants, as above             |
