@@ -924,6 +924,6 @@ named in the row. Severity is again the effect on a user.
        table prints each stage's part of the estimate against its share.
      - tests/test_cells.py (a fresh build, a missing layout, a changed LEF, other sizes, a
        build older than the code); tests/test_stages.py (a share just past its minutes, the
-       stages of one share added). The .ci/run of 3051025 counted pytest at 360.2 s (720.5
+       stages of one share added). The .ci/run of 6a86c8d counted pytest at 351.6 s (703.1
        core seconds) against its share of 180 s, so the case stays open, and the two-core
        estimate came to 22.3 min against 46.4 min at 75005af

@@ -618,26 +618,28 @@ verdict, the late-Q bisection took the same steps, and the P/N study still chose
 | make pn       | 1227 to 1244   | 295 to 307     | 0.47 ps                   | 0.9 %                       |
 | clkq bench    | 159            | 47             | 0.46 ps                   | 0.5 %                       |
 
-The run of .ci/run on a fresh clone of commit 3051025 on 2026-12-20, on an 8-core machine that
-was running other ngspice jobs, passed 970 pytest tests with one listed miss, and its two-core
-estimate was 22.3 min (449.4 s serial plus 891.1 s half core time) of the 50 min budget, against
-46.4 min in the run of 75005af. The table below gives its groups.
+The run of .ci/run on a fresh clone of commit 6a86c8d on 2026-12-20, on an 8-core machine with
+no other job, passed 970 pytest tests with one listed miss, and its two-core estimate was
+22.3 min (485.8 s serial plus 855.1 s half core time) of the 50 min budget, against 46.4 min in
+the run of 75005af. The table below gives its groups.
 
 | Group                 | Counted (s) | Share (s) |
 |-----------------------|-------------|-----------|
-| set-up                | 40.4        | 240       |
-| build and extract     | 224.4       | 180       |
-| characterisation      | 116.8       | 840       |
-| pytest                | 360.2       | 180       |
-| place and route       | 497.4       | 480       |
-| signoff               | 101.3       | 1080      |
+| set-up                | 42.7        | 240       |
+| build and extract     | 273.8       | 180       |
+| characterisation      | 129.2       | 840       |
+| pytest                | 351.6       | 180       |
+| place and route       | 424.9       | 480       |
+| signoff               | 118.8       | 1080      |
 
-pytest took 160.5 s of wall time and 720.5 core seconds there, so it stays past its share by a
-factor of two. About half of that time is ngspice runs of the sizing, costing, P/N and kit
-capacitance tests, led by the listed miss of the detector (31 s) and the kit flop's capacitance
-over the grid (32 s), and most of the rest is builds of small cells in the bad-input and
-two-builds tests. The build of ted_dfrbp_1 keeps the build stage past its share, and the block
-stage is past its share as counted here.
+pytest took 164.2 s of wall time and 703.1 core seconds there, so it stays past its share by a
+factor of two. In `pytest -n 4 --durations=0` on the build of 3051025, the tests took 475 s in
+all, of which the sizing, costing, P/N and kit capacitance tests, nearly all ngspice runs, took
+230 s, led by the listed miss of the detector (31 s) and the kit flop's capacitance over the
+grid (32 s). The bad-input and two-builds tests, which build small cells again and again, took
+96 s. The route step of ted_dfrbp_1 keeps the build stage past its share. The block
+stage came to 497.4 s, past its share, in the run of 3051025 on the same day, while other
+ngspice jobs ran on the machine.
 
 `make bench` rebuilds every cell into build/bench, places the costing drafts of cells/costing,
 and prints the time of each step, the CP-SAT statistics of every leaf by its size and the z3
