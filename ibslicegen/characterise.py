@@ -5,7 +5,6 @@
 import concurrent.futures
 import contextlib
 import dataclasses
-import hashlib
 import json
 import os
 import pathlib
@@ -461,8 +460,7 @@ def record_path(build, corner, name):
 
 def content_digest(record):
     body = {key: value for key, value in record.items() if key != "digest"}
-    text = json.dumps(body, sort_keys=True)
-    return "sha256:" + hashlib.sha256(text.encode()).hexdigest()
+    return rules.text_digest(json.dumps(body, sort_keys=True))
 
 
 def seal(record):

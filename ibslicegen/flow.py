@@ -3,7 +3,6 @@
 # ============================================================================
 
 import dataclasses
-import hashlib
 import json
 import os
 import pathlib
@@ -14,7 +13,7 @@ import klayout.db as klayout_db
 
 from . import draw, frame, geomcheck, interrupt, lef, netlist, placement, rules, template, tracks
 from .netlist import Transistor
-from .rules import file_digest
+from .rules import file_digest, text_digest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -319,10 +318,6 @@ STEP_ERRORS = (FlowError, draw.DrawError, geomcheck.CheckError, lef.LefError,
 # ----------------------------------------------------------------------------
 # Step records
 # ----------------------------------------------------------------------------
-
-def text_digest(text):
-    return "sha256:" + hashlib.sha256(text.encode()).hexdigest()
-
 
 class CellBuild:
     """Steps of one cell, each refusing inputs that its earlier steps did not write."""

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import dataclasses
-import hashlib
 import json
 import pathlib
 import re
@@ -320,7 +319,7 @@ def record_text(build, corner, names, text):
     cells = {name: {label: rules.file_digest(path)
                     for label, path in cell_sources(build, corner, name).items()}
              for name in sorted(names)}
-    output = "sha256:" + hashlib.sha256(text.encode()).hexdigest()
+    output = rules.text_digest(text)
     record = {"library": corner.library(), "corner": dataclasses.asdict(corner),
               "output": output, "cells": cells}
     return json.dumps(record, indent=1, sort_keys=True) + "\n"

@@ -124,6 +124,10 @@ def file_digest(path):
     return "sha256:" + hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
 
 
+def text_digest(text):
+    return "sha256:" + hashlib.sha256(text.encode()).hexdigest()
+
+
 def _check_file(table, path, digest):
     try:
         found = file_digest(path)
