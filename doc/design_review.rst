@@ -803,8 +803,9 @@ named in the row. Severity is again the effect on a user.
      - bad layout passed the own check
      - The check holds pSD.c1 (0.03 um) on every Activ inside pSD and outside NWell. Activ may
        not pass the left or right cell edge, and a corner that does not lie on the edge keeps
-       half of Act.b (0.105 um) from it, so two cells keep Act.b across an abutment. The kit's
-       84 cells draw their tie strips from edge to edge and keep every other corner that far.
+       half of Act.b (0.105 um) from it, so two cells keep Act.b across an abutment. The 84
+       cells of the kit's sg13g2_stdcell GDS, read with klayout.db at d1520ab, draw their tie
+       strips from edge to edge and keep every other corner that far.
      - tests/test_geomcheck.py (pSD.c1 at 30 and 25 nm, the edge rule at 105 and 100 nm on
        both sides, a tie 5 nm past either edge, a missing or split outline, least values in both
        orders, mutant 11 on a built ted_or4err); tests/test_mutants.py (seed 5077). Mutant 11
@@ -842,15 +843,16 @@ named in the row. Severity is again the effect on a user.
      - For build, bench and cost, the signal handlers only record the signal, and a watcher
        thread interrupts z3 and CP-SAT, which no longer take SIGINT themselves. The build
        removes the outputs of its steps and exits 128 plus the signal's number with one line.
-       SIGINT or SIGTERM 25, 150 and 200 s into a build of ted_dfrbp_1 ended it within 0.4 to
-       0.8 s with no file left. Mutants are written into a scratch folder and moved into place
+       SIGINT or SIGTERM 25, 150 and 200 s into `build ted_dfrbp_1` at commit 01d1112 ended it
+       within 0.4 to 0.8 s with no file left. Mutants are written into a scratch folder and moved into place
        only after the last one is checked.
      - tests/test_cli.py (SIGINT during place and SIGTERM during route of a real build of
        ted_dfrbp_1, a signal inside a z3 run and a CP-SAT run); tests/test_mutants.py (SIGINT
        and SIGTERM on a real run, earlier results kept). The z3 and CP-SAT tests use the new
        interrupt module and were not run on 75005af, where the build test exits -2 and -15.
        The check step does not poll, and a signal during it waits for it to end (1.7 s at
-       most in one instrumented build of ted_dfrbp_1).
+       most in one build of ted_dfrbp_1 at 01d1112 with timing prints added, which were not
+       kept).
    * - 5
      - `make cost` failed on a clean clone, because the detector of ted_dfrbp_1_draft (20 gate
        columns) and of its header-strobe variant (17) formed one section, past the 12 that
@@ -890,10 +892,11 @@ named in the row. Severity is again the effect on a user.
      - pin load in timing too small
      - The charge is taken from the start of the input edge to its 50 % crossing, the
        capacitor that gives the driver the same delay, and the Liberty gives its mean over the
-       grid. `make capacitance` sets the figure of five kit cells beside the kit's. Four of 20
-       pin edges are within 10 %, and the spread over the grid is within 0.94 to 1.11 of the
-       kit's on 19 of 20. No window or grid point meets 10 % on every pin, and the kit's own
-       schematic netlists meet it on 15 of 20, so the rest is laid to the extracted netlists.
+       grid. `make capacitance` sets the figure of five kit cells beside the kit's. In its run
+       at 4cb3d1b four of 20 pin edges are within 10 %, and the spread over the grid is within
+       0.94 to 1.11 of the kit's on 19 of 20. No window or grid point meets 10 % on every pin,
+       and the kit's own schematic netlists meet it on 15 of 20 (the same script at 4b78c78),
+       so the rest is laid to the extracted netlists.
        The misses are listed in the README, section 4.
      - tests/test_capacitance.py (pulses 0.5 ps either side of the threshold and of the edge's
        start, a threshold at 0.995 and 1.01 of the ramp, the grid mean and a missing grid

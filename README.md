@@ -232,7 +232,8 @@ SIGINT or SIGTERM stops `build`, `bench` and `cost` within about a second, also 
 CP-SAT run, because a watcher thread interrupts the solver instead of leaving the signal to it.
 The outputs of every step of the run are removed, and the command exits with 128 plus the
 signal's number and one line. The check step does not look for the signal, so a signal that
-comes during it waits for it to end, which took at most 1.7 s for ted_dfrbp_1.
+comes during it waits for it to end, which took at most 1.7 s in one build of ted_dfrbp_1 at
+commit 01d1112 with timing prints added, which were not kept.
 
 The row template follows the kit: rails of 0.44 um on Metal1 at y = 0 and 3.78 um, a substrate
 tie under VSS and an NWell tie under VDD in every cell, and NWell and pSD drawn past the cell
@@ -382,7 +383,8 @@ same run tried the charge up to the threshold, over the ramp and over the whole 
 fastest point, the slowest point and the mean of the grid, and the best gave 15 of 20 (the whole
 ramp, averaged), by adding Miller charge that the driver never sees, 1.41 times the kit's figure
 on sg13g2_dlygate4sd1_1 and with ranges up to 1.36 times too wide. The charge up to the threshold
-on the kit's own schematic netlists, run through the same script, came within 10 % on 15 of 20.
+on the kit's own schematic netlists, run through the same script at commit 4b78c78 with
+`--netlists` pointed at them, came within 10 % on 15 of 20.
 The shortfall on the extracted cells therefore comes from the extracted netlist, whose devices
 take the models with pre_layout=0, which shortens their overlap charge, and whose wiring does not
 make that up on the small gates.
