@@ -31,8 +31,10 @@ SETTLE_PER_PF = 30e-9
 SETTLED = 0.01
 GAP = 1e-12
 
-# Largest time step: a hundredth of the slower of the input ramp and a rough
-# output ramp, kept from 1 to 20 ps.
+# Largest time step: a hundredth of the fastest output ramp that the load
+# allows, kept from 1 to 20 ps. The input ramp does not set it, because the
+# output stage keeps the output edge short behind a slow input at a light
+# load. The fastest edges of the built cells run about 5 ns/pF from 0 to 100 %.
 STEP_SHARE = 0.01
 OUTPUT_RAMP_PER_PF = 4e-9
 STEP_LIMITS = (1e-12, 20e-12)
@@ -97,10 +99,9 @@ def segment(slew, load):
     return ramp(slew) + SETTLE + SETTLE_PER_PF * load
 
 
-def max_step(slew, load):
-    span = max(ramp(slew), OUTPUT_RAMP_PER_PF * load)
+def max_step(load):
     low, high = STEP_LIMITS
-    return min(max(span * STEP_SHARE, low), high)
+    return min(max(OUTPUT_RAMP_PER_PF * load * STEP_SHARE, low), high)
 
 
 def points(rows=None):
@@ -150,7 +151,7 @@ def arc_deck(job, pdk_root=None):
             f"alter @{source_name(job.pin)}[pulse] = "
             f"[ 0 {vdd:g} {LEAD!r} {edge!r} {edge!r} {width!r} 1 ]",
             f"save {vectors}",
-            f"tran 1p {stop!r} 0 {max_step(SLEWS[i], LOADS[j])!r}",
+            f"tran 1p {stop!r} 0 {max_step(LOADS[j])!r}",
             f"wrdata point_{i}_{j} {vectors}",
             "destroy all",
         ]

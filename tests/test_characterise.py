@@ -2,6 +2,7 @@
 # test_characterise.py    characteriser runs on the extracted ted_dly_2
 # ============================================================================
 
+import itertools
 import json
 import os
 import pathlib
@@ -65,9 +66,34 @@ def test_ramp_is_the_slew_over_the_threshold_span():
     assert characterise.ramp(2.5074) == pytest.approx(4.179e-9)
 
 
-def test_step_limits_hold_at_the_grid_corners():
-    assert characterise.max_step(0.0186, 0.001) == characterise.STEP_LIMITS[0]
-    assert characterise.max_step(2.5074, 0.3) == characterise.STEP_LIMITS[1]
+def test_step_limits_hold_just_past_each_end():
+    # a hundredth of 4 ns/pF: 1 ps at 25 fF and 20 ps at 500 fF
+    low, high = characterise.STEP_LIMITS
+    assert characterise.max_step(0.0249) == low
+    assert characterise.max_step(0.0251) > low
+    assert characterise.max_step(0.499) < high
+    assert characterise.max_step(0.501) == high
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_step_resolves_every_output_edge_of_the_liberty(corner):
+    """Each output edge of the built Liberty, taken from 0 to 100 %, gets a hundred steps
+    or the least step."""
+    path = liberty.library_path(BUILD, spice.load_corners(characterise.CORNERS)[corner])
+    assert path.is_file(), f"run make first: {path} is missing"
+    low, high = characterise.THRESHOLDS["slew"]
+    coarse = []
+    for cell in liberty.read(path).children("cell"):
+        arcs = [arc for pin in cell.children("pin") for arc in pin.children("timing")]
+        for arc, kind in itertools.product(arcs, ("rise_transition", "fall_transition")):
+            table = arc.children(kind)[0]
+            for slew, load in itertools.product(characterise.SLEWS, characterise.LOADS):
+                edge = liberty.table_value(table, slew, load) * 1e-9 / (high - low)
+                if characterise.max_step(load) > max(characterise.STEP_LIMITS[0],
+                                                     edge * characterise.STEP_SHARE):
+                    coarse.append(f"{cell.args[0]} {arc.attributes['related_pin']} {kind} "
+                                  f"{slew} ns {load} pF")
+    assert coarse == []
 
 
 def test_row_groups_cover_every_slew_once():

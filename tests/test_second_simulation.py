@@ -75,9 +75,6 @@ def test_slow_decks_are_written_for_the_ss_corner():
     assert (corner.process, corner.vdd, corner.temp) == ("ss", 1.08, 125)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the characteriser's largest step follows the input ramp, 10.7 to "
-                   "20 ps here, against an output edge of 35 to 60 ps")
 @pytest.mark.parametrize("deck, cell, pin, table, slew, load", SLOW_POINTS,
                          ids=[point[0].removesuffix(".sp") for point in SLOW_POINTS])
 def test_output_transition_at_a_slow_input_agrees(tmp_path, deck, cell, pin, table, slew, load):

@@ -117,7 +117,7 @@ def deck(cell, ports, inputs, outputs, pin, held, rows, corner, netlist_path, pd
             f"alter @{source}[pulse] = [ 0 {vdd:g} {characterise.LEAD!r} {edge!r} {edge!r} "
             f"{width!r} 1 ]",
             f"save {vectors}",
-            f"tran 1p {stop!r} 0 {characterise.max_step(slew, load)!r}",
+            f"tran 1p {stop!r} 0 {characterise.max_step(load)!r}",
             f"wrdata point_{i}_{j} {vectors}",
             "destroy all",
         ]
