@@ -10,9 +10,9 @@ which read only the plan and the locked specification. Section 3 carries finding
 further review of the rules that the fixes of section 2 add for parts not built yet. Section 4
 carries nine cases of a trial of the generator with bad input and layout mutants, section 5
 the twelve cases of a second review of the characterisation side and the routed block, and
-section 6 the eleven cases of a fourth review of stale files, interrupts and capacitance. Nothing
-was simulated for sections 2 and 3, because none of the cells involved exists yet, and each
-verdict there comes from reading the plan.
+section 6 the eleven cases of a fourth review of stale files, interrupts and capacitance
+with one later case. Nothing was simulated for sections 2 and 3, because none of the cells
+involved exists yet, and each verdict there comes from reading the plan.
 
 A part marked "not built yet" names the view, cell, bench or run that will carry the check once
 it exists.
@@ -783,9 +783,10 @@ tests). Severity is again the effect on a user.
 
 A fourth review tried commit 75005af with bad input, interrupts, stale files in build/ and layout
 mutants, and compared the input capacitance of the characteriser with the kit's own Liberty. The
-table below carries its eleven cases. For cases 1 to 8 the new tests were copied into a work tree
-of 75005af and run there, and every test of a failing input failed there. The exceptions are
-named in the row. Severity is again the effect on a user.
+table below carries its eleven cases, and case 12 a later fault of the characteriser. For cases
+1 to 8 the new tests were copied into a work tree of 75005af and run there, and every test of a
+failing input failed there. The exceptions are named in the row. Severity is again the effect on
+a user.
 
 .. list-table::
    :header-rows: 1
@@ -930,3 +931,8 @@ named in the row. Severity is again the effect on a user.
        stages of one share added). The .ci/run of 6a86c8d counted pytest at 351.6 s (703.1
        core seconds) against its share of 180 s, so the case stays open, and the two-core
        estimate came to 22.3 min against 46.4 min at 75005af
+   * - 12
+     - Eight transition entries at input slews of 0.64 ns and more and 1 fF missed 5 % or 2 ps.
+     - output slew too slow
+     - The largest step follows the fastest output edge of the load.
+     - tests/test_second_simulation.py; tests/test_characterise.py

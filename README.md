@@ -161,7 +161,7 @@ does. None reads the variable PDK, which names another kit on these machines.
 
 The next table sets each cell that has a Liberty beside its kit counterpart at the typical
 corner, at 18.6 ps input slew and 23.4 fF load. It was printed by `make compare` after the
-.ci/run of 2026-12-20 on a fresh clone of commit 0ed51f4. The figures of our cells come from
+.ci/run of 2026-12-20 on a fresh clone of commit 8e16862. The figures of our cells come from
 that run's build/lib/ted_tt_1p20V_25C.lib, characterised on the extracted netlists, and those
 of the kit's cells from its typical Liberty. Delay is the worst of every arc and edge, energy the worst rise_power plus fall_power
 of one arc, and leakage the mean over input states.
@@ -340,42 +340,42 @@ The input capacitance is the capacitor that would give the driving cell the same
 so the charge is counted from the start of the input's edge to its 50 % crossing. The Miller
 charge that the first stage draws after that point does not delay the driver. The Liberty gives
 the mean of that figure over the grid, and the ranges span its least and largest value over the
-grid and every side state. For A of ted_dly_2 at tt this gives 1.254 fF rising and 1.276 fF
-falling, within ranges of 1.095 to 1.373 fF and 1.139 to 1.373 fF, in the Liberty that
-`.venv/bin/python -m ibslicegen characterise` wrote at commit c06cc94. The Liberty of commit
+grid and every side state. For A of ted_dly_2 at tt this gives 1.255 fF rising and 1.276 fF
+falling, within ranges of 1.095 to 1.373 fF and 1.139 to 1.374 fF, in the Liberty that the
+.ci/run of commit 8e16862 wrote, which lib/ holds. The Liberty of commit
 75005af took the charge over the whole ramp at 18.6 ps alone (1.270 and 1.244 fF). OpenSTA reads
 the ranges, and its `get_property capacitance` of a pin gives the upper end.
 
 `make capacitance` runs the same measurement on extracted kit cells and sets it beside the kit's
-typical Liberty. The table below is its run at commit 4cb3d1b at tt, in fF. The ratio is ours
+typical Liberty. The table below is its run at commit 8e16862 at tt, in fF. The ratio is ours
 over the kit's, and the spread ratio is the width of our range over the grid against the width
 of the kit's range.
 
 | Cell                 | Pin | Edge | Ours  | Kit   | Ratio | Spread ratio |
 |----------------------|-----|------|-------|-------|-------|--------------|
-| sg13g2_or4_1         | A   | rise | 2.117 | 2.601 | 0.81  | 1.03         |
-| sg13g2_or4_1         | A   | fall | 2.165 | 2.575 | 0.84  | 0.98         |
-| sg13g2_or4_1         | B   | rise | 2.059 | 2.532 | 0.81  | 0.97         |
-| sg13g2_or4_1         | B   | fall | 2.079 | 2.462 | 0.84  | 0.94         |
+| sg13g2_or4_1         | A   | rise | 2.118 | 2.601 | 0.81  | 1.03         |
+| sg13g2_or4_1         | A   | fall | 2.166 | 2.575 | 0.84  | 0.98         |
+| sg13g2_or4_1         | B   | rise | 2.060 | 2.532 | 0.81  | 0.98         |
+| sg13g2_or4_1         | B   | fall | 2.080 | 2.462 | 0.84  | 0.94         |
 | sg13g2_or4_1         | C   | rise | 2.076 | 2.515 | 0.83  | 0.97         |
 | sg13g2_or4_1         | C   | fall | 2.069 | 2.413 | 0.86  | 0.94         |
-| sg13g2_or4_1         | D   | rise | 1.952 | 2.487 | 0.78  | 0.95         |
-| sg13g2_or4_1         | D   | fall | 1.873 | 2.278 | 0.82  | 0.97         |
-| sg13g2_dlygate4sd1_1 | A   | rise | 1.495 | 1.472 | 1.02  | 1.11         |
-| sg13g2_dlygate4sd1_1 | A   | fall | 1.526 | 1.501 | 1.02  | 1.08         |
-| sg13g2_inv_1         | A   | rise | 2.276 | 2.919 | 0.78  | 0.96         |
+| sg13g2_or4_1         | D   | rise | 1.952 | 2.487 | 0.79  | 0.95         |
+| sg13g2_or4_1         | D   | fall | 1.874 | 2.278 | 0.82  | 0.97         |
+| sg13g2_dlygate4sd1_1 | A   | rise | 1.496 | 1.472 | 1.02  | 1.11         |
+| sg13g2_dlygate4sd1_1 | A   | fall | 1.527 | 1.501 | 1.02  | 1.08         |
+| sg13g2_inv_1         | A   | rise | 2.277 | 2.919 | 0.78  | 0.96         |
 | sg13g2_inv_1         | A   | fall | 2.300 | 2.816 | 0.82  | 0.98         |
-| sg13g2_nand2_1       | A   | rise | 2.362 | 2.928 | 0.81  | 0.98         |
-| sg13g2_nand2_1       | A   | fall | 2.404 | 2.844 | 0.85  | 0.99         |
-| sg13g2_nand2_1       | B   | rise | 2.480 | 3.096 | 0.80  | 0.98         |
-| sg13g2_nand2_1       | B   | fall | 2.374 | 2.860 | 0.83  | 0.99         |
-| sg13g2_dfrbp_1       | D   | rise | 1.435 | 1.417 | 1.01  | 1.01         |
-| sg13g2_dfrbp_1       | D   | fall | 1.491 | 1.682 | 0.89  | 0.75         |
-| sg13g2_dfrbp_1       | CLK | rise | 2.395 | 2.970 | 0.81  | 1.02         |
+| sg13g2_nand2_1       | A   | rise | 2.363 | 2.928 | 0.81  | 0.98         |
+| sg13g2_nand2_1       | A   | fall | 2.405 | 2.844 | 0.85  | 0.99         |
+| sg13g2_nand2_1       | B   | rise | 2.481 | 3.096 | 0.80  | 0.98         |
+| sg13g2_nand2_1       | B   | fall | 2.375 | 2.860 | 0.83  | 0.99         |
+| sg13g2_dfrbp_1       | D   | rise | 1.436 | 1.417 | 1.01  | 1.01         |
+| sg13g2_dfrbp_1       | D   | fall | 1.492 | 1.682 | 0.89  | 0.75         |
+| sg13g2_dfrbp_1       | CLK | rise | 2.396 | 2.970 | 0.81  | 1.02         |
 | sg13g2_dfrbp_1       | CLK | fall | 2.433 | 2.536 | 0.96  | 0.99         |
 
 Four of the twenty pin edges lie within 10 % of the kit's figure. The misses are every pin of
-sg13g2_or4_1 (0.78 to 0.86), sg13g2_inv_1 (0.78 and 0.82) and sg13g2_nand2_1 (0.80 to 0.85),
+sg13g2_or4_1 (0.79 to 0.86), sg13g2_inv_1 (0.78 and 0.82) and sg13g2_nand2_1 (0.80 to 0.85),
 and D falling (0.89) and CLK rising (0.81) of sg13g2_dfrbp_1. The spread over the grid matches
 the kit's within 0.94 to 1.11 on every pin edge but D falling of the flop, whose kit figure sits
 at the bottom of its own range. No window or grid point closes the level on all five cells. The
@@ -389,14 +389,17 @@ The shortfall on the extracted cells therefore comes from the extracted netlist,
 take the models with pre_layout=0, which shortens their overlap charge, and whose wiring does not
 make that up on the small gates.
 
-The transient uses Gear integration with reltol 1e-4 and trtol 1, and a largest step of a
-hundredth of the slower of the input ramp and a rough output ramp, from 1 to 20 ps. With the
-trapezoidal rule the supply current rang at such steps, and the integrated energy of ted_dly_2
-moved by more than 10 % at some grid points against a run with 1 ps steps. That comparison was
-run while the characteriser was written, and its script was not kept. Constraints will be found
-by `ibslicegen.search`, a bisection with a fixed step count in a bracket about the neighbouring
-grid point's result, which fails when the bracket holds no boundary. No cell has a constraint
-arc yet.
+The transient uses Gear integration with reltol 1e-4 and trtol 1. Its largest step is a
+hundredth of the fastest output ramp that the load allows, taken as 4 ns/pF, from 1 to 20 ps, so
+every point at 1 fF and 23.4 fF steps at 1 ps. The input ramp does not set the step, because the
+output edge stays short behind a slow input at a light load. In the Liberty of the .ci/run of
+8e16862, X of ted_or4err falls from 80 to 20 % in 55.7 ps at ss and 1 fF behind a fall of C with
+a slew of 1.263 ns. With the trapezoidal rule the supply current rang at such steps, and the
+integrated energy of ted_dly_2 moved by more than 10 % at some grid points against a run with 1
+ps steps. That comparison was run while the characteriser was written, and its script was not
+kept. Constraints will be found by `ibslicegen.search`, a bisection with a fixed step count in a
+bracket about the neighbouring grid point's result, which fails when the bracket holds no
+boundary. No cell has a constraint arc yet.
 
 A run for some of the cells, such as `characterise ted_or4err --corners tt`, writes a library
 that still holds every other cell built in the same build folder. Those cells are taken from the
@@ -467,18 +470,18 @@ KLayout. signoff's routed check then takes the final odb and GDS and runs DRC an
 The flow's own `make lvs` is not used, because it fails as installed.
 
 The figures below come from build/block/ted_pipe_soft.txt of the .ci/run of 2026-12-20 on a
-fresh clone of commit 3a379e2, on an 8-core machine. signoff's routed check of that run counted
-2,073 instances, which include the 1,800 fill cells that the table leaves out.
+fresh clone of commit 8e16862, on an 8-core machine. signoff's routed check of that run counted
+2,078 instances, which include the 1,805 fill cells that the table leaves out.
 
 | Figure                              | Value        |
 |-------------------------------------|--------------|
 | instances, without fill             | 273          |
 | of which ted_dly_2 and ted_or4err   | 8 and 5      |
-| cell area                           | 5,236 um2    |
+| cell area                           | 5,204 um2    |
 | core area                           | 11,583 um2   |
 | die area                            | 22,500 um2   |
 | utilisation of the core             | 45 %         |
-| setup worst slack, typical          | 3.43 ns      |
+| setup worst slack, typical          | 3.27 ns      |
 | hold worst slack, typical           | 0.10 ns      |
 
 The worst hold path of that run ends at the shadow flop of sum bit 0, which is one XOR deep like
@@ -503,13 +506,12 @@ the figures of section 2 on signoff/pending. The two
 open arcs items are the capacitance of A of ted_dly_2 at tt and ss. signoff compares
 rise_capacitance and fall_capacitance with the charge over swing that its own run finds, which
 is the charge of the whole ramp at the slow slews and holds the first stage's Miller charge. In
-`signoff run signoff/ted.toml --only arcs` on the Liberty of commit 1e183af, whose capacitance
-figures are those committed now, it found 1.735 fF at tt against 1.276 fF (1.36 times) and 1.689
-fF at ss against 1.212 fF (1.39 times), past its factor of 1.35. The same charge of the kit's
-sg13g2_dlygate4sd1_1 at the slowest slew is 1.48 times its Liberty's rise_capacitance (make
-capacitance at 4cb3d1b), so the comparison would fail the kit's own cell too. These rows start
-with 'tool:', and the AC comparison of section 7 stands in. signoff/pending gives each open row with its reason, and CI
-prints it.
+the `signoff run signoff/ted.toml` of the .ci/run of commit 8e16862 it found 1.735 fF at tt
+against 1.276 fF (1.36 times) and 1.689 fF at ss against 1.212 fF (1.39 times), past its factor
+of 1.35. The same charge of the kit's sg13g2_dlygate4sd1_1 at the slowest slew is 1.48 times its
+Liberty's rise_capacitance (make capacitance at 8e16862), so the comparison would fail the kit's
+own cell too. These rows start with 'tool:', and the AC comparison of section 7 stands in.
+signoff/pending gives each open row with its reason, and CI prints it.
 
 ## 7. Tests, CI and benchmark
 
@@ -557,13 +559,18 @@ The characteriser's tests read the netlists and Liberty that `make` wrote into b
 fail when run before it. They hold crossings just inside and just outside their window, the
 slowest side state in both orders, a simulation that fails and a measure that finds nothing,
 which must raise, and a run with `PDK=nokit`. A separate deck (tests/cases/ted_dly_2_point.sp,
-fixed 1 ps steps and ngspice's own measures) checks the delays of ted_dly_2 at 18.6 ps and
-300 fF, where rise and fall differ by a quarter, within 2 %. The AC decks
-tests/cases/ted_dly_2_input_ac.sp and ted_or4err_input_ac.sp read the small-signal capacitance
-of input A at 10 MHz with A held low and then high, and the rise_capacitance and
-fall_capacitance of A at tt and ss must lie within 15 % of the mean of the two readings. The
-whole-edge figures of the Liberty of commit d7ea78d lay 38 to 40 % above that mean and fail, in
-`pytest tests/test_capacitance.py` at commit ae36370 with that Liberty in build/lib/.
+fixed 1 ps steps and ngspice's own measures) checks the delays of ted_dly_2 at 18.6 ps and 300
+fF, where rise and fall differ by a quarter, within 2 %. Two more
+(tests/cases/ted_dly_2_slow_input.sp and ted_or4err_slow_input.sp) hold rise_transition of
+ted_dly_2 at 0.6408 ns and fall_transition of ted_or4err C to X at 1.263 ns, both at 1 fF and
+ss, within 5 % or 2 ps. There the output's 20 to 80 % time is about a twentieth of the input's.
+Every output edge of the built Liberty, taken from 0 to 100 %, must get a hundred steps or the
+least step. The AC decks tests/cases/ted_dly_2_input_ac.sp and ted_or4err_input_ac.sp read the
+small-signal capacitance of input A at 10 MHz with A held low and then high, and the
+rise_capacitance and fall_capacitance of A at tt and ss must lie within 15 % of the mean of the
+two readings. The whole-edge figures of the Liberty of commit d7ea78d lay 38 to 40 % above that
+mean and fail, in `pytest tests/test_capacitance.py` at commit ae36370 with that Liberty in
+build/lib/.
 
 The command line's tests run each bad command of tests/cases/bad_commands.txt (a count of jobs
 below 1, a file as the build folder, a corner or cell given twice, a corner the table has or
@@ -620,22 +627,22 @@ verdict, the late-Q bisection took the same steps, and the P/N study still chose
 | make pn       | 1227 to 1244   | 295 to 307     | 0.47 ps                   | 0.9 %                       |
 | clkq bench    | 159            | 47             | 0.46 ps                   | 0.5 %                       |
 
-The run of .ci/run on a fresh clone of commit 6a86c8d on 2026-12-20, on an 8-core machine with
-no other job, passed 970 pytest tests with one listed miss, and its two-core estimate was
-22.3 min (485.8 s serial plus 855.1 s half core time) of the 50 min budget, against 46.4 min in
+The run of .ci/run on a fresh clone of commit 8e16862 on 2026-12-20, on an 8-core machine with
+no other job, passed 975 pytest tests with one listed miss, and its two-core estimate was
+21.5 min (410.4 s serial plus 882.0 s half core time) of the 50 min budget, against 46.4 min in
 the run of 75005af. The table below gives its groups.
 
 | Group                 | Counted (s) | Share (s) |
 |-----------------------|-------------|-----------|
-| set-up                | 42.7        | 240       |
-| build and extract     | 273.8       | 180       |
-| characterisation      | 129.2       | 840       |
-| pytest                | 351.6       | 180       |
-| place and route       | 424.9       | 480       |
-| signoff               | 118.8       | 1080      |
+| set-up                | 35.3        | 240       |
+| build and extract     | 232.9       | 180       |
+| characterisation      | 281.2       | 840       |
+| pytest                | 322.2       | 180       |
+| place and route       | 351.2       | 480       |
+| signoff               | 69.5        | 1080      |
 
-pytest took 164.2 s of wall time and 703.1 core seconds there, so it stays past its share by a
-factor of two. In `pytest -n 4 --durations=0` on the build of 3051025, the tests took 475 s in
+pytest took 94.8 s of wall time and 644.5 core seconds there, so it stays past its share by a
+factor of 1.8. In `pytest -n 4 --durations=0` on the build of 3051025, the tests took 475 s in
 all, of which the sizing, costing, P/N and kit capacitance tests, nearly all ngspice runs, took
 230 s, led by the listed miss of the detector (31 s) and the kit flop's capacitance over the
 grid (32 s). The bad-input and two-builds tests, which build small cells again and again, took
