@@ -223,8 +223,8 @@ in the last column.
        later bisected edge that Q still reached, a listed miss
        (test_detector_catches_the_late_q_edge). The master and shadow nodes alone
        could not show it, because both settle near CLK ("Rules for Cells Not Built Yet",
-       section 1.4). Not built yet: the window bench, spec rows false_errors and
-       missed_errors.
+       section 1.4). Spec row missed_errors stands on signoff/pending with this miss. Not
+       built yet: the window bench and spec row false_errors.
    * - S5
      - The header drives CLK and CLKD through separate drivers with different loads. With
        70 ps at code 0, a 130 ps CLK driver and an 80 ps CLKD driver every bit has a 20 ps
