@@ -63,7 +63,7 @@ def test_delays_at_one_grid_point_agree(measured):
 # Output transitions at slow inputs and the lightest load, ss
 # ----------------------------------------------------------------------------
 
-# The output edge lasts 35 to 60 ps here while the input ramp lasts 1 to 2 ns.
+# The output edge lasts 34 to 56 ps here while the input ramp lasts 1 to 2 ns.
 SLOW_POINTS = [
     ("ted_dly_2_slow_input.sp", "ted_dly_2", "A", "rise_transition", 0.6408, 0.001),
     ("ted_or4err_slow_input.sp", "ted_or4err", "C", "fall_transition", 1.263, 0.001),

@@ -2,7 +2,7 @@
 *
 * 0.6408 ns input slew (a straight 1.068 ns ramp), 1 fF load, ss, 1.08 V,
 * 125 C. Fixed 1 ps steps and ngspice's own measures. The output's 20 to
-* 80 % edge lasts about 35 ps here, far shorter than the input ramp. The test
+* 80 % edge lasts about 34 ps here, far shorter than the input ramp. The test
 * fills in the model library, the OSDI files and the extracted netlist.
 
 .lib {models} mos_ss
